@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------
+# Makefile  Design set, tests and sign-off of alnico-swing
+# ----------------------------------------------------------------------
+
+CONFIG  := signoff/alnico_swing.toml
+CORNER  ?= tt
+TCLSH   ?= tclsh
+
+.PHONY: all check test signoff pa bank step stuck design plots clean
+
+all: check
+
+# ----------------------------------------------------------------------
+# Test command: tests, then the whole sign-off
+# ----------------------------------------------------------------------
+check: test signoff
+
+test:
+	$(TCLSH) tests/all.tcl
+
+signoff:
+	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------
+# One bench at one corner, while designing
+# ----------------------------------------------------------------------
+pa bank step stuck:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------
+# Ideal design set
+# ----------------------------------------------------------------------
+design:
+	$(TCLSH) design/classe.tcl -vpa 1.5 -pout_dbm 16 -ql 3.2
+
+clean:
+	rm -rf build
+
+# ----------------------------------------------------------------------
+# Plots from the last sign-off run
+# ----------------------------------------------------------------------
+plots:
+	$(TCLSH) doc/plots/plots.tcl build/signoff/alnico_swing/spec/pa doc/plots

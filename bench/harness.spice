@@ -1,0 +1,62 @@
+* ----------------------------------------------------------------------
+* harness.spice  Supplies, clock, core and off-core coils
+* ----------------------------------------------------------------------
+* Shared by the whole-circuit benches. A deck sets the number of clock
+* cycles and drives the code pins codesrc0 to codesrc3.
+
+.include spice/alnico_swing.spice
+.include spice/bank_wells.spice
+
+* ----------------------------------------------------------------------
+* Carrier and off-core coils
+* ----------------------------------------------------------------------
+.param f0       = 915e6
+.param period   = {1/f0}
+.param omega    = {2*3.14159265*f0}
+.param delay    = 1n
+.param lchoke   = 25n
+.param lseries  = 18n
+.param lmatch   = 4.17n
+.param qchoke   = 8
+.param qcoil    = 40
+
+* ----------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------
+vpa_supply   vpa   0 {vpa}
+vdrv_supply  vdrv  0 {vdd}
+vcode_supply vcode 0 {vcode}
+
+* ----------------------------------------------------------------------
+* Clock, 50 ohm source with 100 ps edges, idles low
+* ----------------------------------------------------------------------
+vclock clksrc 0 pulse(0 {vdd} {delay} 100p 100p {period/2-100p} {period} {cycles})
+rclock clksrc clk 50
+
+* ----------------------------------------------------------------------
+* Code pins, 1 kohm logic drive
+* ----------------------------------------------------------------------
+rcode0 codesrc0 code0 1k
+rcode1 codesrc1 code1 1k
+rcode2 codesrc2 code2 1k
+rcode3 codesrc3 code3 1k
+
+* ----------------------------------------------------------------------
+* Core
+* ----------------------------------------------------------------------
+xcore clk code0 code1 code2 code3 drain xin xout rfout vdrv vcode 0
++ alnico_swing
+
+* ----------------------------------------------------------------------
+* Off-core coils and load
+* ----------------------------------------------------------------------
+* The choke's Q is a parallel resistance, because its DC current
+* must not flow through a series wL/Q.
+lchoke   vpa    choke  {lchoke}
+rchoke_q vpa    choke  {qchoke*omega*lchoke}
+rchoke   choke  drain  1
+lseries  drain  series {lseries}
+rseries  series xin    {omega*lseries/qcoil}
+lmatch   xout   match  {lmatch}
+rmatch   match  rfout  {omega*lmatch/qcoil}
+rload    rfout  0      50

@@ -1,0 +1,110 @@
+alnico-swing pa bench, whole core at the 16 phase codes
+* ----------------------------------------------------------------------
+* pa.sp  Whole core at every code, 100 carrier cycles each
+* ----------------------------------------------------------------------
+* Every code starts from its own operating point with the clock low, so
+* the bank bias has settled before the carrier starts. The clock stops
+* low after 100 cycles and the run goes on through the ring-down, which
+* counts in the peak drain voltage. bench/pa_post.tcl reads the files.
+
+.include bench/harness.spice
+
+* ----------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------
+.param code     = 8
+.param cycles   = 100
+.param bit0     = {code - 2*floor(code/2)}
+.param bit1     = {floor(code/2) - 2*floor(code/4)}
+.param bit2     = {floor(code/4) - 2*floor(code/8)}
+.param bit3     = {floor(code/8) - 2*floor(code/16)}
+
+* ----------------------------------------------------------------------
+* Code pins, static, from vcode-domain logic
+* ----------------------------------------------------------------------
+vcode0 codesrc0 0 {vcode*bit0}
+vcode1 codesrc1 0 {vcode*bit1}
+vcode2 codesrc2 0 {vcode*bit2}
+vcode3 codesrc3 0 {vcode*bit3}
+
+.control
+* print keeps twelve digits, echo only six
+set numdgt = 12
+let window_cycles = 20
+let t_stop  = 1e-9 + 100/915e6
+let t_start = t_stop - window_cycles/915e6
+let t_end   = t_stop + 16/915e6
+
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  tran 10p $&t_end 0 5p
+
+  * waveforms for the post script
+  let clk   = v(clksrc)
+  let ipa   = -i(vpa_supply)
+  let idrv  = -i(vdrv_supply)
+  let icode = -(i(vcode_supply) + i(vcode0) + i(vcode1) + i(vcode2) + i(vcode3))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata pa_{$code}.dat clk rfout ipa idrv icode
+
+  * bank junctions, reverse bias
+  let jmin = vecmin(v(xcore.dnwell) - v(xcore.pwell))
+  let j = vecmin(v(xcore.dnwell))
+  if j < jmin
+    let jmin = j
+  end
+  foreach node sa0 sb0 sa1 sb1 sa2 sb2 sa3 sb3
+    let j = vecmin(v(xcore.xbank.$node) - v(xcore.pwell))
+    if j < jmin
+      let jmin = j
+    end
+  end
+
+  * off switches, gate against the lower of source and drain
+  let c = $code
+  let offvgs = -1e3
+  let offcount = 0
+  foreach bit 0 1 2 3
+    let weight = 2^$bit
+    let on = floor(c/weight) - 2*floor(c/(2*weight))
+    if on < 0.5
+      let offcount = offcount + 1
+      let g = vecmax(v(xcore.xbank.g{$bit}) - v(xcore.xbank.sa{$bit}))
+      if g > offvgs
+        let offvgs = g
+      end
+      let g = vecmax(v(xcore.xbank.g{$bit}) - v(xcore.xbank.sb{$bit}))
+      if g > offvgs
+        let offvgs = g
+      end
+    end
+  end
+
+  let vpeak = vecmax(v(drain))
+  let junction_min = jmin
+  let offvgs_max = offvgs
+  let vpa_value   = @vpa_supply[dc]
+  let vdd_value   = @vdrv_supply[dc]
+  let vcode_value = @vcode_supply[dc]
+  echo "code $code"                > pa_{$code}.meta
+  echo "f0 915e6"                 >> pa_{$code}.meta
+  echo "rload 50"                 >> pa_{$code}.meta
+  echo "vpa $&vpa_value"          >> pa_{$code}.meta
+  echo "vdd $&vdd_value"          >> pa_{$code}.meta
+  echo "vcode $&vcode_value"      >> pa_{$code}.meta
+  print t_start                   >> pa_{$code}.meta
+  print t_stop                    >> pa_{$code}.meta
+  print vpeak                     >> pa_{$code}.meta
+  print junction_min              >> pa_{$code}.meta
+  if offcount > 0.5
+    print offvgs_max              >> pa_{$code}.meta
+  else
+    echo "offvgs_max none"        >> pa_{$code}.meta
+  end
+  destroy all
+end
+.endc
+
+.end

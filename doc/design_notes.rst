@@ -1,0 +1,133 @@
+=========================
+alnico-swing design notes
+=========================
+
+1. Design failures
+==================
+
+Each failure met during design is listed with its cause and its fix.
+Figures name the run that gave them. Exploration runs used the kit's
+transistors for the switch with an ideal gate drive and ideal series
+capacitors, and were not kept.
+
+1.1 Drain below ground over most of the reactance range
+-------------------------------------------------------
+
+A 2000 um switch with an ideal drive and a swept series capacitor (tt,
+VPA 1.5 V, exploration run) held zero-voltage switching only near
+X = 28 ohm. Above it the drain fell to -0.4 to -0.7 V every cycle and the
+drain junction conducted. The cause was too little shunt capacitance: the
+switch's off-state drain capacitance is 0.79 pF at 0 V and 0.60 pF at
+1.5 V, against the 0.98 pF of the design set. With 0.35 pF more at the
+drain the same sweep switched at zero voltage from X = 15 to 83 ohm, with
+72 to 73 % drain efficiency. The fix is a wider switch, 2800 um, whose
+own drain capacitance is the shunt element, as the technique requires.
+
+1.2 Drain peak when the carrier stops
+-------------------------------------
+
+With a 45 nH choke the drain rang to 7.99 V at VPA 1.8 V (tt, one code,
+fixed series capacitor) after the clock stopped low, against 5.78 V while
+the carrier ran. The choke current that the next turn-on would have taken
+charges the drain capacitance instead. A 30 nH choke gave 7.39 V and
+22 nH gave 6.98 V, at 67 % and 64 % efficiency. The choke is 25 nH
+(4.5 R), and every pa run stops the clock and keeps the ring-down in the
+peak drain voltage.
+
+1.3 Phase slope against the scaled load angle
+---------------------------------------------
+
+design/classe.tcl models the phase as the load angle scaled to the slope
+that the reference gives for continuous class E, and so puts the steepest
+phase slope at the low end of X. The swept exploration runs show the
+opposite: with the 1.05 pF shunt capacitance the phase moves 0.45 deg/ohm
+near X = 5 ohm and 0.75 deg/ohm near X = 50 ohm, while the power falls
+from 15.6 to 13.2 dBm. A binary bank has its largest reactance steps at
+its lowest capacitance, which is the low-X end, so the two effects partly
+cancel. The bank was therefore placed from the transistor sweep, with X
+from about 5 to 50 ohm, and the script's choice is kept as the ideal
+reference.
+
+1.4 Ring-down at the low codes
+------------------------------
+
+With the first whole circuit (25 nH choke, 18 nH series coil, pa at tt
+with VPA 1.8 V) the drain peak after the clock stops reached 9.14 V at
+code 0 and fell to 6.9 V at the top codes, while the running peak at
+code 0 was only 5.32 V. The low codes carry the most load current, and
+the series coil and the choke both discharge into the drain capacitance
+when the turn-on is missed. Single-code runs at code 0 (tt, VPA 1.8 V)
+gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choke
+     - Series coil
+     - Running peak
+     - Peak after stop
+     - Drain efficiency
+   * - 25 nH
+     - 18 nH
+     - 5.32 V
+     - 9.11 V
+     - 60 %
+   * - 25 nH
+     - 20.5 nH
+     - 6.41 V
+     - 8.99 V
+     -
+   * - 18 nH
+     - 20.5 nH
+     - 6.76 V
+     - 8.27 V
+     -
+   * - 15 nH
+     - 20.5 nH
+     - 6.98 V
+     - 7.88 V
+     -
+   * - 12 nH
+     - 18 nH
+     - 5.99 V
+     - 7.02 V
+     - 53 %
+
+A 12 nH choke also put the running peak at code 15 to 8.03 V and its
+efficiency to 40 %, so a smaller choke trades one overstress for another
+and costs the efficiency rows. The choke stays at 25 nH and the vpeak
+row is listed in signoff/pending with these records. A drain clamp that
+only acts after a missed turn-on is the remaining fix, and it is not
+built yet.
+
+1.5 Series resistance of the well diodes
+----------------------------------------
+
+The kit's parasitic diode cards for the p-well to deep n-well and deep
+n-well to substrate junctions carry a series resistance of 9e-10 ohm
+over the area, which on a 10,000 um^2 well is a 1e13 S branch. In the AC
+bank bench it left about 2 mS of false conductance on the well node,
+which read as 3 to 4 ohm of bank loss and a few percent error in X. With
+those cards the first pa run at tt took 15 min 21 s for its two
+16-code runs. spice/bank_wells.spice therefore holds the two cards with
+every parameter of the kit, the corner parameters included, except rs.
+
+1.6 P-well pumping with the default reltol
+------------------------------------------
+
+With ngspice's default reltol of 1e-3 the isolated p-well drifted to
++1.6 V over a 1.5 us bank transient at ss_cold, code 0, and the bank
+junctions read 0.72 V forward-biased. A reltol of 1e-4 left 20 mV of
+drift, and 1e-6 agreed with it. The sign-off configuration sets
+reltol=1e-4 for every run.
+
+2. Simulation time
+==================
+
+One whole-circuit transient, one code of the pa bench over 100 carrier
+cycles and the ring-down (127 ns), takes about 6 s of CPU time at tt:
+``signoff sim signoff/alnico_swing.toml pa --corner tt`` ran its two
+16-code runs (VPA 1.5 V and 1.8 V) in 1 min 58 s, with 3 min 10 s of
+CPU time. The step bench (766 ns) takes about 25 s. A whole
+``signoff run`` of the configuration took 2 min 36 s on eight cores,
+with 13 min 35 s of CPU time, well inside the 30 minute aim.

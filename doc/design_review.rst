@@ -1,0 +1,127 @@
+======================================
+alnico-swing design review findings
+======================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in
+it, and again later from the plan and the specification alone. Each
+finding below was worked by hand arithmetic, not by simulation. The table
+gives the failing case, its severity, the fix or the reason for none, and
+the run or test that covers it. Bench runs are named as
+``signoff sim signoff/alnico_swing.toml BENCH --corner CORNER`` (short:
+BENCH at CORNER), and sign-off runs as ``signoff run`` of the same file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - DC feed of 1 to 2 R whose wL/Q resistance carries the DC. The
+       classic constants no longer hold, the feed loses about a third of
+       the DC power, and the drain rings to 8 to 12 V at key-up.
+     - serious
+     - The feed is a choke. Its Q of 8 is a parallel resistance Q wL and
+       its DC resistance is 1 ohm (bench/harness.spice). The choke is
+       25 nH (4.5 R) rather than 30 to 60 nH, see R11.
+     - pa at every corner: eff_typ, eff_min, pout_typ, pout_min, vpeak
+       (peak over the whole run, key-up included).
+   * - R2
+     - Bias resistors sized for a 2 to 8 ns time constant burn 7 to 28 %
+       of the VPA power at code 0.
+     - serious
+     - Every bias resistor is sized for a time constant of at least
+       100 ns counting its MIM group (spice/xbank.spice). Each code of the
+       pa bench starts from its own operating point. The 40 ns settling
+       stretch row is expected to be missed and is printed.
+     - pa: eff_typ, eff_min; step at tt: settle (stretch).
+   * - R3
+     - A v_lo divider within 0.1 mW (24 kohm Thevenin) is lifted by the
+       MSB's charge at a code change and the MSB stays off for up to
+       230 ns.
+     - serious
+     - v_lo has at most 2 kohm Thevenin resistance and at least 10 pF of
+       MIM. The pa bench no longer steps codes within one transient.
+     - step at tt; pa: phase_monotonic, phase_step.
+   * - R4
+     - The node between C_fix and the bank has no DC path.
+     - minor
+     - A loss-sized resistor to vss (spice/xbank.spice).
+     - Every pa and bank run completes its operating point.
+   * - R5
+     - Largest phase step at the low-X end of a bank judged in ohms.
+     - serious
+     - The bank is chosen in degrees. The transistor runs show the phase
+       slope rising with X (doc/design_notes.rst), so the bank's large low-code
+       reactance steps fall where the phase moves least.
+     - pa at every corner: phase_step; tests/classe.test on the reported
+       worst step.
+   * - R6
+     - The MIM corner shifts the reactance window by a third of its range.
+     - serious
+     - The bank is sized at both MIM corners and the nominal span aims at
+       about 28 degrees. The whole circuit gives 26.1 to 30.6 degrees of
+       span and at most 3.47 degrees a step over the four corners.
+     - pa at ss_hot, ss_cold, ff_cold: phase_span, phase_step.
+   * - R7
+     - Bank junctions at VPA 1.8 V with a 3.0 V code rail.
+     - serious
+     - ss_cold runs VPA 1.8 V with vcode 3.0 V in every row. One shared
+       isolated p-well, the deep n-well fed through its own resistor. The
+       pa bench prints the least junction reverse bias and the highest
+       off-switch Vgs for each code.
+     - pa at ss_cold: bank_junction_bias, bank_off_vgs (the project's
+       own rows).
+   * - R8
+     - Clock stuck high at start-up.
+     - minor
+     - The chain holds the switch off for an idle-low clock, and every pa
+       run starts with the clock low. The datasheet states the stuck-high
+       current.
+     - pa: vpeak over the whole run.
+   * - R9
+     - The loss budget did not add up.
+     - minor
+     - The budget was recomputed. Efficiency is now taken from the runs.
+     - pa at tt: eff_typ and the stretch row.
+   * - R10
+     - The CI time rested on an unmeasured transient.
+     - minor
+     - The time of one whole-circuit transient is measured and recorded
+       in doc/design_notes.rst.
+     - The first CI run, whose duration is recorded.
+   * - R11
+     - Stopping the carrier. The clock stops low, the next turn-on never
+       comes, and the choke current charges the drain capacitance. By
+       hand, about 5 VPA with a 60 nH choke.
+     - serious
+     - Confirmed by simulation: 8.0 V at VPA 1.8 V with a 45 nH choke,
+       9.18 V at code 0 with the 25 nH choke of the design. The pa bench
+       stops the clock after the DFT window and runs through the
+       ring-down, which counts in vpeak. Still open: a smaller choke
+       costs efficiency and raises the running peak, and a clamp is not
+       built. Listed in signoff/pending with three recorded attempts.
+     - pa at every corner with VPA 1.8 V: vpeak.
+   * - R12
+     - The bank's well junctions are in no netlist, so the p-well follows
+       the RF swing almost fully and the junction margin reads high.
+     - serious
+     - xbank brings the p-well and the deep n-well out as ports, and the
+       kit's parasitic well diodes (spice/bank_wells.spice) are connected
+       there in every bench. Their junctions count in the margin.
+     - pa at ss_cold: bank_junction_bias; bank.
+   * - R13
+     - Class-E load equations assume a sinusoidal load current and cannot
+       reach 1.5 degrees at a loaded Q of 2 to 3.
+     - serious
+     - Not built yet. The model must solve the network's periodic steady
+       state with its harmonics, the finite choke, the match, Ron,
+       voltage-dependent Cds and the switching instants from block runs.
+       Listed in signoff/pending with the model row.
+     - model bench (not built).

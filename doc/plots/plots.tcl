@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------
+# plots.tcl  Phase, power and efficiency plots from pa runs
+# ----------------------------------------------------------------------
+# Usage: tclsh doc/plots/plots.tcl RUN_FOLDER OUTPUT_FOLDER
+# RUN_FOLDER holds one folder a corner with the pa post script's log
+# (build/signoff/alnico_swing/spec/pa after a sign-off run). gnuplot
+# draws the PNG files, whose titles name the run.
+
+set corners {tt ss_hot ss_cold ff_cold}
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh plots.tcl RUN_FOLDER OUTPUT_FOLDER"
+    exit 1
+}
+lassign $argv run_folder output_folder
+if {[auto_execok gnuplot] eq ""} {
+    puts stderr "gnuplot is not installed"
+    exit 1
+}
+
+# ----------------------------------------------------------------------
+# Per-code table of each corner
+# ----------------------------------------------------------------------
+proc read_table {path} {
+    if {![file readable $path]} {
+        error "no pa post log at $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set rows {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 8 && [string is integer -strict [lindex $fields 0]]} {
+            lappend rows [lrange $fields 0 3]
+        }
+    }
+    if {[llength $rows] != 16} {
+        error "$path holds [llength $rows] code rows, not 16"
+    }
+    return $rows
+}
+
+set work [file join [pwd] build plots]
+file mkdir $work $output_folder
+foreach corner $corners {
+    set channel [open [file join $work $corner.dat] w]
+    foreach row [read_table [file join $run_folder $corner post.log]] {
+        puts $channel [join $row " "]
+    }
+    close $channel
+}
+
+# ----------------------------------------------------------------------
+# gnuplot
+# ----------------------------------------------------------------------
+set source "signoff run, schematic netlists"
+set script [file join $work plots.gp]
+set channel [open $script w]
+puts $channel "set terminal pngcairo size 900,380 font ',10'"
+puts $channel "set termoption noenhanced"
+puts $channel "set grid"
+puts $channel "set key outside right"
+puts $channel "set xlabel 'code'"
+puts $channel "set xrange \[0:15\]"
+foreach {name column label} {
+    phase   4 "phase against the clock (deg)"
+    power   2 "output power (dBm)"
+    efficiency 3 "drain efficiency (%)"
+} {
+    puts $channel "set output '[file join $output_folder $name.png]'"
+    puts $channel "set ylabel '$label'"
+    puts $channel "set title '$label over code ($source)'"
+    set parts {}
+    foreach corner $corners {
+        lappend parts "'[file join $work $corner.dat]' using 1:$column with linespoints title '$corner'"
+    }
+    puts $channel "plot [join $parts {, }]"
+}
+close $channel
+exec gnuplot $script
+puts "wrote phase.png, power.png and efficiency.png in $output_folder"

@@ -1,0 +1,49 @@
+* ----------------------------------------------------------------------
+* alnico_swing.spice  Top of the class-E core
+* ----------------------------------------------------------------------
+* The DC feed choke, the series coil and the match coil are off the
+* core. The supply VPA reaches the drain only through the choke. A
+* bench includes bank_wells.spice beside this file.
+
+
+.subckt alnico_swing clk code0 code1 code2 code3 drain xin xout rfout
++ vdrv vcode vss
+
+* ----------------------------------------------------------------------
+* Gate drive
+* ----------------------------------------------------------------------
+xfront clk drive vdrv vss drv_front
+xlast  drive gate vdrv vss drv_last
+
+* ----------------------------------------------------------------------
+* Switch
+* ----------------------------------------------------------------------
+xswitch drain gate vss pa_switch
+
+* ----------------------------------------------------------------------
+* Phase bank
+* ----------------------------------------------------------------------
+xbank xin xout code0 code1 code2 code3 vcode vss pwell dnwell xbank
+xwells pwell dnwell vss bank_wells
+
+* ----------------------------------------------------------------------
+* Match shunt capacitor
+* ----------------------------------------------------------------------
+* four 17.9 um units, 2.61 pF with the 4.17 nH coil takes 50 ohm to 32 ohm
+xmatch1 rfout vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+xmatch2 rfout vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+xmatch3 rfout vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+xmatch4 rfout vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+
+* ----------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------
+* Schematic estimates of routing to ground, dropped once a block is
+* drawn and extracted.
+cwire_drain drain vss 60f
+cwire_gate  gate  vss 40f
+cwire_drive drive vss 15f
+cwire_xin   xin   vss 30f
+cwire_xout  xout  vss 30f
+
+.ends alnico_swing

@@ -1,0 +1,110 @@
+* ----------------------------------------------------------------------
+* bank_wells.spice  Isolated p-well and deep n-well junctions
+* ----------------------------------------------------------------------
+* The p-well holds 15 switch units of 330 um (33 fingers of 10 um) and
+* one dummy, each about 38 x 12 um, on a 4 x 4 grid at 40 x 14 um with
+* taps between them. With a 3 um margin it is 166 x 62 um, and the deep
+* n-well reaches 2 um further on every side (170 x 66 um). The cards
+* take area in um^2 and perimeter in um, unscaled.
+*
+* The two cards are the kit's diode_pw2dn and diode_ps2dn without rs.
+* Leave rs out because the kit's value (9e-10 over the area) is a 1e13 S
+* branch on the well node, which leaves about 2 mS of false conductance
+* in the AC solution and several ohms of false bank loss.
+
+.subckt bank_wells pwell dnwell vss
+
+dpw pwell dnwell pw2dn area=10292 pj=456   $ p-well 166 x 62 um
+dnw vss   dnwell ps2dn area=11220 pj=472   $ deep n-well 170 x 66 um
+
+* ----------------------------------------------------------------------
+* P-well to deep n-well
+* ----------------------------------------------------------------------
+.model pw2dn d
++ level = 3
++ tlevc = 1
++ area  = 1e12
++ cj    = {sw_pw_dnw_cj*1e-12}
++ mj    = 0.33982
++ pb    = 0.58758
++ cjsw  = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
++ mjsw  = 0.23357
++ php   = 0.5348
++ cta   = 0.0016157
++ ctp   = 0.0008
++ tpb   = 0.0025003
++ tphp  = 0.001675
++ js    = 1.4693e-017
++ jsw   = 7.41e-018
++ n     = 1.0791
++ ik    = {2.08e-009/1e-12}
++ ikr   = {0/1e-12}
++ bv    = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
++ ibv   = 0.00106
++ trs   = 0
++ eg    = 1.17
++ xti   = 3.0
++ tref  = 30
++ tcv   = 0
++ gap1  = 0.000473
++ gap2  = 1110
++ ttt1  = 0
++ ttt2  = 0
++ tm1   = 0
++ tm2   = 0
++ lm    = 0
++ lp    = 0
++ wm    = 0
++ wp    = 0
++ xm    = 0
++ xoi   = 10000
++ xom   = 10000
++ xp    = 0
++ xw    = 0
+
+* ----------------------------------------------------------------------
+* Substrate to deep n-well
+* ----------------------------------------------------------------------
+.model ps2dn d
++ level = 3
++ tlevc = 1
++ area  = 1e12
++ cj    = {sw_dnw_sub_cj*1e-12}
++ mj    = 0.49
++ pb    = 0.5348
++ cjsw  = {8.1664e-010*1e-6*sw_func_dnw_sub_cj}
++ mjsw  = 0.20024
++ php   = 0.5348
++ cta   = 0.0016157
++ ctp   = 0.0008
++ tpb   = 0.0025003
++ tphp  = 0.001675
++ js    = 6.1049e-017
++ jsw   = 8.1115e-016
++ n     = 1.0791
++ ik    = {2.08e-009/1e-12}
++ ikr   = {0/1e-12}
++ bv    = {16.95/(1+0.2*(sw_func_dnw_sub_cj-1))}
++ ibv   = 0.00106
++ trs   = 0
++ eg    = 1.17
++ xti   = 1.0
++ tref  = 30
++ tcv   = 0
++ gap1  = 0.000473
++ gap2  = 1110
++ ttt1  = 0
++ ttt2  = 0
++ tm1   = 0
++ tm2   = 0
++ lm    = 0
++ lp    = 0
++ wm    = 0
++ wp    = 0
++ xm    = 0
++ xoi   = 10000
++ xom   = 10000
++ xp    = 0
++ xw    = 0
+
+.ends bank_wells

@@ -1,0 +1,771 @@
+# ----------------------------------------------------------------------
+# measure.test  Bench measurements against synthetic run folders
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root bench measure.tcl]
+
+set scratch_base [expr {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $scratch_base alnico-measure-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# ----------------------------------------------------------------------
+# Carrier and clock
+# ----------------------------------------------------------------------
+
+set f0     915e6
+set period [expr {1.0 / $f0}]
+set omega  [expr {2.0 * acos(-1.0) * $f0}]
+set edge   100e-12
+set swing  1.8
+
+# The clk trapezoid is symmetric about its high centre, so its
+# fundamental has phase -omega * clk_centre.
+set clk_centre [expr {$period / 4.0 + $edge / 2.0}]
+
+proc trapezoid {t rise low high} {
+    global period
+    set u [expr {fmod($t, $period)}]
+    set half [expr {$period / 2.0}]
+    if {$u < $rise} {
+        return [expr {$low + ($high - $low) * $u / $rise}]
+    }
+    if {$u < $half} {
+        return $high
+    }
+    if {$u < $half + $rise} {
+        return [expr {$high - ($high - $low) * ($u - $half) / $rise}]
+    }
+    return $low
+}
+
+proc corners {cycles rise} {
+    global period
+    set result {}
+    for {set cycle 0} {$cycle <= $cycles} {incr cycle} {
+        set start [expr {$cycle * $period}]
+        lappend result $start [expr {$start + $rise}] \
+            [expr {$start + $period / 2.0}] [expr {$start + $period / 2.0 + $rise}]
+    }
+    return $result
+}
+
+# Seeded random steps between half and one and a half times the mean
+proc sample_times {t_end step seed {extra {}}} {
+    expr {srand($seed)}
+    set times {0.0}
+    set t 0.0
+    while {$t < $t_end} {
+        set t [expr {min($t + $step * (0.5 + rand()), $t_end)}]
+        lappend times $t
+    }
+    foreach t $extra {
+        if {$t <= $t_end} {
+            lappend times $t
+        }
+    }
+    return [lsort -real -unique $times]
+}
+
+# ----------------------------------------------------------------------
+# Files and runs
+# ----------------------------------------------------------------------
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_table {path names columns} {
+    set lines [list [join $names " "]]
+    set count [llength [lindex $columns 0]]
+    for {set row 0} {$row < $count} {incr row} {
+        set values {}
+        foreach column $columns {
+            lappend values [format %.12e [lindex $column $row]]
+        }
+        lappend lines [join $values " "]
+    }
+    write_text $path [join $lines \n]\n
+}
+
+proc write_meta {path pairs} {
+    set lines {}
+    foreach {key value} $pairs {
+        lappend lines "$key $value"
+    }
+    write_text $path [join $lines \n]\n
+}
+
+proc fresh_dir {name} {
+    global scratch
+    set dir [file join $scratch $name]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+proc clone_dir {from name} {
+    global scratch
+    set dir [file join $scratch $name]
+    file delete -force $dir
+    file copy $from $dir
+    return $dir
+}
+
+proc rfout_wave {times amplitude phase_deg} {
+    global omega clk_centre
+    set phase [expr {$phase_deg * acos(-1.0) / 180.0}]
+    set result {}
+    foreach t $times {
+        lappend result [expr {$amplitude * cos($omega * ($t - $clk_centre) + $phase)}]
+    }
+    return $result
+}
+
+set pa_defaults {
+    vpa 1.5 vdd 1.8 vcode 3.3 rload 50.0
+    ipa 0.05 idrv 0.01 icode 1e-4
+    start_cycle 2.3 cycles 20 data_cycles 24 per_cycle 48 seed 11
+    order {time clk rfout ipa idrv icode}
+}
+
+# Run folder for the pa bench, rfout at the given phase per code
+proc make_pa_run {name phases amplitudes args} {
+    global pa_defaults period edge swing f0
+    set options [dict merge $pa_defaults $args]
+    dict with options {}
+    set dir [fresh_dir $name]
+
+    set t_end [expr {$data_cycles * $period}]
+    set times [sample_times $t_end [expr {$period / $per_cycle}] $seed [corners $data_cycles $edge]]
+    set clk {}
+    foreach t $times {
+        lappend clk [trapezoid $t $edge 0.0 $swing]
+    }
+    set count [llength $times]
+    set supplies [dict create \
+        ipa   [lrepeat $count $ipa] \
+        idrv  [lrepeat $count $idrv] \
+        icode [lrepeat $count $icode]]
+
+    set t_start [expr {$start_cycle * $period}]
+    set t_stop [expr {$t_start + $cycles * $period}]
+    for {set code 0} {$code < 16} {incr code} {
+        set signals [dict merge $supplies [dict create time $times clk $clk \
+            rfout [rfout_wave $times [lindex $amplitudes $code] [lindex $phases $code]]]]
+        set columns {}
+        foreach column $order {
+            lappend columns [dict get $signals $column]
+        }
+        write_table [file join $dir pa_$code.dat] $order $columns
+        write_meta [file join $dir pa_$code.meta] [list \
+            code $code f0 $f0 t_start $t_start t_stop $t_stop \
+            vpa $vpa vdd $vdd vcode $vcode rload $rload \
+            vpeak [expr {4.5 + 0.01 * $code}] junction_min [expr {1.2 - 0.01 * $code}] \
+            offvgs_max [expr {0.1 + 0.001 * $code}]]
+    }
+    return $dir
+}
+
+proc replace_meta {path key value} {
+    set lines {}
+    foreach line [split [string trimright [read_text $path]] \n] {
+        if {[lindex $line 0] eq $key} {
+            if {$value ne ""} {
+                lappend lines "$key $value"
+            }
+        } else {
+            lappend lines $line
+        }
+    }
+    write_text $path [join $lines \n]\n
+}
+
+# Run a post script from the project root with SIGNOFF_DIR in its
+# environment. An empty dir leaves the variable unset.
+proc run_post {script dir} {
+    global scratch
+    set saved [array get ::env SIGNOFF_DIR]
+    if {$dir eq ""} {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+    } else {
+        set ::env(SIGNOFF_DIR) $dir
+    }
+    set error_path [file join $scratch stderr.txt]
+    set status [catch {exec [info nameofexecutable] [file join bench $script] 2> $error_path} output options]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+
+    set code 0
+    if {$status} {
+        set code -1
+        set error_code [dict get $options -errorcode]
+        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
+            set code [lindex $error_code 2]
+        }
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [dict create code $code out $output err [string trim [read_text $error_path]]]
+}
+
+# Figures printed as name = number, each name with its values in order
+proc figures {output} {
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict lappend result $name $value
+        }
+    }
+    return $result
+}
+
+proc figure {output name {index 0}} {
+    set values [dict get [figures $output] $name]
+    return [lindex $values $index]
+}
+
+# Lines that hold an equals sign but are not a known figure
+proc stray_lines {output names} {
+    set stray {}
+    foreach line [split $output \n] {
+        if {[string first = $line] < 0} {
+            continue
+        }
+        if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]
+                || $name ni $names || ![string is double -strict $value]} {
+            lappend stray $line
+        }
+    }
+    return $stray
+}
+
+proc within {value expected tolerance} {
+    if {[string is double -strict $value] && abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, expected $expected within $tolerance"
+}
+
+proc failed {run text} {
+    if {[dict get $run code] == 0} {
+        return "exit status 0"
+    }
+    if {[string first $text [dict get $run err]] < 0} {
+        return "stderr lacks '$text': [dict get $run err]"
+    }
+    if {[dict exists [figures [dict get $run out]] pout_dbm]} {
+        return "figures printed on a failed run"
+    }
+    return failed
+}
+
+proc dbm {watts} {
+    return [expr {10.0 * log10($watts * 1000.0)}]
+}
+
+proc cumulative {start steps} {
+    set values [list $start]
+    foreach step $steps {
+        lappend values [expr {[lindex $values end] + $step}]
+    }
+    return $values
+}
+
+set amplitudes {}
+for {set code 0} {$code < 16} {incr code} {
+    lappend amplitudes [expr {2.0 + 0.05 * $code}]
+}
+
+set pa_names {pout_dbm eff_pct vpeak_v junction_bias_v off_vgs_v phase_deg phase_span_deg
+    phase_step_min_deg phase_step_max_deg pout_code8_dbm psupply_code8_mw}
+
+# ----------------------------------------------------------------------
+# Fundamental and mean
+# ----------------------------------------------------------------------
+
+set test_times [sample_times [expr {24 * $period}] [expr {$period / 48}] 7]
+set test_start [expr {1.71 * $period}]
+set test_stop  [expr {$test_start + 20 * $period}]
+
+proc wave {shape amplitude phase_deg {offset 0.0}} {
+    global test_times omega
+    set phase [expr {$phase_deg * acos(-1.0) / 180.0}]
+    set result {}
+    foreach t $test_times {
+        if {$shape eq "cos"} {
+            lappend result [expr {$offset + $amplitude * cos($omega * $t + $phase)}]
+        } else {
+            lappend result [expr {$offset + $amplitude * sin($omega * $t + $phase)}]
+        }
+    }
+    return $result
+}
+
+test fundamental-1 {sine of known amplitude and phase on a random grid} -body {
+    lassign [measure::fundamental $test_times [wave cos 1.3 37.0] $f0 $test_start $test_stop] \
+        magnitude phase
+    list [within $magnitude 1.3 [expr {0.002 * 1.3}]] [within $phase 37.0 0.1]
+} -result {ok ok}
+
+test fundamental-2 {negative phase comes back negative} -body {
+    lassign [measure::fundamental $test_times [wave cos 0.7 -123.0] $f0 $test_start $test_stop] \
+        magnitude phase
+    list [within $magnitude 0.7 [expr {0.002 * 0.7}]] [within $phase -123.0 0.1]
+} -result {ok ok}
+
+test fundamental-3 {sine lags cosine by 90 degrees} -body {
+    set cosine [lindex [measure::fundamental $test_times [wave cos 1.0 0.0] $f0 $test_start $test_stop] 1]
+    set sine [lindex [measure::fundamental $test_times [wave sin 1.0 0.0] $f0 $test_start $test_stop] 1]
+    within [measure::wrap_deg [expr {$sine - $cosine}]] -90.0 0.1
+} -result ok
+
+test fundamental-4 {square wave fundamental is 4/pi of its amplitude} -body {
+    set times [sample_times [expr {24 * $period}] [expr {$period / 48}] 5 [corners 24 1e-15]]
+    set square {}
+    foreach t $times {
+        lappend square [trapezoid $t 1e-15 -0.75 0.75]
+    }
+    set magnitude [lindex [measure::fundamental $times $square $f0 $test_start $test_stop] 0]
+    set expected [expr {4.0 / acos(-1.0) * 0.75}]
+    within $magnitude $expected [expr {0.002 * $expected}]
+} -result ok
+
+test fundamental-5 {DC offset leaves the fundamental in place} -body {
+    lassign [measure::fundamental $test_times [wave cos 1.0 20.0] $f0 $test_start $test_stop] m0 p0
+    lassign [measure::fundamental $test_times [wave cos 1.0 20.0 5.0] $f0 $test_start $test_stop] m1 p1
+    list [within $m1 $m0 0.001] [within $p1 $p0 0.05]
+} -result {ok ok}
+
+test fundamental-6 {window beyond the data is refused} -body {
+    measure::fundamental $test_times [wave cos 1.0 0.0] $f0 $test_start [expr {30 * $period}]
+} -returnCodes error -match glob -result {*outside the data*}
+
+test fundamental-7 {fewer than 32 samples a cycle is refused} -body {
+    set times [sample_times [expr {24 * $period}] [expr {$period / 24}] 3]
+    set values [lrepeat [llength $times] 1.0]
+    measure::fundamental $times $values $f0 $test_start $test_stop
+} -returnCodes error -match glob -result {*fewer than 32 a cycle*}
+
+test mean-1 {mean of a ramp over a window with interpolated ends} -body {
+    set start [expr {3.37 * $period}]
+    set stop [expr {11.81 * $period}]
+    set value [measure::mean $test_times [lmap t $test_times {expr {2.0 * $t / $period - 1.0}}] $start $stop]
+    within $value [expr {($start + $stop) / $period - 1.0}] 1e-9
+} -result ok
+
+test mean-2 {mean of an offset sine is its offset} -body {
+    within [measure::mean $test_times [wave cos 1.0 20.0 5.0] $test_start $test_stop] 5.0 1e-3
+} -result ok
+
+# ----------------------------------------------------------------------
+# Phase steps and levels
+# ----------------------------------------------------------------------
+
+test unwrap-1 {unwrap across 180 degrees} -body {
+    measure::unwrap_deg {170.0 -178.0 -170.0 175.0}
+} -result {170.0 182.0 190.0 175.0}
+
+test wrap-1 {wrap keeps 180 and moves -180} -body {
+    list [measure::wrap_deg 180.0] [measure::wrap_deg -180.0] [measure::wrap_deg 541.0] [measure::wrap_deg -190.0]
+} -result {180.0 180.0 -179.0 170.0}
+
+test steps-1 {falling span gives steps signed along it} -body {
+    set steps [measure::span_steps {10.0 8.0 7.0 7.5 4.0}]
+    list [dict get $steps span] [dict get $steps step_min] [dict get $steps step_max]
+} -result {6.0 -0.5 3.5}
+
+test dbm-1 {one milliwatt is 0 dBm, 40 mW is 16.02 dBm} -body {
+    list [within [measure::dbm 1e-3] 0.0 1e-12] [within [measure::dbm 0.04] 16.0206 1e-4]
+} -result {ok ok}
+
+test dbm-2 {zero power has no level} -body {
+    measure::dbm 0.0
+} -returnCodes error -match glob -result {*no level*}
+
+test number-1 {octal-looking and word values are refused} -body {
+    list [catch {measure::number 012 key}] [catch {measure::number 1.5V key}] \
+        [catch {measure::number nan key}] [catch {measure::number 1e999 key}] [measure::number 9.15e8 key]
+} -result {1 1 1 1 915000000.0}
+
+# ----------------------------------------------------------------------
+# pa bench
+# ----------------------------------------------------------------------
+
+set rising_steps {1.0 3.0 1.5 2.5 2.0 1.0 3.0 2.0 2.0 1.5 2.5 1.0 3.0 2.0 2.0}
+set rising_phases [cumulative -12.0 $rising_steps]
+set pa_rising [make_pa_run pa_rising $rising_phases $amplitudes]
+set run [run_post pa_post.tcl $pa_rising]
+
+test pa-1 {rising run exits cleanly and prints only figures} -body {
+    list [dict get $run code] [dict get $run err] [stray_lines [dict get $run out] $pa_names]
+} -result {0 {} {}}
+
+test pa-2 {sixteen values of each per-code figure} -body {
+    set counts {}
+    foreach name {pout_dbm eff_pct vpeak_v junction_bias_v off_vgs_v phase_deg} {
+        lappend counts [llength [dict get [figures [dict get $run out]] $name]]
+    }
+    set counts
+} -result {16 16 16 16 16 16}
+
+test pa-3 {output power per code in dBm} -body {
+    set checks {}
+    foreach code {0 5 15} {
+        set amplitude [lindex $amplitudes $code]
+        lappend checks [within [figure [dict get $run out] pout_dbm $code] \
+            [dbm [expr {$amplitude ** 2 / 100.0}]] 0.01]
+    }
+    lappend checks [within [figure [dict get $run out] pout_code8_dbm] [dbm [expr {2.4 ** 2 / 100.0}]] 0.01]
+} -result {ok ok ok ok}
+
+test pa-4 {drain efficiency against the PA supply alone} -body {
+    set expected [expr {100.0 * 2.4 ** 2 / 100.0 / (1.5 * 0.05)}]
+    within [figure [dict get $run out] eff_pct 8] $expected [expr {0.003 * $expected}]
+} -result ok
+
+test pa-5 {supply power sums the three rails} -body {
+    within [figure [dict get $run out] psupply_code8_mw] [expr {1000.0 * (1.5 * 0.05 + 1.8 * 0.01 + 3.3 * 1e-4)}] 0.01
+} -result ok
+
+test pa-6 {stress figures come from the meta files in code order} -body {
+    set out [dict get $run out]
+    list [figure $out vpeak_v 3] [figure $out junction_bias_v 15] [figure $out off_vgs_v 7]
+} -result {4.53 1.05 0.107}
+
+test pa-7 {phase per code against clk} -body {
+    list [within [figure [dict get $run out] phase_deg 0] -12.0 0.05] \
+        [within [figure [dict get $run out] phase_deg 9] [lindex $rising_phases 9] 0.05]
+} -result {ok ok}
+
+test pa-8 {rising span and unequal steps} -body {
+    set out [dict get $run out]
+    list [within [figure $out phase_span_deg] 30.0 0.05] \
+        [within [figure $out phase_step_min_deg] 1.0 0.05] \
+        [within [figure $out phase_step_max_deg] 3.0 0.05]
+} -result {ok ok ok}
+
+test pa-9 {falling phases, same steps in reverse order, columns reordered} -body {
+    set steps [lmap step [lreverse $rising_steps] {expr {-$step}}]
+    set dir [make_pa_run pa_falling [cumulative 25.0 $steps] $amplitudes \
+        order {time icode rfout idrv clk ipa} seed 23]
+    set out [dict get [run_post pa_post.tcl $dir] out]
+    list [within [figure $out phase_span_deg] 30.0 0.05] \
+        [within [figure $out phase_step_min_deg] 1.0 0.05] \
+        [within [figure $out phase_step_max_deg] 3.0 0.05] \
+        [within [figure $out phase_deg 15] -5.0 0.05]
+} -result {ok ok ok ok}
+
+test pa-10 {non-monotonic rising step gives a negative minimum} -body {
+    set steps {2.0 2.0 2.0 -1.5 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0}
+    set dir [make_pa_run pa_kink [cumulative 0.0 $steps] $amplitudes]
+    set out [dict get [run_post pa_post.tcl $dir] out]
+    list [within [figure $out phase_span_deg] 26.5 0.05] \
+        [within [figure $out phase_step_min_deg] -1.5 0.05] \
+        [within [figure $out phase_step_max_deg] 2.0 0.05]
+} -result {ok ok ok}
+
+test pa-11 {non-monotonic falling step gives a negative minimum} -body {
+    set steps {-2.0 -2.0 -2.0 -2.0 -2.0 -2.0 -2.0 -2.0 -2.0 -2.0 -2.0 0.5 -2.0 -2.0 -2.0}
+    set dir [make_pa_run pa_kink_falling [cumulative 10.0 $steps] $amplitudes]
+    set out [dict get [run_post pa_post.tcl $dir] out]
+    list [within [figure $out phase_span_deg] 27.5 0.05] \
+        [within [figure $out phase_step_min_deg] -0.5 0.05] \
+        [within [figure $out phase_step_max_deg] 2.0 0.05]
+} -result {ok ok ok}
+
+test pa-12 {phases that cross 180 degrees are unwrapped} -body {
+    set dir [make_pa_run pa_wrap [cumulative 170.0 [lrepeat 15 3.0]] $amplitudes]
+    set out [dict get [run_post pa_post.tcl $dir] out]
+    list [within [figure $out phase_span_deg] 45.0 0.05] \
+        [within [figure $out phase_deg 15] 215.0 0.05] \
+        [within [figure $out phase_step_min_deg] 3.0 0.05]
+} -result {ok ok ok}
+
+# ----------------------------------------------------------------------
+# pa bench, broken inputs
+# ----------------------------------------------------------------------
+
+test pa-fail-1 {SIGNOFF_DIR unset} -body {
+    failed [run_post pa_post.tcl ""] SIGNOFF_DIR
+} -result failed
+
+test pa-fail-2 {SIGNOFF_DIR names no folder} -body {
+    failed [run_post pa_post.tcl [file join $scratch absent]] "not a folder"
+} -result failed
+
+test pa-fail-3 {missing code file} -body {
+    set dir [clone_dir $pa_rising pa_missing]
+    file delete [file join $dir pa_7.dat]
+    failed [run_post pa_post.tcl $dir] "pa_7.dat is missing"
+} -result failed
+
+test pa-fail-4 {word in a data row} -body {
+    set dir [clone_dir $pa_rising pa_word]
+    set path [file join $dir pa_4.dat]
+    set lines [split [read_text $path] \n]
+    lset lines 200 [lreplace [lindex $lines 200] 2 2 abc]
+    write_text $path [join $lines \n]
+    failed [run_post pa_post.tcl $dir] "line 201"
+} -result failed
+
+test pa-fail-5 {malformed number in a data row} -body {
+    set dir [clone_dir $pa_rising pa_malformed]
+    set path [file join $dir pa_4.dat]
+    set lines [split [read_text $path] \n]
+    lset lines 300 [lreplace [lindex $lines 300] 3 3 1.2.3]
+    write_text $path [join $lines \n]
+    failed [run_post pa_post.tcl $dir] "row 300 is not a number (1.2.3)"
+} -result failed
+
+test pa-fail-6 {short data row} -body {
+    set dir [clone_dir $pa_rising pa_short]
+    set path [file join $dir pa_2.dat]
+    set lines [split [read_text $path] \n]
+    lset lines 50 [lrange [lindex $lines 50] 0 4]
+    write_text $path [join $lines \n]
+    failed [run_post pa_post.tcl $dir] "line 51 has 5 values"
+} -result failed
+
+test pa-fail-7 {missing meta key} -body {
+    set dir [clone_dir $pa_rising pa_nokey]
+    replace_meta [file join $dir pa_5.meta] rload ""
+    failed [run_post pa_post.tcl $dir] "no key rload"
+} -result failed
+
+test pa-fail-8 {non-numeric meta value} -body {
+    set dir [clone_dir $pa_rising pa_badkey]
+    replace_meta [file join $dir pa_5.meta] vpa 1.5V
+    failed [run_post pa_post.tcl $dir] "vpa is not a number"
+} -result failed
+
+test pa-fail-9 {missing column} -body {
+    set dir [make_pa_run pa_nocolumn $rising_phases $amplitudes order {time clk rfout ipa idrv}]
+    failed [run_post pa_post.tcl $dir] "no column icode"
+} -result failed
+
+test pa-13 {all-on code gives no off-switch voltage} -body {
+    set dir [clone_dir $pa_rising pa_allon]
+    replace_meta [file join $dir pa_15.meta] offvgs_max none
+    set result [run_post pa_post.tcl $dir]
+    list [dict get $result code] [llength [dict get [figures [dict get $result out]] off_vgs_v]] \
+        [figure [dict get $result out] off_vgs_v 14]
+} -result {0 15 0.114}
+
+test pa-14 {meta lines written as key = value} -body {
+    set dir [clone_dir $pa_rising pa_equals]
+    set path [file join $dir pa_4.meta]
+    set text [string map {"vpeak " "vpeak = "} [read_text $path]]
+    write_text $path $text
+    set result [run_post pa_post.tcl $dir]
+    list [dict get $result code] [figure [dict get $result out] vpeak_v 4]
+} -result {0 4.54}
+
+test pa-fail-16 {no off-switch voltage at a code with switches off} -body {
+    set dir [clone_dir $pa_rising pa_offnone]
+    replace_meta [file join $dir pa_3.meta] offvgs_max none
+    failed [run_post pa_post.tcl $dir] "no off-switch voltage at code 3"
+} -result failed
+
+test pa-fail-17 {missing off-switch voltage} -body {
+    set dir [clone_dir $pa_rising pa_offmissing]
+    replace_meta [file join $dir pa_2.meta] offvgs_max ""
+    failed [run_post pa_post.tcl $dir] "no key offvgs_max"
+} -result failed
+
+test pa-fail-10 {window outside the data} -body {
+    set dir [clone_dir $pa_rising pa_outside]
+    set path [file join $dir pa_9.meta]
+    replace_meta $path t_start [expr {10 * $period}]
+    replace_meta $path t_stop [expr {30 * $period}]
+    failed [run_post pa_post.tcl $dir] "outside the data"
+} -result failed
+
+test pa-fail-11 {window of 19.5 cycles} -body {
+    set dir [clone_dir $pa_rising pa_partial]
+    set path [file join $dir pa_0.meta]
+    replace_meta $path t_stop [expr {(2.3 + 19.5) * $period}]
+    failed [run_post pa_post.tcl $dir] "not 20 whole cycles"
+} -result failed
+
+test pa-fail-12 {too few samples a cycle} -body {
+    set dir [make_pa_run pa_sparse $rising_phases $amplitudes per_cycle 20]
+    failed [run_post pa_post.tcl $dir] "fewer than 32 a cycle"
+} -result failed
+
+test pa-fail-13 {meta code out of place} -body {
+    set dir [clone_dir $pa_rising pa_code]
+    replace_meta [file join $dir pa_6.meta] code 7
+    failed [run_post pa_post.tcl $dir] "gives code 7"
+} -result failed
+
+test pa-fail-14 {dead clock} -body {
+    set dir [clone_dir $pa_rising pa_noclock]
+    set path [file join $dir pa_1.dat]
+    set lines [split [string trimright [read_text $path]] \n]
+    set rows [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        lappend rows [lreplace $line 1 1 0.9]
+    }
+    write_text $path [join $rows \n]\n
+    failed [run_post pa_post.tcl $dir] "clk has no fundamental"
+} -result failed
+
+test pa-fail-15 {idle PA supply leaves the efficiency undefined} -body {
+    set dir [make_pa_run pa_idle $rising_phases $amplitudes ipa 0.0]
+    failed [run_post pa_post.tcl $dir] "efficiency is undefined"
+} -result failed
+
+# ----------------------------------------------------------------------
+# bank bench
+# ----------------------------------------------------------------------
+
+proc make_bank {name reactances {skip ""}} {
+    global f0
+    set dir [fresh_dir $name]
+    set pairs [list f0 $f0]
+    for {set code 0} {$code < 16} {incr code} {
+        if {$code ne $skip} {
+            lappend pairs x_$code [lindex $reactances $code]
+        }
+        lappend pairs r_$code [expr {2.0 + 0.05 * $code}]
+    }
+    write_meta [file join $dir bank.meta] $pairs
+    return $dir
+}
+
+set bank_names {x_ohm r_ohm x_span_ohm x_step_min_ohm x_step_max_ohm q_min}
+
+test bank-1 {rising reactance} -body {
+    set run [run_post bank_post.tcl [make_bank bank_rising [cumulative 100.0 [lrepeat 15 10.0]]]]
+    set out [dict get $run out]
+    list [dict get $run code] [stray_lines $out $bank_names] \
+        [llength [dict get [figures $out] x_ohm]] [llength [dict get [figures $out] r_ohm]] \
+        [figure $out x_ohm 15] [figure $out r_ohm 15] \
+        [figure $out x_span_ohm] [figure $out x_step_min_ohm] [figure $out x_step_max_ohm] [figure $out q_min]
+} -result {0 {} 16 16 250 2.75 150 10 10 50}
+
+test bank-2 {falling reactance, unequal steps} -body {
+    set out [dict get [run_post bank_post.tcl [make_bank bank_falling \
+        [cumulative -20.0 {-5 -10 -5 -10 -5 -10 -5 -10 -5 -10 -5 -10 -5 -10 -5}]]] out]
+    list [figure $out x_span_ohm] [figure $out x_step_min_ohm] [figure $out x_step_max_ohm] \
+        [within [figure $out q_min] 10.0 1e-6]
+} -result {110 5 10 ok}
+
+test bank-3 {non-monotonic bank} -body {
+    set out [dict get [run_post bank_post.tcl [make_bank bank_kink \
+        [cumulative 100.0 {10 10 10 10 -4 10 10 10 10 10 10 10 10 10 10}]]] out]
+    list [figure $out x_span_ohm] [figure $out x_step_min_ohm] [figure $out x_step_max_ohm]
+} -result {136 -4 10}
+
+test bank-4 {missing code} -body {
+    failed [run_post bank_post.tcl [make_bank bank_missing [cumulative 100.0 [lrepeat 15 10.0]] 9]] "no key x_9"
+} -result failed
+
+test bank-5 {zero series resistance} -body {
+    set dir [make_bank bank_zero [cumulative 100.0 [lrepeat 15 10.0]]]
+    replace_meta [file join $dir bank.meta] r_4 0.0
+    failed [run_post bank_post.tcl $dir] "not a positive series resistance"
+} -result failed
+
+test bank-6 {missing bank file} -body {
+    failed [run_post bank_post.tcl [fresh_dir bank_empty]] "bank.meta is missing"
+} -result failed
+
+# ----------------------------------------------------------------------
+# step bench
+# ----------------------------------------------------------------------
+
+# rfout phase holds phase_before, then moves by change with time
+# constant tau from t_step on
+proc make_step {name phase_before change tau cycles_after {cycles_before 15.4}} {
+    global period edge swing omega clk_centre f0
+    set dir [fresh_dir $name]
+    set t_step [expr {$cycles_before * $period}]
+    set t_stop [expr {$t_step + $cycles_after * $period}]
+    set times [sample_times $t_stop [expr {$period / 64}] 31 [corners [expr {int($t_stop / $period) + 1}] $edge]]
+    set degree [expr {acos(-1.0) / 180.0}]
+    set clk {}
+    set rfout {}
+    foreach t $times {
+        lappend clk [trapezoid $t $edge 0.0 $swing]
+        set phase $phase_before
+        if {$t > $t_step} {
+            set phase [expr {$phase + $change * (1.0 - exp(-($t - $t_step) / $tau))}]
+        }
+        lappend rfout [expr {1.5 * cos($omega * ($t - $clk_centre) + $phase * $degree)}]
+    }
+    write_table [file join $dir step.dat] {time clk rfout} [list $times $clk $rfout]
+    write_meta [file join $dir step.meta] [list f0 $f0 t_step $t_step t_stop $t_stop]
+    return $dir
+}
+
+set step_names {settle_ns phase_before_deg phase_after_deg phase_change_deg}
+
+test step-1 {exponential settling of a rising step} -body {
+    set tau 5e-9
+    set run [run_post step_post.tcl [make_step step_rise 10.0 30.0 $tau 60]]
+    set out [dict get $run out]
+    list [dict get $run code] [stray_lines $out $step_names] \
+        [within [figure $out settle_ns] [expr {1e9 * $tau * log(30.0 / 2.0)}] [expr {1e9 * $period}]] \
+        [within [figure $out phase_before_deg] 10.0 0.1] \
+        [within [figure $out phase_after_deg] 40.0 0.1] \
+        [within [figure $out phase_change_deg] 30.0 0.1]
+} -result {0 {} ok ok ok ok}
+
+test step-2 {exponential settling of a falling step} -body {
+    set tau 8e-9
+    set out [dict get [run_post step_post.tcl [make_step step_fall -20.0 -25.0 $tau 70]] out]
+    list [within [figure $out settle_ns] [expr {1e9 * $tau * log(25.0 / 2.0)}] [expr {1e9 * $period}]] \
+        [within [figure $out phase_change_deg] -25.0 0.1]
+} -result {ok ok}
+
+test step-3 {step inside the tolerance settles at once} -body {
+    set out [dict get [run_post step_post.tcl [make_step step_small 5.0 1.0 2e-9 30]] out]
+    list [figure $out settle_ns] [within [figure $out phase_change_deg] 1.0 0.1]
+} -result {0 ok}
+
+test step-4 {unsettled run prints the lower bound and says so} -body {
+    set run [run_post step_post.tcl [make_step step_slow 0.0 60.0 50e-9 36]]
+    set out [dict get $run out]
+    list [dict get $run code] [within [figure $out settle_ns] [expr {36e9 * $period}] 1e-3] \
+        [string match "*did not settle*" $out] [stray_lines $out $step_names]
+} -result {0 ok 1 {}}
+
+test step-fail-1 {fewer than 10 cycles before the step} -body {
+    failed [run_post step_post.tcl [make_step step_early 0.0 30.0 5e-9 30 6.0]] "outside the data"
+} -result failed
+
+test step-fail-2 {fewer than 10 cycles after the step} -body {
+    failed [run_post step_post.tcl [make_step step_late 0.0 30.0 5e-9 8]] "the final phase needs 10"
+} -result failed
+
+test step-fail-3 {missing t_step} -body {
+    set dir [make_step step_nokey 0.0 30.0 5e-9 20]
+    replace_meta [file join $dir step.meta] t_step ""
+    failed [run_post step_post.tcl $dir] "no key t_step"
+} -result failed
+
+test step-fail-4 {SIGNOFF_DIR unset} -body {
+    failed [run_post step_post.tcl ""] SIGNOFF_DIR
+} -result failed
+
+# ----------------------------------------------------------------------
+# Cleanup
+# ----------------------------------------------------------------------
+
+file delete -force $scratch
+cleanupTests
