@@ -130,4 +130,7 @@ cycles and the ring-down (127 ns), takes about 6 s of CPU time at tt:
 16-code runs (VPA 1.5 V and 1.8 V) in 1 min 58 s, with 3 min 10 s of
 CPU time. The step bench (766 ns) takes about 25 s. A whole
 ``signoff run`` of the configuration took 2 min 36 s on eight cores,
-with 13 min 35 s of CPU time, well inside the 30 minute aim.
+with 13 min 35 s of CPU time. The whole CI script (.ci/run, tests and
+sign-off) took 155 s on a clean clone with eight cores, with 14 min 36 s
+of CPU time, well inside the 30 minute aim. On two cores the CPU time
+bounds it near 8 minutes.
