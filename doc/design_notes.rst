@@ -56,8 +56,8 @@ with VPA 1.8 V) the drain peak after the clock stops reached 9.14 V at
 code 0 and fell to 6.9 V at the top codes, while the running peak at
 code 0 was only 5.32 V. The low codes carry the most load current, and
 the series coil and the choke both discharge into the drain capacitance
-when the turn-on is missed. Single-code runs at code 0 (tt, VPA 1.8 V)
-gave the following.
+when the turn-on is missed. Single-code scratch runs of the whole
+circuit at code 0 (tt, VPA 1.8 V, not kept) gave the following.
 
 .. list-table::
    :header-rows: 1

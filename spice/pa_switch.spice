@@ -6,10 +6,6 @@
 
 .subckt pa_switch drain gate vss
 
-* W sets the off-state drain capacitance near 1 pF, the shunt C for
-* 32 ohm at 915 MHz, and gives about 1.4 ohm on-resistance at 1.8 V drive
-xswitch drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5
-+ w=2800 l=0.5 nf=280
-+ ad=854 as=860 pd=2971 ps=2992
+xswitch drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2800 l=0.5 nf=280 ad=854 as=860 pd=2971 ps=2992   $ off-state drain C near 1 pF, the shunt C for 32 ohm at 915 MHz
 
 .ends pa_switch

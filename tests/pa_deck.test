@@ -1,0 +1,158 @@
+# ----------------------------------------------------------------------
+# pa_deck.test  Stress measurements of the pa deck's control block
+# ----------------------------------------------------------------------
+# The control block of bench/pa.sp runs in ngspice around a stand-in
+# core whose drain, well and bank nodes are known waveforms, so every
+# figure it writes to the meta files has a known answer.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set temporary /tmp
+if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+    set temporary $::env(TMPDIR)
+}
+set scratch [file join $temporary pa_deck_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# ----------------------------------------------------------------------
+# Stand-in decks
+# ----------------------------------------------------------------------
+proc control_block {} {
+    set channel [open [file join $::root bench pa.sp]]
+    set text [read $channel]
+    close $channel
+    set start [string first .control $text]
+    set end [string first .endc $text]
+    if {$start < 0 || $end < $start} {
+        error "bench/pa.sp has no control block"
+    }
+    return [string range $text $start [expr {$end + 4}]]
+}
+
+# One flat pulse of a node to a level at a time, else its base level
+proc pulse {name base level time} {
+    return "v$name $name 0 pwl(0 $base [expr {$time - 0.1}]n $base ${time}n $level [expr {$time + 0.1}]n $base)"
+}
+
+# dips: sa0..sa3 lowest values; peaks: g0..g3 highest values
+proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""}} {
+    set lines {}
+    lappend lines "pa deck measurement check" ".param code = 0" ".param vcode = 3.3"
+    lappend lines "vpa_supply vpa 0 1.5" "rpa vpa 0 15" "vdrv_supply vdrv 0 1.8" "rdrv vdrv 0 90"
+    lappend lines "vcode_supply vcodes 0 3.3" "rcodes vcodes 0 1k"
+    foreach bit {0 1 2 3} {
+        lappend lines "vcode$bit codesrc$bit 0 0"
+    }
+    lappend lines "vclock clksrc 0 sin(0.9 0.9 915e6)" "vrf rfout 0 sin(0 2 915e6)"
+
+    # running peak 5 V, ring-down peak 7.7 V after the clock stops
+    lappend lines "vdrain drain 0 pwl(0 1.5 49.9n 1.5 50n 5 50.1n 1.5 114.9n 1.5 115n 7.7 115.1n 1.5)"
+    lappend lines "xcore alnico_swing" ".subckt fakebank"
+    foreach bit {0 1 2 3} {
+        if {"sa$bit" ne $omit} {
+            lappend lines [pulse sa$bit 3.3 [lindex $dips $bit] 50]
+        }
+        lappend lines "vsb$bit sb$bit 0 3.3"
+        lappend lines [pulse g$bit 0 [lindex $peaks $bit] 60]
+    }
+    lappend lines ".ends" ".subckt alnico_swing" "xbank fakebank" "vpwell pwell 0 0"
+    lappend lines [pulse dnwell 3.3 $dnwell_dip 80]
+    lappend lines ".ends"
+    return "[join $lines \n]\n[control_block]\n.end\n"
+}
+
+proc cd_run {name deck} {
+    set here [pwd]
+    cd $::scratch
+    file mkdir $name
+    cd $name
+    set channel [open run.sp w]
+    puts -nonewline $channel $deck
+    close $channel
+    catch {exec ngspice -b run.sp >& run.log}
+    set channel [open run.log]
+    set log [read $channel]
+    close $channel
+    cd $here
+    return $log
+}
+
+proc meta {name code key} {
+    set channel [open [file join $::scratch $name pa_$code.meta]]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {[^\s=]+} $line]
+        if {[lindex $fields 0] eq $key} {
+            return [lindex $fields 1]
+        }
+    }
+    error "pa_$code.meta of $name has no $key"
+}
+
+proc near {value expected} {
+    if {[string is double -strict $value] && abs($value - $expected) < 1e-6} {
+        return ok
+    }
+    return "$value, expected $expected"
+}
+
+if {[auto_execok ngspice] eq ""} {
+    puts stderr "ngspice is not installed"
+    exit 1
+}
+
+set log_rising  [cd_run rising  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8}]]
+set log_falling [cd_run falling [stand_in {0.8 0.7 0.6 0.5} {3.8 3.7 3.6 3.5}]]
+set log_dnwell  [cd_run dnwell  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 0.25]]
+set log_missing [cd_run missing [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 sa2]]
+
+# ----------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------
+test deck-1 {clean runs give no ngspice error} -body {
+    list [regexp -nocase {error} $log_rising] [regexp -nocase {error} $log_falling]
+} -result {0 0}
+
+test deck-2 {DFT window is 20 whole cycles ending at the clock stop} -body {
+    set t_start [meta rising 5 t_start]
+    set t_stop [meta rising 5 t_stop]
+    list [near [expr {($t_stop - $t_start) * 915e6}] 20.0] [near [expr {$t_stop * 1e9}] [expr {1.0 + 100e9 / 915e6}]]
+} -result {ok ok}
+
+test deck-3 {peak drain voltage counts the ring-down after the stop} -body {
+    list [near [meta rising 0 vpeak] 7.7] [near [meta rising 15 vpeak] 7.7]
+} -result {ok ok}
+
+test deck-4 {least junction bias, lowest bit first and last} -body {
+    list [near [meta rising 3 junction_min] 0.5] [near [meta falling 3 junction_min] 0.5] \
+        [near [meta rising 12 junction_min] 0.5]
+} -result {ok ok ok}
+
+test deck-5 {deep n-well to substrate and to p-well count} -body {
+    near [meta dnwell 6 junction_min] 0.25
+} -result ok
+
+test deck-6 {off-switch Vgs only over the bits that are off, rising order} -body {
+    list [near [meta rising 0 offvgs_max] 0.5] [near [meta rising 8 offvgs_max] 0.4] \
+        [near [meta rising 14 offvgs_max] 0.2] [near [meta rising 7 offvgs_max] 0.5]
+} -result {ok ok ok ok}
+
+test deck-7 {off-switch Vgs, falling order} -body {
+    list [near [meta falling 0 offvgs_max] 0.5] [near [meta falling 1 offvgs_max] 0.4] \
+        [near [meta falling 14 offvgs_max] 0.5] [near [meta falling 8 offvgs_max] 0.5]
+} -result {ok ok ok ok}
+
+test deck-8 {all-on code writes no off-switch voltage} -body {
+    meta rising 15 offvgs_max
+} -result none
+
+test deck-9 {a missing bank node is an ngspice error} -body {
+    regexp {Error} $log_missing
+} -result 1
+
+file delete -force $scratch
+cleanupTests

@@ -83,6 +83,9 @@ runs):
     make check
 
 `make design` prints the ideal class-E design set of design/classe.tcl.
+`make stuck CORNER=tt` prints the PA supply current with the clock stuck
+high, and `make plots` redraws doc/plots from the last sign-off run
+(it needs gnuplot).
 
 ## 4. Sign-off
 
