@@ -10,7 +10,7 @@ alnico-swing step bench, code step from 7 to 8 under carrier
 * ----------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------
-.param cycles   = 800
+.param cycles   = 1200
 .param t_step   = 200n
 .param t_edge   = 100p
 
@@ -26,7 +26,7 @@ vcode3 codesrc3 0 pwl(0 0 {t_step} 0 {t_step+t_edge} {vcode})
 * print keeps twelve digits, echo only six
 set numdgt = 12
 let t_step = 200e-9
-let t_stop = 1e-9 + 700/915e6
+let t_stop = 1e-9 + 1100/915e6
 tran 10p $&t_stop 0 8p
 
 set wr_singlescale

@@ -7,13 +7,17 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval step {
     variable cycles_before 10
     variable cycles_final 10
+    variable cycles_steady 100
     variable tolerance_deg 2.0
+    variable steady_deg 0.5
 }
 
 proc step::main {} {
     variable cycles_before
     variable cycles_final
+    variable cycles_steady
     variable tolerance_deg
+    variable steady_deg
 
     set run [measure::signoff_dir]
     set meta_path [file join $run step.meta]
@@ -27,9 +31,9 @@ proc step::main {} {
     }
     set period [expr {1.0 / $f0}]
     set cycles_after [expr {int(floor(($t_stop - $t_step) * $f0 + 1e-6))}]
-    if {$cycles_after < $cycles_final} {
-        error [format "%s leaves %d whole carrier cycles after t_step, the final phase needs %d" \
-            $meta_path $cycles_after $cycles_final]
+    if {$cycles_after < $cycles_steady} {
+        error [format "%s leaves %d whole carrier cycles after t_step, the steady check needs %d" \
+            $meta_path $cycles_after $cycles_steady]
     }
 
     set table [measure::read_table $data_path {time clk rfout}]
@@ -61,8 +65,15 @@ proc step::main {} {
     set before [measure::average [lrange $phases 0 [expr {$cycles_before - 1}]]]
     set last [lrange $phases end-[expr {$cycles_final - 1}] end]
     set final [measure::average $last]
-    set spread [expr {[tcl::mathfunc::max {*}$last] - [tcl::mathfunc::min {*}$last]}]
-    set settled [expr {$spread <= $tolerance_deg}]
+
+    # A slow drift keeps the last few cycles close together while the
+    # phase is still far from its final value, so the run counts as
+    # settled only if a longer tail stays within a quarter of the band.
+    set spread 0.0
+    foreach phase [lrange $phases end-[expr {$cycles_steady - 1}] end] {
+        set spread [expr {max($spread, abs($phase - $final))}]
+    }
+    set settled [expr {$spread <= $steady_deg}]
 
     if {$settled} {
         set settle 0.0
@@ -94,8 +105,8 @@ proc step::main {} {
         incr cycle
     }
     if {!$settled} {
-        puts [format "phase did not settle: the last %d cycles spread over %.3f deg,\
-            settle_ns is the run length after t_step, a lower bound" $cycles_final $spread]
+        puts [format "phase did not settle: the last %d cycles lie up to %.3f deg from the final\
+            phase, settle_ns is the run length after t_step, a lower bound" $cycles_steady $spread]
     }
 
     foreach {name value} $figures {

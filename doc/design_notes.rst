@@ -121,6 +121,27 @@ junctions read 0.72 V forward-biased. A reltol of 1e-4 left 20 mV of
 drift, and 1e-6 agreed with it. The sign-off configuration sets
 reltol=1e-4 for every run.
 
+1.7 Code step through a low code, and a false settled verdict
+-------------------------------------------------------------
+
+In the step bench (code 7 to 8) bits 0 to 2 turn off before bit 3
+turns on, because the bit switches follow their gate and level
+resistors with time constants of 150 to 300 ns. For about 200 ns the
+bank sits near code 0 and the phase swings towards the code 0 value, by
+15 degrees at tt (step at tt: 18.6 to 33.3 degrees and back to 16.6). It
+then takes 420 ns at tt and 533 ns at ss_cold to come within 2 degrees
+of its final value. A make-before-break order of the bits is not built.
+
+The first step post script took the mean of the last 10 cycles as the
+final phase and called the run settled if those cycles lay within
+2 degrees of each other. At ss_cold, with a 766 ns run, the phase was
+still falling by 1.6 degrees every 44 ns, yet the last 10 cycles passed
+that test, and the script reported a 0.19 degree change against the
+1.57 degrees between codes 7 and 8 in the pa bench. The script now
+requires the last 100 cycles to lie within 0.5 degrees of the final
+phase, and otherwise prints the run length as a lower bound. The step
+run was lengthened to 1.2 us, after which both corners settle.
+
 2. Simulation time
 ==================
 
@@ -128,7 +149,7 @@ One whole-circuit transient, one code of the pa bench over 100 carrier
 cycles and the ring-down (127 ns), takes about 6 s of CPU time at tt:
 ``signoff sim signoff/alnico_swing.toml pa --corner tt`` ran its two
 16-code runs (VPA 1.5 V and 1.8 V) in 1 min 58 s, with 3 min 10 s of
-CPU time. The step bench (766 ns) takes about 25 s. A whole
+CPU time. The step bench (1.2 us) takes about 40 s. A whole
 ``signoff run`` of the configuration took 2 min 36 s on eight cores,
 with 13 min 35 s of CPU time. The whole CI script (.ci/run, tests and
 sign-off) took 155 s on a clean clone with eight cores, with 14 min 36 s

@@ -48,6 +48,9 @@ BENCH at CORNER), and sign-off runs as ``signoff run`` of the same file.
      - serious
      - v_lo has at most 2 kohm Thevenin resistance and at least 10 pF of
        MIM. The pa bench no longer steps codes within one transient.
+       The step bench still shows bits 0 to 2 turning off before bit 3
+       turns on, a 15 degree excursion for about 200 ns
+       (doc/design_notes.rst, section 1.7).
      - step at tt; pa: phase_monotonic, phase_step.
    * - R4
      - The node between C_fix and the bank has no DC path.

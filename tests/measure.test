@@ -717,7 +717,7 @@ set step_names {settle_ns phase_before_deg phase_after_deg phase_change_deg}
 
 test step-1 {exponential settling of a rising step} -body {
     set tau 5e-9
-    set run [run_post step_post.tcl [make_step step_rise 10.0 30.0 $tau 60]]
+    set run [run_post step_post.tcl [make_step step_rise 10.0 30.0 $tau 160]]
     set out [dict get $run out]
     list [dict get $run code] [stray_lines $out $step_names] \
         [within [figure $out settle_ns] [expr {1e9 * $tau * log(30.0 / 2.0)}] [expr {1e9 * $period}]] \
@@ -728,33 +728,40 @@ test step-1 {exponential settling of a rising step} -body {
 
 test step-2 {exponential settling of a falling step} -body {
     set tau 8e-9
-    set out [dict get [run_post step_post.tcl [make_step step_fall -20.0 -25.0 $tau 70]] out]
+    set out [dict get [run_post step_post.tcl [make_step step_fall -20.0 -25.0 $tau 170]] out]
     list [within [figure $out settle_ns] [expr {1e9 * $tau * log(25.0 / 2.0)}] [expr {1e9 * $period}]] \
         [within [figure $out phase_change_deg] -25.0 0.1]
 } -result {ok ok}
 
 test step-3 {step inside the tolerance settles at once} -body {
-    set out [dict get [run_post step_post.tcl [make_step step_small 5.0 1.0 2e-9 30]] out]
+    set out [dict get [run_post step_post.tcl [make_step step_small 5.0 1.0 2e-9 110]] out]
     list [figure $out settle_ns] [within [figure $out phase_change_deg] 1.0 0.1]
 } -result {0 ok}
 
 test step-4 {unsettled run prints the lower bound and says so} -body {
-    set run [run_post step_post.tcl [make_step step_slow 0.0 60.0 50e-9 36]]
+    set run [run_post step_post.tcl [make_step step_slow 0.0 60.0 50e-9 120]]
     set out [dict get $run out]
-    list [dict get $run code] [within [figure $out settle_ns] [expr {36e9 * $period}] 1e-3] \
+    list [dict get $run code] [within [figure $out settle_ns] [expr {120e9 * $period}] 1e-3] \
         [string match "*did not settle*" $out] [stray_lines $out $step_names]
 } -result {0 ok 1 {}}
 
+test step-5 {slow drift with a quiet last few cycles is not settled} -body {
+    set run [run_post step_post.tcl [make_step step_drift 0.0 30.0 100e-9 150]]
+    set out [dict get $run out]
+    list [dict get $run code] [within [figure $out settle_ns] [expr {150e9 * $period}] 1e-3] \
+        [string match "*did not settle*" $out]
+} -result {0 ok 1}
+
 test step-fail-1 {fewer than 10 cycles before the step} -body {
-    failed [run_post step_post.tcl [make_step step_early 0.0 30.0 5e-9 30 6.0]] "outside the data"
+    failed [run_post step_post.tcl [make_step step_early 0.0 30.0 5e-9 120 6.0]] "outside the data"
 } -result failed
 
-test step-fail-2 {fewer than 10 cycles after the step} -body {
-    failed [run_post step_post.tcl [make_step step_late 0.0 30.0 5e-9 8]] "the final phase needs 10"
+test step-fail-2 {fewer than 100 cycles after the step} -body {
+    failed [run_post step_post.tcl [make_step step_late 0.0 30.0 5e-9 8]] "the steady check needs 100"
 } -result failed
 
 test step-fail-3 {missing t_step} -body {
-    set dir [make_step step_nokey 0.0 30.0 5e-9 20]
+    set dir [make_step step_nokey 0.0 30.0 5e-9 120]
     replace_meta [file join $dir step.meta] t_step ""
     failed [run_post step_post.tcl $dir] "no key t_step"
 } -result failed
