@@ -152,6 +152,6 @@ cycles and the ring-down (127 ns), takes about 6 s of CPU time at tt:
 CPU time. The step bench (1.2 us) takes about 40 s. A whole
 ``signoff run`` of the configuration took 2 min 36 s on eight cores,
 with 13 min 35 s of CPU time. The whole CI script (.ci/run, tests and
-sign-off) took 155 s on a clean clone with eight cores, with 14 min 36 s
+sign-off) took 172 s on a clean clone with eight cores, with 14 min 13 s
 of CPU time, well inside the 30 minute aim. On two cores the CPU time
 bounds it near 8 minutes.

@@ -97,7 +97,7 @@ BENCH at CORNER), and sign-off runs as ``signoff run`` of the same file.
      - The CI time rested on an unmeasured transient.
      - minor
      - The time of one whole-circuit transient is measured and recorded
-       in doc/design_notes.rst: about 6 s of CPU time, and 155 s for
+       in doc/design_notes.rst: about 6 s of CPU time, and 172 s for
        the whole CI script on eight cores.
      - The first CI run, whose duration is recorded.
    * - R11
