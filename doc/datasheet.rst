@@ -8,14 +8,15 @@ alnico-swing datasheet
 alnico-swing is a 915 MHz continuous class-E power amplifier core for
 the UHF RFID reader radio in SKY130. A chain of four 1.8 V inverters
 drives a 2800 um nfet_g5v0d10v5 switch, whose off-state drain
-capacitance of about 1 pF is the class-E shunt capacitor. The series
-load holds an 18 nH coil (off the core), a 20 pF MIM capacitor C_fix and
-a 4-bit binary-weighted MIM bank. The code steps the bank from 1.93 pF
-to 3.87 pF, so the series reactance X runs from about 5 to 50 ohm. The
-drain keeps switching near zero voltage over that range and the output
-phase moves by 26 to 31 degrees, while the power changes by about
-3 dB. A 4.17 nH coil (off the core) and the 2.61 pF MIM capacitor C_m
-take the 50 ohm load to 32 ohm.
+capacitance (1.38 pF at 1.5 V and 1.21 pF at 5 V, pa_switch alone at tt,
+schematic) is the class-E shunt capacitor. The series load holds an 18
+nH coil (off the core), a 20 pF MIM capacitor C_fix and a 4-bit binary-
+weighted MIM bank. The code steps the bank from 1.93 pF to 3.87 pF (90
+to 45 ohm, bench bank at tt), so the series reactance X runs from about
+5 to 50 ohm. The drain keeps switching near zero voltage over that range
+and the output phase moves by 26 to 31 degrees, while the power changes
+by about 3 dB. A 4.17 nH coil (off the core) and the 2.61 pF MIM
+capacitor C_m take the 50 ohm load to 32 ohm.
 
 The bank switches are thick-oxide nfets in one isolated p-well. Their
 gates, sources, drains, the p-well and the deep n-well are each fed

@@ -16,12 +16,19 @@ capacitors, and were not kept.
 A 2000 um switch with an ideal drive and a swept series capacitor (tt,
 VPA 1.5 V, exploration run) held zero-voltage switching only near
 X = 28 ohm. Above it the drain fell to -0.4 to -0.7 V every cycle and the
-drain junction conducted. The cause was too little shunt capacitance: the
-switch's off-state drain capacitance is 0.79 pF at 0 V and 0.60 pF at
-1.5 V, against the 0.98 pF of the design set. With 0.35 pF more at the
-drain the same sweep switched at zero voltage from X = 15 to 83 ohm, with
-72 to 73 % drain efficiency. The fix is a wider switch, 2800 um, whose
-own drain capacitance is the shunt element, as the technique requires.
+drain junction conducted. The cause was too little shunt capacitance: a
+1500 um trial of the switch had an off-state drain capacitance of
+0.79 pF at 0 V and 0.60 pF at 1.5 V (AC at 915 MHz, scratch run),
+against the 0.98 pF of the design set. With 0.35 pF more at the drain the
+2000 um sweep switched at zero voltage from X = 15 to 83 ohm, with 72 to
+73 % drain efficiency. The fix is a wider switch, 2800 um, whose own
+drain capacitance is the shunt element, as the technique requires. Its
+drain capacitance is 1.83 pF at 0 V, 1.38 pF at 1.5 V and 1.21 pF at
+5 V, and its on-resistance 1.41 ohm at a 1.8 V gate (tt, scratch AC and
+operating-point run of pa_switch alone). That is more than the classic
+0.98 pF, so the zero-voltage window sits at a lower X than the classic
+1.15 R, and the bank's X range of 5 to 50 ohm was placed on the whole
+circuit rather than on the classic set.
 
 1.2 Drain peak when the carrier stops
 -------------------------------------

@@ -6,6 +6,6 @@
 
 .subckt pa_switch drain gate vss
 
-xswitch drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2800 l=0.5 nf=280 ad=854 as=860 pd=2971 ps=2992   $ off-state drain C near 1 pF, the shunt C for 32 ohm at 915 MHz
+xswitch drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2800 l=0.5 nf=280 ad=854 as=860 pd=2971 ps=2992   $ 1.4 ohm on, off-state drain C 1.38 pF at 1.5 V is the whole shunt C
 
 .ends pa_switch

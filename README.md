@@ -60,7 +60,7 @@ hand-written SPICE subcircuit under spice/.
 | Block | Devices | Function |
 |---|---|---|
 | drv_front | nfet_01v8, pfet_01v8 | First three inverters of the tapered chain, from the 50 ohm clock |
-| drv_last | nfet_01v8, pfet_01v8 | Last inverter, drives the 4.5 pF switch gate |
+| drv_last | nfet_01v8, pfet_01v8 | Last inverter, drives the switch gate (about 4.5 pF, estimated) |
 | pa_switch | nfet_g5v0d10v5, 2800 um, L = 0.5 um | Class-E switch, its drain capacitance is the shunt element |
 | xbank | cap_mim_m3_1, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po | C_fix, 4-bit bank, bootstrapped switch bias, v_lo divider |
 | bank_wells | parasitic well diodes | Isolated p-well and deep n-well junctions of the bank |
