@@ -49,38 +49,79 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set wr_vecnames
   wrdata pa_{$code}.dat clk rfout ipa idrv icode
 
-  * bank junctions, reverse bias
+  * bank junctions, reverse bias, and body below source and drain
   let jmin = vecmin(v(xcore.dnwell) - v(xcore.pwell))
   let j = vecmin(v(xcore.dnwell))
   if j < jmin
     let jmin = j
   end
+  let vbsmin = 1e3
   foreach node sa0 sb0 sa1 sb1 sa2 sb2 sa3 sb3
     let j = vecmin(v(xcore.xbank.$node) - v(xcore.pwell))
     if j < jmin
       let jmin = j
     end
+    let j = vecmin(v(xcore.pwell) - v(xcore.xbank.$node))
+    if j < vbsmin
+      let vbsmin = j
+    end
   end
 
-  * off switches, gate against the lower of source and drain
+  * bank switches, gate against each channel end, on and off
   let c = $code
   let offvgs = -1e3
   let offcount = 0
+  let vgsmin = 1e3
+  let vgsmax = -1e3
   foreach bit 0 1 2 3
     let weight = 2^$bit
     let on = floor(c/weight) - 2*floor(c/(2*weight))
-    if on < 0.5
-      let offcount = offcount + 1
-      let g = vecmax(v(xcore.xbank.g{$bit}) - v(xcore.xbank.sa{$bit}))
-      if g > offvgs
-        let offvgs = g
+    foreach end sa sb
+      let vgs = v(xcore.xbank.g{$bit}) - v(xcore.xbank.{$end}{$bit})
+      if vecmin(vgs) < vgsmin
+        let vgsmin = vecmin(vgs)
       end
-      let g = vecmax(v(xcore.xbank.g{$bit}) - v(xcore.xbank.sb{$bit}))
-      if g > offvgs
-        let offvgs = g
+      if vecmax(vgs) > vgsmax
+        let vgsmax = vecmax(vgs)
+      end
+      if (on < 0.5) & (vecmax(vgs) > offvgs)
+        let offvgs = vecmax(vgs)
       end
     end
+    if on < 0.5
+      let offcount = offcount + 1
+    end
   end
+
+  * every MIM of the core, across its plates
+  let mimmax = vecmax(abs(v(xin) - v(xcore.xbank.xmid)))
+  let vmim = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.xbank.cmid)))
+  if vmim > mimmax
+    let mimmax = vmim
+  end
+  let vmim = vecmax(abs(v(xcore.xbank.cmid) - v(xout)))
+  if vmim > mimmax
+    let mimmax = vmim
+  end
+  foreach bit 0 1 2 3
+    let vmim = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.xbank.sa{$bit})))
+    if vmim > mimmax
+      let mimmax = vmim
+    end
+    let vmim = vecmax(abs(v(xcore.xbank.sb{$bit}) - v(xout)))
+    if vmim > mimmax
+      let mimmax = vmim
+    end
+  end
+  foreach node rfout xcore.xbank.vlo xcore.xbank.vhi
+    let vmim = vecmax(abs(v($node)))
+    if vmim > mimmax
+      let mimmax = vmim
+    end
+  end
+
+  * class-E switch gate against its grounded source
+  let swvgs = vecmax(abs(v(xcore.gate)))
 
   let vpeak = vecmax(v(drain))
   let junction_min = jmin
@@ -98,6 +139,16 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   print t_stop                    >> pa_{$code}.meta
   print vpeak                     >> pa_{$code}.meta
   print junction_min              >> pa_{$code}.meta
+  let bank_vgs_min = vgsmin
+  let bank_vgs_max = vgsmax
+  let bank_vbs_min = vbsmin
+  let mim_max = mimmax
+  let switch_vgs_max = swvgs
+  print bank_vgs_min              >> pa_{$code}.meta
+  print bank_vgs_max              >> pa_{$code}.meta
+  print bank_vbs_min              >> pa_{$code}.meta
+  print mim_max                   >> pa_{$code}.meta
+  print switch_vgs_max            >> pa_{$code}.meta
   if offcount > 0.5
     print offvgs_max              >> pa_{$code}.meta
   else

@@ -7,7 +7,8 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval pa {
     variable codes 16
     variable window_cycles 20
-    variable meta_keys {code f0 t_start t_stop vpa vdd vcode rload vpeak junction_min}
+    variable meta_keys {code f0 t_start t_stop vpa vdd vcode rload vpeak junction_min
+        bank_vgs_min bank_vgs_max bank_vbs_min mim_max switch_vgs_max}
     variable all_on 15
     variable columns {time clk rfout ipa idrv icode}
 }
@@ -89,6 +90,11 @@ proc pa::measure_code {run index} {
         eff_pct         [measure::finite [expr {100.0 * $pout / $p_vpa}] "code $index efficiency"] \
         vpeak_v         $vpeak \
         junction_bias_v $junction_min \
+        bank_vgs_min_v  $bank_vgs_min \
+        bank_vgs_max_v  $bank_vgs_max \
+        bank_vbs_min_v  $bank_vbs_min \
+        mim_max_v       $mim_max \
+        switch_vgs_max_v $switch_vgs_max \
         off_vgs_v       $offvgs_max \
         phase           [measure::wrap_deg [expr {$rf_phase - $clk_phase}]] \
         psupply_mw      [measure::finite [expr {1000.0 * ($vpa * $ipa + $vdd * $idrv + $vcode * $icode)}] \
@@ -115,7 +121,8 @@ proc pa::main {} {
 
     # Figures
     set figures {}
-    foreach name {pout_dbm eff_pct vpeak_v junction_bias_v off_vgs_v} {
+    foreach name {pout_dbm eff_pct vpeak_v junction_bias_v off_vgs_v
+            bank_vgs_min_v bank_vgs_max_v bank_vbs_min_v mim_max_v switch_vgs_max_v} {
         foreach result $results {
             if {[dict get $result $name] ne "none"} {
                 lappend figures $name [dict get $result $name]
@@ -138,18 +145,22 @@ proc pa::main {} {
 
     # Table of codes
     puts "pa bench, $codes codes, run folder $run"
-    puts [format "%4s %10s %9s %10s %8s %11s %10s %11s" \
-        code pout_dBm eff_pct phase_deg vpeak_V junction_V off_vgs_V psupply_mW]
+    puts [format "%4s %10s %9s %10s %8s %11s %10s %11s %9s %9s %9s %8s %8s" \
+        code pout_dBm eff_pct phase_deg vpeak_V junction_V off_vgs_V psupply_mW \
+        vgs_min_V vgs_max_V vbs_min_V mim_V sw_vgs_V]
     for {set code 0} {$code < $codes} {incr code} {
         set result [lindex $results $code]
         set off_vgs [dict get $result off_vgs_v]
         if {$off_vgs ne "none"} {
             set off_vgs [format %.4f $off_vgs]
         }
-        puts [format "%4d %10.4f %9.3f %10.4f %8.4f %11.4f %10s %11.4f" $code \
+        puts [format "%4d %10.4f %9.3f %10.4f %8.4f %11.4f %10s %11.4f %9.4f %9.4f %9.4f %8.4f %8.4f" $code \
             [dict get $result pout_dbm] [dict get $result eff_pct] [lindex $phases $code] \
             [dict get $result vpeak_v] [dict get $result junction_bias_v] \
-            $off_vgs [dict get $result psupply_mw]]
+            $off_vgs [dict get $result psupply_mw] \
+            [dict get $result bank_vgs_min_v] [dict get $result bank_vgs_max_v] \
+            [dict get $result bank_vbs_min_v] [dict get $result mim_max_v] \
+            [dict get $result switch_vgs_max_v]]
     }
 
     foreach {name value} $figures {

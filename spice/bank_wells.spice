@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------
 * bank_wells.spice  Isolated p-well and deep n-well junctions
 * ----------------------------------------------------------------------
-* The p-well holds 15 switch units of 330 um (33 fingers of 10 um) and
-* one dummy, each about 38 x 12 um, on a 4 x 4 grid at 40 x 14 um with
-* taps between them. With a 3 um margin it is 166 x 62 um, and the deep
-* n-well reaches 2 um further on every side (170 x 66 um). The cards
+* The p-well holds 15 switch units of 660 um (66 fingers of 10 um) and
+* one dummy, each about 75 x 12 um, on a 4 x 4 grid at 78 x 14 um with
+* taps between them. With a 3 um margin it is 318 x 62 um, and the deep
+* n-well reaches 2 um further on every side (322 x 66 um). The cards
 * take area in um^2 and perimeter in um, unscaled.
 *
 * The two cards are the kit's diode_pw2dn and diode_ps2dn without rs.
@@ -14,8 +14,8 @@
 
 .subckt bank_wells pwell dnwell vss
 
-dpw pwell dnwell pw2dn area=10292 pj=456   $ p-well 166 x 62 um
-dnw vss   dnwell ps2dn area=11220 pj=472   $ deep n-well 170 x 66 um
+dpw pwell dnwell pw2dn area=19716 pj=760   $ p-well 318 x 62 um
+dnw vss   dnwell ps2dn area=21252 pj=776   $ deep n-well 322 x 66 um
 
 * ----------------------------------------------------------------------
 * P-well to deep n-well

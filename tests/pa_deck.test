@@ -37,8 +37,11 @@ proc pulse {name base level time} {
     return "v$name $name 0 pwl(0 $base [expr {$time - 0.1}]n $base ${time}n $level [expr {$time + 0.1}]n $base)"
 }
 
-# dips: sa0..sa3 lowest values; peaks: g0..g3 highest values
-proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""}} {
+# dips: sa0..sa3 lowest values; peaks: g0..g3 highest values; crests:
+# sb0..sb3 highest values; extra: node and level pairs that replace a
+# flat node with a pulse at 90 ns; omit: a bank node left out
+proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} {extra {}}} {
+    set flat [dict create xin 0 xout 0 xmid 0 cmid 0 vlo 1.1 vhi 2.8 gate 0]
     set lines {}
     lappend lines "pa deck measurement check" ".param code = 0" ".param vcode = 3.3"
     lappend lines "vpa_supply vpa 0 1.5" "rpa vpa 0 15" "vdrv_supply vdrv 0 1.8" "rdrv vdrv 0 90"
@@ -50,18 +53,40 @@ proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""}} {
 
     # running peak 5 V, ring-down peak 7.7 V after the clock stops
     lappend lines "vdrain drain 0 pwl(0 1.5 49.9n 1.5 50n 5 50.1n 1.5 114.9n 1.5 115n 7.7 115.1n 1.5)"
+    foreach node {xin xout} {
+        lappend lines [stand_in_node $node $flat $extra]
+    }
     lappend lines "xcore alnico_swing" ".subckt fakebank"
     foreach bit {0 1 2 3} {
         if {"sa$bit" ne $omit} {
             lappend lines [pulse sa$bit 3.3 [lindex $dips $bit] 50]
         }
-        lappend lines "vsb$bit sb$bit 0 3.3"
+        if {[dict exists $extra sb$bit]} {
+            lappend lines [pulse sb$bit 3.3 [dict get $extra sb$bit] 90]
+        } else {
+            lappend lines [pulse sb$bit 3.3 [lindex $crests $bit] 70]
+        }
         lappend lines [pulse g$bit 0 [lindex $peaks $bit] 60]
+    }
+    foreach node {xmid cmid vlo vhi} {
+        if {$node ne $omit} {
+            lappend lines [stand_in_node $node $flat $extra]
+        }
     }
     lappend lines ".ends" ".subckt alnico_swing" "xbank fakebank" "vpwell pwell 0 0"
     lappend lines [pulse dnwell 3.3 $dnwell_dip 80]
+    lappend lines [stand_in_node gate $flat $extra]
     lappend lines ".ends"
     return "[join $lines \n]\n[control_block]\n.end\n"
+}
+
+# A flat node, or a pulse at 90 ns where extra names it
+proc stand_in_node {node flat extra} {
+    set base [dict get $flat $node]
+    if {[dict exists $extra $node]} {
+        return [pulse $node $base [dict get $extra $node] 90]
+    }
+    return "v$node $node 0 $base"
 }
 
 proc cd_run {name deck} {
@@ -109,6 +134,16 @@ set log_rising  [cd_run rising  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8}]]
 set log_falling [cd_run falling [stand_in {0.8 0.7 0.6 0.5} {3.8 3.7 3.6 3.5}]]
 set log_dnwell  [cd_run dnwell  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 0.25]]
 set log_missing [cd_run missing [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 sa2]]
+set log_midpoint [cd_run midpoint [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 cmid]]
+set log_crest_up   [cd_run crest_up   [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {4.0 4.1 4.2 4.3}]]
+set log_crest_down [cd_run crest_down [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {4.3 4.2 4.1 4.0}]]
+set log_mim_fix  [cd_run mim_fix  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {xin 4.7}]]
+set log_mim_bit  [cd_run mim_bit  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {sb2 4.4}]]
+set log_mim_vlo  [cd_run mim_vlo  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {vlo 4.2}]]
+set log_mim_base [cd_run mim_base [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {cmid -4.6}]]
+set log_mim_vhi  [cd_run mim_vhi  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {vhi 4.9}]]
+set log_gate_low [cd_run gate_low [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate -2.2}]]
+set log_gate_high [cd_run gate_high [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate 1.9}]]
 
 # ----------------------------------------------------------------------
 # Tests
@@ -153,6 +188,36 @@ test deck-8 {all-on code writes no off-switch voltage} -body {
 test deck-9 {a missing bank node is an ngspice error} -body {
     regexp {Error} $log_missing
 } -result 1
+
+test deck-10 {a missing base pair midpoint is an ngspice error} -body {
+    regexp {Error} $log_midpoint
+} -result 1
+
+test deck-11 {most negative gate against a channel end, crest in both orders} -body {
+    list [near [meta crest_up 0 bank_vgs_min] -4.3] [near [meta crest_down 0 bank_vgs_min] -4.3] \
+        [near [meta crest_up 15 bank_vgs_min] -4.3] [near [meta rising 9 bank_vgs_min] -3.3]
+} -result {ok ok ok ok}
+
+test deck-12 {highest gate against a channel end counts on switches too} -body {
+    list [near [meta rising 15 bank_vgs_max] 0.5] [near [meta falling 15 bank_vgs_max] 0.5] \
+        [near [meta rising 0 bank_vgs_max] 0.5]
+} -result {ok ok ok}
+
+test deck-13 {body below source and drain, highest channel node in both orders} -body {
+    list [near [meta crest_up 4 bank_vbs_min] -4.3] [near [meta crest_down 4 bank_vbs_min] -4.3] \
+        [near [meta rising 4 bank_vbs_min] -3.3] [near [meta mim_bit 4 bank_vbs_min] -4.4]
+} -result {ok ok ok ok}
+
+test deck-14 {largest MIM voltage: bit groups, fixed and base capacitors, level decoupling} -body {
+    list [near [meta rising 3 mim_max] 3.3] [near [meta mim_fix 3 mim_max] 4.7] \
+        [near [meta mim_bit 3 mim_max] 4.4] [near [meta mim_vlo 3 mim_max] 4.2] \
+        [near [meta mim_base 3 mim_max] 4.6] [near [meta mim_vhi 3 mim_max] 4.9]
+} -result {ok ok ok ok ok ok}
+
+test deck-15 {class-E switch gate magnitude, either sign} -body {
+    list [near [meta gate_low 8 switch_vgs_max] 2.2] [near [meta gate_high 8 switch_vgs_max] 1.9] \
+        [near [meta rising 8 switch_vgs_max] 0]
+} -result {ok ok ok}
 
 file delete -force $scratch
 cleanupTests
