@@ -21,6 +21,11 @@ xlast  drive gate vdrv vss drv_last
 xswitch drain gate vss pa_switch
 
 * ----------------------------------------------------------------------
+* Drain clamp
+* ----------------------------------------------------------------------
+xclamp drain vcode vss drain_clamp
+
+* ----------------------------------------------------------------------
 * Phase bank
 * ----------------------------------------------------------------------
 xbank xin xout code0 code1 code2 code3 vcode vss pwell dnwell xbank
