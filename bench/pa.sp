@@ -119,6 +119,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let mimmax = vmim
     end
   end
+  let vmim = vecmax(abs(v(xcore.xclamp.reservoir) - v(vcode)))
+  if vmim > mimmax
+    let mimmax = vmim
+  end
 
   * class-E switch gate against its grounded source
   let swvgs = vecmax(abs(v(xcore.gate)))

@@ -176,7 +176,10 @@ proc make_pa_run {name phases amplitudes args} {
             code $code f0 $f0 t_start $t_start t_stop $t_stop \
             vpa $vpa vdd $vdd vcode $vcode rload $rload \
             vpeak [expr {4.5 + 0.01 * $code}] junction_min [expr {1.2 - 0.01 * $code}] \
-            offvgs_max [expr {0.1 + 0.001 * $code}]]
+            offvgs_max [expr {0.1 + 0.001 * $code}] \
+            bank_vgs_min [expr {-4.0 - 0.01 * $code}] bank_vgs_max [expr {2.4 + 0.002 * $code}] \
+            bank_vbs_min [expr {-4.5 + 0.01 * $code}] mim_max [expr {3.0 + 0.02 * $code}] \
+            switch_vgs_max [expr {2.0 + 0.001 * $code}]]
     }
     return $dir
 }
@@ -291,7 +294,8 @@ for {set code 0} {$code < 16} {incr code} {
 }
 
 set pa_names {pout_dbm eff_pct vpeak_v junction_bias_v off_vgs_v phase_deg phase_span_deg
-    phase_step_min_deg phase_step_max_deg pout_code8_dbm psupply_code8_mw}
+    phase_step_min_deg phase_step_max_deg pout_code8_dbm psupply_code8_mw
+    bank_vgs_min_v bank_vgs_max_v bank_vbs_min_v mim_max_v switch_vgs_max_v}
 
 # ----------------------------------------------------------------------
 # Fundamental and mean
@@ -416,11 +420,12 @@ test pa-1 {rising run exits cleanly and prints only figures} -body {
 
 test pa-2 {sixteen values of each per-code figure} -body {
     set counts {}
-    foreach name {pout_dbm eff_pct vpeak_v junction_bias_v off_vgs_v phase_deg} {
+    foreach name {pout_dbm eff_pct vpeak_v junction_bias_v off_vgs_v phase_deg
+            bank_vgs_min_v bank_vgs_max_v bank_vbs_min_v mim_max_v switch_vgs_max_v} {
         lappend counts [llength [dict get [figures [dict get $run out]] $name]]
     }
     set counts
-} -result {16 16 16 16 16 16}
+} -result {16 16 16 16 16 16 16 16 16 16 16}
 
 test pa-3 {output power per code in dBm} -body {
     set checks {}
@@ -443,8 +448,10 @@ test pa-5 {supply power sums the three rails} -body {
 
 test pa-6 {stress figures come from the meta files in code order} -body {
     set out [dict get $run out]
-    list [figure $out vpeak_v 3] [figure $out junction_bias_v 15] [figure $out off_vgs_v 7]
-} -result {4.53 1.05 0.107}
+    list [figure $out vpeak_v 3] [figure $out junction_bias_v 15] [figure $out off_vgs_v 7] \
+        [figure $out bank_vgs_min_v 5] [figure $out bank_vgs_max_v 10] [figure $out bank_vbs_min_v 2] \
+        [figure $out mim_max_v 12] [figure $out switch_vgs_max_v 9]
+} -result {4.53 1.05 0.107 -4.05 2.42 -4.48 3.24 2.009}
 
 test pa-7 {phase per code against clk} -body {
     list [within [figure [dict get $run out] phase_deg 0] -12.0 0.05] \
@@ -544,6 +551,18 @@ test pa-fail-7 {missing meta key} -body {
     set dir [clone_dir $pa_rising pa_nokey]
     replace_meta [file join $dir pa_5.meta] rload ""
     failed [run_post pa_post.tcl $dir] "no key rload"
+} -result failed
+
+test pa-fail-7b {missing device-range key} -body {
+    set dir [clone_dir $pa_rising pa_nomim]
+    replace_meta [file join $dir pa_11.meta] mim_max ""
+    failed [run_post pa_post.tcl $dir] "no key mim_max"
+} -result failed
+
+test pa-fail-7c {garbled device-range value} -body {
+    set dir [clone_dir $pa_rising pa_badvgs]
+    replace_meta [file join $dir pa_3.meta] bank_vgs_min -4.x
+    failed [run_post pa_post.tcl $dir] "bank_vgs_min is not a number"
 } -result failed
 
 test pa-fail-8 {non-numeric meta value} -body {

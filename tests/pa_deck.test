@@ -41,11 +41,11 @@ proc pulse {name base level time} {
 # sb0..sb3 highest values; extra: node and level pairs that replace a
 # flat node with a pulse at 90 ns; omit: a bank node left out
 proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} {extra {}}} {
-    set flat [dict create xin 0 xout 0 xmid 0 cmid 0 vlo 1.1 vhi 2.8 gate 0]
+    set flat [dict create xin 0 xout 0 xmid 0 cmid 0 vlo 1.1 vhi 2.8 gate 0 reservoir 6.0]
     set lines {}
     lappend lines "pa deck measurement check" ".param code = 0" ".param vcode = 3.3"
     lappend lines "vpa_supply vpa 0 1.5" "rpa vpa 0 15" "vdrv_supply vdrv 0 1.8" "rdrv vdrv 0 90"
-    lappend lines "vcode_supply vcodes 0 3.3" "rcodes vcodes 0 1k"
+    lappend lines "vcode_supply vcodes 0 3.3" "rcodes vcodes 0 1k" "vcoderail vcode 0 3.3"
     foreach bit {0 1 2 3} {
         lappend lines "vcode$bit codesrc$bit 0 0"
     }
@@ -73,7 +73,8 @@ proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} 
             lappend lines [stand_in_node $node $flat $extra]
         }
     }
-    lappend lines ".ends" ".subckt alnico_swing" "xbank fakebank" "vpwell pwell 0 0"
+    lappend lines ".ends" ".subckt fakeclamp" [stand_in_node reservoir $flat $extra] ".ends"
+    lappend lines ".subckt alnico_swing" "xbank fakebank" "xclamp fakeclamp" "vpwell pwell 0 0"
     lappend lines [pulse dnwell 3.3 $dnwell_dip 80]
     lappend lines [stand_in_node gate $flat $extra]
     lappend lines ".ends"
@@ -142,6 +143,7 @@ set log_mim_bit  [cd_run mim_bit  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 
 set log_mim_vlo  [cd_run mim_vlo  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {vlo 4.2}]]
 set log_mim_base [cd_run mim_base [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {cmid -4.6}]]
 set log_mim_vhi  [cd_run mim_vhi  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {vhi 4.9}]]
+set log_mim_res  [cd_run mim_res  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {reservoir 7.9}]]
 set log_gate_low [cd_run gate_low [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate -2.2}]]
 set log_gate_high [cd_run gate_high [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate 1.9}]]
 
@@ -208,11 +210,12 @@ test deck-13 {body below source and drain, highest channel node in both orders} 
         [near [meta rising 4 bank_vbs_min] -3.3] [near [meta mim_bit 4 bank_vbs_min] -4.4]
 } -result {ok ok ok ok}
 
-test deck-14 {largest MIM voltage: bit groups, fixed and base capacitors, level decoupling} -body {
+test deck-14 {largest MIM voltage: bit groups, fixed and base capacitors, level decoupling, clamp reservoir} -body {
     list [near [meta rising 3 mim_max] 3.3] [near [meta mim_fix 3 mim_max] 4.7] \
         [near [meta mim_bit 3 mim_max] 4.4] [near [meta mim_vlo 3 mim_max] 4.2] \
-        [near [meta mim_base 3 mim_max] 4.6] [near [meta mim_vhi 3 mim_max] 4.9]
-} -result {ok ok ok ok ok ok}
+        [near [meta mim_base 3 mim_max] 4.6] [near [meta mim_vhi 3 mim_max] 4.9] \
+        [near [meta mim_res 3 mim_max] 4.6]
+} -result {ok ok ok ok ok ok ok}
 
 test deck-15 {class-E switch gate magnitude, either sign} -body {
     list [near [meta gate_low 8 switch_vgs_max] 2.2] [near [meta gate_high 8 switch_vgs_max] 1.9] \
