@@ -149,6 +149,71 @@ requires the last 100 cycles to lie within 0.5 degrees of the final
 phase, and otherwise prints the run length as a lower bound. The step
 run was lengthened to 1.2 us, after which both corners settle.
 
+1.8 Device ranges of the bank at VPA 1.8 V
+------------------------------------------
+
+The first bank (330 um switches, 0.36 pF units, off level vcode) took
+an off switch at ff_cold, code 0, to Vgs -6.09 V and Vbs -6.39 V over
+the pa run, against the kit's 5.5 V. Once the pa bench printed the
+voltage across every MIM, the base capacitor showed 6.78 V, because the
+whole bank voltage (7.5 V peak at code 0 while the carrier runs at
+ff_cold) lies across it. Three forms were run with
+``signoff sim signoff/alnico_swing.toml pa --corner ff_cold`` on the
+schematic, and each is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - Vgs, least
+     - Body, least
+     - MIM, largest
+     - Junction, least
+   * - Two 330 um switches stacked per unit, one p-well
+     - -5.64 V
+     - -6.53 V
+     - 6.78 V
+     - 0.89 V
+   * - The same in two p-wells, base capacitor as MIM pairs
+     - -5.71 V
+     - -6.27 V
+     - 5.28 V
+     - 0.04 V
+   * - One 660 um switch per unit, 0.77 pF units, v_hi 0.83 vcode
+     - -5.03 V
+     - -5.26 V
+     - 3.95 V
+     - 0.84 V
+
+A stack halves the drain-source voltage of each off switch, but the
+ends of the stack still swing with xmid and xout against the p-well,
+and the p-well follows only part of that swing because of its
+capacitance to the deep n-well and the substrate. At code 0 the node
+sa0 swung 13.4 V peak to peak and the p-well of its side 8.5 V (scratch
+probe of the second form, not kept). The fix lowers the bank voltage
+itself. The bank's reactance at code 0 fell from 95 to 77 ohm (C_fix
+included, bench bank at tt), the series coil from 18 to 14.7 nH to keep
+the reactance window, the base capacitor became MIM pairs in series,
+and the off level became a v_hi tap at 0.83 vcode, so that the window
+between the junction row and the 5.5 V body range holds at both ends of
+the code rail.
+
+1.9 Phase steps with the drain clamp
+------------------------------------
+
+With the drain clamp in place the phase per ohm of bank reactance rose
+by about 15 %, and the bank of section 1.8, whose capacitance at code 15
+was 2.8 times that at code 0, gave a first phase step of 4.58 degrees at
+ss_cold (pa at ss_cold, schematic). A binary bank's reactance steps
+shrink with the square of its capacitance, so that ratio sets the first
+step against the span. The units were made smaller (0.57 pF) and the
+base larger (0.81 pF), for a ratio of 2.2 and a first reactance step of
+13 % of the span (bench bank at tt: 77.0 to 41.0 ohm, steps 4.72 to
+1.17 ohm). The largest phase step is then 3.53 degrees at tt, 3.78 at
+ss_hot, 3.20 at ss_cold and 2.86 at ff_cold, with spans of 29.8, 31.1,
+25.1 and 26.7 degrees (pa at each corner, schematic, runs of the bank
+in scratch/b2 form, identical to spice/xbank.spice).
+
 2. Simulation time
 ==================
 
