@@ -47,13 +47,16 @@ proc draw::pin {name layer x0 y0 x1 y1} {
 # to its own strips, and a metal1 bar over every row of gate pads. The
 # bars run out through the ring's bare sides to the gate bus.
 
-proc draw::mos_array {device name x y w l nf rows} {
+proc draw::mos_array {device name x y w l nf rows {strap 0}} {
     variable pad
     variable row_gap
     set strip   [dict get $draw::device $device strip]
     set pad_gap [dict get $draw::device $device pad_gap]
     set pitch   [expr {$l + $strip}]
     set row     [expr {$w + 2 * ($pad_gap + $pad) + $row_gap}]
+    if {$strap == 0} {
+        set strap [expr {$w / 2.0 - 0.45}]
+    }
 
     # the ring's centre lines are the generated cell's fixed box
     box values [um $x] [um $y] [um $x] [um $y]
@@ -75,8 +78,8 @@ proc draw::mos_array {device name x y w l nf rows} {
     set drain_straps {}
     for {set j 0} {$j < $rows} {incr j} {
         set rc [expr {$cy + ($j - ($rows - 1) / 2.0) * $row}]
-        set source [list [expr {$rc - $w / 2.0 + 0.25}] [expr {$rc - 0.2}]]
-        set drain  [list [expr {$rc + 0.2}] [expr {$rc + $w / 2.0 - 0.25}]]
+        set source [list [expr {$rc - $w / 2.0 + 0.25}] [expr {$rc - $w / 2.0 + 0.25 + $strap}]]
+        set drain  [list [expr {$rc + $w / 2.0 - 0.25 - $strap}] [expr {$rc + $w / 2.0 - 0.25}]]
         lappend source_straps $source
         lappend drain_straps $drain
         foreach span [list $source $drain] {
@@ -122,35 +125,44 @@ proc draw::gate_bus {array side x0 x1} {
     rect metal2 $x0 [expr {$first - 0.1}] $x1 [expr {$last + 0.1}]
 }
 
-# Ring contacts on the top and bottom sides up to metal3, from x0 to x1
-proc draw::ring_tie {array x0 x1} {
+# Ring contacts of the top and bottom sides, x0 to x1, up to metal3 and
+# out to a bus at x = bus
+proc draw::ring_tie {array x0 x1 bus} {
     foreach y [list [dict get $array bottom] [dict get $array top]] {
         rect via1   $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
         rect metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
-        rect via2   $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+        rect via2   [expr {$x0 + 0.1}] [expr {$y - 0.15}] [expr {$x1 - 0.1}] [expr {$y + 0.15}]
+        rect metal3 [expr {min($bus, $x0)}] [expr {$y - 0.3}] \
+            [expr {max($bus, $x1)}] [expr {$y + 0.3}]
     }
 }
 
-# Straps to a metal3 bus over x0 to x1, kind source_straps or drain_straps
-proc draw::strap_vias {array kind x0 x1} {
+# Straps of one kind (source_straps or drain_straps) doubled in metal3
+# and out to a bus at x = bus. Each strap leaves the array on its own
+# side, so that no source metal lies over drain metal.
+proc draw::strap_out {array kind bus} {
+    set x0 [dict get $array strip_x0]
+    set x1 [dict get $array strip_x1]
     foreach span [dict get $array $kind] {
-        rect via2 $x0 [lindex $span 0] $x1 [lindex $span 1]
+        lassign $span y0 y1
+        rect via2 $x0 $y0 $x1 $y1
+        rect metal3 [expr {min($bus, $x0 - 0.2)}] $y0 [expr {max($bus, $x1 + 0.2)}] $y1
     }
 }
 
 # ----------------------------------------------------------------------
 # pa_switch
 # ----------------------------------------------------------------------
-# 280 fingers of 10 um in four rows of 70, 56 um square with the rings.
-# Two rows share a ring, so that no diffusion lies 15 um or more from a
-# tap. Drain to the east half of metal3, source and rings to the west
-# half, gate bars to buses on both sides so that no bar is fed from one
-# end.
+# 280 fingers of 10 um in four rows of 70. Two rows share a ring, so
+# that no diffusion lies 15 um or more from a tap. The drain leaves to
+# the east and the source and rings to the west, on straps of metal2
+# and metal3 that never cross the other terminal. Gate bars reach buses
+# on both sides, so that no bar is fed from one end.
 
 proc draw::draw_pa_switch {} {
-    set lower [mos_array sky130_fd_pr__nfet_g5v0d10v5 switch_lower 0 0 10 0.5 70 2]
+    set lower [mos_array sky130_fd_pr__nfet_g5v0d10v5 switch_lower 0 0 10 0.5 70 2 2.0]
     set upper [mos_array sky130_fd_pr__nfet_g5v0d10v5 switch_upper 0 \
-        [expr {[dict get $lower top] + 1.0}] 10 0.5 70 2]
+        [expr {[dict get $lower top] + 1.0}] 10 0.5 70 2 2.0]
     set cx     [dict get $lower cx]
     set left   [dict get $lower left]
     set right  [dict get $lower right]
@@ -164,20 +176,16 @@ proc draw::draw_pa_switch {} {
     }
     rect metal2 [expr {$right + 0.8}] $bottom [expr {$right + 2.8}] $top
 
-    # source and rings
+    # source and rings, drain
     foreach array [list $lower $upper] {
-        ring_tie $array [expr {$left + 0.6}] [expr {$cx - 1.0}]
-        strap_vias $array source_straps [expr {$left + 0.6}] [expr {$cx - 1.0}]
-    }
-
-    # drain
-    foreach array [list $lower $upper] {
-        strap_vias $array drain_straps [expr {$cx + 1.0}] [expr {$right - 0.6}]
+        ring_tie $array [expr {$left + 0.6}] [expr {$cx - 1.0}] [expr {$left - 3.3}]
+        strap_out $array source_straps [expr {$left - 3.3}]
+        strap_out $array drain_straps [expr {$right + 3.3}]
     }
 
     # ports
-    pin drain metal3 [expr {$cx + 0.3}] $bottom $right $top
-    pin vss   metal3 $left $bottom [expr {$cx - 0.3}] $top
+    pin vss   metal3 [expr {$left - 8.3}] $bottom [expr {$left - 3.3}] $top
+    pin drain metal3 [expr {$right + 3.3}] $bottom [expr {$right + 8.3}] $top
     pin gate  metal2 [expr {$left - 2.8}] $bottom [expr {$left - 0.8}] $top
 }
 
@@ -185,41 +193,42 @@ proc draw::draw_pa_switch {} {
 # drv_last
 # ----------------------------------------------------------------------
 # The nfet is one row of 30 fingers of 5 um, the pfet two rows of 33
-# above it. The shared output takes the east half of metal3 over both,
-# 8 um wide for the switch gate's charging current.
+# above it. Supplies leave to the west beside the input bus and the
+# output to the east on a 4 um bus for the switch gate's charging
+# current.
 
 proc draw::draw_drv_last {} {
     set nfet [mos_array sky130_fd_pr__nfet_01v8 pulldown 0 0 5 0.15 30 1]
-    set nfet_top [dict get $nfet top]
     set margin [expr {([dict get $nfet right] - [dict get $nfet left] - 30 * 0.48) / 2.0}]
     set pfet_x [expr {[dict get $nfet cx] - 33 * 0.48 / 2.0 - $margin}]
-    set pfet [mos_array sky130_fd_pr__pfet_01v8 pullup $pfet_x [expr {$nfet_top + 3.0}] 5 0.15 33 2]
-    set cx [dict get $nfet cx]
+    set pfet [mos_array sky130_fd_pr__pfet_01v8 pullup $pfet_x \
+        [expr {[dict get $nfet top] + 3.0}] 5 0.15 33 2]
+    set cx     [dict get $nfet cx]
+    set left   [expr {min([dict get $nfet left], [dict get $pfet left])}]
+    set right  [expr {max([dict get $nfet right], [dict get $pfet right])}]
+    set bottom [expr {[dict get $nfet bottom] - 0.4}]
+    set top    [expr {[dict get $pfet top] + 0.4}]
 
     # input
-    set bus_x0 [expr {min([dict get $nfet left], [dict get $pfet left]) - 2.6}]
-    set bus_x1 [expr {$bus_x0 + 1.8}]
-    gate_bus $nfet w $bus_x0 $bus_x1
-    gate_bus $pfet w $bus_x0 $bus_x1
-    rect metal2 $bus_x0 [dict get $nfet bottom] $bus_x1 [dict get $pfet top]
+    foreach array [list $nfet $pfet] {
+        gate_bus $array w [expr {$left - 2.6}] [expr {$left - 0.8}]
+    }
+    pin in metal2 [expr {$left - 2.6}] $bottom [expr {$left - 0.8}] $top
 
     # supplies and rings
+    set bus [expr {$left - 3.1}]
     foreach array [list $nfet $pfet] name {vss vdrv} {
-        set left   [dict get $array left]
-        set bottom [dict get $array bottom]
-        set top    [dict get $array top]
-        ring_tie $array [expr {$left + 0.6}] [expr {$cx - 1.0}]
-        strap_vias $array source_straps [expr {$left + 0.6}] [expr {$cx - 1.0}]
-        pin $name metal3 $left [expr {$bottom - 0.4}] [expr {$cx - 0.3}] [expr {$top + 0.4}]
+        ring_tie $array [expr {[dict get $array left] + 0.6}] [expr {$cx - 1.0}] $bus
+        strap_out $array source_straps $bus
+        pin $name metal3 [expr {$bus - 4.0}] [expr {[dict get $array bottom] - 0.4}] \
+            $bus [expr {[dict get $array top] + 0.4}]
     }
 
     # output
     foreach array [list $nfet $pfet] {
-        strap_vias $array drain_straps [expr {$cx + 1.0}] [expr {[dict get $array strip_x1] - 0.2}]
+        strap_out $array drain_straps [expr {$right + 0.6}]
     }
-    pin gate metal3 [expr {$cx + 0.3}] [expr {[dict get $nfet bottom] - 0.4}] \
-        [expr {max([dict get $nfet right], [dict get $pfet right])}] [expr {[dict get $pfet top] + 0.4}]
-    pin in metal2 $bus_x0 [dict get $nfet bottom] $bus_x1 [dict get $pfet top]
+    pin gate metal3 [expr {$right + 0.6}] $bottom [expr {$right + 4.6}] $top
 }
 
 # ----------------------------------------------------------------------
