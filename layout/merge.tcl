@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------
+# merge.tcl  Parallel transistor fingers of an extraction as one device
+# ----------------------------------------------------------------------
+# Usage: tclsh layout/merge.tcl EXTRACTED.spice MERGED.spice
+#
+# Magic gives every finger its own device, and the switch and driver
+# fingers made the whole-circuit transients six times slower. Fingers
+# with the same model, length, finger width and nets become one device
+# of nf fingers, with the junction areas and perimeters summed on each
+# net. Wiring capacitors and every other line pass unchanged.
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh merge.tcl EXTRACTED.spice MERGED.spice"
+    exit 1
+}
+lassign $argv extracted_path merged_path
+
+proc fail {message} {
+    puts stderr "merge.tcl: $message"
+    exit 1
+}
+
+# ----------------------------------------------------------------------
+# Read, joining continuation lines
+# ----------------------------------------------------------------------
+if {[catch {open $extracted_path} channel]} {
+    fail "cannot read $extracted_path"
+}
+set lines {}
+foreach line [split [read $channel] \n] {
+    if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+        lset lines end "[lindex $lines end] [string range $line 1 end]"
+    } else {
+        lappend lines $line
+    }
+}
+close $channel
+
+# ----------------------------------------------------------------------
+# Group the transistors
+# ----------------------------------------------------------------------
+set output {}
+set groups {}
+set count 0
+foreach line $lines {
+    set fields [regexp -all -inline {\S+} $line]
+    if {![regexp -nocase {^x} [lindex $fields 0]] || ![string match *fet* [lindex $fields 5]]} {
+        lappend output [list line $line]
+        continue
+    }
+    lassign $fields name drain gate source body model
+    set values [dict create ad 0 as 0 pd 0 ps 0]
+    foreach pair [lrange $fields 6 end] {
+        if {![regexp {^(\w+)=(\S+)$} $pair -> key value] || ![string is double -strict $value]} {
+            fail "$name: cannot read $pair"
+        }
+        dict set values [string tolower $key] $value
+    }
+    foreach key {w l} {
+        if {![dict exists $values $key]} {
+            fail "$name has no $key"
+        }
+    }
+    if {[dict exists $values nf] || [dict exists $values m]} {
+        fail "$name already has nf or m"
+    }
+
+    # the lower net name is the drain, so both orientations group
+    if {[string compare $drain $source] > 0} {
+        lassign [list $source $drain] drain source
+        lassign [list [dict get $values as] [dict get $values ad]] ad as
+        lassign [list [dict get $values ps] [dict get $values pd]] pd ps
+        dict set values ad $ad
+        dict set values as $as
+        dict set values pd $pd
+        dict set values ps $ps
+    }
+    set key [list $drain $gate $source $body $model [dict get $values w] [dict get $values l]]
+    if {![dict exists $groups $key]} {
+        dict set groups $key [dict create fingers 0 ad 0 as 0 pd 0 ps 0]
+        lappend output [list group $key]
+    }
+    set group [dict get $groups $key]
+    dict incr group fingers
+    foreach sum {ad as pd ps} {
+        dict set group $sum [expr {[dict get $group $sum] + [dict get $values $sum]}]
+    }
+    dict set groups $key $group
+    incr count
+}
+if {$count == 0} {
+    fail "$extracted_path holds no transistor"
+}
+
+# ----------------------------------------------------------------------
+# Write
+# ----------------------------------------------------------------------
+if {[catch {open $merged_path w} channel]} {
+    fail "cannot write $merged_path"
+}
+set index 0
+foreach item $output {
+    lassign $item kind value
+    if {$kind eq "line"} {
+        puts $channel $value
+        continue
+    }
+    lassign $value drain gate source body model w l
+    set group [dict get $groups $value]
+    set fingers [dict get $group fingers]
+    puts $channel [format "X%d %s %s %s %s %s w=%.6g l=%s nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
+        $index $drain $gate $source $body $model [expr {$w * $fingers}] $l $fingers \
+        [dict get $group ad] [dict get $group as] [dict get $group pd] [dict get $group ps]]
+    incr index
+}
+close $channel
+puts "merge.tcl: $count fingers of $extracted_path in $index devices, $merged_path"

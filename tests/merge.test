@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------
+# merge.test  Finger merging of extracted netlists
+# ----------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set temporary /tmp
+if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+    set temporary $::env(TMPDIR)
+}
+set scratch [file join $temporary merge_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc merge {name text} {
+    set input [file join $::scratch $name.spice]
+    set output [file join $::scratch $name.merged.spice]
+    set channel [open $input w]
+    puts -nonewline $channel $text
+    close $channel
+    set status [catch {exec tclsh [file join $::root layout merge.tcl] $input $output 2>@1} message]
+    if {$status} {
+        return [list error $message]
+    }
+    set channel [open $output]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    return $lines
+}
+
+# ----------------------------------------------------------------------
+# Extractions
+# ----------------------------------------------------------------------
+# Three fingers, one of them turned round and one at the array's end
+set switch {* switch, extracted
+.subckt sw drain gate vss
+X0 drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=2.9 ps=20.58 w=10 l=0.5
+X1 vss gate drain vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
+X2 drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29
++ as=1.45 ps=10.29 w=10 l=0.5
+Cw0 drain vss 3.2e-13
+.ends sw
+}
+
+# An inverter's two devices stay apart
+set inverter {.subckt inv in out vdd vss
+X0 out in vss vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=5.3 as=0.8 ps=5.3 w=5 l=0.15
+X1 out in vdd vdd sky130_fd_pr__pfet_01v8 ad=0.8 pd=5.3 as=0.8 ps=5.3 w=5 l=0.15
+X2 vss in out vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=5.3 as=0.8 ps=5.3 w=5 l=0.15
+.ends inv
+}
+
+# ----------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------
+test merge-1 {fingers become one device with summed junctions on each net} -body {
+    lsearch -all -inline [merge switch $switch] X*
+} -result {{X0 drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=4.35 as=5.8 pd=30.87 ps=41.16}}
+
+test merge-2 {capacitors, comments and subcircuit lines pass unchanged} -body {
+    lsearch -all -inline -not [merge switch $switch] X*
+} -result {{* switch, extracted} {.subckt sw drain gate vss} {Cw0 drain vss 3.2e-13} {.ends sw}}
+
+test merge-3 {devices of another model or other nets stay apart} -body {
+    lsearch -all -inline [merge inverter $inverter] X*
+} -result {{X0 out in vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.6 as=1.6 pd=10.6 ps=10.6} {X1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=0.8 as=0.8 pd=5.3 ps=5.3}}
+
+test merge-4 {a device that already has fingers is refused} -body {
+    lindex [merge fingered ".subckt a d g s\nX0 d g s s sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2\n.ends a\n"] 0
+} -result error
+
+test merge-5 {a netlist without transistors is refused} -body {
+    lindex [merge empty ".subckt a p n\nC0 p n 1e-15\n.ends a\n"] 0
+} -result error
+
+file delete -force $scratch
+cleanupTests
