@@ -2,11 +2,19 @@
 # Makefile  Design set, tests and sign-off of alnico-swing
 # ----------------------------------------------------------------------
 
-CONFIG  := signoff/alnico_swing.toml
-CORNER  ?= tt
-TCLSH   ?= tclsh
+CONFIG     := signoff/alnico_swing.toml
+BLOCKS     := pa_switch drv_last
+CORNER     ?= tt
+TCLSH      ?= tclsh
+MAGIC      ?= magic
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYERS     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+GDS        := $(BLOCKS:%=build/gds/%.gds)
+MERGED     := $(BLOCKS:%=build/merged/%.spice)
 
-.PHONY: all check test signoff pa bank step stuck design plots clean
+.PHONY: all check test signoff pa bank step stuck switch drive design layout \
+        extracted plots layout-plots clean
 
 all: check
 
@@ -18,14 +26,36 @@ check: test signoff
 test:
 	$(TCLSH) tests/all.tcl
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration runs even when one fails, so that CI reports all
+signoff: layout extracted
+	status=0; \
+	for config in $(CONFIG) $(BLOCKS:%=signoff/%.toml); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------
 # One bench at one corner, while designing
 # ----------------------------------------------------------------------
-pa bank step stuck:
+pa bank step stuck switch drive: extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------
+# Drawn blocks
+# ----------------------------------------------------------------------
+layout: $(GDS)
+
+build/gds/%.gds: layout/draw.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl $* </dev/null
+	@test -s $@ || { echo "layout/draw.tcl wrote no $@" >&2; exit 1; }
+
+# Extraction with each transistor's fingers merged, for the whole circuit
+extracted: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds signoff/%.toml layout/merge.tcl
+	signoff extract signoff/$*.toml $*
+	@mkdir -p build/merged
+	$(TCLSH) layout/merge.tcl build/extracted/$*.spice $@
 
 # ----------------------------------------------------------------------
 # Ideal design set
@@ -41,3 +71,8 @@ clean:
 # ----------------------------------------------------------------------
 plots:
 	$(TCLSH) doc/plots/plots.tcl build/signoff/alnico_swing/spec/pa doc/plots
+
+layout-plots: $(GDS)
+	for block in $(BLOCKS); do \
+	    $(PYTHON_EXE) doc/plots/layout.py build/gds/$$block.gds $(LAYERS) doc/plots/$$block.png || exit 1; \
+	done

@@ -43,16 +43,20 @@ proc draw::pin {name layer x0 y0 x1 y1} {
 # One generated device of nf fingers in rows, inside one tap ring with
 # contacts on its top and bottom sides. Even strips of a row are the
 # source and odd strips the drain. Each row gets a metal2 source strap
-# on its lower half and a drain strap on its upper half, each tied only
-# to its own strips, and a metal1 bar over every row of gate pads. The
-# bars run out through the ring's bare sides to the gate bus.
+# along its lower end and a drain strap along its upper end, strap um
+# high (default half the finger), each tied only to its own strips, and
+# a metal1 bar over every row of gate pads. The bars run out through
+# the ring's bare sides to the gate bus.
+
+proc draw::pitch {device l} {
+    return [expr {$l + [dict get $draw::device $device strip]}]
+}
 
 proc draw::mos_array {device name x y w l nf rows {strap 0}} {
     variable pad
     variable row_gap
-    set strip   [dict get $draw::device $device strip]
     set pad_gap [dict get $draw::device $device pad_gap]
-    set pitch   [expr {$l + $strip}]
+    set pitch   [pitch $device $l]
     set row     [expr {$w + 2 * ($pad_gap + $pad) + $row_gap}]
     if {$strap == 0} {
         set strap [expr {$w / 2.0 - 0.45}]
@@ -110,7 +114,6 @@ proc draw::mos_array {device name x y w l nf rows {strap 0}} {
 
 # Gate bars out to a metal2 bus beside the ring (side w or e)
 proc draw::gate_bus {array side x0 x1} {
-    variable pad
     set bars [dict get $array bars]
     set bar_x0 [expr {min($x0, [dict get $array strip_x0])}]
     set bar_x1 [expr {max($x1, [dict get $array strip_x1])}]
@@ -158,6 +161,10 @@ proc draw::strap_out {array kind bus} {
 # the east and the source and rings to the west, on straps of metal2
 # and metal3 that never cross the other terminal. Gate bars reach buses
 # on both sides, so that no bar is fed from one end.
+#
+# The drain's wiring capacitance adds to the class-E shunt capacitance,
+# so the straps are 2 um high rather than half a finger. That keeps
+# about 110 fF off the drain and adds under 0.1 ohm of strap resistance.
 
 proc draw::draw_pa_switch {} {
     set lower [mos_array sky130_fd_pr__nfet_g5v0d10v5 switch_lower 0 0 10 0.5 70 2 2.0]
@@ -199,8 +206,8 @@ proc draw::draw_pa_switch {} {
 
 proc draw::draw_drv_last {} {
     set nfet [mos_array sky130_fd_pr__nfet_01v8 pulldown 0 0 5 0.15 30 1]
-    set margin [expr {([dict get $nfet right] - [dict get $nfet left] - 30 * 0.48) / 2.0}]
-    set pfet_x [expr {[dict get $nfet cx] - 33 * 0.48 / 2.0 - $margin}]
+    set margin [expr {[dict get $nfet strip_x0] - [dict get $nfet left]}]
+    set pfet_x [expr {[dict get $nfet cx] - 33 * [pitch sky130_fd_pr__pfet_01v8 0.15] / 2.0 - $margin}]
     set pfet [mos_array sky130_fd_pr__pfet_01v8 pullup $pfet_x \
         [expr {[dict get $nfet top] + 3.0}] 5 0.15 33 2]
     set cx     [dict get $nfet cx]
@@ -234,8 +241,9 @@ proc draw::draw_drv_last {} {
 # ----------------------------------------------------------------------
 # Cells named after the script, or every cell
 # ----------------------------------------------------------------------
+# Every draw_CELL procedure above draws one cell.
 
-set cells {pa_switch drv_last}
+set cells [lsort [lmap name [info procs ::draw::draw_*] {string range [namespace tail $name] 5 end}]]
 set script_at [lsearch -glob $argv *draw.tcl]
 set wanted [lrange $argv [expr {$script_at + 1}] end]
 if {[llength $wanted] == 0} {
