@@ -53,7 +53,7 @@ build/gds/%.gds: layout/draw.tcl
 extracted: $(MERGED)
 
 build/merged/%.spice: build/gds/%.gds signoff/%.toml layout/merge.tcl
-	signoff extract signoff/$*.toml $*
+	signoff extract -D merged= signoff/$*.toml $*
 	@mkdir -p build/merged
 	$(TCLSH) layout/merge.tcl build/extracted/$*.spice $@
 
