@@ -39,10 +39,8 @@ xmatch4 rfout vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
 * Estimated wire loads
 * ----------------------------------------------------------------------
 * Schematic estimates of routing to ground, dropped once a block is
-* drawn and extracted.
-cwire_drain drain vss 60f
-cwire_gate  gate  vss 40f
-cwire_drive drive vss 15f
+* drawn and extracted. The drain, gate and drive nets are wired inside
+* the drawn pa_switch and drv_last.
 cwire_xin   xin   vss 30f
 cwire_xout  xout  vss 30f
 
