@@ -13,8 +13,8 @@ LAYERS     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 GDS        := $(BLOCKS:%=build/gds/%.gds)
 MERGED     := $(BLOCKS:%=build/merged/%.spice)
 
-.PHONY: all check test signoff pa bank step stuck switch drive design layout \
-        extracted plots layout-plots clean
+.PHONY: all check test signoff pa bank step stuck switch drive stop design layout \
+        extracted crossings plots layout-plots clean
 
 all: check
 
@@ -39,6 +39,24 @@ signoff: layout extracted
 # ----------------------------------------------------------------------
 pa bank step stuck switch drive: extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------
+# Corner crossings, outside sign-off (make -j5 crossings)
+# ----------------------------------------------------------------------
+CROSSINGS := ss_cold_low ff_hot_low ff_passive_high ss_passive_low ff_cold_low_code
+
+crossings: $(CROSSINGS:%=build/crossings/%.log)
+	@cat $^ | grep -E '^(row|drive|switch|bank|pa) '
+
+build/crossings/%.log: extracted
+	@mkdir -p build/crossings
+	status=0; \
+	for bench in drive switch bank pa; do \
+	    signoff sim bench/crossings.toml $$bench --corner $* --samples 0 \
+	        --out build/crossings/$*.$$bench > $@.$$bench || status=1; \
+	done; \
+	cat $@.drive $@.switch $@.bank $@.pa > $@; \
+	exit $$status
 
 # ----------------------------------------------------------------------
 # Drawn blocks
