@@ -82,6 +82,16 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 
+  * drain clamp, running peak before the clock stop and reservoir level
+  * over the last cycle before it
+  let before      = time le t_stop
+  let last_cycle  = before * (time gt (t_stop - 1/915e6))
+  let reservoir   = v(xcore.xclamp.reservoir)
+  let run_peak    = vecmax(v(drain) * before)
+  let clamp_rest  = vecmax(reservoir * last_cycle)
+  let clamp_mim   = vecmax(abs(reservoir - v(vcode)))
+  let clamp_diode = vecmax(reservoir - v(drain))
+
   let vpeak = vecmax(v(drain))
   let junction_min = jmin
   let offvgs_max = offvgs
@@ -97,6 +107,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   print t_start                   >> pa_{$code}.meta
   print t_stop                    >> pa_{$code}.meta
   print vpeak                     >> pa_{$code}.meta
+  print run_peak                  >> pa_{$code}.meta
+  print clamp_rest                >> pa_{$code}.meta
+  print clamp_mim                 >> pa_{$code}.meta
+  print clamp_diode               >> pa_{$code}.meta
   print junction_min              >> pa_{$code}.meta
   if offcount > 0.5
     print offvgs_max              >> pa_{$code}.meta

@@ -7,7 +7,8 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval pa {
     variable codes 16
     variable window_cycles 20
-    variable meta_keys {code f0 t_start t_stop vpa vdd vcode rload vpeak junction_min}
+    variable meta_keys {code f0 t_start t_stop vpa vdd vcode rload vpeak run_peak
+        clamp_rest clamp_mim clamp_diode junction_min}
     variable all_on 15
     variable columns {time clk rfout ipa idrv icode}
 }
@@ -88,6 +89,10 @@ proc pa::measure_code {run index} {
         pout_dbm        [measure::dbm $pout] \
         eff_pct         [measure::finite [expr {100.0 * $pout / $p_vpa}] "code $index efficiency"] \
         vpeak_v         $vpeak \
+        run_peak_v      $run_peak \
+        clamp_rest_v    $clamp_rest \
+        clamp_mim_v     $clamp_mim \
+        clamp_diode_v   $clamp_diode \
         junction_bias_v $junction_min \
         off_vgs_v       $offvgs_max \
         phase           [measure::wrap_deg [expr {$rf_phase - $clk_phase}]] \
@@ -115,7 +120,8 @@ proc pa::main {} {
 
     # Figures
     set figures {}
-    foreach name {pout_dbm eff_pct vpeak_v junction_bias_v off_vgs_v} {
+    foreach name {pout_dbm eff_pct vpeak_v run_peak_v clamp_rest_v clamp_mim_v clamp_diode_v
+            junction_bias_v off_vgs_v} {
         foreach result $results {
             if {[dict get $result $name] ne "none"} {
                 lappend figures $name [dict get $result $name]
@@ -138,17 +144,18 @@ proc pa::main {} {
 
     # Table of codes
     puts "pa bench, $codes codes, run folder $run"
-    puts [format "%4s %10s %9s %10s %8s %11s %10s %11s" \
-        code pout_dBm eff_pct phase_deg vpeak_V junction_V off_vgs_V psupply_mW]
+    puts [format "%4s %10s %9s %10s %8s %8s %8s %11s %10s %11s" \
+        code pout_dBm eff_pct phase_deg vpeak_V run_V rest_V junction_V off_vgs_V psupply_mW]
     for {set code 0} {$code < $codes} {incr code} {
         set result [lindex $results $code]
         set off_vgs [dict get $result off_vgs_v]
         if {$off_vgs ne "none"} {
             set off_vgs [format %.4f $off_vgs]
         }
-        puts [format "%4d %10.4f %9.3f %10.4f %8.4f %11.4f %10s %11.4f" $code \
+        puts [format "%4d %10.4f %9.3f %10.4f %8.4f %8.4f %8.4f %11.4f %10s %11.4f" $code \
             [dict get $result pout_dbm] [dict get $result eff_pct] [lindex $phases $code] \
-            [dict get $result vpeak_v] [dict get $result junction_bias_v] \
+            [dict get $result vpeak_v] [dict get $result run_peak_v] \
+            [dict get $result clamp_rest_v] [dict get $result junction_bias_v] \
             $off_vgs [dict get $result psupply_mw]]
     }
 

@@ -11,8 +11,8 @@
 * ----------------------------------------------------------------------
 * Peak diode
 * ----------------------------------------------------------------------
-* one 20 x 25 um p+ island in its n-well, area in um^2 and perimeter in um
-ddiode drain reservoir pd2nw_11v0 area=500 pj=90   $ 1.2 ohm for the ring current, 0.2 pF at the drain at its running reverse bias
+* one 10 x 20 um p+ island in its n-well, area in um^2 and perimeter in um
+ddiode drain reservoir pd2nw_11v0 area=200 pj=60   $ 3 ohm for the ring current, 0.1 pF at the drain at its running reverse bias
 
 * ----------------------------------------------------------------------
 * Reservoir

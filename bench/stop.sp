@@ -1,0 +1,141 @@
+alnico-swing stop bench, carrier stop after a code step and a VPA step
+* ----------------------------------------------------------------------
+* stop.sp  Clock stop after a code step and after a VPA step
+* ----------------------------------------------------------------------
+* Both runs hold VPA at 1.8 V when the clock stops, whatever the corner
+* gives. The first runs code 15 until the drain clamp's reservoir has
+* settled at its highest level, steps the code pins to 0 and stops the
+* clock 100 ns later, while the reservoir still sits near the code 15
+* level. The second runs code 0 at VPA 1.2 V, ramps VPA to 1.8 V and
+* stops the clock 100 ns later.
+
+.include bench/harness.spice
+
+* ----------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------
+.param cycles    = 457
+.param code_from = 15
+.param t_code    = 400n
+.param t_edge    = 100p
+.param bit0      = {code_from - 2*floor(code_from/2)}
+.param bit1      = {floor(code_from/2) - 2*floor(code_from/4)}
+.param bit2      = {floor(code_from/4) - 2*floor(code_from/8)}
+.param bit3      = {floor(code_from/8) - 2*floor(code_from/16)}
+
+* ----------------------------------------------------------------------
+* Code pins, code_from to 0 at t_code, from vcode-domain logic
+* ----------------------------------------------------------------------
+vcode0 codesrc0 0 pwl(0 {vcode*bit0} {t_code} {vcode*bit0} {t_code+t_edge} 0)
+vcode1 codesrc1 0 pwl(0 {vcode*bit1} {t_code} {vcode*bit1} {t_code+t_edge} 0)
+vcode2 codesrc2 0 pwl(0 {vcode*bit2} {t_code} {vcode*bit2} {t_code+t_edge} 0)
+vcode3 codesrc3 0 pwl(0 {vcode*bit3} {t_code} {vcode*bit3} {t_code+t_edge} 0)
+
+.control
+set numdgt = 12
+
+* ----------------------------------------------------------------------
+* Runs
+* ----------------------------------------------------------------------
+* Each run gives its code at the start, its VPA at the start and its
+* clock cycles. The clock stops low at 1 ns plus the cycles.
+let run_code   = vector(2)
+let run_vpa    = vector(2)
+let run_cycles = vector(2)
+let run_code[0]   = 15
+let run_vpa[0]    = 1.8
+let run_cycles[0] = 457
+let run_code[1]   = 0
+let run_vpa[1]    = 1.2
+let run_cycles[1] = 366
+
+let run = 0
+while run lt 2
+  let code_start  = run_code[run]
+  let vpa_start   = run_vpa[run]
+  let cycle_count = run_cycles[run]
+  alterparam code_from = $&code_start
+  alterparam vpa = $&vpa_start
+  alterparam cycles = $&cycle_count
+  reset
+
+  * VPA ramp of the second run, 1.2 to 1.8 V in 10 ns from 300 ns
+  if run gt 0
+    alter @vpa_supply[pwl] = [ 0 1.2 3e-7 1.2 3.1e-7 1.8 ]
+  end
+
+  let t_stop = 1e-9 + cycle_count/915e6
+  let t_end  = t_stop + 16/915e6
+  save drain vpa vcode xin xout rfout xcore.xclamp.reservoir xcore.xbank.xmid xcore.xbank.vlo
+  + xcore.xbank.sa0 xcore.xbank.sa1 xcore.xbank.sa2 xcore.xbank.sa3
+  + xcore.xbank.sb0 xcore.xbank.sb1 xcore.xbank.sb2 xcore.xbank.sb3
+  tran 10p $&t_end 0 5p
+
+  * ----------------------------------------------------------------------
+  * Checks
+  * ----------------------------------------------------------------------
+  * A run that ended early, a carrier that never ran or a VPA other than
+  * 1.8 V at the stop gives no figure.
+  let ok = 1
+  let t_last = vecmax(time)
+  if t_last lt t_end - 1e-12
+    echo "Error: stop run $&run ended at $&t_last s, before $&t_end s"
+    let ok = 0
+  end
+  let before = time le t_stop
+  let after  = time gt t_stop
+  let vpa_stop = vecmax(v(vpa) * before * (time gt (t_stop - 1e-9)))
+  if abs(vpa_stop - 1.8) gt 1e-3
+    echo "Error: stop run $&run has VPA $&vpa_stop V at the clock stop, not 1.8 V"
+    let ok = 0
+  end
+  let swing = vecmax(v(drain) * before) + vecmax(-v(drain) * before)
+  if swing lt 2
+    echo "Error: stop run $&run has a drain swing of $&swing V before the stop, no carrier"
+    let ok = 0
+  end
+
+  * ----------------------------------------------------------------------
+  * Figures
+  * ----------------------------------------------------------------------
+  if ok gt 0.5
+    let reservoir   = v(xcore.xclamp.reservoir)
+    let vpeak_v     = vecmax(v(drain))
+    let ring_v      = vecmax(v(drain) * after)
+    let rest_v      = vecmax(reservoir * before * (time gt (t_stop - 1e-9)))
+    let reservoir_v = vecmax(reservoir)
+    let diode_v     = vecmax(reservoir - v(drain))
+
+    * clamp reservoir, then every MIM of the bank and the match
+    let clamp_mim_v = vecmax(abs(reservoir - v(vcode)))
+    let bank_mim_v  = vecmax(abs(v(xin) - v(xcore.xbank.xmid)))
+    let across      = vecmax(abs(v(xcore.xbank.xmid) - v(xout)))
+    let bank_mim_v  = (across gt bank_mim_v) ? across : bank_mim_v
+    let across      = vecmax(abs(v(xcore.xbank.vlo)))
+    let bank_mim_v  = (across gt bank_mim_v) ? across : bank_mim_v
+    let across      = vecmax(abs(v(rfout)))
+    let bank_mim_v  = (across gt bank_mim_v) ? across : bank_mim_v
+    foreach bit 0 1 2 3
+      let across     = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.xbank.sa$bit)))
+      let bank_mim_v = (across gt bank_mim_v) ? across : bank_mim_v
+      let across     = vecmax(abs(v(xcore.xbank.sb$bit) - v(xout)))
+      let bank_mim_v = (across gt bank_mim_v) ? across : bank_mim_v
+    end
+
+    print vpeak_v
+    print ring_v
+    print rest_v
+    print reservoir_v
+    print diode_v
+    print clamp_mim_v
+    print bank_mim_v
+  else
+    echo "Error: stop run $&run gives no figure"
+  end
+
+  destroy all
+  let run = run + 1
+end
+.endc
+
+.end
