@@ -49,6 +49,10 @@ let run_code[1]   = 0
 let run_vpa[1]    = 1.2
 let run_cycles[1] = 366
 
+set nodes = ( drain vpa vcode xin xout rfout xcore.xclamp.reservoir xcore.xbank.xmid
++ xcore.xbank.vlo xcore.xbank.sa0 xcore.xbank.sa1 xcore.xbank.sa2 xcore.xbank.sa3
++ xcore.xbank.sb0 xcore.xbank.sb1 xcore.xbank.sb2 xcore.xbank.sb3 )
+
 let run = 0
 while run lt 2
   let code_start  = run_code[run]
@@ -66,19 +70,26 @@ while run lt 2
 
   let t_stop = 1e-9 + cycle_count/915e6
   let t_end  = t_stop + 16/915e6
-  save drain vpa vcode xin xout rfout xcore.xclamp.reservoir xcore.xbank.xmid xcore.xbank.vlo
-  + xcore.xbank.sa0 xcore.xbank.sa1 xcore.xbank.sa2 xcore.xbank.sa3
-  + xcore.xbank.sb0 xcore.xbank.sb1 xcore.xbank.sb2 xcore.xbank.sb3
+  save $nodes
   tran 10p $&t_end 0 5p
 
   * ----------------------------------------------------------------------
   * Checks
   * ----------------------------------------------------------------------
-  * A run that ended early, a carrier that never ran or a VPA other than
-  * 1.8 V at the stop gives no figure.
+  * A missing node, a run that ended early, a carrier that never ran or
+  * a VPA other than 1.8 V at the stop gives no figure. A failed let
+  * keeps the old value, so each node's length starts at 0.
   let ok = 1
+  foreach node $nodes
+    let found = 0
+    let found = length(v($node))
+    if found lt 1
+      echo "Error: stop run $&run has no node $node"
+      let ok = 0
+    end
+  end
   let t_last = vecmax(time)
-  if t_last lt t_end - 1e-12
+  if t_last lt (t_end - 1e-12)
     echo "Error: stop run $&run ended at $&t_last s, before $&t_end s"
     let ok = 0
   end

@@ -175,7 +175,9 @@ proc make_pa_run {name phases amplitudes args} {
         write_meta [file join $dir pa_$code.meta] [list \
             code $code f0 $f0 t_start $t_start t_stop $t_stop \
             vpa $vpa vdd $vdd vcode $vcode rload $rload \
-            vpeak [expr {4.5 + 0.01 * $code}] junction_min [expr {1.2 - 0.01 * $code}] \
+            vpeak [expr {4.5 + 0.01 * $code}] run_peak [expr {4.0 + 0.02 * $code}] \
+            clamp_rest [expr {3.5 + 0.03 * $code}] clamp_mim [expr {0.2 + 0.04 * $code}] \
+            clamp_diode [expr {4.0 - 0.05 * $code}] junction_min [expr {1.2 - 0.01 * $code}] \
             offvgs_max [expr {0.1 + 0.001 * $code}]]
     }
     return $dir
@@ -290,8 +292,9 @@ for {set code 0} {$code < 16} {incr code} {
     lappend amplitudes [expr {2.0 + 0.05 * $code}]
 }
 
-set pa_names {pout_dbm eff_pct vpeak_v junction_bias_v off_vgs_v phase_deg phase_span_deg
-    phase_step_min_deg phase_step_max_deg pout_code8_dbm psupply_code8_mw}
+set pa_names {pout_dbm eff_pct vpeak_v run_peak_v clamp_rest_v clamp_mim_v clamp_diode_v
+    junction_bias_v off_vgs_v phase_deg phase_span_deg phase_step_min_deg phase_step_max_deg
+    pout_code8_dbm psupply_code8_mw}
 
 # ----------------------------------------------------------------------
 # Fundamental and mean
@@ -416,11 +419,12 @@ test pa-1 {rising run exits cleanly and prints only figures} -body {
 
 test pa-2 {sixteen values of each per-code figure} -body {
     set counts {}
-    foreach name {pout_dbm eff_pct vpeak_v junction_bias_v off_vgs_v phase_deg} {
+    foreach name {pout_dbm eff_pct vpeak_v run_peak_v clamp_rest_v clamp_mim_v clamp_diode_v
+            junction_bias_v off_vgs_v phase_deg} {
         lappend counts [llength [dict get [figures [dict get $run out]] $name]]
     }
     set counts
-} -result {16 16 16 16 16 16}
+} -result {16 16 16 16 16 16 16 16 16 16}
 
 test pa-3 {output power per code in dBm} -body {
     set checks {}
@@ -445,6 +449,12 @@ test pa-6 {stress figures come from the meta files in code order} -body {
     set out [dict get $run out]
     list [figure $out vpeak_v 3] [figure $out junction_bias_v 15] [figure $out off_vgs_v 7]
 } -result {4.53 1.05 0.107}
+
+test pa-6b {clamp figures come from the meta files in code order} -body {
+    set out [dict get $run out]
+    list [figure $out run_peak_v 5] [figure $out clamp_rest_v 10] [figure $out clamp_mim_v 15] \
+        [figure $out clamp_diode_v 0] [figure $out clamp_diode_v 12]
+} -result {4.1 3.8 0.8 4 3.4}
 
 test pa-7 {phase per code against clk} -body {
     list [within [figure [dict get $run out] phase_deg 0] -12.0 0.05] \
@@ -544,6 +554,18 @@ test pa-fail-7 {missing meta key} -body {
     set dir [clone_dir $pa_rising pa_nokey]
     replace_meta [file join $dir pa_5.meta] rload ""
     failed [run_post pa_post.tcl $dir] "no key rload"
+} -result failed
+
+test pa-fail-7b {missing clamp key} -body {
+    set dir [clone_dir $pa_rising pa_noclamp]
+    replace_meta [file join $dir pa_11.meta] clamp_rest ""
+    failed [run_post pa_post.tcl $dir] "no key clamp_rest"
+} -result failed
+
+test pa-fail-8b {garbled clamp value} -body {
+    set dir [clone_dir $pa_rising pa_badclamp]
+    replace_meta [file join $dir pa_3.meta] clamp_diode 4.0.1
+    failed [run_post pa_post.tcl $dir] "clamp_diode is not a number"
 } -result failed
 
 test pa-fail-8 {non-numeric meta value} -body {

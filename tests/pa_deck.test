@@ -42,14 +42,22 @@ proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""}} {
     set lines {}
     lappend lines "pa deck measurement check" ".param code = 0" ".param vcode = 3.3"
     lappend lines "vpa_supply vpa 0 1.5" "rpa vpa 0 15" "vdrv_supply vdrv 0 1.8" "rdrv vdrv 0 90"
-    lappend lines "vcode_supply vcodes 0 3.3" "rcodes vcodes 0 1k"
+    lappend lines "vcode_supply vcode 0 3.3" "rcodes vcode 0 1k"
     foreach bit {0 1 2 3} {
         lappend lines "vcode$bit codesrc$bit 0 0"
     }
     lappend lines "vclock clksrc 0 sin(0.9 0.9 915e6)" "vrf rfout 0 sin(0 2 915e6)"
 
-    # running peak 5 V, ring-down peak 7.7 V after the clock stops
-    lappend lines "vdrain drain 0 pwl(0 1.5 49.9n 1.5 50n 5 50.1n 1.5 114.9n 1.5 115n 7.7 115.1n 1.5)"
+    # running peak 5 V, a dip to -0.5 V, ring-down peak 7.7 V after the
+    # clock stops at 110.3 ns
+    lappend lines "vdrain drain 0 pwl(0 1.5 29.9n 1.5 30n -0.5 30.1n 1.5 49.9n 1.5 50n 5 50.1n 1.5\
+        114.9n 1.5 115n 7.7 115.1n 1.5)"
+
+    # reservoir rests at 4.4 V with a bump to 4.8 V before the last cycle
+    # and rises to 5 V after the stop
+    lappend lines ".subckt fakeclamp"
+    lappend lines "vreservoir reservoir 0 pwl(0 3.3 20n 4.4 59.9n 4.4 60n 4.8 60.1n 4.4 112n 4.4 113n 5)"
+    lappend lines ".ends"
     lappend lines "xcore alnico_swing" ".subckt fakebank"
     foreach bit {0 1 2 3} {
         if {"sa$bit" ne $omit} {
@@ -58,7 +66,7 @@ proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""}} {
         lappend lines "vsb$bit sb$bit 0 3.3"
         lappend lines [pulse g$bit 0 [lindex $peaks $bit] 60]
     }
-    lappend lines ".ends" ".subckt alnico_swing" "xbank fakebank" "vpwell pwell 0 0"
+    lappend lines ".ends" ".subckt alnico_swing" "xbank fakebank" "xclamp fakeclamp" "vpwell pwell 0 0"
     lappend lines [pulse dnwell 3.3 $dnwell_dip 80]
     lappend lines ".ends"
     return "[join $lines \n]\n[control_block]\n.end\n"
@@ -125,6 +133,18 @@ test deck-2 {DFT window is 20 whole cycles ending at the clock stop} -body {
 
 test deck-3 {peak drain voltage counts the ring-down after the stop} -body {
     list [near [meta rising 0 vpeak] 7.7] [near [meta rising 15 vpeak] 7.7]
+} -result {ok ok}
+
+test deck-3b {running peak stops at the clock stop} -body {
+    list [near [meta rising 0 run_peak] 5.0] [near [meta rising 15 run_peak] 5.0]
+} -result {ok ok}
+
+test deck-3c {reservoir rest over the last cycle before the stop} -body {
+    near [meta rising 4 clamp_rest] 4.4
+} -result ok
+
+test deck-3d {reservoir MIM against vcode and diode reverse voltage over the run} -body {
+    list [near [meta rising 9 clamp_mim] 1.7] [near [meta rising 9 clamp_diode] 4.9]
 } -result {ok ok}
 
 test deck-4 {least junction bias, lowest bit first and last} -body {

@@ -1,0 +1,189 @@
+# ----------------------------------------------------------------------
+# stop_deck.test  Clock-stop figures of the stop deck
+# ----------------------------------------------------------------------
+# The control block of bench/stop.sp runs in ngspice around a stand-in
+# core whose drain, reservoir and bank nodes are known waveforms placed
+# relative to each run's clock stop, so both runs have known figures.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set temporary /tmp
+if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+    set temporary $::env(TMPDIR)
+}
+set scratch [file join $temporary stop_deck_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+if {[auto_execok ngspice] eq ""} {
+    puts stderr "ngspice is not installed"
+    exit 1
+}
+
+proc control_block {} {
+    set channel [open [file join $::root bench stop.sp]]
+    set text [read $channel]
+    close $channel
+    set start [string first .control $text]
+    set end [string first .endc $text]
+    if {$start < 0 || $end < $start} {
+        error "bench/stop.sp has no control block"
+    }
+    return [string range $text $start [expr {$end + 4}]]
+}
+
+# ----------------------------------------------------------------------
+# Stand-in deck
+# ----------------------------------------------------------------------
+# The chosen bank node pulses to 4.8 V at 60 ns, the others hold a level
+proc level_source {node level pulsed} {
+    if {$node eq $pulsed} {
+        return "v$node $node 0 pwl(0 $level 59.9n $level 60n 4.8 60.1n $level)"
+    }
+    return "v$node $node 0 $level"
+}
+
+# The first run starts at code 15 and the second at code 0, so every
+# level below is chosen by code_from. Times are in ns from the stop.
+proc stand_in {args} {
+    set options [dict merge {bank sb3 vpa_gain 1 swing 1 omit ""} $args]
+    set bank [dict get $options bank]
+    set omit [dict get $options omit]
+
+    set lines {}
+    lappend lines "stop deck measurement check"
+    lappend lines ".param cycles = 457" ".param code_from = 15" ".param vpa = 1.8" ".param vcode = 3.3"
+    lappend lines ".param t_stop = {1e-9 + cycles/915e6}"
+
+    # run peak, ring peak, drain dip, reservoir rest and reservoir peak
+    lappend lines ".param run_peak = {code_from > 7 ? 6.5 : 5.0}"
+    lappend lines ".param ring     = {code_from > 7 ? 6.2 : 5.4}"
+    lappend lines ".param dip      = {code_from > 7 ? -0.5 : -0.3}"
+    lappend lines ".param rest     = {code_from > 7 ? 5.5 : 3.8}"
+    lappend lines ".param top      = {code_from > 7 ? 5.7 : 4.3}"
+    lappend lines ".param swing    = [dict get $options swing]"
+
+    lappend lines "vpa_supply vpa_in 0 {vpa}" "rpa vpa_in 0 15"
+    lappend lines "epa vpa 0 vpa_in 0 [dict get $options vpa_gain]"
+    lappend lines "vcode_supply vcode 0 {vcode}"
+
+    set drain "0 0 100n 0 100.1n {swing*run_peak} 100.2n 0 150n 0 150.1n {swing*dip} 150.2n 0"
+    append drain " {t_stop+2n} 0 {t_stop+2.1n} {swing*ring} {t_stop+2.2n} 0"
+    lappend lines "vdrain drain 0 pwl($drain)"
+    lappend lines [level_source xin 0.5 $bank] "vxout xout 0 0.2" "vrfout rfout 0 sin(0 2 915e6)"
+
+    lappend lines ".subckt fakeclamp"
+    lappend lines "vreservoir reservoir 0 pwl(0 3.3 50n {rest} {t_stop+2.5n} {rest} {t_stop+3n} {top})"
+    lappend lines ".ends"
+
+    lappend lines ".subckt fakebank"
+    set levels [dict create xmid 0.3 vlo 1.1]
+    foreach bit {0 1 2 3} {
+        dict set levels sa$bit 1.0
+        dict set levels sb$bit 1.0
+    }
+    dict for {node level} $levels {
+        if {$node ne $omit} {
+            lappend lines [level_source $node $level $bank]
+        }
+    }
+    lappend lines ".ends"
+
+    lappend lines ".subckt alnico_swing" "xbank fakebank" "xclamp fakeclamp" ".ends"
+    lappend lines "xcore alnico_swing"
+    return "[join $lines \n]\n[control_block]\n.end\n"
+}
+
+proc run_deck {name deck} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set channel [open run.sp w]
+    puts -nonewline $channel $deck
+    close $channel
+    catch {exec ngspice -b run.sp >& run.log}
+    set channel [open run.log]
+    set log [read $channel]
+    close $channel
+    cd $here
+    return $log
+}
+
+# Values printed under a name, in run order
+proc figures {log name} {
+    set values {}
+    foreach {match value} [regexp -all -line -inline "^$name = (\\S+)\$" $log] {
+        lappend values $value
+    }
+    return $values
+}
+
+proc near {values expected} {
+    if {[llength $values] != [llength $expected]} {
+        return "$values, expected $expected"
+    }
+    foreach value $values target $expected {
+        if {![string is double -strict $value] || abs($value - $target) > 1e-6} {
+            return "$values, expected $expected"
+        }
+    }
+    return ok
+}
+
+set clean     [run_deck clean [stand_in]]
+set first     [run_deck first [stand_in bank xin]]
+set negative  [run_deck negative [stand_in bank sa2]]
+set low_vpa   [run_deck low_vpa [stand_in vpa_gain 0.9]]
+set flat      [run_deck flat [stand_in swing 0.2]]
+set missing   [run_deck missing [stand_in omit sb1]]
+
+# ----------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------
+test stop-deck-1 {clean run gives no error and two values of each figure} -body {
+    set counts [regexp -nocase {error} $clean]
+    foreach name {vpeak_v ring_v rest_v reservoir_v diode_v clamp_mim_v bank_mim_v} {
+        lappend counts [llength [figures $clean $name]]
+    }
+    set counts
+} -result {0 2 2 2 2 2 2 2}
+
+test stop-deck-2 {peak over the run and ring after the stop, run by run} -body {
+    list [near [figures $clean vpeak_v] {6.5 5.4}] [near [figures $clean ring_v] {6.2 5.4}]
+} -result {ok ok}
+
+test stop-deck-3 {reservoir at the stop and its highest level} -body {
+    list [near [figures $clean rest_v] {5.5 3.8}] [near [figures $clean reservoir_v] {5.7 4.3}]
+} -result {ok ok}
+
+test stop-deck-4 {diode reverse voltage, from the dip or from the reservoir peak} -body {
+    near [figures $clean diode_v] {6.0 4.3}
+} -result ok
+
+test stop-deck-5 {reservoir MIM against vcode} -body {
+    near [figures $clean clamp_mim_v] {2.4 1.0}
+} -result ok
+
+test stop-deck-6 {worst bank MIM, first pair, last pair and a negative pair} -body {
+    list [near [figures $first bank_mim_v] {4.5 4.5}] [near [figures $clean bank_mim_v] {4.6 4.6}] \
+        [near [figures $negative bank_mim_v] {4.5 4.5}]
+} -result {ok ok ok}
+
+test stop-deck-7 {VPA other than 1.8 V at the stop is an error and gives no figure} -body {
+    list [regexp {Error: stop run 0 has VPA} $low_vpa] [figures $low_vpa vpeak_v]
+} -result {1 {}}
+
+test stop-deck-8 {a drain without carrier swing is an error and gives no figure} -body {
+    list [regexp {no carrier} $flat] [figures $flat vpeak_v] [figures $flat bank_mim_v]
+} -result {1 {} {}}
+
+test stop-deck-9 {a missing bank node is an error and gives no figure} -body {
+    list [regexp {Error: stop run 1 has no node xcore.xbank.sb1} $missing] \
+        [figures $missing vpeak_v] [figures $missing bank_mim_v]
+} -result {1 {} {}}
+
+file delete -force $scratch
+cleanupTests
