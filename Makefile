@@ -6,7 +6,7 @@ CONFIG  := signoff/alnico_swing.toml
 CORNER  ?= tt
 TCLSH   ?= tclsh
 
-.PHONY: all check test signoff pa bank step stuck design plots clean
+.PHONY: all check test signoff pa bank step stuck stop design plots clean
 
 all: check
 
@@ -24,7 +24,7 @@ signoff:
 # ----------------------------------------------------------------------
 # One bench at one corner, while designing
 # ----------------------------------------------------------------------
-pa bank step stuck:
+pa bank step stuck stop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * drain_clamp.spice  Peak clamp that catches the drain ring-down
 * ----------------------------------------------------------------------
 * The reservoir and its bleed return to vcode, not to vss, because the
-* reservoir rests up to about 7 V above ground and a MIM holds 5.0 V.
+* reservoir rests up to about 6 V above ground and a MIM holds 5.0 V.
 * The bleed current flows into vcode, so the code rail must sink it
 * (about 20 uA).
 
@@ -11,8 +11,10 @@
 * ----------------------------------------------------------------------
 * Peak diode
 * ----------------------------------------------------------------------
-* one 10 x 20 um p+ island in its n-well, area in um^2 and perimeter in um
-ddiode drain reservoir pd2nw_11v0 area=200 pj=60   $ 3 ohm for the ring current, 0.1 pF at the drain at its running reverse bias
+* One 10 x 20 um p+ island in its n-well, area in um^2 and perimeter in
+* um. The n-well to substrate junction is left out, because on the
+* reservoir it sits beside 25 pF.
+ddiode drain reservoir pd2nw_11v0 area=200 pj=60   $ 3 ohm for the ring current, 0.16 pF at 0 V and 0.08 pF at 5 V on the drain
 
 * ----------------------------------------------------------------------
 * Reservoir
