@@ -2,12 +2,9 @@ alnico-swing stop bench, carrier stop after a code step and a VPA step
 * ----------------------------------------------------------------------
 * stop.sp  Clock stop after a code step and after a VPA step
 * ----------------------------------------------------------------------
-* Both runs hold VPA at 1.8 V when the clock stops, whatever the corner
-* gives. The first runs code 15 until the drain clamp's reservoir has
-* settled at its highest level, steps the code pins to 0 and stops the
-* clock 100 ns later, while the reservoir still sits near the code 15
-* level. The second runs code 0 at VPA 1.2 V, ramps VPA to 1.8 V and
-* stops the clock 100 ns later.
+* VPA is 1.8 V at the clock stop in both runs, whatever the corner
+* gives. The stop comes 100 ns after the code step from 15 to 0, while
+* the drain clamp's reservoir still sits near the code 15 level.
 
 .include bench/harness.spice
 
