@@ -37,7 +37,7 @@ signoff: layout extracted
 # ----------------------------------------------------------------------
 # One bench at one corner, while designing
 # ----------------------------------------------------------------------
-pa bank step stuck switch drive: extracted
+pa bank step stuck switch drive stop: extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------

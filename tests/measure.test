@@ -175,7 +175,9 @@ proc make_pa_run {name phases amplitudes args} {
         write_meta [file join $dir pa_$code.meta] [list \
             code $code f0 $f0 t_start $t_start t_stop $t_stop \
             vpa $vpa vdd $vdd vcode $vcode rload $rload \
-            vpeak [expr {4.5 + 0.01 * $code}] junction_min [expr {1.2 - 0.01 * $code}] \
+            vpeak [expr {4.5 + 0.01 * $code}] run_peak [expr {4.0 + 0.02 * $code}] \
+            clamp_rest [expr {3.5 + 0.03 * $code}] clamp_mim [expr {0.2 + 0.04 * $code}] \
+            clamp_diode [expr {4.0 - 0.05 * $code}] junction_min [expr {1.2 - 0.01 * $code}] \
             offvgs_max [expr {0.1 + 0.001 * $code}] \
             bank_vgs_min [expr {-4.0 - 0.01 * $code}] bank_vgs_max [expr {2.4 + 0.002 * $code}] \
             bank_vbs_min [expr {-4.5 + 0.01 * $code}] mim_max [expr {3.0 + 0.02 * $code}] \
@@ -293,8 +295,9 @@ for {set code 0} {$code < 16} {incr code} {
     lappend amplitudes [expr {2.0 + 0.05 * $code}]
 }
 
-set pa_names {pout_dbm eff_pct vpeak_v junction_bias_v off_vgs_v phase_deg phase_span_deg
-    phase_step_min_deg phase_step_max_deg pout_code8_dbm psupply_code8_mw
+set pa_names {pout_dbm eff_pct vpeak_v run_peak_v clamp_rest_v clamp_mim_v clamp_diode_v
+    junction_bias_v off_vgs_v phase_deg phase_span_deg phase_step_min_deg phase_step_max_deg
+    pout_code8_dbm psupply_code8_mw
     bank_vgs_min_v bank_vgs_max_v bank_vbs_min_v mim_max_v switch_vgs_max_v}
 
 # ----------------------------------------------------------------------
@@ -420,12 +423,13 @@ test pa-1 {rising run exits cleanly and prints only figures} -body {
 
 test pa-2 {sixteen values of each per-code figure} -body {
     set counts {}
-    foreach name {pout_dbm eff_pct vpeak_v junction_bias_v off_vgs_v phase_deg
+    foreach name {pout_dbm eff_pct vpeak_v run_peak_v clamp_rest_v clamp_mim_v clamp_diode_v
+            junction_bias_v off_vgs_v phase_deg
             bank_vgs_min_v bank_vgs_max_v bank_vbs_min_v mim_max_v switch_vgs_max_v} {
         lappend counts [llength [dict get [figures [dict get $run out]] $name]]
     }
     set counts
-} -result {16 16 16 16 16 16 16 16 16 16 16}
+} -result {16 16 16 16 16 16 16 16 16 16 16 16 16 16 16}
 
 test pa-3 {output power per code in dBm} -body {
     set checks {}
@@ -452,6 +456,12 @@ test pa-6 {stress figures come from the meta files in code order} -body {
         [figure $out bank_vgs_min_v 5] [figure $out bank_vgs_max_v 10] [figure $out bank_vbs_min_v 2] \
         [figure $out mim_max_v 12] [figure $out switch_vgs_max_v 9]
 } -result {4.53 1.05 0.107 -4.05 2.42 -4.48 3.24 2.009}
+
+test pa-6b {clamp figures come from the meta files in code order} -body {
+    set out [dict get $run out]
+    list [figure $out run_peak_v 5] [figure $out clamp_rest_v 10] [figure $out clamp_mim_v 15] \
+        [figure $out clamp_diode_v 0] [figure $out clamp_diode_v 12]
+} -result {4.1 3.8 0.8 4 3.4}
 
 test pa-7 {phase per code against clk} -body {
     list [within [figure [dict get $run out] phase_deg 0] -12.0 0.05] \
@@ -563,6 +573,18 @@ test pa-fail-7c {garbled device-range value} -body {
     set dir [clone_dir $pa_rising pa_badvgs]
     replace_meta [file join $dir pa_3.meta] bank_vgs_min -4.x
     failed [run_post pa_post.tcl $dir] "bank_vgs_min is not a number"
+} -result failed
+
+test pa-fail-7d {missing clamp key} -body {
+    set dir [clone_dir $pa_rising pa_noclamp]
+    replace_meta [file join $dir pa_11.meta] clamp_rest ""
+    failed [run_post pa_post.tcl $dir] "no key clamp_rest"
+} -result failed
+
+test pa-fail-8b {garbled clamp value} -body {
+    set dir [clone_dir $pa_rising pa_badclamp]
+    replace_meta [file join $dir pa_3.meta] clamp_diode 4.0.1
+    failed [run_post pa_post.tcl $dir] "clamp_diode is not a number"
 } -result failed
 
 test pa-fail-8 {non-numeric meta value} -body {
