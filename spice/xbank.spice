@@ -33,10 +33,10 @@ xcfix19 xin  xmid sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF unit, 20 mak
 * ----------------------------------------------------------------------
 * The whole bank voltage, up to 6 V peak at code 0 with VPA 1.8 V, lies
 * across the base capacitor, so it is built of MIM pairs in series.
-xcbase0a xmid cmid sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0   $ 0.81 pF, a pair gives 0.40 pF
-xcbase0b cmid xout sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0   $ 0.81 pF, a pair gives 0.40 pF
-xcbase1a xmid cmid sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0   $ 0.81 pF, a pair gives 0.40 pF
-xcbase1b cmid xout sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0   $ 0.81 pF, a pair gives 0.40 pF
+xcbase0a xmid cmid sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1.0 pF, a pair gives 0.5 pF
+xcbase0b cmid xout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1.0 pF, a pair gives 0.5 pF
+xcbase1a xmid cmid sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1.0 pF, a pair gives 0.5 pF
+xcbase1b cmid xout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1.0 pF, a pair gives 0.5 pF
 
 * ----------------------------------------------------------------------
 * Binary bits
@@ -44,45 +44,45 @@ xcbase1b cmid xout sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0   $ 0.81 pF, a pair 
 * A unit is Ca, one switch and Cb. The bank's reactance at code 0 is
 * held near 68 ohm, so that its voltage there stays under 5 V peak at
 * VPA 1.8 V and an off switch's channel moves about 2 V against the
-* shared p-well. Code 15 has 2.2 times the capacitance of code 0,
+* shared p-well. Code 15 has 2.0 times the capacitance of code 0,
 * which keeps the first reactance step within 13 % of the span.
 
 * bit 0
-xca0_0 xmid sa0 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
+xca0_0 xmid sa0 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xsw0_0 sa0 g0 sb0 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
-xcb0_0 sb0 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
+xcb0_0 sb0 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 
 * bit 1
-xca1_0 xmid sa1 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xca1_1 xmid sa1 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
+xca1_0 xmid sa1 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xca1_1 xmid sa1 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xsw1_0 sa1 g1 sb1 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
 xsw1_1 sa1 g1 sb1 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
-xcb1_0 sb1 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xcb1_1 sb1 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
+xcb1_0 sb1 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xcb1_1 sb1 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 
 * bit 2
-xca2_0 xmid sa2 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xca2_1 xmid sa2 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xca2_2 xmid sa2 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xca2_3 xmid sa2 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
+xca2_0 xmid sa2 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xca2_1 xmid sa2 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xca2_2 xmid sa2 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xca2_3 xmid sa2 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xsw2_0 sa2 g2 sb2 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
 xsw2_1 sa2 g2 sb2 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
 xsw2_2 sa2 g2 sb2 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
 xsw2_3 sa2 g2 sb2 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
-xcb2_0 sb2 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xcb2_1 sb2 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xcb2_2 sb2 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xcb2_3 sb2 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
+xcb2_0 sb2 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xcb2_1 sb2 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xcb2_2 sb2 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xcb2_3 sb2 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 
 * bit 3
-xca3_0 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xca3_1 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xca3_2 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xca3_3 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xca3_4 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xca3_5 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xca3_6 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xca3_7 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
+xca3_0 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xca3_1 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xca3_2 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xca3_3 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xca3_4 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xca3_5 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xca3_6 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xca3_7 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xsw3_0 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
 xsw3_1 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
 xsw3_2 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
@@ -91,43 +91,43 @@ xsw3_4 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 
 xsw3_5 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
 xsw3_6 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
 xsw3_7 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
-xcb3_0 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xcb3_1 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xcb3_2 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xcb3_3 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xcb3_4 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xcb3_5 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xcb3_6 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
-xcb3_7 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8   $ 0.57 pF, a unit steps the bank by 0.19 pF
+xcb3_0 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xcb3_1 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xcb3_2 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xcb3_3 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xcb3_4 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xcb3_5 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xcb3_6 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
+xcb3_7 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 
 * ----------------------------------------------------------------------
 * Gate, source and drain bias
 * ----------------------------------------------------------------------
 * bit 0
 xrg0  code0 g0  vss sky130_fd_pr__res_high_po_0p35 l=227.5   $ 228 k, 250 ns with the on gate (1.1 pF a unit)
-xrsa0 lev0 sa0 vss sky130_fd_pr__res_high_po_0p35 l=263   $ 263 k, 150 ns with its Ca group
-xrsb0 lev0 sb0 vss sky130_fd_pr__res_high_po_0p35 l=263   $ 263 k, 150 ns with its Cb group
+xrsa0 lev0 sa0 vss sky130_fd_pr__res_high_po_0p35 l=263   $ 263 k, 140 ns with its Ca group
+xrsb0 lev0 sb0 vss sky130_fd_pr__res_high_po_0p35 l=263   $ 263 k, 140 ns with its Cb group
 xlp0  lev0 code0 vhi vcode sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.24 as=1.24 pd=5.24 ps=5.24   $ static level, carries leakage only
 xln0  lev0 code0 vlo vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.62 as=0.62 pd=3.24 ps=3.24   $ static level, carries leakage only
 
 * bit 1
 xrg1  code1 g1  vss sky130_fd_pr__res_high_po_0p35 l=113.8   $ 114 k, 250 ns with the on gate (1.1 pF a unit)
-xrsa1 lev1 sa1 vss sky130_fd_pr__res_high_po_0p35 l=131.6   $ 132 k, 150 ns with its Ca group
-xrsb1 lev1 sb1 vss sky130_fd_pr__res_high_po_0p35 l=131.6   $ 132 k, 150 ns with its Cb group
+xrsa1 lev1 sa1 vss sky130_fd_pr__res_high_po_0p35 l=131.6   $ 132 k, 140 ns with its Ca group
+xrsb1 lev1 sb1 vss sky130_fd_pr__res_high_po_0p35 l=131.6   $ 132 k, 140 ns with its Cb group
 xlp1  lev1 code1 vhi vcode sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.24 as=1.24 pd=5.24 ps=5.24   $ static level, carries leakage only
 xln1  lev1 code1 vlo vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.62 as=0.62 pd=3.24 ps=3.24   $ static level, carries leakage only
 
 * bit 2
 xrg2  code2 g2  vss sky130_fd_pr__res_high_po_0p35 l=56.9   $ 57 k, 250 ns with the on gate (1.1 pF a unit)
-xrsa2 lev2 sa2 vss sky130_fd_pr__res_high_po_0p35 l=65.8   $ 66 k, 150 ns with its Ca group
-xrsb2 lev2 sb2 vss sky130_fd_pr__res_high_po_0p35 l=65.8   $ 66 k, 150 ns with its Cb group
+xrsa2 lev2 sa2 vss sky130_fd_pr__res_high_po_0p35 l=65.8   $ 66 k, 140 ns with its Ca group
+xrsb2 lev2 sb2 vss sky130_fd_pr__res_high_po_0p35 l=65.8   $ 66 k, 140 ns with its Cb group
 xlp2  lev2 code2 vhi vcode sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.24 as=1.24 pd=5.24 ps=5.24   $ static level, carries leakage only
 xln2  lev2 code2 vlo vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.62 as=0.62 pd=3.24 ps=3.24   $ static level, carries leakage only
 
 * bit 3
 xrg3  code3 g3  vss sky130_fd_pr__res_high_po_0p35 l=28.4   $ 28 k, 250 ns with the on gate (1.1 pF a unit)
-xrsa3 lev3 sa3 vss sky130_fd_pr__res_high_po_0p35 l=32.9   $ 33 k, 150 ns with its Ca group
-xrsb3 lev3 sb3 vss sky130_fd_pr__res_high_po_0p35 l=32.9   $ 33 k, 150 ns with its Cb group
+xrsa3 lev3 sa3 vss sky130_fd_pr__res_high_po_0p35 l=32.9   $ 33 k, 140 ns with its Ca group
+xrsb3 lev3 sb3 vss sky130_fd_pr__res_high_po_0p35 l=32.9   $ 33 k, 140 ns with its Cb group
 xlp3  lev3 code3 vhi vcode sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.24 as=1.24 pd=5.24 ps=5.24   $ static level, carries leakage only
 xln3  lev3 code3 vlo vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.62 as=0.62 pd=3.24 ps=3.24   $ static level, carries leakage only
 
