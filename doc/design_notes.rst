@@ -102,10 +102,18 @@ circuit at code 0 (tt, VPA 1.8 V, not kept) gave the following.
 
 A 12 nH choke also put the running peak at code 15 to 8.03 V and its
 efficiency to 40 %, so a smaller choke trades one overstress for another
-and costs the efficiency rows. The choke stays at 25 nH and the vpeak
-row is listed in signoff/pending with these records. A drain clamp that
-only acts after a missed turn-on is the remaining fix, and it is not
-built yet.
+and costs the efficiency rows. The choke stays at 25 nH. The fix is the
+drain clamp (spice/drain_clamp.spice): a 200 um^2 p+ to n-well 11 V
+diode from the drain into a 25.5 pF MIM reservoir with a 100 kohm
+bleed, both returned to vcode. While the carrier runs the reservoir
+rests near the running peak less a diode drop, so the diode carries
+only the bleed current. After the last turn-off it catches the drain
+one drop above the reservoir. With it the peak drain voltage at VPA
+1.8 V, ring-down included, is 6.56 V at tt, 5.91 V at ss_hot, 6.34 V at
+ss_cold and 6.88 V at ff_cold on the first bank (pa at each corner,
+schematic), and drain efficiency at tt rose by 0.8 to 1.8 points,
+because the diode's capacitance moves the drain tuning. Its own
+dissipation is under 0.1 mW.
 
 1.5 Series resistance of the well diodes
 ----------------------------------------
@@ -198,21 +206,71 @@ and the off level became a v_hi tap at 0.83 vcode, so that the window
 between the junction row and the 5.5 V body range holds at both ends of
 the code rail.
 
-1.9 Phase steps with the drain clamp
-------------------------------------
+1.9 Phase steps with the drain clamp and the drawn switch
+---------------------------------------------------------
 
-With the drain clamp in place the phase per ohm of bank reactance rose
-by about 15 %, and the bank of section 1.8, whose capacitance at code 15
-was 2.8 times that at code 0, gave a first phase step of 4.58 degrees at
-ss_cold (pa at ss_cold, schematic). A binary bank's reactance steps
-shrink with the square of its capacitance, so that ratio sets the first
-step against the span. The units were made smaller (0.57 pF) and the
-base larger (0.81 pF), for a ratio of 2.2 and a first reactance step of
-13 % of the span (bench bank at tt: 77.0 to 41.0 ohm, steps 4.72 to
-1.17 ohm). The largest phase step is then 3.53 degrees at tt, 3.78 at
-ss_hot, 3.20 at ss_cold and 2.86 at ff_cold, with spans of 29.8, 31.1,
-25.1 and 26.7 degrees (pa at each corner, schematic, runs of the bank
-in scratch/b2 form, identical to spice/xbank.spice).
+With the drain clamp in place (500 um^2 of diode at first) the phase per
+ohm of bank reactance rose by about 15 %. The bank of section 1.8, whose
+capacitance at code 15 was 2.8 times that at code 0, then gave a first
+phase step of 4.58 degrees at ss_cold (pa at ss_cold, schematic). A
+binary bank's reactance steps shrink with the square of its
+capacitance, so that ratio sets the first step against the span. The
+units were made smaller (0.57 pF) and the base larger (0.81 pF), for a
+ratio of 2.2 (bench bank at tt: 77.0 to 41.0 ohm), and the largest step
+fell to 3.53 degrees at tt and 3.78 at ss_hot on the schematic.
+
+The drawn switch has 1.61 pF of drain capacitance at 1.5 V against
+1.38 pF on its schematic, because of the wiring inside its fingers (bench
+switch at tt, extracted). With it the span at tt grew to 33.2 degrees
+and the largest step at ss_hot reached 4.00 degrees (pa at tt and
+ss_hot, switch and last driver extracted). The 500 um^2 clamp diode
+alone, on the first bank, had also given 4.30 degrees at ss_hot, so the
+diode was cut to 200 um^2. The bank's units were cut to 0.53 pF and the
+base pair raised to 1.0 pF, a capacitance ratio of 2.0. Section 4 of the
+datasheet gives the resulting figures.
+
+1.10 Kit diode card without series resistance
+---------------------------------------------
+
+With the kit's sky130_fd_pr__diode_pd2nw_11v0 subcircuit as the clamp
+diode, every pa transient stopped with a time step too small at
+1.29 ns, in the first carrier cycle (pa at tt). The combined model gives
+rs as 600e-12 over an area in um^2, so the diode has no series
+resistance (0.96 A at 1.2 V for 100 um^2, scratch DC run). The clamp
+holds its own copy of the kit's card with rs restored to 600 ohm um^2
+over the area, the value of the kit's per-device model file, which
+gives 22 mA at 1.2 V for 100 um^2.
+
+1.11 Layout of the switch and the last driver
+---------------------------------------------
+
+The following faults were met while drawing pa_switch and drv_last, with
+``signoff run signoff/pa_switch.toml`` and the drive bench.
+
+- One tap ring around all four switch rows left inner diffusion more
+  than 15 um from a tap (70 LU.2 errors in Magic). Each pair of rows now
+  has its own ring.
+- Metal3 ended flush with via2 at the ring ties (m3.4 in both decks).
+  The vias are inset by 0.1 um.
+- The first switch layout ran metal3 buses over the whole array, and
+  its drain read 1.80 pF at 1.5 V (543 fF of drain wiring to vss). The
+  straps now leave on their own sides and are 2 um high, for 1.61 pF.
+- The drive bench measured an edge of the previous clock cycle at
+  ss_hot. Each gate edge is now measured from the clock edge that
+  causes it, and the run is 0.75 cycle longer.
+- ngspice's let read ``>`` and ``<`` as output redirection. The decks
+  use ``gt`` and ``lt``.
+- Magic's netlist gives every finger its own transistor (280 in the
+  switch, 96 in the driver), and with it one pa run did not finish its
+  16 codes in 30 minutes. layout/merge.tcl joins fingers with the same
+  nets, model and size into one device of nf fingers with summed
+  junction areas, and the models configuration simulates that netlist
+  through signoff's extracted key, which matches it against the
+  schematic. The switch's on-resistance is the same and its drain
+  capacitance agrees within 0.1 % at 1.5 and 5 V. At 0 V it reads
+  1.970 pF merged against 1.922 pF, because Magic turns half the
+  fingers round and the model is not symmetric there (bench switch at
+  tt).
 
 2. Simulation time
 ==================
