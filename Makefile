@@ -6,7 +6,7 @@ CONFIG  := signoff/alnico_swing.toml
 CORNER  ?= tt
 TCLSH   ?= tclsh
 
-.PHONY: all check test signoff pa bank step stuck design plots clean
+.PHONY: all check test signoff pa bank step stuck design layout plots clean
 
 all: check
 
@@ -32,6 +32,12 @@ pa bank step stuck:
 # ----------------------------------------------------------------------
 design:
 	$(TCLSH) design/classe.tcl -vpa 1.5 -pout_dbm 16 -ql 3.2
+
+# ----------------------------------------------------------------------
+# Drawn cores, GDS in build/gds
+# ----------------------------------------------------------------------
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl
 
 clean:
 	rm -rf build

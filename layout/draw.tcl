@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# draw.tcl  Drawn cores of the switch and its last driver
+# draw.tcl  Drawn cores of the switch, last driver and phase bank
 # ----------------------------------------------------------------------
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl [CELL ...]
@@ -232,10 +232,644 @@ proc draw::draw_drv_last {} {
 }
 
 # ----------------------------------------------------------------------
+# xbank
+# ----------------------------------------------------------------------
+# The 30 bit units sit in a 4 x 4 grid of Ca-over-Cb pairs with a ring
+# of shorted dummies around it. The 16 switch units sit in a mirrored
+# 4 x 4 grid in one deep n-well below, so that every unit has one
+# straight track from its MIM pair down to its switch: source tracks
+# on metal3 east of a column, drain tracks on metal4 west of it and
+# gate tracks on metal1 between them. The tracks drop onto the bit
+# buses (metal2) between the two arrays. xmid and xout are metal5
+# stripes over the Ca and Cb rows. C_fix lies west, the base pairs
+# east, and the bias parts hang below the bus bundle east of the
+# switches, every terminal wired straight up to its line.
+
+# Generated MIM unit at lower-left x y; plate, top and strip are the
+# bottom plate (metal3), top plate and bottom contact strip (metal4)
+proc draw::bank_mim {name x y w} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    return [dict create \
+        plate [list $x $y [expr {$x + $w + 1.86}] [expr {$y + $w + 0.4}]] \
+        top   [list [expr {$x + 0.395}] [expr {$y + 0.395}] \
+                    [expr {$x + $w + 0.005}] [expr {$y + $w + 0.005}]] \
+        strip [list [expr {$x + $w + 1.36}] [expr {$y + 0.06}] \
+                    [expr {$x + $w + 1.84}] [expr {$y + $w + 0.34}]]]
+}
+
+# Vias from metal low up to metal high over one rectangle
+proc draw::bank_via {low high x0 y0 x1 y1} {
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level $x0 $y0 $x1 $y1
+    }
+}
+
+# Top plate of a unit to metal5, and its plates shorted for a dummy
+proc draw::bank_top_via {unit} {
+    lassign [dict get $unit top] x0 y0 x1 y1
+    rect via4 [expr {$x0 + 0.8}] [expr {$y0 + 0.8}] [expr {$x1 - 0.8}] [expr {$y1 - 0.8}]
+}
+
+proc draw::bank_short {unit} {
+    lassign [dict get $unit top] x0 y0 x1 y1
+    lassign [dict get $unit strip] s0 t0 s1 t1
+    rect metal4 [expr {$x1 - 0.5}] [expr {$y0 + 0.6}] $s1 [expr {$y1 - 0.6}]
+}
+
+# Bottom contact strip widened to a metal5 via
+proc draw::bank_strip_via {unit} {
+    lassign [dict get $unit strip] x0 y0 x1 y1
+    rect metal4 $x0 $y0 [expr {$x0 + 1.24}] $y1
+    rect via4 [expr {$x0 + 0.03}] [expr {$y0 + 0.8}] [expr {$x0 + 1.21}] [expr {$y1 - 0.8}]
+}
+
+# Track k of a unit column at x: source (metal3, east), drain
+# (metal4, west) or gate (metal1, between the drain tracks)
+proc draw::bank_track {kind x k plate_w} {
+    switch $kind {
+        source {
+            set x0 [expr {$x + $plate_w + 0.8 + $k * 1.6}]
+            return [list $x0 [expr {$x0 + 1.0}]]
+        }
+        drain {
+            set x1 [expr {$x - 0.8 - $k * 1.6}]
+            return [list [expr {$x1 - 1.0}] $x1]
+        }
+        gate {
+            set x1 [expr {$x - 1.95 - $k * 1.6}]
+            return [list [expr {$x1 - 0.3}] $x1]
+        }
+    }
+}
+
+# Line of the bus bundle: from metal1 (1) or metal3 (3) at x0..x1
+proc draw::bank_tap_line {line metal x0 x1} {
+    lassign $line y0 y1
+    if {$metal == 1} {
+        set xc [expr {($x0 + $x1) / 2.0}]
+        set x0 [expr {min($x0, $xc - 0.16)}]
+        set x1 [expr {max($x1, $xc + 0.16)}]
+        rect metal1 $x0 [expr {$y0 - 0.06}] $x1 [expr {$y1 + 0.06}]
+        rect via1 $x0 $y0 $x1 $y1
+    } elseif {$metal == 3} {
+        rect via2 $x0 $y0 $x1 $y1
+    } else {
+        rect metal3 $x0 $y0 $x1 $y1
+        bank_via 2 4 $x0 $y0 $x1 $y1
+    }
+}
+
+# Generated snake resistor, upside down so that both ends face up
+proc draw::bank_resistor {name model l_total x top} {
+    # The snake's bends count in the extracted length:
+    # total = nx (l - shrink) + (nx - 1) bend, per model.
+    set snake {0p35 {w 0.35 shrink 4.16 bend 4.29} 1p41 {w 1.41 shrink -1.2 bend -2.13}}
+    set w      [dict get $snake $model w]
+    set shrink [dict get $snake $model shrink]
+    set bend   [dict get $snake $model bend]
+    set nx 2
+    while {($l_total - ($nx - 1) * $bend) / $nx + $shrink > 42.0} {
+        incr nx 2
+    }
+    # A length off the 0.01 um grid comes out 0.2 um long.
+    set l [expr {round((($l_total - ($nx - 1) * $bend) / $nx + $shrink) / 0.01) * 0.01}]
+
+    box values [um $x] [um $top] [um $x] [um $top]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$model $name \
+        l $l nx $nx snake 1 guard 1
+    lassign [cellname property [instance list celldef $name] FIXED_BBOX] left bottom right ytop
+    set width  [expr {$right - $left}]
+    set height [expr {$ytop - $bottom}]
+    select cell $name
+    move s [um $height]
+    upsidedown
+    select clear
+
+    # end contacts up to metal1
+    set ends {}
+    set y1 [expr {$top - 0.565}]
+    set y0 [expr {$y1 - 2.16}]
+    foreach tx [list [expr {$x + 0.565}] [expr {$x + $width - 0.565 - $w}]] {
+        rect mcon [expr {$tx + 0.09}] [expr {$y0 + 0.3}] [expr {$tx + $w - 0.09}] [expr {$y1 - 0.3}]
+        rect metal1 [expr {$tx + 0.06}] [expr {$y0 + 0.24}] [expr {$tx + $w - 0.06}] [expr {$y1 - 0.24}]
+        lappend ends [expr {$tx + $w / 2.0}]
+    }
+    return [dict create left $x right [expr {$x + $width}] \
+        bottom [expr {$top - $height}] ends $ends stub_top [expr {$y1 - 0.24}]]
+}
+
+# Level inverter device: ring, source and drain go up on metal3, the
+# gate on metal1 from its upper pad. Returns x of each stub.
+proc draw::bank_level_device {device name w x top} {
+    box values [um $x] [um $top] [um $x] [um $top]
+    magic::gencell sky130::$device $name w $w l 0.5 nf 1 guard 1
+    lassign [cellname property [instance list celldef $name] FIXED_BBOX] left bottom right ytop
+    set height [expr {$ytop - $bottom}]
+    select cell $name
+    move s [um $height]
+    select clear
+    set cx [expr {$x - $left}]
+    set cy [expr {$top - $ytop}]
+
+    # ring tie on the west side
+    rect mcon [expr {$cx - 1.15}] [expr {$cy - $w / 2.0}] [expr {$cx - 0.98}] [expr {$cy + $w / 2.0}]
+    rect metal1 [expr {$cx - 1.21}] [expr {$cy - $w / 2.0 - 0.06}] \
+        [expr {$cx - 0.92}] [expr {$cy + $w / 2.0 + 0.06}]
+    bank_via 1 3 [expr {$cx - 1.21}] [expr {$cy - 0.16}] [expr {$cx - 0.92}] [expr {$cy + 0.16}]
+
+    # source and drain strips
+    foreach side {-1 1} {
+        set sx [expr {$cx + $side * 0.395}]
+        rect metal1 [expr {$sx - 0.16}] [expr {$cy - 0.16}] [expr {$sx + 0.16}] [expr {$cy + 0.16}]
+        bank_via 1 3 [expr {$sx - 0.145}] [expr {$cy - 0.15}] [expr {$sx + 0.145}] [expr {$cy + 0.15}]
+    }
+
+    # gate pad
+    set pad [expr {$cy + $w / 2.0 + ($device eq "sky130_fd_pr__pfet_g5v0d10v5" ? 0.205 : 0.16)}]
+    return [dict create ring [expr {$cx - 1.065}] source [expr {$cx - 0.395}] \
+        drain [expr {$cx + 0.395}] gate $cx cy $cy pad $pad]
+}
+
+proc draw::draw_xbank {} {
+    # ------------------------------------------------------------------
+    # Sizes, as in spice/xbank.spice
+    # ------------------------------------------------------------------
+    set fix_unit     22.2
+    set fix_count    20
+    set base_unit    18.07
+    set bit_unit     19.4
+    set decap_unit   22.2
+    set hi_count     4
+    set lo_count     10
+    set switch_w     10.0
+    set switch_l     0.5
+    set switch_nf    66
+    set switch_rows  3
+    set level_p_w    2.0
+    set level_n_w    1.0
+
+    # name model length nets
+    set resistors {
+        rg0    0p35 227.5 code0 g0
+        rg1    0p35 113.8 code1 g1
+        rg2    0p35 56.9  code2 g2
+        rg3    0p35 28.4  code3 g3
+        rsa0   0p35 194.8 lev0  sa0
+        rsb0   0p35 194.8 lev0  sb0
+        rsa1   0p35 97.4  lev1  sa1
+        rsb1   0p35 97.4  lev1  sb1
+        rsa2   0p35 48.7  lev2  sa2
+        rsb2   0p35 48.7  lev2  sb2
+        rsa3   0p35 24.4  lev3  sa3
+        rsb3   0p35 24.4  lev3  sb3
+        rpw    0p35 99.3  pwell vss
+        rdnw   0p35 99.3  vcode dnwell
+        rtop   1p41 5.2   vcode vhi
+        rmidl  1p41 18.1  vhi   vlo
+        rbot   1p41 11.7  vlo   vss
+        rmid   0p35 1002  xmid  vss
+        rcmid  0p35 1002  cmid  vss
+    }
+
+    # Bit of each unit, MIM grid rows from the top; d is the dummy. The
+    # switch grid is this one upside down.
+    set grid {
+        {3 2 3 3}
+        {3 0 1 2}
+        {2 1 d 3}
+        {3 3 2 3}
+    }
+
+    # ------------------------------------------------------------------
+    # Placement
+    # ------------------------------------------------------------------
+    # Column pitch leaves four 1 um tracks on each side of a unit, row
+    # pitch 1.2 um between bottom plates (capm.2b).
+    set pitch_x   37.0
+    set pitch_y   21.0
+    set track     1.6
+    set plate_w   [expr {$bit_unit + 1.86}]
+    set plate_h   [expr {$bit_unit + 0.4}]
+    set columns   6
+    set rows      10
+    for {set c 0} {$c <= $columns} {incr c} {
+        set col_x($c) [expr {$c * $pitch_x}]
+    }
+    for {set m 0} {$m < $rows} {incr m} {
+        set row_y($m) [expr {($rows - 1 - $m) * $pitch_y}]
+    }
+    set array_top [expr {$row_y(0) + $plate_h}]
+    set array_right [expr {$col_x(5) + $plate_w}]
+
+    # bus bundle: bit buses across both arrays, the other lines east only
+    set bus_top -3.0
+    set lines {}
+    set line_names {sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3}
+    set y1 $bus_top
+    foreach name $line_names {
+        dict set lines $name [list [expr {$y1 - 2.0}] $y1]
+        set y1 [expr {$y1 - 2.6}]
+    }
+    set y1 [expr {$y1 + 0.6 - 1.2}]
+    set extra_names {code0 code1 code2 code3 g0 g1 g2 g3 lev0 lev1 lev2 lev3
+                     vhi vlo vcode vss pwell dnwell xmid cmid}
+    foreach name $extra_names {
+        dict set lines $name [list [expr {$y1 - 0.6}] $y1]
+        set y1 [expr {$y1 - 1.1}]
+    }
+    set bundle_bottom [expr {$y1 + 0.5}]
+
+    # switch units, top of the first ring below the bus bundle
+    set sw_pitch  37.1
+    set sw_top0   -30.5
+    set dnw_left  [expr {$col_x(1) - 3.3}]
+    set dnw_right [expr {$col_x(4) + 33.0}]
+
+    # ------------------------------------------------------------------
+    # Bit MIM array and its dummy ring
+    # ------------------------------------------------------------------
+    set mim_tracks {}
+    for {set m 0} {$m < $rows} {incr m} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set name bit_${m}_$c
+            set unit [bank_mim $name $col_x($c) $row_y($m) $bit_unit]
+            set ring [expr {$m == 0 || $m == $rows - 1 || $c == 0 || $c == $columns - 1}]
+            if {$ring} {
+                bank_short $unit
+                if {$m == 0 || $m == $rows - 1} {
+                    bank_top_via $unit
+                }
+                if {($c == 0 || $c == $columns - 1) && $m < $rows - 1} {
+                    rect metal3 $col_x($c) [expr {$row_y($m) - $pitch_y + $plate_h - 0.1}] \
+                        [expr {$col_x($c) + $plate_w}] [expr {$row_y($m) + 0.1}]
+                }
+                continue
+            }
+            set r [expr {($m - 1) / 2}]
+            set ca [expr {($m - 1) % 2 == 0}]
+            set bit [lindex $grid $r [expr {$c - 1}]]
+            set k [expr {3 - $r}]
+            lassign [dict get $unit plate] px0 py0 px1 py1
+            if {$ca} {
+                bank_top_via $unit
+                if {$bit eq "d"} {
+                    bank_short $unit
+                    continue
+                }
+                # Ca bottom plate out to its source track
+                lassign [bank_track source $col_x($c) $k $plate_w] tx0 tx1
+                rect metal3 [expr {$px1 - 0.1}] [expr {$py0 + 8.0}] $tx1 [expr {$py0 + 12.0}]
+                dict set mim_tracks source_${r}_$c [list $bit $tx0 $tx1 [expr {$py0 + 12.0}]]
+            } else {
+                bank_strip_via $unit
+                if {$bit eq "d"} {
+                    bank_short $unit
+                    continue
+                }
+                # Cb top plate out to its drain track
+                lassign [bank_track drain $col_x($c) $k $plate_w] tx0 tx1
+                lassign [dict get $unit top] qx0
+                rect metal4 $tx0 [expr {$py0 + 8.0}] [expr {$qx0 + 1.0}] [expr {$py0 + 12.0}]
+                dict set mim_tracks drain_${r}_$c [list $bit $tx0 $tx1 [expr {$py0 + 12.0}]]
+            }
+        }
+    }
+
+    # dummy rows tied on metal5, down to vss east of the ring
+    set vss_x0 [expr {$col_x(5) + $plate_w + 1.3}]
+    set vss_x1 [expr {$vss_x0 + 1.5}]
+    foreach m [list 0 [expr {$rows - 1}]] {
+        rect metal5 $col_x(0) [expr {$row_y($m) + 0.6}] [expr {$vss_x1 + 0.2}] [expr {$row_y($m) + 19.2}]
+    }
+    set m [expr {$rows - 1}]
+    rect via4 $vss_x0 [expr {$row_y($m) + 1.0}] $vss_x1 [expr {$row_y($m) + 3.0}]
+    rect metal4 $vss_x0 [lindex [dict get $lines vss] 0] $vss_x1 [expr {$row_y($m) + 3.0}]
+    bank_tap_line [dict get $lines vss] 4 $vss_x0 $vss_x1
+
+    # ------------------------------------------------------------------
+    # xmid and xout stripes
+    # ------------------------------------------------------------------
+    set xmid_x0 [expr {$col_x(0) - 8.0}]
+    set xmid_x1 [expr {$col_x(0) - 2.0}]
+    set xout_x0 [expr {$col_x(6) + $base_unit + 1.86 + 2.5}]
+    set xout_x1 [expr {$xout_x0 + 6.0}]
+    for {set r 0} {$r < 4} {incr r} {
+        set ya $row_y([expr {1 + 2 * $r}])
+        set yb $row_y([expr {2 + 2 * $r}])
+        rect metal5 $xmid_x0 [expr {$ya + 0.6}] [expr {$col_x(6) + $base_unit + 1.0}] [expr {$ya + 19.2}]
+        rect metal5 [expr {$col_x(1) - 2.0}] [expr {$yb + 0.6}] $xout_x1 [expr {$yb + 19.2}]
+    }
+    set ylow $row_y(8)
+    rect metal5 $xout_x0 [expr {$ylow + 0.6}] $xout_x1 [expr {$row_y(2) + 19.2}]
+    pin xout metal5 $xout_x0 [expr {$ylow + 0.6}] $xout_x1 [expr {$row_y(2) + 19.2}]
+
+    # ------------------------------------------------------------------
+    # Base pairs east of the ring, cmid on metal3 west of them
+    # ------------------------------------------------------------------
+    set cmid_x0 [expr {$col_x(6) - 2.6}]
+    set cmid_x1 [expr {$col_x(6) - 1.4}]
+    set cmid_top 0
+    set index 0
+    foreach r {1 2} {
+        set ya [expr {$row_y([expr {1 + 2 * $r}]) + 0.665}]
+        set yb [expr {$row_y([expr {2 + 2 * $r}]) + 0.665}]
+        set upper [bank_mim base_a$index $col_x(6) $ya $base_unit]
+        set lower [bank_mim base_b$index $col_x(6) $yb $base_unit]
+        bank_top_via $upper
+        bank_strip_via $lower
+        rect metal3 $cmid_x0 [expr {$ya + 7.0}] [expr {$col_x(6) + 0.1}] [expr {$ya + 11.0}]
+        lassign [dict get $lower top] qx0
+        rect metal4 $cmid_x0 [expr {$yb + 7.0}] [expr {$qx0 + 1.0}] [expr {$yb + 11.0}]
+        rect via3 $cmid_x0 [expr {$yb + 7.0}] $cmid_x1 [expr {$yb + 11.0}]
+        set cmid_top [expr {max($cmid_top, $ya + 11.0)}]
+        incr index
+    }
+    pin cmid metal3 $cmid_x0 [lindex [dict get $lines cmid] 0] $cmid_x1 $cmid_top
+    bank_tap_line [dict get $lines cmid] 3 $cmid_x0 $cmid_x1
+
+    # xmid down on metal4 from the lowest Ca stripe
+    set drop_x0 [expr {$col_x(6) - 6.2}]
+    set drop_x1 [expr {$col_x(6) - 4.7}]
+    set ya $row_y(7)
+    rect via4 $drop_x0 [expr {$ya + 5.0}] $drop_x1 [expr {$ya + 15.0}]
+    rect metal4 $drop_x0 [lindex [dict get $lines xmid] 0] $drop_x1 [expr {$ya + 15.0}]
+    bank_tap_line [dict get $lines xmid] 4 $drop_x0 $drop_x1
+
+    # ------------------------------------------------------------------
+    # C_fix west of the ring, xin stripes and xmid bottom-plate rows
+    # ------------------------------------------------------------------
+    set fix_columns 4
+    set fix_rows [expr {$fix_count / $fix_columns}]
+    set fix_plate_w [expr {$fix_unit + 1.86}]
+    set fix_plate_h [expr {$fix_unit + 0.4}]
+    set fix_right [expr {$xmid_x0 - 3.0}]
+    set fix_left [expr {$fix_right - $fix_columns * $fix_plate_w - ($fix_columns - 1) * 1.34}]
+    set xin_x1 [expr {$fix_left - 3.0}]
+    set xin_x0 [expr {$xin_x1 - 6.0}]
+    set fix_low $array_top
+    for {set i 0} {$i < $fix_rows} {incr i} {
+        set y [expr {$array_top - $fix_plate_h - $i * ($fix_plate_h + 1.3)}]
+        set fix_low $y
+        for {set j 0} {$j < $fix_columns} {incr j} {
+            set x [expr {$fix_left + $j * ($fix_plate_w + 1.34)}]
+            set unit [bank_mim fix_${i}_$j $x $y $fix_unit]
+            bank_top_via $unit
+            if {$j > 0} {
+                rect metal3 [expr {$x - 1.44}] $y [expr {$x + 0.1}] [expr {$y + $fix_plate_h}]
+            }
+        }
+        rect metal5 $xin_x0 [expr {$y + 0.8}] [expr {$x + $fix_unit}] [expr {$y + 21.8}]
+        rect metal3 [expr {$fix_right - 0.1}] [expr {$y + 8.0}] $xmid_x1 [expr {$y + 14.0}]
+        bank_via 3 5 [expr {$xmid_x0 + 0.1}] [expr {$y + 8.0}] [expr {$xmid_x1 - 0.1}] [expr {$y + 14.0}]
+    }
+    pin xin metal5 $xin_x0 [expr {$fix_low + 0.8}] $xin_x1 [expr {$array_top - 0.8}]
+    set xmid_low [expr {min($fix_low, $row_y(7))}]
+    pin xmid metal5 $xmid_x0 [expr {$xmid_low + 0.6}] $xmid_x1 [expr {$array_top - 0.8}]
+
+    # ------------------------------------------------------------------
+    # Switch array in its deep n-well
+    # ------------------------------------------------------------------
+    set fingers [expr {$switch_nf / $switch_rows}]
+    set sw_tops {}
+    set sw_bottoms {}
+    for {set rs 0} {$rs < 4} {incr rs} {
+        set r [expr {3 - $rs}]
+        set k $rs
+        set g [expr {3 - $rs}]
+        for {set c 1} {$c <= 4} {incr c} {
+            set bit [lindex $grid $r [expr {$c - 1}]]
+            set cx [expr {$col_x($c) + $plate_w / 2.0}]
+            set array [mos_array sky130_fd_pr__nfet_g5v0d10v5 switch_${rs}_$c \
+                [expr {$cx - 9.36}] [expr {$sw_top0 - $rs * $sw_pitch - 34.11}] \
+                $switch_w $switch_l $fingers $switch_rows]
+            set left   [dict get $array left]
+            set right  [dict get $array right]
+            set top    [dict get $array top]
+            set bottom [dict get $array bottom]
+            set bars   [dict get $array bars]
+            if {$c == 1} {
+                lappend sw_tops $top
+                lappend sw_bottoms $bottom
+            }
+
+            # p-well taps of the ring
+            foreach y [list $bottom $top] {
+                rect via1 [expr {$left + 0.6}] [expr {$y - 0.13}] [expr {$right - 0.6}] [expr {$y + 0.13}]
+            }
+
+            if {$bit eq "d"} {
+                # dummy: gate, source and drain on the p-well
+                set dx0 [expr {$left - 1.5}]
+                set dx1 [expr {$left - 0.8}]
+                foreach bar $bars {
+                    rect metal1 [expr {$dx0 + 0.1}] [lindex $bar 0] [dict get $array strip_x1] [lindex $bar 1]
+                }
+                rect metal1 [expr {$dx0 + 0.1}] [lindex $bars 0 0] [expr {$dx1 - 0.1}] [lindex $bars end 1]
+                rect via1 [expr {$dx0 + 0.1}] [lindex $bars 0 0] [expr {$dx1 - 0.1}] [lindex $bars end 1]
+                rect metal2 $dx0 [expr {$bottom - 0.25}] $dx1 [expr {$top + 0.25}]
+                foreach span [concat [dict get $array source_straps] [dict get $array drain_straps]] {
+                    rect metal2 $dx0 [lindex $span 0] [dict get $array strip_x0] [lindex $span 1]
+                }
+                continue
+            }
+
+            # source straps east, drain straps west
+            lassign [bank_track source $col_x($c) $k $plate_w] sx0 sx1
+            strap_out $array source_straps $sx1
+            lassign [bank_track drain $col_x($c) $k $plate_w] dx0 dx1
+            strap_out $array drain_straps $dx0
+            foreach span [dict get $array drain_straps] {
+                rect via3 $dx0 [lindex $span 0] $dx1 [lindex $span 1]
+            }
+            set source_low [lindex [dict get $array source_straps] 0 0]
+            set drain_low  [lindex [dict get $array drain_straps] 0 0]
+
+            # tracks from the MIM pair down to the switch
+            lassign [dict get $mim_tracks source_${r}_$c] b tx0 tx1 ytop
+            rect metal3 $tx0 $source_low $tx1 $ytop
+            bank_tap_line [dict get $lines sa$bit] 3 $tx0 $tx1
+            lassign [dict get $mim_tracks drain_${r}_$c] b tx0 tx1 ytop
+            rect metal4 $tx0 $drain_low $tx1 $ytop
+            bank_tap_line [dict get $lines sb$bit] 4 $tx0 $tx1
+
+            # gate bars west to the gate track
+            lassign [bank_track gate $col_x($c) $g $plate_w] gx0 gx1
+            foreach bar $bars {
+                rect metal1 $gx0 [lindex $bar 0] [dict get $array strip_x1] [lindex $bar 1]
+            }
+            dict set mim_tracks gate_${rs}_$c [list $bit $gx0 $gx1 [lindex $bars end 1]]
+        }
+    }
+
+    # p-well rails between the switch rows and the spine east of them
+    set spine_x0 [expr {$col_x(4) + 29.5}]
+    set spine_x1 [expr {$col_x(4) + 31.5}]
+    set rail_x0 [expr {$col_x(1) + 0.5}]
+    set first_top [lindex $sw_tops 0]
+    set last_bottom [lindex $sw_bottoms end]
+    rect metal2 $rail_x0 [expr {$first_top - 0.25}] $spine_x1 [expr {$first_top + 0.8}]
+    for {set rs 0} {$rs < 3} {incr rs} {
+        rect metal2 $rail_x0 [expr {[lindex $sw_tops [expr {$rs + 1}]] - 0.25}] \
+            $spine_x1 [expr {[lindex $sw_bottoms $rs] + 0.25}]
+    }
+    rect metal2 $rail_x0 [expr {$last_bottom - 0.8}] $spine_x1 [expr {$last_bottom + 0.25}]
+    rect metal2 $spine_x0 [expr {$last_bottom - 0.8}] $spine_x1 [expr {$first_top + 0.8}]
+    lassign [dict get $lines pwell] py0 py1
+    rect metal2 $spine_x0 $py0 [expr {$col_x(4) + 36.0}] $py1
+
+    # deep n-well and its ring, tied on the east side
+    set dnw_top [expr {$first_top + 4.0}]
+    set dnw_bottom [expr {$last_bottom - 4.0}]
+    # The kit's procedure reads the box in internal units.
+    box values [um $dnw_left] [um $dnw_bottom] [um $dnw_right] [um $dnw_top]
+    units internal
+    sky130::mvdeep_nwell_draw
+    units microns
+    rect mcon [expr {$dnw_right - 0.055}] [expr {$dnw_bottom + 1.0}] \
+        [expr {$dnw_right + 0.115}] [expr {$dnw_top - 1.0}]
+    rect metal1 [expr {$dnw_right - 0.115}] [expr {$dnw_bottom + 0.94}] \
+        [expr {$dnw_right + 0.175}] [expr {$dnw_top - 0.94}]
+    lassign [dict get $lines dnwell] ny0 ny1
+    rect metal2 [expr {$dnw_right - 0.3}] $ny0 [expr {$col_x(4) + 36.0}] $ny1
+    rect via1 [expr {$dnw_right - 0.115}] $ny0 [expr {$dnw_right + 0.175}] $ny1
+
+    # gate lines under the well, up to the bundle east of it
+    set gate_top [expr {$dnw_bottom - 3.0}]
+    for {set b 0} {$b < 4} {incr b} {
+        set gy1 [expr {$gate_top - $b * 1.4}]
+        set gy0 [expr {$gy1 - 0.8}]
+        set rx0 [expr {$col_x(4) + 36.0 + $b * 1.6}]
+        set rx1 [expr {$rx0 + 0.6}]
+        rect metal2 [expr {$col_x(1) - 8.0}] $gy0 $rx1 $gy1
+        rect via2 $rx0 $gy0 $rx1 $gy1
+        lassign [dict get $lines g$b] ly0 ly1
+        rect metal3 $rx0 $gy0 $rx1 $ly1
+        rect via2 $rx0 $ly0 $rx1 $ly1
+        set gate_line($b) [list $gy0 $gy1]
+    }
+    dict for {key value} $mim_tracks {
+        if {![string match gate_* $key]} {
+            continue
+        }
+        lassign $value bit gx0 gx1 ytop
+        lassign $gate_line($bit) gy0 gy1
+        rect metal1 $gx0 $gy0 $gx1 $ytop
+        rect via1 [expr {$gx0 - 0.02}] $gy0 [expr {$gx1 + 0.02}] $gy1
+    }
+
+    # ------------------------------------------------------------------
+    # Bus bundle
+    # ------------------------------------------------------------------
+    set bias_x0 [expr {$col_x(4) + 46.0}]
+    set row_top [expr {$bundle_bottom - 2.0}]
+
+    # bias parts in one row below the bundle, then decoupling below
+    set x $bias_x0
+    set stubs {}
+    foreach {name model length left_net right_net} $resistors {
+        set part [bank_resistor $name $model $length $x $row_top]
+        foreach net [list $left_net $right_net] ex [dict get $part ends] {
+            lappend stubs $net 1 [expr {$ex - 0.115}] [expr {$ex + 0.115}] [dict get $part stub_top]
+        }
+        set x [expr {[dict get $part right] + 2.5}]
+    }
+    set x [expr {$x + 2.0}]
+    for {set k 0} {$k < 4} {incr k} {
+        foreach device {sky130_fd_pr__pfet_g5v0d10v5 sky130_fd_pr__nfet_g5v0d10v5} \
+                w [list $level_p_w $level_n_w] ring {vcode vss} source {vhi vlo} kind {p n} {
+            set part [bank_level_device $device level_${kind}$k $w $x $row_top]
+            set cy [dict get $part cy]
+            foreach key {ring source drain} net [list $ring $source lev$k] {
+                set sx [dict get $part $key]
+                lappend stubs $net 3 [expr {$sx - 0.15}] [expr {$sx + 0.15}] [expr {$cy - 0.15}]
+            }
+            set gx [dict get $part gate]
+            lappend stubs code$k 1 [expr {$gx - 0.115}] [expr {$gx + 0.115}] [dict get $part pad]
+            set x [expr {$x + 7.0}]
+        }
+    }
+    set bias_x1 [expr {$x + 4.0}]
+
+    foreach {net metal sx0 sx1 sy} $stubs {
+        lassign [dict get $lines $net] ly0 ly1
+        rect metal$metal $sx0 $sy $sx1 $ly1
+        bank_tap_line [list $ly0 $ly1] $metal $sx0 $sx1
+    }
+
+    # decoupling MIM: v_hi units first, bottom plates on vss
+    set decap_columns 7
+    set dplate_w [expr {$decap_unit + 1.86}]
+    set dplate_h [expr {$decap_unit + 0.4}]
+    set decap_top [expr {$row_top - 48.0}]
+    set count [expr {$hi_count + $lo_count}]
+    set stripe {}
+    for {set i 0} {$i < $count} {incr i} {
+        set row [expr {$i / $decap_columns}]
+        set j [expr {$i % $decap_columns}]
+        set x [expr {$bias_x0 + $j * ($dplate_w + 1.34)}]
+        set y [expr {$decap_top - $dplate_h - $row * ($dplate_h + 1.3)}]
+        set unit [bank_mim decap_$i $x $y $decap_unit]
+        bank_top_via $unit
+        if {$j > 0} {
+            rect metal3 [expr {$x - 1.44}] $y [expr {$x + 0.1}] [expr {$y + $dplate_h}]
+        } else {
+            rect metal3 [expr {$x - 3.0}] [expr {$y + 8.0}] [expr {$x + 0.1}] [expr {$y + 14.0}]
+        }
+        set net [expr {$i < $hi_count ? "vhi" : "vlo"}]
+        dict lappend stripe ${net}_$row $x $y
+    }
+    dict for {key corners} $stripe {
+        set xs [lmap {x y} $corners {set x}]
+        set y [lindex $corners 1]
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + $decap_unit}]
+        rect metal5 $x0 [expr {$y + 0.8}] $x1 [expr {$y + 21.8}]
+        set stripe_at($key) [list $x0 $x1 $y]
+    }
+    lassign $stripe_at(vlo_0) x0 x1 y
+    lassign $stripe_at(vlo_1) bx0 bx1 by
+    rect metal5 [expr {$x1 - 6.0}] [expr {$by + 0.8}] $x1 [expr {$y + 21.8}]
+    set vss_riser [expr {$bias_x0 - 3.0}]
+    rect metal3 $vss_riser [expr {$by + 8.0}] [expr {$vss_riser + 1.5}] [lindex [dict get $lines vss] 1]
+    rect via2 $vss_riser [lindex [dict get $lines vss] 0] [expr {$vss_riser + 1.5}] [lindex [dict get $lines vss] 1]
+
+    # v_hi and v_lo up on metal5 over the resistors
+    foreach net {vhi vlo} key {vhi_0 vlo_0} {
+        lassign $stripe_at($key) sx0 sx1 sy
+        set rx0 [expr {$sx0 + 4.0}]
+        lassign [dict get $lines $net] ly0 ly1
+        rect metal5 $rx0 [expr {$sy + 0.8}] [expr {$rx0 + 2.0}] [expr {$ly1 + 0.6}]
+        rect via4 [expr {$rx0 + 0.4}] [expr {$ly0 - 0.3}] [expr {$rx0 + 1.6}] [expr {$ly1 + 0.3}]
+        rect metal3 [expr {$rx0 + 0.4}] $ly0 [expr {$rx0 + 1.6}] $ly1
+        bank_via 2 4 [expr {$rx0 + 0.4}] $ly0 [expr {$rx0 + 1.6}] $ly1
+    }
+
+    # lines, ports and probed nets
+    set bus_x0 [expr {$col_x(1) - 8.0}]
+    set bus_x1 [expr {max($bias_x1, $xout_x1 + 2.0)}]
+    foreach name $line_names {
+        lassign [dict get $lines $name] y0 y1
+        pin $name metal2 $bus_x0 $y0 $bus_x1 $y1
+    }
+    foreach name $extra_names {
+        lassign [dict get $lines $name] y0 y1
+        set x0 [expr {$col_x(4) + 35.0}]
+        if {$name in {pwell dnwell}} {
+            set x0 [expr {$col_x(4) + 36.0}]
+        }
+        rect metal2 $x0 $y0 $bus_x1 $y1
+        if {$name ni {lev0 lev1 lev2 lev3 xmid cmid}} {
+            pin $name metal2 [expr {$bus_x1 - 4.0}] $y0 $bus_x1 $y1
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
 # Cells named after the script, or every cell
 # ----------------------------------------------------------------------
 
-set cells {pa_switch drv_last}
+set cells {pa_switch drv_last xbank}
 set script_at [lsearch -glob $argv *draw.tcl]
 set wanted [lrange $argv [expr {$script_at + 1}] end]
 if {[llength $wanted] == 0} {
