@@ -258,17 +258,34 @@ proc draw::bank_mim {name x y w} {
                     [expr {$x + $w + 1.84}] [expr {$y + $w + 0.34}]]]
 }
 
-# Vias from metal low up to metal high over one rectangle
+# Vias from metal low up to metal high over one rectangle. Both metals
+# get a pad 0.05 um wider on every side (0.15 um for metal5), because
+# Magic places the cuts on a fixed grid and can leave the least border.
 proc draw::bank_via {low high x0 y0 x1 y1} {
     for {set level $low} {$level < $high} {incr level} {
+        foreach metal [list $level [expr {$level + 1}]] {
+            set grow [expr {$metal == 5 ? 0.15 : 0.05}]
+            rect metal$metal [expr {$x0 - $grow}] [expr {$y0 - $grow}] \
+                [expr {$x1 + $grow}] [expr {$y1 + $grow}]
+        }
         rect via$level $x0 $y0 $x1 $y1
+    }
+}
+
+# Smallest via stack from metal low to metal high centred on x y
+proc draw::bank_stack {low high x y} {
+    set size {1 0.26 2 0.28 3 0.32 4 1.18}
+    for {set level $low} {$level < $high} {incr level} {
+        set half [expr {[dict get $size $level] / 2.0}]
+        bank_via $level [expr {$level + 1}] [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
     }
 }
 
 # Top plate of a unit to metal5, and its plates shorted for a dummy
 proc draw::bank_top_via {unit} {
     lassign [dict get $unit top] x0 y0 x1 y1
-    rect via4 [expr {$x0 + 0.8}] [expr {$y0 + 0.8}] [expr {$x1 - 0.8}] [expr {$y1 - 0.8}]
+    bank_via 4 5 [expr {$x0 + 0.8}] [expr {$y0 + 0.8}] [expr {$x1 - 0.8}] [expr {$y1 - 0.8}]
 }
 
 proc draw::bank_short {unit} {
@@ -281,7 +298,7 @@ proc draw::bank_short {unit} {
 proc draw::bank_strip_via {unit} {
     lassign [dict get $unit strip] x0 y0 x1 y1
     rect metal4 $x0 $y0 [expr {$x0 + 1.24}] $y1
-    rect via4 [expr {$x0 + 0.03}] [expr {$y0 + 0.8}] [expr {$x0 + 1.21}] [expr {$y1 - 0.8}]
+    bank_via 4 5 [expr {$x0 + 0.03}] [expr {$y0 + 0.8}] [expr {$x0 + 1.21}] [expr {$y1 - 0.8}]
 }
 
 # Track k of a unit column at x: source (metal3, east), drain
@@ -303,21 +320,15 @@ proc draw::bank_track {kind x k plate_w} {
     }
 }
 
-# Line of the bus bundle: from metal1 (1) or metal3 (3) at x0..x1
+# Wire of metal1, metal3 or metal4 at x0..x1 down to its metal2 line
 proc draw::bank_tap_line {line metal x0 x1} {
     lassign $line y0 y1
-    if {$metal == 1} {
-        set xc [expr {($x0 + $x1) / 2.0}]
-        set x0 [expr {min($x0, $xc - 0.16)}]
-        set x1 [expr {max($x1, $xc + 0.16)}]
-        rect metal1 $x0 [expr {$y0 - 0.06}] $x1 [expr {$y1 + 0.06}]
-        rect via1 $x0 $y0 $x1 $y1
-    } elseif {$metal == 3} {
-        rect via2 $x0 $y0 $x1 $y1
-    } else {
-        rect metal3 $x0 $y0 $x1 $y1
-        bank_via 2 4 $x0 $y0 $x1 $y1
-    }
+    set size {1 0.26 3 0.28 4 0.32}
+    set xc [expr {($x0 + $x1) / 2.0}]
+    set half [expr {max(($x1 - $x0) / 2.0 - 0.05, [dict get $size $metal] / 2.0)}]
+    set low [expr {$metal == 1 ? 1 : 2}]
+    bank_via $low [expr {max($metal, 2)}] [expr {$xc - $half}] [expr {$y0 + 0.05}] \
+        [expr {$xc + $half}] [expr {$y1 - 0.05}]
 }
 
 # Generated snake resistor, upside down so that both ends face up
@@ -376,18 +387,16 @@ proc draw::bank_level_device {device name w x top} {
     rect mcon [expr {$cx - 1.15}] [expr {$cy - $w / 2.0}] [expr {$cx - 0.98}] [expr {$cy + $w / 2.0}]
     rect metal1 [expr {$cx - 1.21}] [expr {$cy - $w / 2.0 - 0.06}] \
         [expr {$cx - 0.92}] [expr {$cy + $w / 2.0 + 0.06}]
-    bank_via 1 3 [expr {$cx - 1.21}] [expr {$cy - 0.16}] [expr {$cx - 0.92}] [expr {$cy + 0.16}]
+    bank_stack 1 3 [expr {$cx - 1.2}] $cy
 
     # source and drain strips
     foreach side {-1 1} {
-        set sx [expr {$cx + $side * 0.395}]
-        rect metal1 [expr {$sx - 0.16}] [expr {$cy - 0.16}] [expr {$sx + 0.16}] [expr {$cy + 0.16}]
-        bank_via 1 3 [expr {$sx - 0.145}] [expr {$cy - 0.15}] [expr {$sx + 0.145}] [expr {$cy + 0.15}]
+        bank_stack 1 3 [expr {$cx + $side * 0.395}] $cy
     }
 
     # gate pad
     set pad [expr {$cy + $w / 2.0 + ($device eq "sky130_fd_pr__pfet_g5v0d10v5" ? 0.205 : 0.16)}]
-    return [dict create ring [expr {$cx - 1.065}] source [expr {$cx - 0.395}] \
+    return [dict create ring [expr {$cx - 1.2}] source [expr {$cx - 0.395}] \
         drain [expr {$cx + 0.395}] gate $cx cy $cy pad $pad]
 }
 
@@ -543,7 +552,7 @@ proc draw::draw_xbank {} {
         rect metal5 $col_x(0) [expr {$row_y($m) + 0.6}] [expr {$vss_x1 + 0.2}] [expr {$row_y($m) + 19.2}]
     }
     set m [expr {$rows - 1}]
-    rect via4 $vss_x0 [expr {$row_y($m) + 1.0}] $vss_x1 [expr {$row_y($m) + 3.0}]
+    bank_via 4 5 $vss_x0 [expr {$row_y($m) + 1.0}] $vss_x1 [expr {$row_y($m) + 3.0}]
     rect metal4 $vss_x0 [lindex [dict get $lines vss] 0] $vss_x1 [expr {$row_y($m) + 3.0}]
     bank_tap_line [dict get $lines vss] 4 $vss_x0 $vss_x1
 
@@ -581,7 +590,7 @@ proc draw::draw_xbank {} {
         rect metal3 $cmid_x0 [expr {$ya + 7.0}] [expr {$col_x(6) + 0.1}] [expr {$ya + 11.0}]
         lassign [dict get $lower top] qx0
         rect metal4 $cmid_x0 [expr {$yb + 7.0}] [expr {$qx0 + 1.0}] [expr {$yb + 11.0}]
-        rect via3 $cmid_x0 [expr {$yb + 7.0}] $cmid_x1 [expr {$yb + 11.0}]
+        bank_via 3 4 [expr {$cmid_x0 + 0.05}] [expr {$yb + 7.05}] [expr {$cmid_x1 - 0.05}] [expr {$yb + 10.95}]
         set cmid_top [expr {max($cmid_top, $ya + 11.0)}]
         incr index
     }
@@ -592,7 +601,7 @@ proc draw::draw_xbank {} {
     set drop_x0 [expr {$col_x(6) - 6.2}]
     set drop_x1 [expr {$col_x(6) - 4.7}]
     set ya $row_y(7)
-    rect via4 $drop_x0 [expr {$ya + 5.0}] $drop_x1 [expr {$ya + 15.0}]
+    bank_via 4 5 $drop_x0 [expr {$ya + 5.0}] $drop_x1 [expr {$ya + 15.0}]
     rect metal4 $drop_x0 [lindex [dict get $lines xmid] 0] $drop_x1 [expr {$ya + 15.0}]
     bank_tap_line [dict get $lines xmid] 4 $drop_x0 $drop_x1
 
@@ -621,7 +630,7 @@ proc draw::draw_xbank {} {
         }
         rect metal5 $xin_x0 [expr {$y + 0.8}] [expr {$x + $fix_unit}] [expr {$y + 21.8}]
         rect metal3 [expr {$fix_right - 0.1}] [expr {$y + 8.0}] $xmid_x1 [expr {$y + 14.0}]
-        bank_via 3 5 [expr {$xmid_x0 + 0.1}] [expr {$y + 8.0}] [expr {$xmid_x1 - 0.1}] [expr {$y + 14.0}]
+        bank_via 3 5 [expr {$xmid_x0 + 0.2}] [expr {$y + 8.2}] [expr {$xmid_x1 - 0.2}] [expr {$y + 13.8}]
     }
     pin xin metal5 $xin_x0 [expr {$fix_low + 0.8}] $xin_x1 [expr {$array_top - 0.8}]
     set xmid_low [expr {min($fix_low, $row_y(7))}]
@@ -742,10 +751,10 @@ proc draw::draw_xbank {} {
         set rx0 [expr {$col_x(4) + 36.0 + $b * 1.6}]
         set rx1 [expr {$rx0 + 0.6}]
         rect metal2 [expr {$col_x(1) - 8.0}] $gy0 $rx1 $gy1
-        rect via2 $rx0 $gy0 $rx1 $gy1
         lassign [dict get $lines g$b] ly0 ly1
         rect metal3 $rx0 $gy0 $rx1 $ly1
-        rect via2 $rx0 $ly0 $rx1 $ly1
+        bank_tap_line [list $gy0 $gy1] 3 $rx0 $rx1
+        bank_tap_line [list $ly0 $ly1] 3 $rx0 $rx1
         set gate_line($b) [list $gy0 $gy1]
     }
     dict for {key value} $mim_tracks {
@@ -832,7 +841,7 @@ proc draw::draw_xbank {} {
     rect metal5 [expr {$x1 - 6.0}] [expr {$by + 0.8}] $x1 [expr {$y + 21.8}]
     set vss_riser [expr {$bias_x0 - 3.0}]
     rect metal3 $vss_riser [expr {$by + 8.0}] [expr {$vss_riser + 1.5}] [lindex [dict get $lines vss] 1]
-    rect via2 $vss_riser [lindex [dict get $lines vss] 0] [expr {$vss_riser + 1.5}] [lindex [dict get $lines vss] 1]
+    bank_tap_line [dict get $lines vss] 3 $vss_riser [expr {$vss_riser + 1.5}]
 
     # v_hi and v_lo up on metal5 over the resistors
     foreach net {vhi vlo} key {vhi_0 vlo_0} {
@@ -840,9 +849,8 @@ proc draw::draw_xbank {} {
         set rx0 [expr {$sx0 + 4.0}]
         lassign [dict get $lines $net] ly0 ly1
         rect metal5 $rx0 [expr {$sy + 0.8}] [expr {$rx0 + 2.0}] [expr {$ly1 + 0.6}]
-        rect via4 [expr {$rx0 + 0.4}] [expr {$ly0 - 0.3}] [expr {$rx0 + 1.6}] [expr {$ly1 + 0.3}]
-        rect metal3 [expr {$rx0 + 0.4}] $ly0 [expr {$rx0 + 1.6}] $ly1
-        bank_via 2 4 [expr {$rx0 + 0.4}] $ly0 [expr {$rx0 + 1.6}] $ly1
+        bank_via 4 5 [expr {$rx0 + 0.4}] [expr {$ly0 - 0.3}] [expr {$rx0 + 1.6}] [expr {$ly1 + 0.3}]
+        bank_tap_line [list $ly0 $ly1] 4 [expr {$rx0 + 0.4}] [expr {$rx0 + 1.6}]
     }
 
     # lines, ports and probed nets
