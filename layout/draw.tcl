@@ -331,6 +331,14 @@ proc draw::bank_tap_line {line metal x0 x1} {
         [expr {$xc + $half}] [expr {$y1 - 0.05}]
 }
 
+# Furthest x that reaches a line of the bundle
+proc draw::bank_reach {var net x} {
+    upvar $var reach
+    if {![dict exists $reach $net] || [dict get $reach $net] < $x} {
+        dict set reach $net $x
+    }
+}
+
 # Generated snake resistor, upside down so that both ends face up
 proc draw::bank_resistor {name model l_total x top} {
     # The snake's bends count in the extracted length:
@@ -474,6 +482,7 @@ proc draw::draw_xbank {} {
     # bus bundle: bit buses across both arrays, the other lines east only
     set bus_top -3.0
     set lines {}
+    set reach {}
     set line_names {sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3}
     set y1 $bus_top
     foreach name $line_names {
@@ -555,6 +564,7 @@ proc draw::draw_xbank {} {
     bank_via 4 5 $vss_x0 [expr {$row_y($m) + 1.0}] $vss_x1 [expr {$row_y($m) + 3.0}]
     rect metal4 $vss_x0 [lindex [dict get $lines vss] 0] $vss_x1 [expr {$row_y($m) + 3.0}]
     bank_tap_line [dict get $lines vss] 4 $vss_x0 $vss_x1
+    bank_reach reach vss $vss_x1
 
     # ------------------------------------------------------------------
     # xmid and xout stripes
@@ -596,6 +606,7 @@ proc draw::draw_xbank {} {
     }
     pin cmid metal3 $cmid_x0 [lindex [dict get $lines cmid] 0] $cmid_x1 $cmid_top
     bank_tap_line [dict get $lines cmid] 3 $cmid_x0 $cmid_x1
+    bank_reach reach cmid $cmid_x1
 
     # xmid down on metal4 from the lowest Ca stripe
     set drop_x0 [expr {$col_x(6) - 6.2}]
@@ -604,6 +615,7 @@ proc draw::draw_xbank {} {
     bank_via 4 5 $drop_x0 [expr {$ya + 5.0}] $drop_x1 [expr {$ya + 15.0}]
     rect metal4 $drop_x0 [lindex [dict get $lines xmid] 0] $drop_x1 [expr {$ya + 15.0}]
     bank_tap_line [dict get $lines xmid] 4 $drop_x0 $drop_x1
+    bank_reach reach xmid $drop_x1
 
     # ------------------------------------------------------------------
     # C_fix west of the ring, xin stripes and xmid bottom-plate rows
@@ -640,6 +652,10 @@ proc draw::draw_xbank {} {
     # Switch array in its deep n-well
     # ------------------------------------------------------------------
     set fingers [expr {$switch_nf / $switch_rows}]
+
+    # Straps of 2 um rather than half the finger cover fewer strips of
+    # the other terminal: 82 fF from source to drain a unit, not 108 fF.
+    set strap 2.0
     set sw_tops {}
     set sw_bottoms {}
     for {set rs 0} {$rs < 4} {incr rs} {
@@ -651,7 +667,7 @@ proc draw::draw_xbank {} {
             set cx [expr {$col_x($c) + $plate_w / 2.0}]
             set array [mos_array sky130_fd_pr__nfet_g5v0d10v5 switch_${rs}_$c \
                 [expr {$cx - 9.36}] [expr {$sw_top0 - $rs * $sw_pitch - 34.11}] \
-                $switch_w $switch_l $fingers $switch_rows]
+                $switch_w $switch_l $fingers $switch_rows $strap]
             set left   [dict get $array left]
             set right  [dict get $array right]
             set top    [dict get $array top]
@@ -804,6 +820,7 @@ proc draw::draw_xbank {} {
         lassign [dict get $lines $net] ly0 ly1
         rect metal$metal $sx0 $sy $sx1 $ly1
         bank_tap_line [list $ly0 $ly1] $metal $sx0 $sx1
+        bank_reach reach $net $sx1
     }
 
     # decoupling MIM: v_hi units first, bottom plates on vss
@@ -851,24 +868,24 @@ proc draw::draw_xbank {} {
         rect metal5 $rx0 [expr {$sy + 0.8}] [expr {$rx0 + 2.0}] [expr {$ly1 + 0.6}]
         bank_via 4 5 [expr {$rx0 + 0.4}] [expr {$ly0 - 0.3}] [expr {$rx0 + 1.6}] [expr {$ly1 + 0.3}]
         bank_tap_line [list $ly0 $ly1] 4 [expr {$rx0 + 0.4}] [expr {$rx0 + 1.6}]
+        bank_reach reach $net [expr {$rx0 + 1.6}]
     }
 
-    # lines, ports and probed nets
+    # lines, ports and probed nets; a line ends past its last tap, and
+    # a port line runs on to the east edge for its pin
     set bus_x0 [expr {$col_x(1) - 8.0}]
     set bus_x1 [expr {max($bias_x1, $xout_x1 + 2.0)}]
-    foreach name $line_names {
+    set ports {code0 code1 code2 code3 vcode vss pwell dnwell}
+    foreach name [concat $line_names $extra_names] {
         lassign [dict get $lines $name] y0 y1
-        pin $name metal2 $bus_x0 $y0 $bus_x1 $y1
-    }
-    foreach name $extra_names {
-        lassign [dict get $lines $name] y0 y1
-        set x0 [expr {$col_x(4) + 35.0}]
+        set x0 [expr {$name in $line_names ? $bus_x0 : $col_x(4) + 35.0}]
         if {$name in {pwell dnwell}} {
             set x0 [expr {$col_x(4) + 36.0}]
         }
-        rect metal2 $x0 $y0 $bus_x1 $y1
+        set x1 [expr {$name in $ports ? $bus_x1 : [dict get $reach $name] + 2.0}]
+        rect metal2 $x0 $y0 $x1 $y1
         if {$name ni {lev0 lev1 lev2 lev3 xmid cmid}} {
-            pin $name metal2 [expr {$bus_x1 - 4.0}] $y0 $bus_x1 $y1
+            pin $name metal2 [expr {$x1 - 4.0}] $y0 $x1 $y1
         }
     }
 }

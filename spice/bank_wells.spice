@@ -1,11 +1,15 @@
 * ----------------------------------------------------------------------
 * bank_wells.spice  Isolated p-well and deep n-well junctions
 * ----------------------------------------------------------------------
-* The p-well holds 15 switch units of 660 um (66 fingers of 10 um) and
-* one dummy, each about 75 x 12 um, on a 4 x 4 grid at 78 x 14 um with
-* taps between them. With a 3 um margin it is 318 x 62 um, and the deep
-* n-well reaches 2 um further on every side (322 x 66 um). The cards
-* take area in um^2 and perimeter in um, unscaled.
+* The drawn p-well (layout/draw.tcl, xbank) holds 16 switch units of
+* 66 fingers of 10 um on a 4 x 4 grid. The deep n-well is 147.3 x
+* 153.41 um, and its n-well ring reaches 0.55 um beyond that edge and
+* 1.03 um inside it, so the p-well inside the ring is 145.24 x 151.35 um
+* and the n-type region facing the substrate is 148.4 x 154.51 um. The
+* cards take area in um^2 and perimeter in um, unscaled.
+*
+* The capacitance-only extraction of the drawn bank gives no well
+* diodes, so these two cards stay beside it.
 *
 * The two cards are the kit's diode_pw2dn and diode_ps2dn without rs.
 * Leave rs out because the kit's value (9e-10 over the area) is a 1e13 S
@@ -14,8 +18,8 @@
 
 .subckt bank_wells pwell dnwell vss
 
-dpw pwell dnwell pw2dn area=19716 pj=760   $ p-well 318 x 62 um
-dnw vss   dnwell ps2dn area=21252 pj=776   $ deep n-well 322 x 66 um
+dpw pwell dnwell pw2dn area=21982 pj=593.2   $ p-well 145.24 x 151.35 um
+dnw vss   dnwell ps2dn area=22929 pj=605.8   $ deep n-well and ring 148.4 x 154.51 um
 
 * ----------------------------------------------------------------------
 * P-well to deep n-well
