@@ -43,7 +43,5 @@ xmatch4 rfout vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
 cwire_drain drain vss 60f
 cwire_gate  gate  vss 40f
 cwire_drive drive vss 15f
-cwire_xin   xin   vss 30f
-cwire_xout  xout  vss 30f
 
 .ends alnico_swing
