@@ -6,7 +6,7 @@ CONFIG  := signoff/alnico_swing.toml
 CORNER  ?= tt
 TCLSH   ?= tclsh
 
-.PHONY: all check test signoff pa bank step stuck design layout plots clean
+.PHONY: all check test signoff pa bank step stuck design layout netlists plots clean
 
 all: check
 
@@ -18,7 +18,7 @@ check: test signoff
 test:
 	$(TCLSH) tests/all.tcl
 
-signoff:
+signoff: layout netlists
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------
@@ -38,6 +38,11 @@ design:
 # ----------------------------------------------------------------------
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl
+
+# Extracted bank with its switch fingers merged into units
+netlists: layout
+	signoff extract signoff/xbank.toml xbank
+	$(TCLSH) layout/merge.tcl build/extracted/xbank.spice build/extracted/xbank_merged.spice
 
 clean:
 	rm -rf build
