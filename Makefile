@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 CONFIG     := signoff/alnico_swing.toml
-BLOCKS     := pa_switch drv_last
+BLOCKS     := pa_switch drv_last xbank
 CORNER     ?= tt
 TCLSH      ?= tclsh
 MAGIC      ?= magic
@@ -67,13 +67,16 @@ build/gds/%.gds: layout/draw.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl $* </dev/null
 	@test -s $@ || { echo "layout/draw.tcl wrote no $@" >&2; exit 1; }
 
-# Extraction with each transistor's fingers merged, for the whole circuit
+# Extraction with each transistor's fingers merged, for the whole circuit.
+# The bank's fingers go back into its units of 33.
+FINGERS_xbank := 33
+
 extracted: $(MERGED)
 
 build/merged/%.spice: build/gds/%.gds signoff/%.toml layout/merge.tcl
 	signoff extract -D merged= signoff/$*.toml $*
 	@mkdir -p build/merged
-	$(TCLSH) layout/merge.tcl build/extracted/$*.spice $@
+	$(TCLSH) layout/merge.tcl build/extracted/$*.spice $@ $(FINGERS_$*)
 
 # ----------------------------------------------------------------------
 # Ideal design set

@@ -1,19 +1,25 @@
 # ----------------------------------------------------------------------
 # merge.tcl  Parallel transistor fingers of an extraction as one device
 # ----------------------------------------------------------------------
-# Usage: tclsh layout/merge.tcl EXTRACTED.spice MERGED.spice
+# Usage: tclsh layout/merge.tcl EXTRACTED.spice MERGED.spice ?FINGERS?
 #
 # Magic gives every finger its own device, and the switch and driver
 # fingers made the whole-circuit transients six times slower. Fingers
 # with the same model, length, finger width and nets become one device
 # of nf fingers, with the junction areas and perimeters summed on each
-# net. Wiring capacitors and every other line pass unchanged.
+# net. With FINGERS, a larger group is split into equal devices of that
+# many fingers, so that repeated units keep their own mismatch draws. Wiring
+# capacitors and every other line pass unchanged.
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh merge.tcl EXTRACTED.spice MERGED.spice"
+if {[llength $argv] ni {2 3}} {
+    puts stderr "usage: tclsh merge.tcl EXTRACTED.spice MERGED.spice ?FINGERS?"
     exit 1
 }
-lassign $argv extracted_path merged_path
+lassign $argv extracted_path merged_path unit_fingers
+if {$unit_fingers ne "" && (![string is integer -strict $unit_fingers] || $unit_fingers < 1)} {
+    puts stderr "merge.tcl: FINGERS must be a positive whole number, not $unit_fingers"
+    exit 1
+}
 
 proc fail {message} {
     puts stderr "merge.tcl: $message"
@@ -51,7 +57,15 @@ foreach line $lines {
     lassign $fields name drain gate source body model
     set values [dict create ad 0 as 0 pd 0 ps 0]
     foreach pair [lrange $fields 6 end] {
-        if {![regexp {^(\w+)=(\S+)$} $pair -> key value] || ![string is double -strict $value]} {
+        if {![regexp {^(\w+)=(\S+)$} $pair -> key value]} {
+            fail "$name: cannot read $pair"
+        }
+
+        # Magic writes large areas and perimeters with a SPICE scale suffix
+        if {[regexp {^([-+0-9.eE]+)([fpnumk])$} $value -> mantissa suffix] && [string is double -strict $mantissa]} {
+            set value [expr {$mantissa * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3} $suffix]}]
+        }
+        if {![string is double -strict $value]} {
             fail "$name: cannot read $pair"
         }
         dict set values [string tolower $key] $value
@@ -108,10 +122,22 @@ foreach item $output {
     lassign $value drain gate source body model w l
     set group [dict get $groups $value]
     set fingers [dict get $group fingers]
-    puts $channel [format "X%d %s %s %s %s %s w=%.6g l=%s nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
-        $index $drain $gate $source $body $model [expr {$w * $fingers}] $l $fingers \
-        [dict get $group ad] [dict get $group as] [dict get $group pd] [dict get $group ps]]
-    incr index
+    set devices 1
+    if {$unit_fingers ne "" && $fingers > $unit_fingers} {
+        if {$fingers % $unit_fingers != 0} {
+            close $channel
+            fail "$fingers fingers on $drain $gate $source are no whole number of $unit_fingers-finger units"
+        }
+        set devices [expr {$fingers / $unit_fingers}]
+        set fingers $unit_fingers
+    }
+    for {set device 0} {$device < $devices} {incr device} {
+        puts $channel [format "X%d %s %s %s %s %s w=%.6g l=%s nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
+            $index $drain $gate $source $body $model [expr {$w * $fingers}] $l $fingers \
+            [expr {[dict get $group ad] / $devices}] [expr {[dict get $group as] / $devices}] \
+            [expr {[dict get $group pd] / $devices}] [expr {[dict get $group ps] / $devices}]]
+        incr index
+    }
 }
 close $channel
 puts "merge.tcl: $count fingers of $extracted_path in $index devices, $merged_path"

@@ -14,13 +14,13 @@ set scratch [file join $temporary merge_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-proc merge {name text} {
+proc merge {name text {fingers ""}} {
     set input [file join $::scratch $name.spice]
     set output [file join $::scratch $name.merged.spice]
     set channel [open $input w]
     puts -nonewline $channel $text
     close $channel
-    set status [catch {exec tclsh [file join $::root layout merge.tcl] $input $output 2>@1} message]
+    set status [catch {exec tclsh [file join $::root layout merge.tcl] $input $output {*}$fingers 2>@1} message]
     if {$status} {
         return [list error $message]
     }
@@ -52,6 +52,26 @@ X2 vss in out vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=5.3 as=0.8 ps=5.3 w=5 l=0.15
 .ends inv
 }
 
+# Four unit fingers of one bit
+set bit {.subckt bit sa g sb pwell
+X0 sa g sb pwell sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=10 as=1 ps=5 w=10 l=0.5
+X1 sb g sa pwell sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=5 as=2 ps=10 w=10 l=0.5
+X2 sa g sb pwell sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=10 as=1 ps=5 w=10 l=0.5
+X3 sa g sb pwell sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=10 as=1 ps=5 w=10 l=0.5
+.ends bit
+}
+
+# Large perimeters with a scale suffix, and one garbled
+set suffixed {.subckt big d g s b
+X0 d g s b sky130_fd_pr__nfet_g5v0d10v5 ad=1.5k pd=2k as=500 ps=0.001k w=10 l=0.5
+X1 d g s b sky130_fd_pr__nfet_g5v0d10v5 ad=500 pd=1000 as=500 ps=1 w=10 l=0.5
+.ends big
+}
+set garbled {.subckt big d g s b
+X0 d g s b sky130_fd_pr__nfet_g5v0d10v5 ad=1.5q pd=2 as=5 ps=1 w=10 l=0.5
+.ends big
+}
+
 # ----------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------
@@ -74,6 +94,26 @@ test merge-4 {a device that already has fingers is refused} -body {
 test merge-5 {a netlist without transistors is refused} -body {
     lindex [merge empty ".subckt a p n\nC0 p n 1e-15\n.ends a\n"] 0
 } -result error
+
+test merge-6 {a unit size splits a group into equal devices} -body {
+    lsearch -all -inline [merge bit_units $bit 2] X*
+} -result {{X0 sa g sb pwell sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=4 as=2 pd=20 ps=10} {X1 sa g sb pwell sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=4 as=2 pd=20 ps=10}}
+
+test merge-9 {scale suffixes are read, a garbled value is refused} -body {
+    list [lsearch -all -inline [merge big $suffixed] X*] [lindex [merge bad $garbled] 0]
+} -result {{{X0 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2000 as=1000 pd=3000 ps=2}} error}
+
+test merge-7 {a group that is no whole number of units is refused} -body {
+    lindex [merge bit_odd $bit 3] 0
+} -result error
+
+test merge-7b {a group smaller than the unit stays one device} -body {
+    llength [lsearch -all -inline [merge bit_small $bit 8] X*]
+} -result 1
+
+test merge-8 {a unit size that is not a positive whole number is refused} -body {
+    list [lindex [merge bit_zero $bit 0] 0] [lindex [merge bit_word $bit two] 0]
+} -result {error error}
 
 file delete -force $scratch
 cleanupTests
