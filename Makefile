@@ -68,8 +68,8 @@ build/gds/%.gds: layout/draw.tcl
 	@test -s $@ || { echo "layout/draw.tcl wrote no $@" >&2; exit 1; }
 
 # Extraction with each transistor's fingers merged, for the whole circuit.
-# The bank's fingers go back into its units of 33.
-FINGERS_xbank := 33
+# The bank's fingers go back into its units of 66.
+FINGERS_xbank := 66
 
 extracted: $(MERGED)
 

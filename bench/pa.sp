@@ -95,6 +95,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   * every MIM of the core, across its plates
   let mimmax = vecmax(abs(v(xin) - v(xcore.xbank.xmid)))
+  let vmim = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.xbank.cmid)))
+  if vmim > mimmax
+    let mimmax = vmim
+  end
+  let vmim = vecmax(abs(v(xcore.xbank.cmid) - v(xout)))
+  if vmim > mimmax
+    let mimmax = vmim
+  end
   foreach bit 0 1 2 3
     let vmim = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.xbank.sa{$bit})))
     if vmim > mimmax

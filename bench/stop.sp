@@ -47,7 +47,7 @@ let run_vpa[1]    = 1.2
 let run_cycles[1] = 366
 
 set nodes = ( drain vpa vcode xin xout rfout xcore.xclamp.reservoir xcore.xbank.xmid
-+ xcore.xbank.vlo xcore.xbank.vhi xcore.xbank.sa0 xcore.xbank.sa1 xcore.xbank.sa2 xcore.xbank.sa3
++ xcore.xbank.cmid xcore.xbank.vlo xcore.xbank.vhi xcore.xbank.sa0 xcore.xbank.sa1 xcore.xbank.sa2 xcore.xbank.sa3
 + xcore.xbank.sb0 xcore.xbank.sb1 xcore.xbank.sb2 xcore.xbank.sb3 )
 
 let run = 0
@@ -117,6 +117,10 @@ while run lt 2
     * clamp reservoir, then every MIM of the bank and the match
     let clamp_mim_v = vecmax(abs(reservoir - v(vcode)))
     let bank_mim_v  = vecmax(abs(v(xin) - v(xcore.xbank.xmid)))
+    let across      = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.xbank.cmid)))
+    let bank_mim_v  = (across gt bank_mim_v) ? across : bank_mim_v
+    let across      = vecmax(abs(v(xcore.xbank.cmid) - v(xout)))
+    let bank_mim_v  = (across gt bank_mim_v) ? across : bank_mim_v
     let across      = vecmax(abs(v(xcore.xbank.vlo)))
     let bank_mim_v  = (across gt bank_mim_v) ? across : bank_mim_v
     let across      = vecmax(abs(v(xcore.xbank.vhi)))

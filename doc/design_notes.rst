@@ -272,6 +272,75 @@ The following faults were met while drawing pa_switch and drv_last, with
   fingers round and the model is not symmetric there (bench switch at
   tt).
 
+1.12 The drawn bank in the whole circuit
+----------------------------------------
+
+The bank is drawn with its 30 bit units in a common-centroid array
+inside a ring of dummies, its 15 switch units in one isolated p-well in
+deep n-well, and its bias parts below them (layout/draw.tcl). It passes
+DRC and LVS, and its own rows (bank_monotonic, bank_q) in
+``signoff run signoff/xbank.toml``. Its extraction does not behave like
+the schematic, for three reasons read from the extracted netlist.
+
+- The interleaved source and drain strips of each 660 um switch unit add
+  about 83 fF from source to drain, and the gate bars about 17 fF more,
+  against 0.15 pF of off capacitance in the device itself.
+- The bottom plates of C_fix put about 0.5 pF from xmid to the
+  substrate, and those of the Cb units about 0.3 pF on xout.
+- Magic's linear well capacitors (2.8 pF from the deep n-well to vss and
+  2.7 pF from the p-well to the deep n-well) stand beside the junction
+  cards of spice/bank_wells.spice, so the wells are counted twice.
+
+Three attempts were run with the extraction, each with the drawn switch
+and last driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - Reactance span, tt
+     - pa at tt
+   * - 660 um units, 0.77 pF units, base pairs
+     - 17.5 ohm
+     - phase span 11.8 deg, efficiency 39.3 %
+   * - 330 um units, 0.53 pF units, no base capacitor
+     - 35.6 ohm
+     - efficiency 30.8 %, largest step 7.45 deg, junction -0.72 V
+   * - The same without Magic's two well capacitors
+     - 35.6 ohm
+     - efficiency 36.5 %, largest step 5.11 deg, junction -0.49 V
+
+The second form restores the reactance span (bench bank at tt: 73.3 to
+37.7 ohm), but at the low codes the bank then carries so much voltage
+against its grounded substrate parasitics that the bank junctions
+conduct and the efficiency falls. The whole circuit therefore
+simulates the bank's schematic, with the switch and the last driver
+extracted, and the drawn bank is listed in signoff/pending. The next
+step is a layout with less source-to-drain coupling in the switch units
+(staggered strips, about 36 fF a unit in a trial extraction of one
+unit, for about 2 ohm more resistance) and C_fix turned so that its
+bottom plate lies on xin.
+
+The following layout faults were met and mended while drawing the bank
+(``signoff extract signoff/xbank.toml xbank`` and the first sign-off).
+
+- The kit's deep n-well generator reads its box in internal units, so
+  under ``units microns`` it drew nothing and the p-well shorted to vss.
+  It is called in internal units.
+- res_high_po_1p41 lengths off the 0.01 um grid came out about 0.2 um
+  long. The lengths are rounded to the grid.
+- A metal3 bridge written top before bottom painted nothing, and 16
+  column dummies floated.
+- Via cuts on Magic's fixed grid gave via enclosure errors where metal
+  was drawn exactly to the via area. Pads of 0.05 um and minimum via
+  stacks mend it, and pads inset from the xmid spine mend an m5.2
+  notch.
+- Magic writes each of the bank's 1056 switch fingers as a device of
+  its own, and the first extracted pa run had not finished code 0 after
+  10 minutes. layout/merge.tcl joins them back into units of 66
+  fingers. It also reads Magic's scale suffixes (a perimeter of
+  1.42002k).
+
 2. Simulation time
 ==================
 
@@ -285,3 +354,74 @@ with 13 min 35 s of CPU time. The whole CI script (.ci/run, tests and
 sign-off) took 172 s on a clean clone with eight cores, with 14 min 13 s
 of CPU time, well inside the 30 minute aim. On two cores the CPU time
 bounds it near 8 minutes.
+
+3. Corner crossings
+===================
+
+The pa bench was run once at each crossing of bench/crossings.toml
+(``signoff sim bench/crossings.toml pa --corner CORNER``, schematic of
+every block, with the bank of section 1.9 in its 0.57 pF form and the
+500 um^2 clamp diode). The vpeak row is judged at VPA 1.8 V. Every
+binding row and every device-range row of the project was met at each
+crossing. The drive, switch and bank benches were not run at the
+crossings, and the crossings were not rerun on the final netlists
+(listed in signoff/pending). `make crossings` runs all four benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Conditions
+     - Pout, least (dBm)
+     - Efficiency, least (%)
+     - Phase span (deg)
+     - Largest step (deg)
+     - vpeak (V)
+     - Junction, least (V)
+     - Body, least (V)
+   * - ss_cold_low
+     - ss, res and cap high, -40 C, VPA 1.2 V, vdrv 1.62 V, vcode 3.0 V
+     - 11.27
+     - 54.9
+     - 28.9
+     - 3.53
+     - 5.95
+     - 0.75
+     - -3.77
+   * - ff_hot_low
+     - ff, res and cap low, 105 C, VPA 1.2 V, vdrv 1.62 V, vcode 3.3 V
+     - 12.55
+     - 54.9
+     - 29.3
+     - 2.97
+     - 5.59
+     - 0.88
+     - -4.01
+   * - ff_passive_high
+     - ff, res and cap high, 27 C, VPA 1.8 V, vdrv 1.8 V, vcode 3.6 V
+     - 15.66
+     - 61.2
+     - 29.2
+     - 3.39
+     - 6.61
+     - 0.87
+     - -5.20
+   * - ss_passive_low
+     - ss, res and cap low, 27 C, VPA 1.8 V, vdrv 1.8 V, vcode 3.6 V
+     - 16.23
+     - 53.6
+     - 26.7
+     - 2.96
+     - 5.76
+     - 0.82
+     - -4.92
+   * - ff_cold_low_code
+     - ff, res and cap low, -40 C, VPA 1.8 V, vdrv 1.98 V, vcode 3.0 V
+     - 17.04
+     - 61.7
+     - 26.1
+     - 2.56
+     - 6.48
+     - 0.49
+     - -4.65
+

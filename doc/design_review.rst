@@ -108,9 +108,9 @@ BENCH at CORNER), and sign-off runs as ``signoff run`` of the same file.
      - Confirmed by simulation: 8.0 V at VPA 1.8 V with a 45 nH choke,
        9.18 V at code 0 with the 25 nH choke of the design. The pa bench
        stops the clock after the DFT window and runs through the
-       ring-down, which counts in vpeak. Still open: a smaller choke
-       costs efficiency and raises the running peak, and a clamp is not
-       built. Listed in signoff/pending with three recorded attempts.
+       ring-down, which counts in vpeak. A smaller choke costs
+       efficiency and raises the running peak, so the drain clamp
+       (spice/drain_clamp.spice) catches the ring, see F12.
      - pa at every corner with VPA 1.8 V: vpeak.
    * - R12
      - The bank's well junctions are in no netlist, so the p-well follows
@@ -129,3 +129,81 @@ BENCH at CORNER), and sign-off runs as ``signoff run`` of the same file.
        voltage-dependent Cds and the switching instants from block runs.
        Listed in signoff/pending with the model row.
      - model bench (not built).
+
+2. Second round: device ranges, carrier stop and model
+======================================================
+
+The plan was reviewed a second time after the first whole circuit had
+been run, by a reviewer who read only the specification, the changed
+plan and the locked limits. The table keeps those findings under their
+own numbers, F11 to F16, with the run that now covers each. Runs are
+named as in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F11
+     - ff_cold, VPA 1.8 V, code 0: an off bank switch at Vgs -6.09 V and
+       Vbs -6.39 V, and a bank MIM at 4.89 V, with nothing checking the
+       kit's ranges.
+     - serious
+     - The pa bench prints, per code and over the whole run, the most
+       negative and the highest Vgs and Vgd of any bank switch, the
+       least body-to-channel voltage, the largest voltage across any
+       MIM of the core and the switch's largest Vgs, held in the rows
+       bank_vgs_low, bank_vgs_high, bank_body, mim_range and switch_vgs.
+       The bank was redesigned to meet them (doc/design_notes.rst,
+       section 1.8).
+     - pa at every corner, own VPA and 1.8 V: the five device-range rows;
+       tests/pa_deck.test.
+   * - F12
+     - A step from code 15 to code 0 and a clock stop 100 ns later: the
+       clamp's reservoir still sits at the code 15 level.
+     - serious
+     - The drain clamp (spice/drain_clamp.spice) holds the highest
+       running peak under 6.9 V at VPA 1.8 V. bench/stop.sp runs the
+       15 to 0 step then a stop, and a VPA step then a stop, at every
+       corner, held in stop_vpeak, stop_bank_mim, stop_clamp_mim and
+       stop_clamp_diode.
+     - stop at every corner; pa at VPA 1.8 V: vpeak.
+   * - F13
+     - ff_cold, code 0: the off window 5.2 - 2a is empty for a channel
+       excursion of 2.79 V against the body.
+     - serious
+     - The bank's voltage at code 0 was lowered by a smaller reactance
+       there (77 ohm with C_fix, bench bank at tt), and the off level
+       became the v_hi tap at 0.83 vcode. Two stacked forms were run
+       first and did not help, because the p-well follows only part of
+       the swing (section 1.8 of the design notes).
+     - pa at every corner: bank_junction_bias, bank_off_vgs, bank_body,
+       bank_vgs_low.
+   * - F14
+     - The largest bank swing (ff, MIM low, VPA 1.8 V) with the lowest
+       code rail (3.0 V) is no corner.
+     - serious
+     - The crossing ff_cold_low_code of bench/crossings.toml runs it.
+       On the netlist of section 1.9 the least junction bias there is
+       0.49 V. The crossings were not rerun on the final netlists.
+     - make crossings (doc/design_notes.rst, section 3); listed in
+       signoff/pending.
+   * - F15
+     - The model leaves out the clamp's capacitance and the moving
+       turn-off instant.
+     - serious
+     - Not built. The switch bench has a place for the clamp and the
+       drive bench prints the gate's edge instants, which the model is
+       to read.
+     - model bench (not built, listed in signoff/pending).
+   * - F16
+     - The reservoir rise and the bleed cost were underestimated.
+     - minor
+     - The reservoir (25.5 pF) and its 100 kohm bleed return to vcode.
+       The reservoir MIM stays at or under 3.0 V at VPA 1.8 V and its
+       dissipation under 0.1 mW.
+     - pa at VPA 1.8 V: clamp_mim, clamp_diode; stop at every corner.

@@ -248,7 +248,8 @@ proc draw::draw_drv_last {} {
 # on metal3 east of a column, drain tracks on metal4 west of it and
 # gate tracks on metal1 between them. The tracks drop onto the bit
 # buses (metal2) between the two arrays. xmid and xout are metal5
-# stripes over the Ca and Cb rows. C_fix lies west, and the bias parts hang below the bus bundle east of the
+# stripes over the Ca and Cb rows. C_fix lies west, the base pairs
+# east, and the bias parts hang below the bus bundle east of the
 # switches, every terminal wired straight up to its line.
 
 # Generated MIM unit at lower-left x y; plate, top and strip are the
@@ -420,14 +421,14 @@ proc draw::draw_xbank {} {
     # ------------------------------------------------------------------
     set fix_unit     22.2
     set fix_count    20
-    set east_margin  16.25
+    set base_unit    16.25
     set bit_unit     16.25
     set decap_unit   22.2
     set hi_count     4
     set lo_count     10
     set switch_w     10.0
     set switch_l     0.5
-    set switch_nf    33
+    set switch_nf    66
     set switch_rows  3
     set level_p_w    2.0
     set level_n_w    1.0
@@ -452,6 +453,7 @@ proc draw::draw_xbank {} {
         rmidl  1p41 18.1  vhi   vlo
         rbot   1p41 11.7  vlo   vss
         rmid   0p35 1002  xmid  vss
+        rcmid  0p35 1002  cmid  vss
     }
 
     # Bit of each unit, MIM grid rows from the top; d is the dummy. The
@@ -496,7 +498,7 @@ proc draw::draw_xbank {} {
     }
     set y1 [expr {$y1 + 0.6 - 1.2}]
     set extra_names {code0 code1 code2 code3 g0 g1 g2 g3 lev0 lev1 lev2 lev3
-                     vhi vlo vcode vss pwell dnwell xmid}
+                     vhi vlo vcode vss pwell dnwell xmid cmid}
     foreach name $extra_names {
         dict set lines $name [list [expr {$y1 - 0.6}] $y1]
         set y1 [expr {$y1 - 1.1}]
@@ -576,17 +578,42 @@ proc draw::draw_xbank {} {
     # ------------------------------------------------------------------
     set xmid_x0 [expr {$col_x(0) - 8.0}]
     set xmid_x1 [expr {$col_x(0) - 2.0}]
-    set xout_x0 [expr {$col_x(6) + $east_margin + 1.86 + 2.5}]
+    set xout_x0 [expr {$col_x(6) + $base_unit + 1.86 + 2.5}]
     set xout_x1 [expr {$xout_x0 + 6.0}]
     for {set r 0} {$r < 4} {incr r} {
         set ya $row_y([expr {1 + 2 * $r}])
         set yb $row_y([expr {2 + 2 * $r}])
-        rect metal5 $xmid_x0 [expr {$ya + 0.6}] [expr {$col_x(6) + $east_margin + 1.0}] [expr {$ya + 19.2}]
+        rect metal5 $xmid_x0 [expr {$ya + 0.6}] [expr {$col_x(6) + $base_unit + 1.0}] [expr {$ya + 19.2}]
         rect metal5 [expr {$col_x(1) - 2.0}] [expr {$yb + 0.6}] $xout_x1 [expr {$yb + 19.2}]
     }
     set ylow $row_y(8)
     rect metal5 $xout_x0 [expr {$ylow + 0.6}] $xout_x1 [expr {$row_y(2) + 19.2}]
     pin xout metal5 $xout_x0 [expr {$ylow + 0.6}] $xout_x1 [expr {$row_y(2) + 19.2}]
+
+    # ------------------------------------------------------------------
+    # Base pairs east of the ring, cmid on metal3 west of them
+    # ------------------------------------------------------------------
+    set cmid_x0 [expr {$col_x(6) - 2.6}]
+    set cmid_x1 [expr {$col_x(6) - 1.4}]
+    set cmid_top 0
+    set index 0
+    foreach r {0 1 2} {
+        set ya [expr {$row_y([expr {1 + 2 * $r}]) + 0.665}]
+        set yb [expr {$row_y([expr {2 + 2 * $r}]) + 0.665}]
+        set upper [bank_mim base_a$index $col_x(6) $ya $base_unit]
+        set lower [bank_mim base_b$index $col_x(6) $yb $base_unit]
+        bank_top_via $upper
+        bank_strip_via $lower
+        rect metal3 $cmid_x0 [expr {$ya + 7.0}] [expr {$col_x(6) + 0.1}] [expr {$ya + 11.0}]
+        lassign [dict get $lower top] qx0
+        rect metal4 $cmid_x0 [expr {$yb + 7.0}] [expr {$qx0 + 1.0}] [expr {$yb + 11.0}]
+        bank_via 3 4 [expr {$cmid_x0 + 0.05}] [expr {$yb + 7.05}] [expr {$cmid_x1 - 0.05}] [expr {$yb + 10.95}]
+        set cmid_top [expr {max($cmid_top, $ya + 11.0)}]
+        incr index
+    }
+    pin cmid metal3 $cmid_x0 [lindex [dict get $lines cmid] 0] $cmid_x1 $cmid_top
+    bank_tap_line [dict get $lines cmid] 3 $cmid_x0 $cmid_x1
+    bank_reach reach cmid $cmid_x1
 
     # xmid down on metal4 from the lowest Ca stripe
     set drop_x0 [expr {$col_x(6) - 6.2}]
@@ -864,7 +891,7 @@ proc draw::draw_xbank {} {
         }
         set x1 [expr {$name in $ports ? $bus_x1 : [dict get $reach $name] + 2.0}]
         rect metal2 $x0 $y0 $x1 $y1
-        if {$name ni {lev0 lev1 lev2 lev3 xmid}} {
+        if {$name ni {lev0 lev1 lev2 lev3 xmid cmid}} {
             pin $name metal2 [expr {$x1 - 4.0}] $y0 $x1 $y1
         }
     }

@@ -29,26 +29,36 @@ xcfix18 xin  xmid sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF unit, 20 mak
 xcfix19 xin  xmid sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF unit, 20 make C_fix
 
 * ----------------------------------------------------------------------
+* Base capacitor
+* ----------------------------------------------------------------------
+* The whole bank voltage, up to 6 V peak at code 0 with VPA 1.8 V, lies
+* across the base capacitor, so it is built of MIM pairs in series.
+xcbase0a xmid cmid sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, three pairs give 0.80 pF
+xcbase0b cmid xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, three pairs give 0.80 pF
+xcbase1a xmid cmid sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, three pairs give 0.80 pF
+xcbase1b cmid xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, three pairs give 0.80 pF
+xcbase2a xmid cmid sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, three pairs give 0.80 pF
+xcbase2b cmid xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, three pairs give 0.80 pF
+
+* ----------------------------------------------------------------------
 * Binary bits
 * ----------------------------------------------------------------------
-* A unit is Ca, one switch and Cb. The off units give the bank its
-* capacitance at code 0, about 2.6 pF, so there is no base capacitor
-* across it. The drawn switch's fingers add about 40 fF from source to
-* drain, which sets the on-to-off ratio, and the bank's reactance runs
-* from about 62 ohm at code 0 to 29 ohm at code 15 (C_fix left out).
-* Its voltage then stays under 5 V peak at VPA 1.8 V, so an off
-* switch's channel moves about 2 V against the shared p-well.
+* A unit is Ca, one switch and Cb. The bank's reactance at code 0 is
+* held near 68 ohm, so that its voltage there stays under 5 V peak at
+* VPA 1.8 V and an off switch's channel moves about 2 V against the
+* shared p-well. Code 15 has 2.2 times the capacitance of code 0,
+* which keeps the first reactance step within 13 % of the span.
 
 * bit 0
 xca0_0 xmid sa0 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
-xsw0_0 sa0 g0 sb0 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
+xsw0_0 sa0 g0 sb0 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
 xcb0_0 sb0 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 
 * bit 1
 xca1_0 xmid sa1 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xca1_1 xmid sa1 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
-xsw1_0 sa1 g1 sb1 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
-xsw1_1 sa1 g1 sb1 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
+xsw1_0 sa1 g1 sb1 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
+xsw1_1 sa1 g1 sb1 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
 xcb1_0 sb1 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xcb1_1 sb1 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 
@@ -57,10 +67,10 @@ xca2_0 xmid sa2 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit s
 xca2_1 xmid sa2 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xca2_2 xmid sa2 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xca2_3 xmid sa2 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
-xsw2_0 sa2 g2 sb2 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
-xsw2_1 sa2 g2 sb2 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
-xsw2_2 sa2 g2 sb2 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
-xsw2_3 sa2 g2 sb2 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
+xsw2_0 sa2 g2 sb2 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
+xsw2_1 sa2 g2 sb2 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
+xsw2_2 sa2 g2 sb2 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
+xsw2_3 sa2 g2 sb2 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
 xcb2_0 sb2 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xcb2_1 sb2 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xcb2_2 sb2 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
@@ -75,14 +85,14 @@ xca3_4 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit s
 xca3_5 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xca3_6 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xca3_7 xmid sa3 sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
-xsw3_0 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
-xsw3_1 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
-xsw3_2 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
-xsw3_3 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
-xsw3_4 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
-xsw3_5 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
-xsw3_6 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
-xsw3_7 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=105.4 as=105.4 pd=31.08 ps=31.08   $ 10 ohm on, Coff 0.13 pF drawn keeps the on-to-off ratio
+xsw3_0 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
+xsw3_1 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
+xsw3_2 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
+xsw3_3 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
+xsw3_4 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
+xsw3_5 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
+xsw3_6 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
+xsw3_7 sa3 g3 sb3 pwell sky130_fd_pr__nfet_g5v0d10v5 w=660 l=0.5 nf=66 ad=210.8 as=210.8 pd=62.16 ps=62.16   $ 5 ohm on, Coff 0.15 pF takes 65 % of an off unit's swing
 xcb3_0 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xcb3_1 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
 xcb3_2 sb3 xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, a unit steps the bank by 0.18 pF
@@ -129,6 +139,7 @@ xln3  lev3 code3 vlo vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.62 as=0.6
 xrpw   pwell vss    vss sky130_fd_pr__res_high_po_0p35 l=99.3   $ 100 k, over 400 ns with the well junctions
 xrdnw  vcode dnwell vss sky130_fd_pr__res_high_po_0p35 l=99.3   $ 100 k, lets the deep n-well follow the p-well
 xrmid  xmid  vss    vss sky130_fd_pr__res_high_po_0p35 l=1002   $ 1 Mohm, DC path only, 11 uW at code 0
+xrcmid cmid  vss    vss sky130_fd_pr__res_high_po_0p35 l=1002   $ 1 Mohm, DC path of the base pairs' midpoint
 
 * ----------------------------------------------------------------------
 * Off and on levels

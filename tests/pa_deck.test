@@ -41,7 +41,7 @@ proc pulse {name base level time} {
 # sb0..sb3 highest values; extra: node and level pairs that replace a
 # flat node with a pulse at 90 ns; omit: a bank node left out
 proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} {extra {}}} {
-    set flat [dict create xin 0 xout 0 xmid 0 vlo 1.1 vhi 2.8 gate 0 reservoir 4.4]
+    set flat [dict create xin 0 xout 0 xmid 0 cmid 0 vlo 1.1 vhi 2.8 gate 0 reservoir 4.4]
     set lines {}
     lappend lines "pa deck measurement check" ".param code = 0" ".param vcode = 3.3"
     lappend lines "vpa_supply vpa 0 1.5" "rpa vpa 0 15" "vdrv_supply vdrv 0 1.8" "rdrv vdrv 0 90"
@@ -80,7 +80,7 @@ proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} 
         }
         lappend lines [pulse g$bit 0 [lindex $peaks $bit] 60]
     }
-    foreach node {xmid vlo vhi} {
+    foreach node {xmid cmid vlo vhi} {
         if {$node ne $omit} {
             lappend lines [stand_in_node $node $flat $extra]
         }
@@ -146,12 +146,13 @@ set log_rising  [cd_run rising  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8}]]
 set log_falling [cd_run falling [stand_in {0.8 0.7 0.6 0.5} {3.8 3.7 3.6 3.5}]]
 set log_dnwell  [cd_run dnwell  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 0.25]]
 set log_missing [cd_run missing [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 sa2]]
-set log_midpoint [cd_run midpoint [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 vhi]]
+set log_midpoint [cd_run midpoint [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 cmid]]
 set log_crest_up   [cd_run crest_up   [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {4.0 4.1 4.2 4.3}]]
 set log_crest_down [cd_run crest_down [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {4.3 4.2 4.1 4.0}]]
 set log_mim_fix  [cd_run mim_fix  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {xin 4.7}]]
 set log_mim_bit  [cd_run mim_bit  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {sb2 4.4}]]
 set log_mim_vlo  [cd_run mim_vlo  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {vlo 4.2}]]
+set log_mim_base [cd_run mim_base [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {cmid -4.6}]]
 set log_mim_vhi  [cd_run mim_vhi  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {vhi 4.9}]]
 set log_mim_res  [cd_run mim_res  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {reservoir 7.9}]]
 set log_gate_low [cd_run gate_low [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate -2.2}]]
@@ -213,7 +214,7 @@ test deck-9 {a missing bank node is an ngspice error} -body {
     regexp {Error} $log_missing
 } -result 1
 
-test deck-10 {a missing off-level node is an ngspice error} -body {
+test deck-10 {a missing base pair midpoint is an ngspice error} -body {
     regexp {Error} $log_midpoint
 } -result 1
 
@@ -232,12 +233,12 @@ test deck-13 {body below source and drain, highest channel node in both orders} 
         [near [meta rising 4 bank_vbs_min] -3.3] [near [meta mim_bit 4 bank_vbs_min] -4.4]
 } -result {ok ok ok ok}
 
-test deck-14 {largest MIM voltage: bit groups, fixed capacitor, level decoupling, clamp reservoir} -body {
+test deck-14 {largest MIM voltage: bit groups, fixed and base capacitors, level decoupling, clamp reservoir} -body {
     list [near [meta rising 3 mim_max] 3.3] [near [meta mim_fix 3 mim_max] 4.7] \
         [near [meta mim_bit 3 mim_max] 4.4] [near [meta mim_vlo 3 mim_max] 4.2] \
-        [near [meta mim_vhi 3 mim_max] 4.9] \
+        [near [meta mim_base 3 mim_max] 4.6] [near [meta mim_vhi 3 mim_max] 4.9] \
         [near [meta mim_res 3 mim_max] 4.6]
-} -result {ok ok ok ok ok ok}
+} -result {ok ok ok ok ok ok ok}
 
 test deck-15 {class-E switch gate magnitude, either sign} -body {
     list [near [meta gate_low 8 switch_vgs_max] 2.2] [near [meta gate_high 8 switch_vgs_max] 1.9] \

@@ -79,7 +79,7 @@ proc stand_in {args} {
     lappend lines ".ends"
 
     lappend lines ".subckt fakebank"
-    set levels [dict create xmid 0.3 vlo 1.1 vhi 2.75]
+    set levels [dict create xmid 0.3 cmid 0.25 vlo 1.1 vhi 2.75]
     foreach bit {0 1 2 3} {
         dict set levels sa$bit 1.0
         dict set levels sb$bit 1.0
@@ -136,6 +136,7 @@ proc near {values expected} {
 set clean     [run_deck clean [stand_in]]
 set first     [run_deck first [stand_in bank xin]]
 set negative  [run_deck negative [stand_in bank sa2]]
+set base      [run_deck base [stand_in bank cmid]]
 set level     [run_deck level [stand_in bank vhi]]
 set low_vpa   [run_deck low_vpa [stand_in vpa_gain 0.9]]
 set flat      [run_deck flat [stand_in swing 0.2]]
@@ -173,9 +174,9 @@ test stop-deck-6 {worst bank MIM, first pair, last pair and a negative pair} -bo
         [near [figures $negative bank_mim_v] {4.5 4.5}]
 } -result {ok ok ok}
 
-test stop-deck-6b {worst bank MIM, the off level's decoupling} -body {
-    near [figures $level bank_mim_v] {4.8 4.8}
-} -result ok
+test stop-deck-6b {worst bank MIM, the base pair's midpoint and the off level} -body {
+    list [near [figures $base bank_mim_v] {4.6 4.6}] [near [figures $level bank_mim_v] {4.8 4.8}]
+} -result {ok ok}
 
 test stop-deck-7 {VPA other than 1.8 V at the stop is an error and gives no figure} -body {
     list [regexp {Error: stop run 0 has VPA} $low_vpa] [figures $low_vpa vpeak_v]
