@@ -8,7 +8,8 @@ own drain capacitance is the class-E shunt capacitor. The series load
 holds a fixed coil, a fixed MIM capacitor and a 4-bit binary-weighted
 MIM bank, so the code steps the series reactance X. The drain keeps
 switching at zero voltage over the range of X, and the output phase
-follows with little change of power or efficiency.
+follows with little change of power or efficiency. A peak clamp on the
+drain catches the ring when the clock stops.
 
 ```
                      vdrv                        VPA 1.2-1.8 V
@@ -26,47 +27,51 @@ follows with little change of power or efficiency.
 
 ## 1. Results
 
-The figures come from transistor-level runs of the schematic netlists,
-since no layout is drawn yet.
-
-The table gives the worst value over the 16 codes at each corner
-(`signoff run signoff/alnico_swing.toml`, schematic netlists). The peak
-drain voltage is taken at VPA 1.8 V at every corner.
+The table gives the worst value over the 16 codes at each corner, from
+`signoff sim signoff/alnico_swing.toml pa --corner CORNER` on the
+netlists of this tree: pa_switch and drv_last are simulated as their
+extracted layouts, while drv_front, drain_clamp and xbank are
+simulated as schematics. The bank is drawn and passes its own sign-off,
+but its extraction misses the pa rows and is listed in signoff/pending.
+The peak drain voltage is taken at VPA 1.8 V at every corner, with the
+clock stop in every run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power, code 8 (dBm) | at least 13 at tt | 15.14 | 11.45 | 15.46 | 17.92 |
-| Output power, least (dBm) | at least 8.5 | 13.76 | 10.21 | 14.32 | 16.66 |
-| Drain efficiency, least (%) | 40 at tt, 30 | 58.5 | 49.8 | 50.0 | 59.5 |
-| Phase span (deg) | at least 20 | 30.5 | 30.6 | 26.1 | 27.5 |
-| Largest phase step (deg) | at most 4 | 3.00 | 3.47 | 3.16 | 2.33 |
-| Smallest phase step (deg) | at least 0 | 1.11 | 1.02 | 0.82 | 1.21 |
-| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 9.18 | 8.05 | 8.59 | 9.03 |
-| Total supply power, code 8 (mW) | at most 100 at tt | 71.3 | | | |
+| Output power, code 8 (dBm) | at least 13 at tt | 15.60 | 12.10 | 15.64 | 18.11 |
+| Output power, least (dBm) | at least 8.5 | 14.51 | 11.14 | 14.88 | 17.10 |
+| Drain efficiency, least (%) | 40 at tt, 30 | 58.7 | 50.8 | 48.4 | 60.2 |
+| Phase span (deg) | at least 20 | 29.5 | 29.1 | 24.2 | 28.1 |
+| Largest phase step (deg) | at most 4 | 3.20 | 3.37 | 3.11 | 2.76 |
+| Smallest phase step (deg) | at least 0 | 1.07 | 0.99 | 0.75 | 1.15 |
+| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.12 | 5.55 | 5.87 | 6.28 |
+| Total supply power, code 8 (mW) | at most 100 at tt | 75.7 | | | |
+| Bank switch Vgs, least (V) | at least -5.5 | -4.28 | -3.53 | -3.96 | -4.85 |
+| Bank body below channel, least (V) | at least -5.5 | -4.47 | -3.66 | -4.15 | -5.05 |
+| Voltage across a MIM, largest (V) | at most 5.0 | 3.72 | 3.15 | 3.42 | 4.23 |
+| Bank junction reverse bias, least (V) | at least 0.3 | 0.79 | 0.77 | 0.67 | 0.86 |
 
-The bank's smallest reactance step is 1.53 ohm over 20 mismatch samples
-(bench bank, tt). The peak drain voltage misses its limit after the
-clock stops, and the model and its phase row are not built. The
-datasheet, doc/datasheet.rst, gives the rest.
-
-Rows not met, and parts not built yet, are listed in signoff/pending
-with their best figure and reason.
+The last four rows are the project's own device-range and bias rows.
+The datasheet, doc/datasheet.rst, gives the rest, and signoff/pending
+lists every row not met and every part not built yet with its reason.
 
 ## 2. Blocks
 
 The core is built from the blocks in the table below. Each is one
-hand-written SPICE subcircuit under spice/.
+hand-written SPICE subcircuit under spice/. The three drawn blocks are
+drawn by layout/draw.tcl with the kit's device generators.
 
-| Block | Devices | Function |
-|---|---|---|
-| drv_front | nfet_01v8, pfet_01v8 | First three inverters of the tapered chain, from the 50 ohm clock |
-| drv_last | nfet_01v8, pfet_01v8 | Last inverter, drives the switch gate (about 4.5 pF, estimated) |
-| pa_switch | nfet_g5v0d10v5, 2800 um, L = 0.5 um | Class-E switch, its drain capacitance is the shunt element |
-| xbank | cap_mim_m3_1, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po | C_fix, 4-bit bank, bootstrapped switch bias, v_lo divider |
-| bank_wells | parasitic well diodes | Isolated p-well and deep n-well junctions of the bank |
-| alnico_swing | the above, C_m | Top of the core |
+| Block | Devices | Function | Drawn |
+|---|---|---|---|
+| drv_front | nfet_01v8, pfet_01v8 | First three inverters of the tapered chain, from the 50 ohm clock | no |
+| drv_last | nfet_01v8, pfet_01v8 | Last inverter, drives the switch gate | yes |
+| pa_switch | nfet_g5v0d10v5, 2800 um, L = 0.5 um | Class-E switch, its drain capacitance is the shunt element | yes |
+| xbank | cap_mim_m3_1, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po | C_fix, 4-bit bank with base pairs, bias, v_hi and v_lo taps | yes |
+| drain_clamp | pd2nw_11v0 diode, cap_mim_m3_1, res_high_po | Catches the drain ring when the clock stops | no |
+| bank_wells | parasitic well diodes | Isolated p-well and deep n-well junctions of the bank | |
+| alnico_swing | the above, C_m | Top of the core | |
 
-The coils (DC feed choke 25 nH with Q 8, series coil 18 nH and match
+The coils (DC feed choke 25 nH with Q 8, series coil 14.7 nH and match
 coil 4.17 nH with Q 40) and the 50 ohm load are off the core and sit in
 bench/harness.spice.
 
@@ -82,17 +87,25 @@ runs):
 
     make check
 
-`make design` prints the ideal class-E design set of design/classe.tcl.
-`make stuck CORNER=tt` prints the PA supply current with the clock stuck
-high, and `make plots` redraws doc/plots from the last sign-off run
-(it needs gnuplot).
+`make layout` draws the three blocks into build/gds, `make extracted`
+writes their extracted netlists with merged fingers, and `make
+layout-plots` redraws their pictures in doc/plots. `make stop`, `make
+switch`, `make drive`, `make bank`, `make step` and `make stuck` run
+one bench at `CORNER` (default tt). `make -j5 crossings` runs the
+block benches and the pa bench at the corner crossings of
+bench/crossings.toml. `make design` prints the ideal class-E design set
+of design/classe.tcl, and `make plots` redraws doc/plots from the last
+sign-off run (it needs gnuplot).
 
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off command installed on the
-machine, together with ngspice, tclsh with tcltest, make and the SKY130
-PDK under $PDK_ROOT. `signoff run signoff/alnico_swing.toml` judges every
+machine, together with ngspice, Magic, tclsh with tcltest, make and the
+SKY130 PDK under $PDK_ROOT. `signoff run signoff/alnico_swing.toml` judges every
 row of the specification, which is locked in
-signoff/alnico_swing.limits.toml. Only a run that ends in SIGNOFF PASS
+signoff/alnico_swing.limits.toml. The drawn blocks have configurations
+of kind analog of their own (signoff/pa_switch.toml, signoff/drv_last.toml,
+signoff/xbank.toml), each with zero DRC errors, an LVS match and rows
+on the block alone, and `make check` runs all four. Only a run that ends in SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure is listed in
 signoff/pending, and is not a sign-off.
