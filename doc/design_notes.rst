@@ -225,9 +225,11 @@ switch at tt, extracted). With it the span at tt grew to 33.2 degrees
 and the largest step at ss_hot reached 4.00 degrees (pa at tt and
 ss_hot, switch and last driver extracted). The 500 um^2 clamp diode
 alone, on the first bank, had also given 4.30 degrees at ss_hot, so the
-diode was cut to 200 um^2. The bank's units were cut to 0.53 pF and the
-base pair raised to 1.0 pF, a capacitance ratio of 2.0. Section 4 of the
-datasheet gives the resulting figures.
+diode was cut to 200 um^2. The bank's units were cut to 0.53 pF, and
+the base became three series pairs of the same unit (0.80 pF, so that
+the drawn array holds them in its grid), a capacitance ratio of 2.0
+(bench bank at tt, schematic: 78.2 to 42.8 ohm, first step 4.49 ohm).
+Section 4 of the datasheet gives the resulting figures.
 
 1.10 Kit diode card without series resistance
 ---------------------------------------------

@@ -44,9 +44,9 @@ xcbase2b cmid xout sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25   $ 0.53 pF, three
 * Binary bits
 * ----------------------------------------------------------------------
 * A unit is Ca, one switch and Cb. The bank's reactance at code 0 is
-* held near 68 ohm, so that its voltage there stays under 5 V peak at
+* held near 70 ohm, so that its voltage there stays under 5 V peak at
 * VPA 1.8 V and an off switch's channel moves about 2 V against the
-* shared p-well. Code 15 has 2.2 times the capacitance of code 0,
+* shared p-well. Code 15 has 2.0 times the capacitance of code 0,
 * which keeps the first reactance step within 13 % of the span.
 
 * bit 0
