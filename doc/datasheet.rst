@@ -214,9 +214,9 @@ included.
 
 The total supply power at tt and code 8 is 75.7 mW, against the 100 mW
 limit. The last five rows are the project's own bias and device-range
-rows. The phase after a code step from 7 to 8 takes 473 ns at tt to come
-within 2 degrees of its final value (bench step at tt, an earlier bank of
-the same bias network), against the 40 ns stretch target, because the
+rows. The phase after a code step from 7 to 8 takes 454 ns at tt to come
+within 2 degrees of its final value (bench step at tt, in the sign-off
+run), against the 40 ns stretch target, because the
 bank bias settles with time constants of 100 to 300 ns and the lower
 bits turn off before the top bit turns on.
 
@@ -228,13 +228,47 @@ were not redrawn for these netlists.
 .. image:: plots/power.png
 .. image:: plots/efficiency.png
 
-5. Clock stuck high
+5. Carrier stop
+===============
+
+The clock may stop at any cycle, idle low. The drain clamp then catches
+the ring of the choke and series-coil current. Bench stop runs the whole
+circuit at VPA 1.8 V twice at each corner: a step of the code from 15 to
+0 followed 100 ns later by a clock stop, and a VPA step from 1.2 to
+1.8 V followed by a stop. The table gives the peak drain voltage of each
+run, from ``signoff run signoff/alnico_swing.toml`` with the netlists of
+section 4, against the project's own 7.5 V row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 15 to 0, then stop
+     - VPA step, then stop
+   * - tt
+     - 6.07 V
+     - 5.14 V
+   * - ss_hot
+     - 5.54 V
+     - 4.81 V
+   * - ss_cold
+     - 5.88 V
+     - 5.02 V
+   * - ff_cold
+     - 6.25 V
+     - 5.30 V
+
+In these runs the clamp's reservoir MIM holds at most 1.87 V, any bank
+MIM at most 4.08 V and the clamp diode at most 5.33 V in reverse.
+
+6. Clock stuck high
 ===================
 
 A clock that stays high holds the switch on, and the choke then carries
 the switch's saturation current from VPA. This state is outside the
 operating conditions. The table gives the VPA current at code 8 from
-bench stuck, on the schematic netlists.
+bench stuck on the schematic netlists of the first whole circuit, and
+was not rerun with the drawn switch.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +289,7 @@ bench stuck, on the schematic netlists.
      - 1.8 V
      - 428 mA
 
-6. Verification status
+7. Verification status
 ======================
 
 Every figure above comes from transistor-level simulation with junction

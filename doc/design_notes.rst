@@ -346,6 +346,13 @@ The following layout faults were met and mended while drawing the bank
 2. Simulation time
 ==================
 
+With the drawn switch and driver, the clamp and the stop bench, the
+whole CI script (.ci/run on a clean clone with an empty HOME, eight
+cores) took 523 s, the models sign-off 290 s of it. That run failed only
+on the planted bank fault, whose patch no longer applied to the changed
+bank, and the patch was remade. The figures below are those of the
+first whole circuit.
+
 One whole-circuit transient, one code of the pa bench over 100 carrier
 cycles and the ring-down (127 ns), takes about 6 s of CPU time at tt:
 ``signoff sim signoff/alnico_swing.toml pa --corner tt`` ran its two
