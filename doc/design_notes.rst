@@ -348,7 +348,9 @@ The following layout faults were met and mended while drawing the bank
 
 With the drawn switch and driver, the clamp and the stop bench, the
 whole CI script (.ci/run on a clean clone with an empty HOME, eight
-cores) took 523 s, the models sign-off 290 s of it. That run failed only
+cores) took 490 s, the models sign-off 273 s of it, and ended green
+with SIGNOFF OPEN on the models configuration (model_phase alone) and
+SIGNOFF PASS on the three drawn blocks. A first run of 523 s failed only
 on the planted bank fault, whose patch no longer applied to the changed
 bank, and the patch was remade. The figures below are those of the
 first whole circuit.
