@@ -177,7 +177,7 @@ named as in section 1.
        excursion of 2.79 V against the body.
      - serious
      - The bank's voltage at code 0 was lowered by a smaller reactance
-       there (77 ohm with C_fix, bench bank at tt), and the off level
+       there (78 ohm with C_fix, bench bank at tt), and the off level
        became the v_hi tap at 0.83 vcode. Two stacked forms were run
        first and did not help, because the p-well follows only part of
        the swing (section 1.8 of the design notes).
@@ -204,6 +204,6 @@ named as in section 1.
      - The reservoir rise and the bleed cost were underestimated.
      - minor
      - The reservoir (25.5 pF) and its 100 kohm bleed return to vcode.
-       The reservoir MIM stays at or under 3.0 V at VPA 1.8 V and its
-       dissipation under 0.1 mW.
+       The reservoir MIM stays at or under 1.9 V at VPA 1.8 V (pa at
+       each corner) and its dissipation under 0.1 mW.
      - pa at VPA 1.8 V: clamp_mim, clamp_diode; stop at every corner.

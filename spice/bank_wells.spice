@@ -8,8 +8,10 @@
 * and the n-type region facing the substrate is 148.4 x 154.51 um. The
 * cards take area in um^2 and perimeter in um, unscaled.
 *
-* The capacitance-only extraction of the drawn bank gives no well
-* diodes, so these two cards stay beside it.
+* The capacitance-only extraction of the drawn bank gives the wells
+* only as linear capacitors, so the bank's own sign-off counts them
+* beside these cards. The whole circuit simulates the bank's schematic
+* with the cards alone.
 *
 * The two cards are the kit's diode_pw2dn and diode_ps2dn without rs.
 * Leave rs out because the kit's value (9e-10 over the area) is a 1e13 S
