@@ -68,15 +68,18 @@ build/gds/%.gds: layout/draw.tcl
 	@test -s $@ || { echo "layout/draw.tcl wrote no $@" >&2; exit 1; }
 
 # Extraction with each transistor's fingers merged, for the whole circuit.
-# The bank's fingers go back into its units of 66.
-FINGERS_xbank := 66
+# The bank's fingers go back into its units of 33, and its wells' linear
+# capacitors are left out, because spice/bank_wells.spice models the same
+# junctions with their bias.
+FINGERS_xbank := 33
+DROP_xbank    := -drop dnwell:pwell,dnwell:vss
 
 extracted: $(MERGED)
 
 build/merged/%.spice: build/gds/%.gds signoff/%.toml layout/merge.tcl
 	signoff extract -D merged= signoff/$*.toml $*
 	@mkdir -p build/merged
-	$(TCLSH) layout/merge.tcl build/extracted/$*.spice $@ $(FINGERS_$*)
+	$(TCLSH) layout/merge.tcl $(DROP_$*) build/extracted/$*.spice $@ $(FINGERS_$*)
 
 # ----------------------------------------------------------------------
 # Ideal design set

@@ -29,7 +29,7 @@ vprobe src   xin   dc 0
 vout   xout  xm    dc 0
 lmatch xm    lm1   4.17n
 rmatch lm1   rfout 0.599
-cmatch rfout 0     2.61p
+cmatch rfout 0     0.8p
 rload  rfout 0     50
 
 * ----------------------------------------------------------------------

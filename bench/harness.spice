@@ -15,7 +15,7 @@
 .param omega    = {2*3.14159265*f0}
 .param delay    = 1n
 .param lchoke   = 25n
-.param lseries  = 14.7n
+.param lseries  = 13.7n
 .param lmatch   = 4.17n
 .param qchoke   = 8
 .param qcoil    = 40

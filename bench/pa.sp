@@ -94,12 +94,16 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 
   * every MIM of the core, across its plates
-  let mimmax = vecmax(abs(v(xin) - v(xcore.xbank.xmid)))
-  let vmim = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.xbank.cmid)))
+  let mimmax = vecmax(abs(v(xout) - v(xcore.xbank.xmid)))
+  let vmim = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.pwell)))
   if vmim > mimmax
     let mimmax = vmim
   end
-  let vmim = vecmax(abs(v(xcore.xbank.cmid) - v(xout)))
+  let vmim = vecmax(abs(v(xcore.pwell) - v(xcore.xbank.bn)))
+  if vmim > mimmax
+    let mimmax = vmim
+  end
+  let vmim = vecmax(abs(v(xin) - v(xcore.xbank.bn)))
   if vmim > mimmax
     let mimmax = vmim
   end
@@ -108,7 +112,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if vmim > mimmax
       let mimmax = vmim
     end
-    let vmim = vecmax(abs(v(xcore.xbank.sb{$bit}) - v(xout)))
+    let vmim = vecmax(abs(v(xcore.xbank.sb{$bit}) - v(xin)))
     if vmim > mimmax
       let mimmax = vmim
     end

@@ -47,7 +47,7 @@ let run_vpa[1]    = 1.2
 let run_cycles[1] = 366
 
 set nodes = ( drain vpa vcode xin xout rfout xcore.xclamp.reservoir xcore.xbank.xmid
-+ xcore.xbank.cmid xcore.xbank.vlo xcore.xbank.vhi xcore.xbank.sa0 xcore.xbank.sa1 xcore.xbank.sa2 xcore.xbank.sa3
++ xcore.pwell xcore.xbank.bn xcore.xbank.vlo xcore.xbank.vhi xcore.xbank.sa0 xcore.xbank.sa1 xcore.xbank.sa2 xcore.xbank.sa3
 + xcore.xbank.sb0 xcore.xbank.sb1 xcore.xbank.sb2 xcore.xbank.sb3 )
 
 let run = 0
@@ -116,10 +116,12 @@ while run lt 2
 
     * clamp reservoir, then every MIM of the bank and the match
     let clamp_mim_v = vecmax(abs(reservoir - v(vcode)))
-    let bank_mim_v  = vecmax(abs(v(xin) - v(xcore.xbank.xmid)))
-    let across      = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.xbank.cmid)))
+    let bank_mim_v  = vecmax(abs(v(xout) - v(xcore.xbank.xmid)))
+    let across      = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.pwell)))
     let bank_mim_v  = (across gt bank_mim_v) ? across : bank_mim_v
-    let across      = vecmax(abs(v(xcore.xbank.cmid) - v(xout)))
+    let across      = vecmax(abs(v(xcore.pwell) - v(xcore.xbank.bn)))
+    let bank_mim_v  = (across gt bank_mim_v) ? across : bank_mim_v
+    let across      = vecmax(abs(v(xin) - v(xcore.xbank.bn)))
     let bank_mim_v  = (across gt bank_mim_v) ? across : bank_mim_v
     let across      = vecmax(abs(v(xcore.xbank.vlo)))
     let bank_mim_v  = (across gt bank_mim_v) ? across : bank_mim_v
@@ -130,7 +132,7 @@ while run lt 2
     foreach bit 0 1 2 3
       let across     = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.xbank.sa$bit)))
       let bank_mim_v = (across gt bank_mim_v) ? across : bank_mim_v
-      let across     = vecmax(abs(v(xcore.xbank.sb$bit) - v(xout)))
+      let across     = vecmax(abs(v(xcore.xbank.sb$bit) - v(xin)))
       let bank_mim_v = (across gt bank_mim_v) ? across : bank_mim_v
     end
 

@@ -10,16 +10,20 @@ the UHF RFID reader radio in SKY130. A chain of four 1.8 V inverters
 drives a 2800 um nfet_g5v0d10v5 switch, whose off-state drain
 capacitance (1.61 pF at 1.5 V and 1.51 pF at 5 V, bench switch at tt,
 extracted layout) is the class-E shunt capacitor. The series load holds
-a 14.7 nH coil (off the core), a 20 pF MIM capacitor C_fix and a 4-bit
-binary-weighted MIM bank. The code steps the series reactance by about
-36 ohm (bench bank at tt, schematic), and the output phase moves by 24
-to 30 degrees over the corners while the power changes by about 2 dB. A
-4.17 nH coil (off the core) and the 2.61 pF MIM capacitor C_m take the
-50 ohm load to 32 ohm.
+a 13.7 nH coil (off the core), a 4-bit binary-weighted MIM bank and a
+20 pF MIM capacitor C_fix. The code steps the series reactance by
+26.7 ohm (bench bank at tt, extracted layout: -58.5 to -31.8 ohm), and
+the output phase moves by 21 to 25 degrees over the corners while the
+power changes by about 2.5 dB. A 4.17 nH coil (off the core) and the
+0.8 pF MIM capacitor C_m take the 50 ohm load to about 47 ohm; with the
+bank's own wiring to the substrate the drain sees 20 to 28 ohm over the
+codes at tt.
 
-Each bit unit is a MIM Ca, a 660 um thick-oxide switch and a MIM Cb, and
-three MIM pairs in series form the base capacitor across the bank. The
-switches sit in one isolated p-well. Their gates, sources, drains, the
+Each bit unit is a MIM Ca, a 330 um thick-oxide switch and a MIM Cb.
+Three MIM strings form the base capacitor across the bank: A from xmid
+to the p-well, then B1 and B2 in series to xin, so the p-well is held
+at the bank's RF midpoint and the xin side's DC (VPA, through the coil)
+is shared by two MIMs. The switches sit in one isolated p-well. Their gates, sources, drains, the
 p-well and the deep n-well are each fed through res_high_po resistors
 with time constants of at least 100 ns, so every terminal follows the
 RF swing and only the DC bias sets the junctions. An on bit has its
@@ -102,7 +106,7 @@ section 4 hold for these values.
      - 25 nH
      - Parallel resistance Q wL with Q 8 at 915 MHz, 1 ohm series DC resistance
    * - Series coil
-     - 14.7 nH
+     - 13.7 nH
      - Series resistance wL/Q, Q 40
    * - Match coil
      - 4.17 nH
@@ -116,12 +120,14 @@ section 4 hold for these values.
 
 The table gives the worst value over the 16 codes at each corner of the
 specification, from ``signoff sim signoff/alnico_swing.toml pa --corner
-CORNER``. pa_switch and drv_last are simulated as their extracted
-layouts, and drv_front, drain_clamp and xbank as schematics (section
-6). The corners are tt (VPA 1.5 V, vdrv 1.8 V, vcode 3.3 V, 27 C),
-ss_hot (1.2 V, 1.62 V, 3.0 V, 105 C), ss_cold (1.8 V, 1.62 V, 3.0 V,
--40 C) and ff_cold (1.8 V, 1.98 V, 3.6 V, -40 C). The peak drain voltage
-is taken at VPA 1.8 V at every corner, ring-down after the clock stop
+CORNER``. pa_switch, drv_last and xbank are simulated as their extracted
+layouts, and drv_front and drain_clamp as schematics (section 7). The
+corners are tt (VPA 1.5 V, vdrv 1.8 V, vcode 3.3 V, 27 C), ss_hot
+(1.2 V, 1.62 V, 3.0 V, 105 C), ss_cold (1.8 V, 1.62 V, 3.0 V, -40 C) and
+ff_cold (1.8 V, 1.98 V, 3.6 V, -40 C). Each corner also runs at VPA
+1.8 V, and a figure is the worst of both runs, except the output power
+at code 8, taken at the corner's own VPA. The peak drain voltage is
+taken at VPA 1.8 V at every corner, ring-down after the clock stop
 included.
 
 .. list-table::
@@ -135,94 +141,95 @@ included.
      - ff_cold
    * - Output power, code 8 (dBm)
      - at least 13 at tt
-     - 15.60
+     - 15.48
      - 12.10
-     - 15.64
-     - 18.11
+     - 15.59
+     - 18.03
    * - Output power, least over codes (dBm)
      - at least 8.5
-     - 14.51
-     - 11.14
-     - 14.88
-     - 17.10
+     - 14.68
+     - 11.48
+     - 15.00
+     - 17.13
    * - Drain efficiency, least over codes (%)
      - 40 at tt, 30
-     - 58.7
-     - 50.8
-     - 48.4
-     - 60.2
+     - 56.6
+     - 43.3
+     - 47.0
+     - 63.5
    * - Phase span (deg)
      - at least 20
-     - 29.5
-     - 29.1
-     - 24.2
-     - 28.1
+     - 23.5
+     - 22.6
+     - 21.1
+     - 24.0
    * - Smallest phase step (deg)
      - at least 0
-     - 1.07
-     - 0.99
-     - 0.75
-     - 1.15
+     - 0.70
+     - 0.62
+     - 0.58
+     - 0.80
    * - Largest phase step (deg)
      - at most 4
-     - 3.20
-     - 3.37
-     - 3.11
-     - 2.76
+     - 3.22
+     - 3.42
+     - 3.16
+     - 2.78
    * - Peak drain voltage at VPA 1.8 V (V)
      - at most 7.5
-     - 6.12
-     - 5.55
-     - 5.87
-     - 6.28
+     - 6.43
+     - 5.52
+     - 5.92
+     - 6.86
    * - Least bank junction reverse bias (V)
      - at least 0.3
-     - 0.79
-     - 0.77
-     - 0.67
-     - 0.86
+     - 0.61
+     - 0.64
+     - 0.62
+     - 0.69
    * - Highest off bank switch Vgs (V)
      - at most 0.4
-     - -1.24
-     - -1.44
-     - -0.97
-     - -1.20
+     - -0.80
+     - -0.98
+     - -0.87
+     - -0.87
    * - Bank switch Vgs or Vgd, least (V)
      - at least -5.5
-     - -4.28
-     - -3.53
+     - -4.61
+     - -3.88
      - -3.96
-     - -4.85
+     - -5.08
    * - Bank body below source or drain, least (V)
      - at least -5.5
-     - -4.47
-     - -3.66
-     - -4.15
-     - -5.05
+     - -4.79
+     - -4.01
+     - -4.10
+     - -5.27
    * - Voltage across any MIM, largest (V)
      - at most 5.0
-     - 3.72
-     - 3.15
-     - 3.42
-     - 4.23
+     - 3.41
+     - 2.93
+     - 2.96
+     - 3.84
    * - Clamp diode reverse voltage at VPA 1.8 V (V)
      - at most 11
-     - 5.33
-     - 4.67
-     - 5.07
-     - 5.50
+     - 5.85
+     - 4.60
+     - 5.02
+     - 6.32
 
-The total supply power at tt and code 8 is 75.7 mW, against the 100 mW
+The total supply power at tt and code 8 is 76.5 mW, against the 100 mW
 limit. The last five rows are the project's own bias and device-range
-rows. The phase after a code step from 7 to 8 takes 454 ns at tt to come
-within 2 degrees of its final value (bench step at tt, in the sign-off
-run), against the 40 ns stretch target, because the
-bank bias settles with time constants of 100 to 300 ns and the lower
-bits turn off before the top bit turns on.
+rows. The phase after a code step from 7 to 8 takes 298 ns at tt to come
+within 2 degrees of its final value (``signoff sim
+signoff/alnico_swing.toml step --corner tt``), against the 40 ns
+stretch target, because the bank bias settles with time constants of
+100 to 300 ns and the lower bits turn off before the top bit turns on.
+The stretch row gates nothing and is listed in signoff/pending.
 
 The plots of phase, output power and drain efficiency against code
-(generated by doc/plots/plots.tcl) are from the first whole circuit and
-were not redrawn for these netlists.
+were drawn by doc/plots/plots.tcl from the pa runs of the table above
+(own VPA of each corner).
 
 .. image:: plots/phase.png
 .. image:: plots/power.png
@@ -236,8 +243,9 @@ the ring of the choke and series-coil current. Bench stop runs the whole
 circuit at VPA 1.8 V twice at each corner: a step of the code from 15 to
 0 followed 100 ns later by a clock stop, and a VPA step from 1.2 to
 1.8 V followed by a stop. The table gives the peak drain voltage of each
-run, from ``signoff run signoff/alnico_swing.toml`` with the netlists of
-section 4, against the project's own 7.5 V row.
+run, from ``signoff sim signoff/alnico_swing.toml stop --corner CORNER``
+with the netlists of section 4 (bank extracted), against the project's
+own 7.5 V row.
 
 .. list-table::
    :header-rows: 1
@@ -246,20 +254,20 @@ section 4, against the project's own 7.5 V row.
      - Code 15 to 0, then stop
      - VPA step, then stop
    * - tt
-     - 6.07 V
-     - 5.14 V
+     - 6.29 V
+     - 6.21 V
    * - ss_hot
-     - 5.54 V
-     - 4.81 V
+     - 5.51 V
+     - 5.30 V
    * - ss_cold
      - 5.88 V
-     - 5.02 V
+     - 5.72 V
    * - ff_cold
-     - 6.25 V
-     - 5.30 V
+     - 6.72 V
+     - 6.53 V
 
-In these runs the clamp's reservoir MIM holds at most 1.87 V, any bank
-MIM at most 4.08 V and the clamp diode at most 5.33 V in reverse.
+In these runs the clamp's reservoir MIM holds at most 2.09 V, any bank
+MIM at most 3.88 V and the clamp diode at most 6.24 V in reverse.
 
 6. Clock stuck high
 ===================
@@ -267,8 +275,10 @@ MIM at most 4.08 V and the clamp diode at most 5.33 V in reverse.
 A clock that stays high holds the switch on, and the choke then carries
 the switch's saturation current from VPA. This state is outside the
 operating conditions. The table gives the VPA current at code 8 from
-bench stuck on the schematic netlists of the first whole circuit, and
-was not rerun with the drawn switch.
+bench stuck on the schematic netlists of the first whole circuit. Only
+tt was rerun with the drawn switch, driver and bank (``signoff sim
+signoff/alnico_swing.toml stuck --corner tt``), and gave the same
+279 mA; the other corners were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -293,14 +303,17 @@ was not rerun with the drawn switch.
 ======================
 
 Every figure above comes from transistor-level simulation with junction
-areas. pa_switch and drv_last are drawn, pass DRC and LVS in their own
-configurations, and are simulated as their capacitance-only
-extractions. The bank is drawn and passes DRC, LVS and its own rows, but
-the whole circuit simulates its schematic, because with the extraction
-the reactance span falls from 36 to 13 ohm and the pa rows miss
-(doc/design_notes.rst, section 1.12). drv_front and drain_clamp are not
-drawn. The real-number model and its comparison row are not built. The
-open items are listed in signoff/pending.
+areas. pa_switch, drv_last and xbank are drawn, pass DRC and LVS in
+their own configurations, and are simulated as their capacitance-only
+extractions with the fingers of each transistor merged
+(layout/merge.tcl); the bank's merged netlist leaves out Magic's linear
+well capacitors, which the junction cards of spice/bank_wells.spice
+replace (doc/design_notes.rst, section 1.13). drv_front and
+drain_clamp are not drawn. At the corner crossing ff_cold_low_code
+(outside the specification's corners) the bank junction bias is 0.16 V
+at code 0, against 0.3 V (doc/design_notes.rst, section 3). The
+real-number model and its comparison row are not built. The open items
+are listed in signoff/pending.
 
 .. image:: plots/pa_switch.png
 .. image:: plots/drv_last.png

@@ -343,6 +343,104 @@ The following layout faults were met and mended while drawing the bank
   fingers. It also reads Magic's scale suffixes (a perimeter of
   1.42002k).
 
+1.13 The drawn bank in the whole circuit, attempt 4
+---------------------------------------------------
+
+The bank of section 1.12 gave -47.6 to -33.0 ohm at tt on the bench
+bank with its extraction, against -78.2 to -42.8 ohm on its schematic.
+Removing every wiring capacitor from the extracted netlist gave -83.5 to
+-42.8 ohm, but no one group explained the loss alone: without the
+source-to-drain and gate coupling of the switch units the span was
+-58.2 to -35.1 ohm, and without every capacitor to vss and the wells
+-62.8 to -39.5 ohm (scratch copies of build/merged/xbank.spice, bench
+bank at tt). An AC deck of the load seen from the drain (series coil,
+bank, match and 50 ohm, the switch left out, scratch runs) showed what
+the pa bench suffers: on the schematic the drain saw 25.3 to 29.5 ohm
+and 2.9 to 37.7 ohm of reactance over the codes at tt, on that
+extraction 12.5 to 17 ohm and 29.9 to 42.1 ohm, so the load was both
+detuned and too low.
+
+What was changed, each tried first on a scaled copy of the extraction
+in the pa bench at tt, ss_cold and ff_cold (scratch configurations of
+``signoff sim ... pa``, not kept):
+
+- The switch units are 330 um (33 fingers, about 10 ohm on), half the
+  width, so that the drawn strips add 45 fF rather than about 0.1 pF
+  across an off unit.
+- C_fix is moved to the output side of the bank (xout to xmid), with
+  its bottom plates on xmid. On the coil side its 0.5 pF of bottom plate
+  to the substrate sat on a node that swings with xin.
+- The base capacitor's midpoint is the switches' p-well, so the well
+  follows the bank's RF midpoint and the body voltage of an off switch
+  falls. cmid and its 1 Mohm resistor are gone.
+- layout/merge.tcl leaves Magic's two linear well capacitors out of the
+  merged netlist (``-drop dnwell:pwell,dnwell:vss``), because the diode
+  cards of spice/bank_wells.spice already model the same junctions.
+  With both, the junction row read -0.47 V and the body -6.18 V at
+  ff_cold in the scaled copy.
+
+The layout with these changes (base pairs of 16.25 um units, match C_m
+1.6 pF, series coil 14.7 nH) met every binding row at the four corners
+but one: at ff_cold, code 0, one base MIM took 5.32 V (pa at ff_cold,
+extracted bank). With C_fix on the output side, the xin side of the
+bank sits at VPA through the series coil, so the base MIM from the
+p-well to xin carries 1.8 V of DC under its RF share. Four mends were
+run, each recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Base form (C_m, series coil)
+     - Span at ss_cold
+     - ff_cold: body, vpeak, MIM
+     - Other
+   * - Pairs of 16.25 um (1.6 pF, 14.7 nH), drawn
+     - 20.5 deg
+     - -5.37 V, 7.37 V, 5.32 V
+     - MIM row missed
+   * - xin half 23 um, p-well half 11 to 13.7 um, scaled copy
+     - 17.3 to 18.7 deg
+     - MIM 4.2 to 4.5 V
+     - junction 0.24 V at tt and VPA 1.8 V
+   * - Strings A, B1, B2 with bn at 0 V (B 30 x 17.6 um), drawn
+     - 19.7 deg
+     - -5.39 V, 7.65 V, 3.89 V
+     - efficiency 54.7 % at tt
+   * - The same, smaller base (15.5 and 15 um), scaled copy
+     - 21.0 to 21.8 deg
+     - -5.56 to -5.66 V, 7.6 V
+     - body row missed
+   * - Strings of 15.5 um and 30 x 15.5 um, C_m 0.8 pF, 13.7 nH, drawn
+     - 21.1 deg
+     - -5.27 V, 6.86 V, 3.84 V
+     - every binding row met
+
+An unequal pair takes the DC off the xin side's share of RF, but it
+moves the p-well towards xin, and the well then swings against the deep
+n-well: the junction row fell and the span with it. Splitting the xin
+half into two MIMs in series (B1 from the p-well to bn, B2 from xin to
+bn, each of twice A's capacitance) leaves the p-well where it was and
+puts VPA on B2 with half the RF: 1.83 and 3.58 V at ff_cold, code 0
+(scratch probe on the pa deck, scaled copy). bn rests at 0 V through a
+1 Mohm resistor (rbn). Drawn, B1 and B2 bring 0.15 to 0.17 pF of
+wiring from bn to the p-well and to xin and 86 fF to the substrate,
+and the drain's running peak at the low codes rose by 0.2 to 0.36 V at
+ff_cold.
+
+The last step re-tuned the load against the drawn bank rather than the
+bank against the schematic's load. The AC deck of the drain load gave
+R 17.0 to 23.8 ohm and X 20.4 to 43.2 ohm at tt with C_m 1.6 pF and
+14.7 nH. A match capacitor of 0.8 pF (four 10 um units) raises R by
+about 3 ohm, a series coil of 13.7 nH lowers X by about 6 ohm, and the
+smaller base (0.73 pF of strings) widens the bank's span to 26.7 ohm
+(bench bank at tt, extracted: -58.5 to -31.8 ohm). Five pairs of C_m and
+coil were run in the pa bench at ss_cold and ff_cold on scaled copies
+(C_m 0.8 or 0.5 pF, coil 13.7 or 14.2 nH, base 15 to 16.25 um): the
+span at ss_cold ran from 19.6 to 21.4 degrees and the body at ff_cold
+from -5.12 to -5.34 V, and the form above was chosen between them. Its
+figures at the four corners are in the README's results table and the
+datasheet.
+
 2. Simulation time
 ==================
 
@@ -369,14 +467,17 @@ bounds it near 8 minutes.
 3. Corner crossings
 ===================
 
-The pa bench was run once at each crossing of bench/crossings.toml
-(``signoff sim bench/crossings.toml pa --corner CORNER``, schematic of
-every block, with the bank of section 1.9 in its 0.57 pF form and the
-500 um^2 clamp diode). The vpeak row is judged at VPA 1.8 V. Every
-binding row and every device-range row of the project was met at each
-crossing. The drive, switch and bank benches were not run at the
-crossings, and the crossings were not rerun on the final netlists
-(listed in signoff/pending). `make crossings` runs all four benches.
+``make -k -j5 crossings`` ran the drive, switch, bank and pa benches
+once at each crossing of bench/crossings.toml (``signoff sim
+bench/crossings.toml BENCH --corner CORNER --samples 0``), on the
+netlists of this tree: pa_switch, drv_last and xbank extracted,
+drv_front and drain_clamp as schematics. The pa bench runs all 16
+codes, at the crossing's VPA and again at VPA 1.8 V; the table gives
+the worst of both runs, and vpeak at VPA 1.8 V. The make target exits
+non-zero, because ff_cold_low_code misses bank_junction_bias, and
+because rows that the specification sets at tt alone (pout_typ,
+eff_typ_stretch, psupply_typ) are printed as missed at some crossings,
+where they do not apply.
 
 .. list-table::
    :header-rows: 1
@@ -392,47 +493,110 @@ crossings, and the crossings were not rerun on the final netlists
      - Body, least (V)
    * - ss_cold_low
      - ss, res and cap high, -40 C, VPA 1.2 V, vdrv 1.62 V, vcode 3.0 V
-     - 11.27
-     - 54.9
-     - 28.9
-     - 3.53
-     - 5.95
-     - 0.75
-     - -3.77
+     - 11.63
+     - 47.0
+     - 21.1
+     - 3.25
+     - 5.92
+     - 0.62
+     - -4.10
    * - ff_hot_low
      - ff, res and cap low, 105 C, VPA 1.2 V, vdrv 1.62 V, vcode 3.3 V
      - 12.55
-     - 54.9
-     - 29.3
-     - 2.97
-     - 5.59
-     - 0.88
-     - -4.01
+     - 49.7
+     - 24.3
+     - 3.15
+     - 5.66
+     - 0.76
+     - -4.52
    * - ff_passive_high
      - ff, res and cap high, 27 C, VPA 1.8 V, vdrv 1.8 V, vcode 3.6 V
-     - 15.66
-     - 61.2
-     - 29.2
-     - 3.39
-     - 6.61
+     - 16.18
+     - 60.6
+     - 23.4
+     - 3.26
+     - 6.53
      - 0.87
-     - -5.20
+     - -4.93
    * - ss_passive_low
      - ss, res and cap low, 27 C, VPA 1.8 V, vdrv 1.8 V, vcode 3.6 V
-     - 16.23
-     - 53.6
-     - 26.7
-     - 2.96
-     - 5.76
-     - 0.82
-     - -4.92
+     - 16.31
+     - 51.7
+     - 23.3
+     - 2.95
+     - 6.27
+     - 0.73
+     - -5.07
    * - ff_cold_low_code
      - ff, res and cap low, -40 C, VPA 1.8 V, vdrv 1.98 V, vcode 3.0 V
-     - 17.04
-     - 61.7
-     - 26.1
-     - 2.56
-     - 6.48
-     - 0.49
-     - -4.65
+     - 17.13
+     - 63.3
+     - 24.0
+     - 2.78
+     - 6.90
+     - 0.16 (missed)
+     - -4.78
 
+Every binding row and every device-range row was met at every crossing
+but one: at ff_cold_low_code, code 0, the least junction bias is
+0.16 V against the 0.3 V row (codes 1 and up: 0.35 V and more). A
+scratch probe of that run (code 0 alone, not kept) showed the weak
+junction to be the deep n-well to the substrate: the deep n-well rests
+at vcode, 3.0 V here, and follows the p-well's swing (-3.6 to 4.0 V)
+from 0.22 to 6.33 V, while the p-well to deep n-well junction keeps
+2.3 V. One mend was tried on a scaled copy of the extraction: 1.06 pF
+of MIM from the deep n-well to vcode, to hold the deep n-well still.
+It made things worse (junction -0.29 V there, and 0.22 V and a body of
+-5.79 V at ff_cold), because the p-well junction then takes the whole
+swing. The miss is listed in signoff/pending. A deep n-well biased
+above vcode, for example from the clamp's reservoir, is the next
+candidate.
+
+The block benches at the crossings gave the figures below (bench
+drive, switch and bank of the same runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gate delay rise / fall (ps)
+     - Gate edge rise / fall (ps)
+     - Switch Ron (ohm)
+     - Drain C at 0 / 1.5 / 5 V (pF)
+     - Bank X (ohm)
+     - Bank Q, least
+   * - ss_cold_low
+     - 393 / 432
+     - 293 / 194
+     - 1.46
+     - 1.90 / 1.62 / 1.50
+     - -54.4 to -28.2
+     - 50.1
+   * - ff_hot_low
+     - 300 / 338
+     - 213 / 245
+     - 1.90
+     - 2.34 / 1.60 / 1.51
+     - -63.2 to -36.0
+     - 52.0
+   * - ff_passive_high
+     - 245 / 273
+     - 185 / 195
+     - 1.30
+     - 1.97 / 1.60 / 1.51
+     - -56.8 to -29.3
+     - 54.3
+   * - ss_passive_low
+     - 319 / 371
+     - 227 / 218
+     - 1.53
+     - 1.97 / 1.62 / 1.51
+     - -61.0 to -34.8
+     - 57.4
+   * - ff_cold_low_code
+     - 203 / 225
+     - 162 / 142
+     - 0.91
+     - 1.84 / 1.60 / 1.51
+     - -62.9 to -35.8
+     - 61.1

@@ -68,9 +68,10 @@ BENCH at CORNER), and sign-off runs as ``signoff run`` of the same file.
    * - R6
      - The MIM corner shifts the reactance window by a third of its range.
      - serious
-     - The bank is sized at both MIM corners and the nominal span aims at
-       about 28 degrees. The whole circuit gives 26.1 to 30.6 degrees of
-       span and at most 3.47 degrees a step over the four corners.
+     - The bank is sized at both MIM corners. With the drawn bank the
+       whole circuit gives 21.1 to 24.6 degrees of span and at most
+       3.42 degrees a step over the four corners and both VPA runs
+       (pa at each corner, extracted bank).
      - pa at ss_hot, ss_cold, ff_cold: phase_span, phase_step.
    * - R7
      - Bank junctions at VPA 1.8 V with a 3.0 V code rail.
@@ -167,7 +168,8 @@ named as in section 1.
        clamp's reservoir still sits at the code 15 level.
      - serious
      - The drain clamp (spice/drain_clamp.spice) holds the highest
-       running peak under 6.9 V at VPA 1.8 V. bench/stop.sp runs the
+       running peak at 6.76 V at VPA 1.8 V (pa at ff_cold, extracted
+       bank). bench/stop.sp runs the
        15 to 0 step then a stop, and a VPA step then a stop, at every
        corner, held in stop_vpeak, stop_bank_mim, stop_clamp_mim and
        stop_clamp_diode.
@@ -188,10 +190,12 @@ named as in section 1.
        code rail (3.0 V) is no corner.
      - serious
      - The crossing ff_cold_low_code of bench/crossings.toml runs it.
-       On the netlist of section 1.9 the least junction bias there is
-       0.49 V. The crossings were not rerun on the final netlists.
-     - make crossings (doc/design_notes.rst, section 3); listed in
-       signoff/pending.
+       With the drawn bank the least junction bias there is 0.16 V at
+       code 0, against the 0.3 V row: the deep n-well follows the
+       p-well's swing down to 0.22 V above the substrate. Not mended;
+       one trial is recorded in doc/design_notes.rst, section 3.
+     - make crossings (doc/design_notes.rst, section 3); the miss is
+       listed in signoff/pending.
    * - F15
      - The model leaves out the clamp's capacitance and the moving
        turn-off instant.
@@ -204,6 +208,6 @@ named as in section 1.
      - The reservoir rise and the bleed cost were underestimated.
      - minor
      - The reservoir (25.5 pF) and its 100 kohm bleed return to vcode.
-       The reservoir MIM stays at or under 1.9 V at VPA 1.8 V (pa at
-       each corner) and its dissipation under 0.1 mW.
+       The reservoir MIM stays at or under 2.15 V at VPA 1.8 V (pa at
+       each corner, extracted bank) and its dissipation under 0.1 mW.
      - pa at VPA 1.8 V: clamp_mim, clamp_diode; stop at every corner.

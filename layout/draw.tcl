@@ -247,22 +247,27 @@ proc draw::draw_drv_last {} {
 # straight track from its MIM pair down to its switch: source tracks
 # on metal3 east of a column, drain tracks on metal4 west of it and
 # gate tracks on metal1 between them. The tracks drop onto the bit
-# buses (metal2) between the two arrays. xmid and xout are metal5
-# stripes over the Ca and Cb rows. C_fix lies west, the base pairs
-# east, and the bias parts hang below the bus bundle east of the
+# buses (metal2) between the two arrays. xmid and xin are metal5
+# stripes over the Ca and Cb rows. C_fix lies west with its top plates
+# on the xout stripes, the base pairs east with their midpoint on the
+# p-well line, and the bias parts hang below the bus bundle east of the
 # switches, every terminal wired straight up to its line.
 
-# Generated MIM unit at lower-left x y; plate, top and strip are the
-# bottom plate (metal3), top plate and bottom contact strip (metal4)
-proc draw::bank_mim {name x y w} {
+# Generated MIM unit at lower-left x y, w wide and h high (square when h
+# is not given); plate, top and strip are the bottom plate (metal3), top
+# plate and bottom contact strip (metal4)
+proc draw::bank_mim {name x y w {h ""}} {
+    if {$h eq ""} {
+        set h $w
+    }
     box values [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $h
     return [dict create \
-        plate [list $x $y [expr {$x + $w + 1.86}] [expr {$y + $w + 0.4}]] \
+        plate [list $x $y [expr {$x + $w + 1.86}] [expr {$y + $h + 0.4}]] \
         top   [list [expr {$x + 0.395}] [expr {$y + 0.395}] \
-                    [expr {$x + $w + 0.005}] [expr {$y + $w + 0.005}]] \
+                    [expr {$x + $w + 0.005}] [expr {$y + $h + 0.005}]] \
         strip [list [expr {$x + $w + 1.36}] [expr {$y + 0.06}] \
-                    [expr {$x + $w + 1.84}] [expr {$y + $w + 0.34}]]]
+                    [expr {$x + $w + 1.84}] [expr {$y + $h + 0.34}]]]
 }
 
 # Vias from metal low up to metal high over one rectangle. Both metals
@@ -421,14 +426,16 @@ proc draw::draw_xbank {} {
     # ------------------------------------------------------------------
     set fix_unit     22.2
     set fix_count    20
-    set base_unit    16.25
+    set base_unit    15.5
+    set base_b_w     30.0
+    set base_b_h     15.5
     set bit_unit     16.25
     set decap_unit   22.2
     set hi_count     4
     set lo_count     10
     set switch_w     10.0
     set switch_l     0.5
-    set switch_nf    66
+    set switch_nf    33
     set switch_rows  3
     set level_p_w    2.0
     set level_n_w    1.0
@@ -453,7 +460,7 @@ proc draw::draw_xbank {} {
         rmidl  1p41 18.1  vhi   vlo
         rbot   1p41 11.7  vlo   vss
         rmid   0p35 1002  xmid  vss
-        rcmid  0p35 1002  cmid  vss
+        rbn    0p35 1002  bn    vss
     }
 
     # Bit of each unit, MIM grid rows from the top; d is the dummy. The
@@ -498,7 +505,7 @@ proc draw::draw_xbank {} {
     }
     set y1 [expr {$y1 + 0.6 - 1.2}]
     set extra_names {code0 code1 code2 code3 g0 g1 g2 g3 lev0 lev1 lev2 lev3
-                     vhi vlo vcode vss pwell dnwell xmid cmid}
+                     vhi vlo vcode vss pwell dnwell xmid bn}
     foreach name $extra_names {
         dict set lines $name [list [expr {$y1 - 0.6}] $y1]
         set y1 [expr {$y1 - 1.1}]
@@ -574,36 +581,43 @@ proc draw::draw_xbank {} {
     bank_reach reach vss $vss_x1
 
     # ------------------------------------------------------------------
-    # xmid and xout stripes
+    # xmid and xin stripes
     # ------------------------------------------------------------------
     set xmid_x0 [expr {$col_x(0) - 8.0}]
     set xmid_x1 [expr {$col_x(0) - 2.0}]
-    set xout_x0 [expr {$col_x(6) + $base_unit + 1.86 + 2.5}]
-    set xout_x1 [expr {$xout_x0 + 6.0}]
+    set base_c_x [expr {$col_x(6) + $base_b_w + 1.86 + 1.34}]
+    set xin_x0 [expr {$base_c_x + $base_b_w + 1.86 + 2.5}]
+    set xin_x1 [expr {$xin_x0 + 6.0}]
     for {set r 0} {$r < 4} {incr r} {
         set ya $row_y([expr {1 + 2 * $r}])
         set yb $row_y([expr {2 + 2 * $r}])
         rect metal5 $xmid_x0 [expr {$ya + 0.6}] [expr {$col_x(6) + $base_unit + 1.0}] [expr {$ya + 19.2}]
-        rect metal5 [expr {$col_x(1) - 2.0}] [expr {$yb + 0.6}] $xout_x1 [expr {$yb + 19.2}]
+        rect metal5 [expr {$col_x(1) - 2.0}] [expr {$yb + 0.6}] $xin_x1 [expr {$yb + 19.2}]
     }
     set ylow $row_y(8)
-    rect metal5 $xout_x0 [expr {$ylow + 0.6}] $xout_x1 [expr {$row_y(2) + 19.2}]
-    pin xout metal5 $xout_x0 [expr {$ylow + 0.6}] $xout_x1 [expr {$row_y(2) + 19.2}]
+    rect metal5 $xin_x0 [expr {$ylow + 0.6}] $xin_x1 [expr {$row_y(2) + 19.2}]
+    pin xin metal5 $xin_x0 [expr {$ylow + 0.6}] $xin_x1 [expr {$row_y(2) + 19.2}]
 
     # ------------------------------------------------------------------
-    # Base pairs east of the ring, cmid on metal3 west of them
+    # Base strings east of the ring: A (xmid to the p-well) in the Ca
+    # rows, B1 (p-well to bn) and B2 (xin to bn) side by side in the Cb
+    # rows. The p-well runs on metal3 west of them; bn is the bottom
+    # plates of B1 and B2, joined by a metal3 column between them.
     # ------------------------------------------------------------------
     set cmid_x0 [expr {$col_x(6) - 2.6}]
     set cmid_x1 [expr {$col_x(6) - 1.4}]
+    set bn_x0 [expr {$base_c_x - 1.44}]
+    set bn_x1 [expr {$base_c_x + 0.1}]
     set cmid_top 0
     set index 0
     foreach r {0 1 2} {
         set ya [expr {$row_y([expr {1 + 2 * $r}]) + 0.665}]
         set yb [expr {$row_y([expr {2 + 2 * $r}]) + 0.665}]
         set upper [bank_mim base_a$index $col_x(6) $ya $base_unit]
-        set lower [bank_mim base_b$index $col_x(6) $yb $base_unit]
+        set lower [bank_mim base_b$index $col_x(6) $yb $base_b_w $base_b_h]
+        set outer [bank_mim base_c$index $base_c_x $yb $base_b_w $base_b_h]
         bank_top_via $upper
-        bank_strip_via $lower
+        bank_top_via $outer
         rect metal3 $cmid_x0 [expr {$ya + 7.0}] [expr {$col_x(6) + 0.1}] [expr {$ya + 11.0}]
         lassign [dict get $lower top] qx0
         rect metal4 $cmid_x0 [expr {$yb + 7.0}] [expr {$qx0 + 1.0}] [expr {$yb + 11.0}]
@@ -611,9 +625,13 @@ proc draw::draw_xbank {} {
         set cmid_top [expr {max($cmid_top, $ya + 11.0)}]
         incr index
     }
-    pin cmid metal3 $cmid_x0 [lindex [dict get $lines cmid] 0] $cmid_x1 $cmid_top
-    bank_tap_line [dict get $lines cmid] 3 $cmid_x0 $cmid_x1
-    bank_reach reach cmid $cmid_x1
+    rect metal3 $cmid_x0 [lindex [dict get $lines pwell] 0] $cmid_x1 $cmid_top
+    bank_tap_line [dict get $lines pwell] 3 $cmid_x0 $cmid_x1
+    bank_reach reach pwell $cmid_x1
+    set bn_top [expr {$row_y(2) + 0.665 + $base_b_h + 0.4}]
+    rect metal3 $bn_x0 [lindex [dict get $lines bn] 0] $bn_x1 $bn_top
+    bank_tap_line [dict get $lines bn] 3 $bn_x0 $bn_x1
+    bank_reach reach bn $bn_x1
 
     # xmid down on metal4 from the lowest Ca stripe
     set drop_x0 [expr {$col_x(6) - 6.2}]
@@ -625,7 +643,7 @@ proc draw::draw_xbank {} {
     bank_reach reach xmid $drop_x1
 
     # ------------------------------------------------------------------
-    # C_fix west of the ring, xin stripes and xmid bottom-plate rows
+    # C_fix west of the ring, xout stripes and xmid bottom-plate rows
     # ------------------------------------------------------------------
     set fix_columns 4
     set fix_rows [expr {$fix_count / $fix_columns}]
@@ -633,8 +651,8 @@ proc draw::draw_xbank {} {
     set fix_plate_h [expr {$fix_unit + 0.4}]
     set fix_right [expr {$xmid_x0 - 3.0}]
     set fix_left [expr {$fix_right - $fix_columns * $fix_plate_w - ($fix_columns - 1) * 1.34}]
-    set xin_x1 [expr {$fix_left - 3.0}]
-    set xin_x0 [expr {$xin_x1 - 6.0}]
+    set xout_x1 [expr {$fix_left - 3.0}]
+    set xout_x0 [expr {$xout_x1 - 6.0}]
     set fix_low $array_top
     for {set i 0} {$i < $fix_rows} {incr i} {
         set y [expr {$array_top - $fix_plate_h - $i * ($fix_plate_h + 1.3)}]
@@ -647,11 +665,11 @@ proc draw::draw_xbank {} {
                 rect metal3 [expr {$x - 1.44}] $y [expr {$x + 0.1}] [expr {$y + $fix_plate_h}]
             }
         }
-        rect metal5 $xin_x0 [expr {$y + 0.8}] [expr {$x + $fix_unit}] [expr {$y + 21.8}]
+        rect metal5 $xout_x0 [expr {$y + 0.8}] [expr {$x + $fix_unit}] [expr {$y + 21.8}]
         rect metal3 [expr {$fix_right - 0.1}] [expr {$y + 8.0}] $xmid_x1 [expr {$y + 14.0}]
         bank_via 3 5 [expr {$xmid_x0 + 0.2}] [expr {$y + 8.2}] [expr {$xmid_x1 - 0.2}] [expr {$y + 13.8}]
     }
-    pin xin metal5 $xin_x0 [expr {$fix_low + 0.8}] $xin_x1 [expr {$array_top - 0.8}]
+    pin xout metal5 $xout_x0 [expr {$fix_low + 0.8}] $xout_x1 [expr {$array_top - 0.8}]
     set xmid_low [expr {min($fix_low, $row_y(7))}]
     pin xmid metal5 $xmid_x0 [expr {$xmid_low + 0.6}] $xmid_x1 [expr {$array_top - 0.8}]
 
@@ -661,7 +679,7 @@ proc draw::draw_xbank {} {
     set fingers [expr {$switch_nf / $switch_rows}]
 
     # Straps of 2 um rather than half the finger cover fewer strips of
-    # the other terminal: 82 fF from source to drain a unit, not 108 fF.
+    # the other terminal, so less source-to-drain wiring capacitance.
     set strap 2.0
     set sw_tops {}
     set sw_bottoms {}
@@ -881,7 +899,7 @@ proc draw::draw_xbank {} {
     # lines, ports and probed nets; a line ends past its last tap, and
     # a port line runs on to the east edge for its pin
     set bus_x0 [expr {$col_x(1) - 8.0}]
-    set bus_x1 [expr {max($bias_x1, $xout_x1 + 2.0)}]
+    set bus_x1 [expr {max($bias_x1, $xin_x1 + 2.0)}]
     set ports {code0 code1 code2 code3 vcode vss pwell dnwell}
     foreach name [concat $line_names $extra_names] {
         lassign [dict get $lines $name] y0 y1
@@ -891,7 +909,7 @@ proc draw::draw_xbank {} {
         }
         set x1 [expr {$name in $ports ? $bus_x1 : [dict get $reach $name] + 2.0}]
         rect metal2 $x0 $y0 $x1 $y1
-        if {$name ni {lev0 lev1 lev2 lev3 xmid cmid}} {
+        if {$name ni {lev0 lev1 lev2 lev3 xmid bn}} {
             pin $name metal2 [expr {$x1 - 4.0}] $y0 $x1 $y1
         }
     }

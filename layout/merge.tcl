@@ -1,18 +1,36 @@
 # ----------------------------------------------------------------------
 # merge.tcl  Parallel transistor fingers of an extraction as one device
 # ----------------------------------------------------------------------
-# Usage: tclsh layout/merge.tcl EXTRACTED.spice MERGED.spice ?FINGERS?
+# Usage: tclsh layout/merge.tcl ?-drop A:B,...? EXTRACTED.spice MERGED.spice ?FINGERS?
 #
 # Magic gives every finger its own device, and the switch and driver
 # fingers made the whole-circuit transients six times slower. Fingers
 # with the same model, length, finger width and nets become one device
 # of nf fingers, with the junction areas and perimeters summed on each
 # net. With FINGERS, a larger group is split into equal devices of that
-# many fingers, so that repeated units keep their own mismatch draws. Wiring
-# capacitors and every other line pass unchanged.
+# many fingers, so that repeated units keep their own mismatch draws.
+#
+# With -drop, the capacitors between each named pair of nets are left
+# out. The bank's deep n-well and p-well junctions are modelled by the
+# diode cards of spice/bank_wells.spice, which Magic's capacitance-only
+# extraction repeats as linear capacitors (dnwell to pwell and to vss);
+# counted twice, they load the well at RF. A pair that matches no
+# capacitor is an error. Every other line passes unchanged.
 
+set drop_pairs {}
+if {[lindex $argv 0] eq "-drop"} {
+    foreach pair [split [lindex $argv 1] ,] {
+        set nets [split $pair :]
+        if {[llength $nets] != 2 || [lindex $nets 0] eq "" || [lindex $nets 1] eq ""} {
+            puts stderr "merge.tcl: -drop takes net pairs A:B separated by commas, not $pair"
+            exit 1
+        }
+        lappend drop_pairs [lsort [string tolower $nets]]
+    }
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] ni {2 3}} {
-    puts stderr "usage: tclsh merge.tcl EXTRACTED.spice MERGED.spice ?FINGERS?"
+    puts stderr "usage: tclsh merge.tcl ?-drop A:B,...? EXTRACTED.spice MERGED.spice ?FINGERS?"
     exit 1
 }
 lassign $argv extracted_path merged_path unit_fingers
@@ -48,8 +66,16 @@ close $channel
 set output {}
 set groups {}
 set count 0
+set dropped [dict create]
 foreach line $lines {
     set fields [regexp -all -inline {\S+} $line]
+    if {[regexp -nocase {^c} [lindex $fields 0]] && [llength $fields] >= 4} {
+        set nets [lsort [string tolower [lrange $fields 1 2]]]
+        if {$nets in $drop_pairs} {
+            dict lappend dropped $nets [lindex $fields 3]
+            continue
+        }
+    }
     if {![regexp -nocase {^x} [lindex $fields 0]] || ![string match *fet* [lindex $fields 5]]} {
         lappend output [list line $line]
         continue
@@ -105,6 +131,11 @@ foreach line $lines {
 if {$count == 0} {
     fail "$extracted_path holds no transistor"
 }
+foreach pair $drop_pairs {
+    if {![dict exists $dropped $pair]} {
+        fail "no capacitor between [join $pair { and }] in $extracted_path to drop"
+    }
+}
 
 # ----------------------------------------------------------------------
 # Write
@@ -141,3 +172,6 @@ foreach item $output {
 }
 close $channel
 puts "merge.tcl: $count fingers of $extracted_path in $index devices, $merged_path"
+dict for {pair values} $dropped {
+    puts "merge.tcl: dropped [llength $values] capacitor(s) between [join $pair { and }]: [join $values {, }] F"
+}

@@ -34,11 +34,13 @@ xwells pwell dnwell vss bank_wells
 * ----------------------------------------------------------------------
 * Match shunt capacitor
 * ----------------------------------------------------------------------
-* four 17.9 um units, 2.61 pF with the 4.17 nH coil takes 50 ohm to 32 ohm
-xmatch1 rfout vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
-xmatch2 rfout vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
-xmatch3 rfout vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
-xmatch4 rfout vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+* four 10 um units, 0.8 pF, take the 50 ohm load to about 47 ohm; the
+* drawn bank's wiring to the substrate already lowers the resistance
+* at the drain, to 20 to 28 ohm over the codes at tt
+xmatch1 rfout vss sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xmatch2 rfout vss sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xmatch3 rfout vss sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xmatch4 rfout vss sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 
 
 .ends alnico_swing

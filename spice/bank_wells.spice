@@ -2,16 +2,16 @@
 * bank_wells.spice  Isolated p-well and deep n-well junctions
 * ----------------------------------------------------------------------
 * The drawn p-well (layout/draw.tcl, xbank) holds 16 switch units of
-* 66 fingers of 10 um on a 4 x 4 grid. The deep n-well is 147.3 x
+* 33 fingers of 10 um on a 4 x 4 grid. The deep n-well is 147.3 x
 * 153.41 um, and its n-well ring reaches 0.55 um beyond that edge and
 * 1.03 um inside it, so the p-well inside the ring is 145.24 x 151.35 um
 * and the n-type region facing the substrate is 148.4 x 154.51 um. The
 * cards take area in um^2 and perimeter in um, unscaled.
 *
 * The capacitance-only extraction of the drawn bank gives the wells
-* only as linear capacitors, so the bank's own sign-off counts them
-* beside these cards. The whole circuit simulates the bank's schematic
-* with the cards alone.
+* only as linear capacitors, at zero bias. layout/merge.tcl leaves those
+* two out of the merged netlist that the benches simulate, so these
+* cards alone count the junctions, with their bias.
 *
 * The two cards are the kit's diode_pw2dn and diode_ps2dn without rs.
 * Leave rs out because the kit's value (9e-10 over the area) is a 1e13 S

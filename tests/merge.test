@@ -14,13 +14,13 @@ set scratch [file join $temporary merge_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-proc merge {name text {fingers ""}} {
+proc merge {name text {fingers ""} {options {}}} {
     set input [file join $::scratch $name.spice]
     set output [file join $::scratch $name.merged.spice]
     set channel [open $input w]
     puts -nonewline $channel $text
     close $channel
-    set status [catch {exec tclsh [file join $::root layout merge.tcl] $input $output {*}$fingers 2>@1} message]
+    set status [catch {exec tclsh [file join $::root layout merge.tcl] {*}$options $input $output {*}$fingers 2>@1} message]
     if {$status} {
         return [list error $message]
     }
@@ -72,6 +72,16 @@ X0 d g s b sky130_fd_pr__nfet_g5v0d10v5 ad=1.5q pd=2 as=5 ps=1 w=10 l=0.5
 .ends big
 }
 
+# A bank unit with its wells' linear capacitors, written in both orders
+set wells {.subckt unit sa g sb pwell dnwell vss
+X0 sa g sb pwell sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=10 as=1 ps=5 w=10 l=0.5
+Cw0 dnwell pwell 2.6e-12
+Cw1 vss dnwell 2.7e-12
+Cw2 pwell vss 5.6e-14
+Cw3 sa dnwell 1e-15
+.ends unit
+}
+
 # ----------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------
@@ -113,6 +123,15 @@ test merge-7b {a group smaller than the unit stays one device} -body {
 
 test merge-8 {a unit size that is not a positive whole number is refused} -body {
     list [lindex [merge bit_zero $bit 0] 0] [lindex [merge bit_word $bit two] 0]
+} -result {error error}
+
+test merge-10 {-drop leaves out the capacitors of each named pair, in either order} -body {
+    lsearch -all -inline [merge wells $wells "" {-drop dnwell:pwell,dnwell:vss}] C*
+} -result {{Cw2 pwell vss 5.6e-14} {Cw3 sa dnwell 1e-15}}
+
+test merge-11 {a pair that matches no capacitor, or a malformed pair, is refused} -body {
+    list [lindex [merge wells_none $wells "" {-drop dnwell:xin}] 0] \
+        [lindex [merge wells_bad $wells "" {-drop dnwell}] 0]
 } -result {error error}
 
 file delete -force $scratch

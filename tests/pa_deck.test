@@ -41,7 +41,7 @@ proc pulse {name base level time} {
 # sb0..sb3 highest values; extra: node and level pairs that replace a
 # flat node with a pulse at 90 ns; omit: a bank node left out
 proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} {extra {}}} {
-    set flat [dict create xin 0 xout 0 xmid 0 cmid 0 vlo 1.1 vhi 2.8 gate 0 reservoir 4.4]
+    set flat [dict create xin 0 xout 0 xmid 0 pwell 0 bn 0 vlo 1.1 vhi 2.8 gate 0 reservoir 4.4]
     set lines {}
     lappend lines "pa deck measurement check" ".param code = 0" ".param vcode = 3.3"
     lappend lines "vpa_supply vpa 0 1.5" "rpa vpa 0 15" "vdrv_supply vdrv 0 1.8" "rdrv vdrv 0 90"
@@ -80,12 +80,15 @@ proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} 
         }
         lappend lines [pulse g$bit 0 [lindex $peaks $bit] 60]
     }
-    foreach node {xmid cmid vlo vhi} {
+    foreach node {xmid bn vlo vhi} {
         if {$node ne $omit} {
             lappend lines [stand_in_node $node $flat $extra]
         }
     }
-    lappend lines ".ends" ".subckt alnico_swing" "xbank fakebank" "xclamp fakeclamp" "vpwell pwell 0 0"
+    lappend lines ".ends" ".subckt alnico_swing" "xbank fakebank" "xclamp fakeclamp"
+    if {$omit ne "pwell"} {
+        lappend lines [stand_in_node pwell $flat $extra]
+    }
     lappend lines [pulse dnwell 3.3 $dnwell_dip 80]
     lappend lines [stand_in_node gate $flat $extra]
     lappend lines ".ends"
@@ -146,13 +149,17 @@ set log_rising  [cd_run rising  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8}]]
 set log_falling [cd_run falling [stand_in {0.8 0.7 0.6 0.5} {3.8 3.7 3.6 3.5}]]
 set log_dnwell  [cd_run dnwell  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 0.25]]
 set log_missing [cd_run missing [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 sa2]]
-set log_midpoint [cd_run midpoint [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 cmid]]
+set log_midpoint [cd_run midpoint [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 pwell]]
 set log_crest_up   [cd_run crest_up   [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {4.0 4.1 4.2 4.3}]]
 set log_crest_down [cd_run crest_down [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {4.3 4.2 4.1 4.0}]]
-set log_mim_fix  [cd_run mim_fix  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {xin 4.7}]]
+set log_mim_fix  [cd_run mim_fix  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {xout 4.7}]]
 set log_mim_bit  [cd_run mim_bit  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {sb2 4.4}]]
+set log_mim_cb   [cd_run mim_cb   [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {sb2 4.4 xin -0.8}]]
 set log_mim_vlo  [cd_run mim_vlo  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {vlo 4.2}]]
-set log_mim_base [cd_run mim_base [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {cmid -4.6}]]
+set log_mim_base [cd_run mim_base [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {pwell 4.6 xin 4.6}]]
+set log_mim_base_in [cd_run mim_base_in [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {pwell 4.5 xmid 4.5 xout 4.5}]]
+set log_mim_base_out [cd_run mim_base_out [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {bn 4.4 pwell 4.4 xmid 4.4 xout 4.4}]]
+set log_inner [cd_run inner [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 bn]]
 set log_mim_vhi  [cd_run mim_vhi  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {vhi 4.9}]]
 set log_mim_res  [cd_run mim_res  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {reservoir 7.9}]]
 set log_gate_low [cd_run gate_low [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate -2.2}]]
@@ -214,7 +221,7 @@ test deck-9 {a missing bank node is an ngspice error} -body {
     regexp {Error} $log_missing
 } -result 1
 
-test deck-10 {a missing base pair midpoint is an ngspice error} -body {
+test deck-10 {a missing base pair midpoint (the p-well) is an ngspice error} -body {
     regexp {Error} $log_midpoint
 } -result 1
 
@@ -239,6 +246,15 @@ test deck-14 {largest MIM voltage: bit groups, fixed and base capacitors, level 
         [near [meta mim_base 3 mim_max] 4.6] [near [meta mim_vhi 3 mim_max] 4.9] \
         [near [meta mim_res 3 mim_max] 4.6]
 } -result {ok ok ok ok ok ok ok}
+
+test deck-14b {C_fix on the output side; Cb, B1 (p-well to bn) and B2 (xin to bn) on the input side} -body {
+    list [near [meta mim_cb 3 mim_max] 5.2] [near [meta mim_base_in 3 mim_max] 4.5] \
+        [near [meta mim_base_out 3 mim_max] 4.4]
+} -result {ok ok ok}
+
+test deck-14c {a missing inner node of the base strings is an ngspice error} -body {
+    regexp {Error} $log_inner
+} -result 1
 
 test deck-15 {class-E switch gate magnitude, either sign} -body {
     list [near [meta gate_low 8 switch_vgs_max] 2.2] [near [meta gate_high 8 switch_vgs_max] 1.9] \

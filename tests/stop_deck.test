@@ -72,14 +72,14 @@ proc stand_in {args} {
     set drain "0 0 100n 0 100.1n {swing*run_peak} 100.2n 0 150n 0 150.1n {swing*dip} 150.2n 0"
     append drain " {t_stop+2n} 0 {t_stop+2.1n} {swing*ring} {t_stop+2.2n} 0"
     lappend lines "vdrain drain 0 pwl($drain)"
-    lappend lines [level_source xin 0.5 $bank] "vxout xout 0 0.2" "vrfout rfout 0 sin(0 2 915e6)"
+    lappend lines [level_source xin 0.5 $bank] [level_source xout 0.2 $bank] "vrfout rfout 0 sin(0 2 915e6)"
 
     lappend lines ".subckt fakeclamp"
     lappend lines "vreservoir reservoir 0 pwl(0 3.3 50n {rest} {t_stop+2.5n} {rest} {t_stop+3n} {top})"
     lappend lines ".ends"
 
     lappend lines ".subckt fakebank"
-    set levels [dict create xmid 0.3 cmid 0.25 vlo 1.1 vhi 2.75]
+    set levels [dict create xmid 0.3 bn 0.6 vlo 1.1 vhi 2.75]
     foreach bit {0 1 2 3} {
         dict set levels sa$bit 1.0
         dict set levels sb$bit 1.0
@@ -91,7 +91,7 @@ proc stand_in {args} {
     }
     lappend lines ".ends"
 
-    lappend lines ".subckt alnico_swing" "xbank fakebank" "xclamp fakeclamp" ".ends"
+    lappend lines ".subckt alnico_swing" "xbank fakebank" "xclamp fakeclamp" [level_source pwell 0.1 $bank] ".ends"
     lappend lines "xcore alnico_swing"
     return "[join $lines \n]\n[control_block]\n.end\n"
 }
@@ -136,7 +136,9 @@ proc near {values expected} {
 set clean     [run_deck clean [stand_in]]
 set first     [run_deck first [stand_in bank xin]]
 set negative  [run_deck negative [stand_in bank sa2]]
-set base      [run_deck base [stand_in bank cmid]]
+set base      [run_deck base [stand_in bank pwell]]
+set fixed     [run_deck fixed [stand_in bank xout]]
+set inner     [run_deck inner [stand_in bank bn]]
 set level     [run_deck level [stand_in bank vhi]]
 set low_vpa   [run_deck low_vpa [stand_in vpa_gain 0.9]]
 set flat      [run_deck flat [stand_in swing 0.2]]
@@ -169,14 +171,15 @@ test stop-deck-5 {reservoir MIM against vcode} -body {
     near [figures $clean clamp_mim_v] {2.4 1.0}
 } -result ok
 
-test stop-deck-6 {worst bank MIM, first pair, last pair and a negative pair} -body {
-    list [near [figures $first bank_mim_v] {4.5 4.5}] [near [figures $clean bank_mim_v] {4.6 4.6}] \
-        [near [figures $negative bank_mim_v] {4.5 4.5}]
-} -result {ok ok ok}
+test stop-deck-6 {worst bank MIM: input side, Cb of the last bit, Ca of a middle bit, C_fix} -body {
+    list [near [figures $first bank_mim_v] {4.2 4.2}] [near [figures $clean bank_mim_v] {4.3 4.3}] \
+        [near [figures $negative bank_mim_v] {4.5 4.5}] [near [figures $fixed bank_mim_v] {4.5 4.5}]
+} -result {ok ok ok ok}
 
-test stop-deck-6b {worst bank MIM, the base pair's midpoint and the off level} -body {
-    list [near [figures $base bank_mim_v] {4.6 4.6}] [near [figures $level bank_mim_v] {4.8 4.8}]
-} -result {ok ok}
+test stop-deck-6b {worst bank MIM, the base strings' midpoint (the p-well), their inner node and the off level} -body {
+    list [near [figures $base bank_mim_v] {4.5 4.5}] [near [figures $inner bank_mim_v] {4.7 4.7}] \
+        [near [figures $level bank_mim_v] {4.8 4.8}]
+} -result {ok ok ok}
 
 test stop-deck-7 {VPA other than 1.8 V at the stop is an error and gives no figure} -body {
     list [regexp {Error: stop run 0 has VPA} $low_vpa] [figures $low_vpa vpeak_v]

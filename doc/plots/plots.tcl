@@ -1,18 +1,22 @@
 # ----------------------------------------------------------------------
 # plots.tcl  Phase, power and efficiency plots from pa runs
 # ----------------------------------------------------------------------
-# Usage: tclsh doc/plots/plots.tcl RUN_FOLDER OUTPUT_FOLDER
+# Usage: tclsh doc/plots/plots.tcl RUN_FOLDER OUTPUT_FOLDER ?SOURCE?
 # RUN_FOLDER holds one folder a corner with the pa post script's log
 # (build/signoff/alnico_swing/spec/pa after a sign-off run). gnuplot
-# draws the PNG files, whose titles name the run.
+# draws the PNG files, whose titles name the run: SOURCE, by default
+# the sign-off run with the drawn blocks extracted.
 
 set corners {tt ss_hot ss_cold ff_cold}
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh plots.tcl RUN_FOLDER OUTPUT_FOLDER"
+if {[llength $argv] ni {2 3}} {
+    puts stderr "usage: tclsh plots.tcl RUN_FOLDER OUTPUT_FOLDER ?SOURCE?"
     exit 1
 }
-lassign $argv run_folder output_folder
+lassign $argv run_folder output_folder source
+if {$source eq ""} {
+    set source "signoff run; pa_switch, drv_last and xbank extracted"
+}
 if {[auto_execok gnuplot] eq ""} {
     puts stderr "gnuplot is not installed"
     exit 1
@@ -29,10 +33,14 @@ proc read_table {path} {
     set lines [split [read $channel] \n]
     close $channel
 
+    # rows of the table under the header "code pout_dBm eff_pct phase_deg ..."
     set rows {}
+    set width 0
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 8 && [string is integer -strict [lindex $fields 0]]} {
+        if {[lrange $fields 0 3] eq {code pout_dBm eff_pct phase_deg}} {
+            set width [llength $fields]
+        } elseif {$width > 0 && [llength $fields] == $width && [string is integer -strict [lindex $fields 0]]} {
             lappend rows [lrange $fields 0 3]
         }
     }
@@ -55,7 +63,6 @@ foreach corner $corners {
 # ----------------------------------------------------------------------
 # gnuplot
 # ----------------------------------------------------------------------
-set source "signoff run, schematic netlists"
 set script [file join $work plots.gp]
 set channel [open $script w]
 puts $channel "set terminal pngcairo size 900,380 font ',10'"

@@ -29,27 +29,28 @@ drain catches the ring when the clock stops.
 
 The table gives the worst value over the 16 codes at each corner, from
 `signoff sim signoff/alnico_swing.toml pa --corner CORNER` on the
-netlists of this tree: pa_switch and drv_last are simulated as their
-extracted layouts, while drv_front, drain_clamp and xbank are
-simulated as schematics. The bank is drawn and passes its own sign-off,
-but its extraction misses the pa rows and is listed in signoff/pending.
-The peak drain voltage is taken at VPA 1.8 V at every corner, with the
+netlists of this tree: pa_switch, drv_last and xbank are simulated as
+their extracted layouts (capacitance only, fingers merged), while
+drv_front and drain_clamp are simulated as schematics. Each corner runs
+at its own VPA and again at VPA 1.8 V; a figure is the worst of both
+runs, except the output power at code 8 and the supply power, which
+are taken at the corner's own VPA. The peak drain voltage counts the
 clock stop in every run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power, code 8 (dBm) | at least 13 at tt | 15.60 | 12.10 | 15.64 | 18.11 |
-| Output power, least (dBm) | at least 8.5 | 14.51 | 11.14 | 14.88 | 17.10 |
-| Drain efficiency, least (%) | 40 at tt, 30 | 58.7 | 50.8 | 48.4 | 60.2 |
-| Phase span (deg) | at least 20 | 29.5 | 29.1 | 24.2 | 28.1 |
-| Largest phase step (deg) | at most 4 | 3.20 | 3.37 | 3.11 | 2.76 |
-| Smallest phase step (deg) | at least 0 | 1.07 | 0.99 | 0.75 | 1.15 |
-| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.12 | 5.55 | 5.87 | 6.28 |
-| Total supply power, code 8 (mW) | at most 100 at tt | 75.7 | | | |
-| Bank switch Vgs, least (V) | at least -5.5 | -4.28 | -3.53 | -3.96 | -4.85 |
-| Bank body below channel, least (V) | at least -5.5 | -4.47 | -3.66 | -4.15 | -5.05 |
-| Voltage across a MIM, largest (V) | at most 5.0 | 3.72 | 3.15 | 3.42 | 4.23 |
-| Bank junction reverse bias, least (V) | at least 0.3 | 0.79 | 0.77 | 0.67 | 0.86 |
+| Output power, code 8 (dBm) | at least 13 at tt | 15.48 | 12.10 | 15.59 | 18.03 |
+| Output power, least (dBm) | at least 8.5 | 14.68 | 11.48 | 15.00 | 17.13 |
+| Drain efficiency, least (%) | 40 at tt, 30 | 56.6 | 43.3 | 47.0 | 63.5 |
+| Phase span (deg) | at least 20 | 23.5 | 22.6 | 21.1 | 24.0 |
+| Largest phase step (deg) | at most 4 | 3.22 | 3.42 | 3.16 | 2.78 |
+| Smallest phase step (deg) | at least 0 | 0.70 | 0.62 | 0.58 | 0.80 |
+| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.43 | 5.52 | 5.92 | 6.86 |
+| Total supply power, code 8 (mW) | at most 100 at tt | 76.5 | | | |
+| Bank switch Vgs, least (V) | at least -5.5 | -4.61 | -3.88 | -3.96 | -5.08 |
+| Bank body below channel, least (V) | at least -5.5 | -4.79 | -4.01 | -4.10 | -5.27 |
+| Voltage across a MIM, largest (V) | at most 5.0 | 3.41 | 2.93 | 2.96 | 3.84 |
+| Bank junction reverse bias, least (V) | at least 0.3 | 0.61 | 0.64 | 0.62 | 0.69 |
 
 The last four rows are the project's own device-range and bias rows.
 The datasheet, doc/datasheet.rst, gives the rest, and signoff/pending
@@ -66,12 +67,12 @@ drawn by layout/draw.tcl with the kit's device generators.
 | drv_front | nfet_01v8, pfet_01v8 | First three inverters of the tapered chain, from the 50 ohm clock | no |
 | drv_last | nfet_01v8, pfet_01v8 | Last inverter, drives the switch gate | yes |
 | pa_switch | nfet_g5v0d10v5, 2800 um, L = 0.5 um | Class-E switch, its drain capacitance is the shunt element | yes |
-| xbank | cap_mim_m3_1, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po | C_fix, 4-bit bank with base pairs, bias, v_hi and v_lo taps | yes |
+| xbank | cap_mim_m3_1, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po | C_fix, 4-bit bank with base strings, bias, v_hi and v_lo taps | yes |
 | drain_clamp | pd2nw_11v0 diode, cap_mim_m3_1, res_high_po | Catches the drain ring when the clock stops | no |
 | bank_wells | parasitic well diodes | Isolated p-well and deep n-well junctions of the bank | |
 | alnico_swing | the above, C_m | Top of the core | |
 
-The coils (DC feed choke 25 nH with Q 8, series coil 14.7 nH and match
+The coils (DC feed choke 25 nH with Q 8, series coil 13.7 nH and match
 coil 4.17 nH with Q 40) and the 50 ohm load are off the core and sit in
 bench/harness.spice.
 
