@@ -444,14 +444,13 @@ datasheet.
 2. Simulation time
 ==================
 
-With the drawn switch and driver, the clamp and the stop bench, the
-whole CI script (.ci/run on a clean clone with an empty HOME, eight
-cores) took 490 s, the models sign-off 273 s of it, and ended green
-with SIGNOFF OPEN on the models configuration (model_phase alone) and
-SIGNOFF PASS on the three drawn blocks. A first run of 523 s failed only
-on the planted bank fault, whose patch no longer applied to the changed
-bank, and the patch was remade. The figures below are those of the
-first whole circuit.
+With the drawn switch, driver and bank, the clamp and the stop bench,
+the whole CI script (.ci/run on a clean clone with an empty HOME, eight
+cores) took 430 s and ended green, with SIGNOFF OPEN on the models
+configuration (model_phase alone, listed in signoff/pending) and
+SIGNOFF PASS on the three drawn blocks. Earlier, with the bank
+simulated as its schematic, it took 490 s. The figures below are those
+of the first whole circuit.
 
 One whole-circuit transient, one code of the pa bench over 100 carrier
 cycles and the ring-down (127 ns), takes about 6 s of CPU time at tt:
