@@ -16,8 +16,9 @@ a 13.7 nH coil (off the core), a 4-bit binary-weighted MIM bank and a
 the output phase moves by 21 to 25 degrees over the corners while the
 power changes by about 2.5 dB. A 4.17 nH coil (off the core) and the
 0.8 pF MIM capacitor C_m take the 50 ohm load to about 47 ohm; with the
-bank's own wiring to the substrate the drain sees 20 to 28 ohm over the
-codes at tt.
+bank's own wiring to the substrate the drain sees 20 to 29 ohm over the
+codes at tt (AC run of the load seen from the drain with the switch left
+out and the bank extracted; a scratch deck, not kept).
 
 Each bit unit is a MIM Ca, a 330 um thick-oxide switch and a MIM Cb.
 Three MIM strings form the base capacitor across the bank: A from xmid

@@ -34,9 +34,10 @@ xwells pwell dnwell vss bank_wells
 * ----------------------------------------------------------------------
 * Match shunt capacitor
 * ----------------------------------------------------------------------
-* four 10 um units, 0.8 pF, take the 50 ohm load to about 47 ohm; the
+* four 10 um units, 0.8 pF, take the 50 ohm load to about 47 ohm (by hand); the
 * drawn bank's wiring to the substrate already lowers the resistance
-* at the drain, to 20 to 28 ohm over the codes at tt
+* at the drain, to 20 to 29 ohm over the codes at tt (AC run of the load
+* seen from the drain, switch left out, extracted bank; scratch deck)
 xmatch1 rfout vss sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 xmatch2 rfout vss sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 xmatch3 rfout vss sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
