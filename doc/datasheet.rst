@@ -14,7 +14,7 @@ a 13.7 nH coil (off the core), a 4-bit binary-weighted MIM bank and a
 20 pF MIM capacitor C_fix. The code steps the series reactance by
 26.7 ohm (bench bank at tt, extracted layout: -58.5 to -31.8 ohm), and
 the output phase moves by 21 to 25 degrees over the corners while the
-power changes by about 2.5 dB. A 4.17 nH coil (off the core) and the
+power changes by at most 2.4 dB over the codes. A 4.17 nH coil (off the core) and the
 0.8 pF MIM capacitor C_m take the 50 ohm load to about 47 ohm; with the
 bank's own wiring to the substrate the drain sees 20 to 29 ohm over the
 codes at tt (AC run of the load seen from the drain with the switch left

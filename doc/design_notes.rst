@@ -376,8 +376,8 @@ in the pa bench at tt, ss_cold and ff_cold (scratch configurations of
 - layout/merge.tcl leaves Magic's two linear well capacitors out of the
   merged netlist (``-drop dnwell:pwell,dnwell:vss``), because the diode
   cards of spice/bank_wells.spice already model the same junctions.
-  With both, the junction row read -0.47 V and the body -6.18 V at
-  ff_cold in the scaled copy.
+  With both, the junction row read -0.47 V and the body -6.18 V in the
+  scaled copy.
 
 The layout with these changes (base pairs of 16.25 um units, match C_m
 1.6 pF, series coil 14.7 nH) met every binding row at the four corners
@@ -398,8 +398,8 @@ run, each recorded.
      - 20.5 deg
      - -5.37 V, 7.37 V, 5.32 V
      - MIM row missed
-   * - xin half 23 um, p-well half 11 to 13.7 um, scaled copy
-     - 17.3 to 18.7 deg
+   * - xin half 21 to 23 um, p-well half 11 to 13.7 um, scaled copy
+     - 17.3 to 19.3 deg
      - MIM 4.2 to 4.5 V
      - junction 0.24 V at tt and VPA 1.8 V
    * - Strings A, B1, B2 with bn at 0 V (B 30 x 17.6 um), drawn
@@ -424,8 +424,8 @@ puts VPA on B2 with half the RF: 1.83 and 3.58 V at ff_cold, code 0
 (scratch probe on the pa deck, scaled copy). bn rests at 0 V through a
 1 Mohm resistor (rbn). Drawn, B1 and B2 bring 0.15 to 0.17 pF of
 wiring from bn to the p-well and to xin and 86 fF to the substrate,
-and the drain's running peak at the low codes rose by 0.2 to 0.36 V at
-ff_cold.
+and the drain's running peak at the low codes rose by up to 0.36 V at
+ff_cold (code 0).
 
 The last step re-tuned the load against the drawn bank rather than the
 bank against the schematic's load. The AC deck of the drain load gave

@@ -35,7 +35,7 @@ xcfix19 xout xmid sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF unit, 20 mak
 * ----------------------------------------------------------------------
 * Base capacitor
 * ----------------------------------------------------------------------
-* The whole bank voltage, up to 8.4 V peak at code 0 with VPA 1.8 V at
+* The whole bank voltage, about 8 V peak at code 0 with VPA 1.8 V at
 * ff_cold, lies across the base capacitor, so each of its three strings
 * is A from xmid to the p-well, then B1 and B2 in series to xin. The
 * p-well is the strings' midpoint, which holds it at the bank's RF
