@@ -14,7 +14,7 @@ GDS        := $(BLOCKS:%=build/gds/%.gds)
 MERGED     := $(BLOCKS:%=build/merged/%.spice)
 
 .PHONY: all check test signoff pa bank step stuck switch drive stop design layout \
-        extracted crossings plots layout-plots clean
+        extracted crossings plots layout-plots clean model
 
 all: check
 
@@ -82,6 +82,22 @@ build/merged/%.spice: build/gds/%.gds signoff/%.toml layout/merge.tcl
 	$(TCLSH) layout/merge.tcl $(DROP_$*) build/extracted/$*.spice $@ $(FINGERS_$*)
 
 # ----------------------------------------------------------------------
+# Real-number model under Verilator
+# ----------------------------------------------------------------------
+# Blocking assignments hold the integrator's working values inside its
+# clocked block; the file readers' scan targets are write-only.
+MODEL_DIR     ?= build/model
+MODEL_SOURCES := model/alnico_swing_model_pkg.sv model/alnico_swing_model.sv model/model_main.sv
+VERILATOR     ?= verilator
+
+model: $(MODEL_DIR)/Vmodel_main
+
+$(MODEL_DIR)/Vmodel_main: $(MODEL_SOURCES)
+	$(VERILATOR) --binary --timing -Wall -Wno-BLKSEQ -Wno-UNUSEDSIGNAL -O3 -CFLAGS -O2 \
+	    --top-module model_main -Mdir $(MODEL_DIR) -o Vmodel_main -j 2 $(MODEL_SOURCES) >$(MODEL_DIR).log 2>&1 \
+	    || { cat $(MODEL_DIR).log >&2; exit 1; }
+
+# ----------------------------------------------------------------------
 # Ideal design set
 # ----------------------------------------------------------------------
 design:
@@ -95,6 +111,8 @@ clean:
 # ----------------------------------------------------------------------
 plots:
 	$(TCLSH) doc/plots/plots.tcl build/signoff/alnico_swing/spec/pa doc/plots
+	$(TCLSH) doc/plots/runs.tcl build/signoff/alnico_swing/spec/pa build/signoff/alnico_swing/spec/step \
+	    build/signoff/alnico_swing/spec/model doc/plots
 
 layout-plots: $(GDS)
 	for block in $(BLOCKS); do \

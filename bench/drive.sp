@@ -52,7 +52,7 @@ rload    load   0      {rload}
 set num_threads = 1
 * print keeps twelve digits, echo only six
 set numdgt = 12
-save clk gate drain
+save clksrc clk drive gate drain
 let period = 1/915e6
 let t_window = 1e-9 + 29*period
 let t_stop = t_window + 1.75*period
@@ -81,6 +81,12 @@ meas tran rise_high when v(gate)=$&high rise=1 td=$&clk_rise
 meas tran gate_fall when v(gate)=$&half fall=1 td=$&clk_fall
 meas tran fall_high when v(gate)=$&high fall=1 td=$&clk_fall
 meas tran fall_low  when v(gate)=$&low  fall=1 td=$&clk_fall
+
+* drv_last input and gate for the model, read over the cycle from t_window
+set wr_singlescale
+set wr_vecnames
+wrdata drive_gate.dat v(clksrc) v(drive) v(gate)
+print t_window > drive_gate.meta
 
 let gate_rise_delay_ps = 1e12*(gate_rise - clk_rise)
 let gate_fall_delay_ps = 1e12*(gate_fall - clk_fall)

@@ -45,9 +45,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let ipa   = -i(vpa_supply)
   let idrv  = -i(vdrv_supply)
   let icode = -(i(vcode_supply) + i(vcode0) + i(vcode1) + i(vcode2) + i(vcode3))
+  let vdrain = v(drain)
   set wr_singlescale
   set wr_vecnames
-  wrdata pa_{$code}.dat clk rfout ipa idrv icode
+  wrdata pa_{$code}.dat clk rfout ipa idrv icode vdrain
 
   * bank junctions, reverse bias, and body below source and drain
   let jmin = vecmin(v(xcore.dnwell) - v(xcore.pwell))

@@ -91,153 +91,41 @@ The core has the pins listed below.
 The PA supply VPA (1.2 to 1.8 V) reaches the drain only through the DC
 feed choke, which is off the core with the two other coils.
 
-3. Off-core components
-======================
+3. Operating conditions
+=======================
 
-The benches model the off-core coils as follows, and the figures of
-section 4 hold for these values.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Component
-     - Value
-     - Model
-   * - DC feed choke
-     - 25 nH
-     - Parallel resistance Q wL with Q 8 at 915 MHz, 1 ohm series DC resistance
-   * - Series coil
-     - 13.7 nH
-     - Series resistance wL/Q, Q 40
-   * - Match coil
-     - 4.17 nH
-     - Series resistance wL/Q, Q 40
-   * - Load
-     - 50 ohm
-     -
-
-4. Performance
-==============
-
-The table gives the worst value over the 16 codes at each corner of the
-specification, from ``signoff sim signoff/alnico_swing.toml pa --corner
-CORNER``. pa_switch, drv_last and xbank are simulated as their extracted
-layouts, and drv_front and drain_clamp as schematics (section 7). The
-corners are tt (VPA 1.5 V, vdrv 1.8 V, vcode 3.3 V, 27 C), ss_hot
-(1.2 V, 1.62 V, 3.0 V, 105 C), ss_cold (1.8 V, 1.62 V, 3.0 V, -40 C) and
-ff_cold (1.8 V, 1.98 V, 3.6 V, -40 C). Each corner also runs at VPA
-1.8 V, and a figure is the worst of both runs, except the output power
-at code 8, taken at the corner's own VPA. The peak drain voltage is
-taken at VPA 1.8 V at every corner, ring-down after the clock stop
-included.
+The core holds its figures over the conditions below. The corners of
+section 5 sit at their ends.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - Output power, code 8 (dBm)
-     - at least 13 at tt
-     - 15.48
-     - 12.10
-     - 15.59
-     - 18.03
-   * - Output power, least over codes (dBm)
-     - at least 8.5
-     - 14.68
-     - 11.48
-     - 15.00
-     - 17.13
-   * - Drain efficiency, least over codes (%)
-     - 40 at tt, 30
-     - 56.6
-     - 43.3
-     - 47.0
-     - 63.5
-   * - Phase span (deg)
-     - at least 20
-     - 23.5
-     - 22.6
-     - 21.1
-     - 24.0
-   * - Smallest phase step (deg)
-     - at least 0
-     - 0.70
-     - 0.62
-     - 0.58
-     - 0.80
-   * - Largest phase step (deg)
-     - at most 4
-     - 3.22
-     - 3.42
-     - 3.16
-     - 2.78
-   * - Peak drain voltage at VPA 1.8 V (V)
-     - at most 7.5
-     - 6.43
-     - 5.52
-     - 5.92
-     - 6.86
-   * - Least bank junction reverse bias (V)
-     - at least 0.3
-     - 0.61
-     - 0.64
-     - 0.62
-     - 0.69
-   * - Highest off bank switch Vgs (V)
-     - at most 0.4
-     - -0.80
-     - -0.98
-     - -0.87
-     - -0.87
-   * - Bank switch Vgs or Vgd, least (V)
-     - at least -5.5
-     - -4.61
-     - -3.88
-     - -3.96
-     - -5.08
-   * - Bank body below source or drain, least (V)
-     - at least -5.5
-     - -4.79
-     - -4.01
-     - -4.10
-     - -5.27
-   * - Voltage across any MIM, largest (V)
-     - at most 5.0
-     - 3.41
-     - 2.93
-     - 2.96
-     - 3.84
-   * - Clamp diode reverse voltage at VPA 1.8 V (V)
-     - at most 11
-     - 5.85
-     - 4.60
-     - 5.02
-     - 6.32
+   * - Condition
+     - Range
+   * - PA supply VPA
+     - 1.2 to 1.8 V
+   * - Pre-driver supply vdrv
+     - 1.62 to 1.98 V
+   * - Code rail vcode
+     - 3.0 to 3.6 V
+   * - Temperature
+     - -40 to 105 C
+   * - Clock
+     - 915 MHz, 0 to vdrv, 50 ohm source, 100 ps edges, idles low
+   * - Code pins
+     - static, 0 or vcode
 
-The total supply power at tt and code 8 is 76.5 mW, against the 100 mW
-limit. The last five rows are the project's own bias and device-range
-rows. The phase after a code step from 7 to 8 takes 298 ns at tt to come
-within 2 degrees of its final value (``signoff sim
-signoff/alnico_swing.toml step --corner tt``), against the 40 ns
-stretch target, because the bank bias settles with time constants of
-100 to 300 ns and the lower bits turn off before the top bit turns on.
-The stretch row gates nothing and is listed in signoff/pending.
+3.1 Clock and code
+------------------
 
-The plots of phase, output power and drain efficiency against code
-were drawn by doc/plots/plots.tcl from the pa runs of the table above
-(own VPA of each corner).
+The clock must idle low. Three inversions in drv_front and one in
+drv_last then hold the switch off, and the choke carries no current,
+so the drain rests at VPA. The code pins are static while the carrier
+runs. A code step moves the bank's bias with time constants of 100 to
+300 ns, so the phase settles in 298 ns at tt (section 5).
 
-.. image:: plots/phase.png
-.. image:: plots/power.png
-.. image:: plots/efficiency.png
-
-5. Carrier stop
-===============
+3.2 Carrier stop and drain clamp
+--------------------------------
 
 The clock may stop at any cycle, idle low. The drain clamp then catches
 the ring of the choke and series-coil current. Bench stop runs the whole
@@ -245,7 +133,7 @@ circuit at VPA 1.8 V twice at each corner: a step of the code from 15 to
 0 followed 100 ns later by a clock stop, and a VPA step from 1.2 to
 1.8 V followed by a stop. The table gives the peak drain voltage of each
 run, from ``signoff sim signoff/alnico_swing.toml stop --corner CORNER``
-with the netlists of section 4 (bank extracted), against the project's
+with the netlists of section 5 (bank extracted), against the project's
 own 7.5 V row.
 
 .. list-table::
@@ -270,8 +158,8 @@ own 7.5 V row.
 In these runs the clamp's reservoir MIM holds at most 2.09 V, any bank
 MIM at most 3.88 V and the clamp diode at most 6.24 V in reverse.
 
-6. Clock stuck high
-===================
+3.3 Clock stuck high
+--------------------
 
 A clock that stays high holds the switch on, and the choke then carries
 the switch's saturation current from VPA. This state is outside the
@@ -300,7 +188,166 @@ signoff/alnico_swing.toml stuck --corner tt``), and gave the same
      - 1.8 V
      - 428 mA
 
-7. Verification status
+4. Off-core components
+======================
+
+The benches model the off-core coils as follows, and the figures of
+section 5 hold for these values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Component
+     - Value
+     - Model
+   * - DC feed choke
+     - 25 nH
+     - Parallel resistance Q wL with Q 8 at 915 MHz, 1 ohm series DC resistance
+   * - Series coil
+     - 13.7 nH
+     - Series resistance wL/Q, Q 40
+   * - Match coil
+     - 4.17 nH
+     - Series resistance wL/Q, Q 40
+   * - Load
+     - 50 ohm
+     -
+
+5. Performance
+==============
+
+The table gives the worst value over the 16 codes at each corner of the
+specification, from ``signoff sim signoff/alnico_swing.toml pa --corner
+CORNER``. pa_switch, drv_last and xbank are simulated as their extracted
+layouts, and drv_front and drain_clamp as schematics (section 8). The
+corners are tt (VPA 1.5 V, vdrv 1.8 V, vcode 3.3 V, 27 C), ss_hot
+(1.2 V, 1.62 V, 3.0 V, 105 C), ss_cold (1.8 V, 1.62 V, 3.0 V, -40 C) and
+ff_cold (1.8 V, 1.98 V, 3.6 V, -40 C). Each corner also runs at VPA
+1.8 V, and a figure is the worst of both runs, except the output power
+at code 8, taken at the corner's own VPA. The peak drain voltage is
+taken at VPA 1.8 V at every corner, ring-down after the clock stop
+included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Run
+   * - Output power, code 8 (dBm)
+     - at least 13 at tt
+     - 15.48
+     - 12.10
+     - 15.59
+     - 18.03
+     - pa, extracted
+   * - Output power, least over codes (dBm)
+     - at least 8.5
+     - 14.68
+     - 11.48
+     - 15.00
+     - 17.13
+     - pa, extracted
+   * - Drain efficiency, least over codes (%)
+     - 40 at tt, 30
+     - 56.6
+     - 43.3
+     - 47.0
+     - 63.5
+     - pa, extracted
+   * - Phase span (deg)
+     - at least 20
+     - 23.5
+     - 22.6
+     - 21.1
+     - 24.0
+     - pa, extracted
+   * - Smallest phase step (deg)
+     - at least 0
+     - 0.70
+     - 0.62
+     - 0.58
+     - 0.80
+     - pa, extracted
+   * - Largest phase step (deg)
+     - at most 4
+     - 3.22
+     - 3.42
+     - 3.16
+     - 2.78
+     - pa, extracted
+   * - Peak drain voltage at VPA 1.8 V (V)
+     - at most 7.5
+     - 6.43
+     - 5.52
+     - 5.92
+     - 6.86
+     - pa, extracted
+   * - Least bank junction reverse bias (V)
+     - at least 0.3
+     - 0.61
+     - 0.64
+     - 0.62
+     - 0.69
+     - pa, extracted
+   * - Highest off bank switch Vgs (V)
+     - at most 0.4
+     - -0.80
+     - -0.98
+     - -0.87
+     - -0.87
+     - pa, extracted
+   * - Bank switch Vgs or Vgd, least (V)
+     - at least -5.5
+     - -4.61
+     - -3.88
+     - -3.96
+     - -5.08
+     - pa, extracted
+   * - Bank body below source or drain, least (V)
+     - at least -5.5
+     - -4.79
+     - -4.01
+     - -4.10
+     - -5.27
+     - pa, extracted
+   * - Voltage across any MIM, largest (V)
+     - at most 5.0
+     - 3.41
+     - 2.93
+     - 2.96
+     - 3.84
+     - pa, extracted
+   * - Clamp diode reverse voltage at VPA 1.8 V (V)
+     - at most 11
+     - 5.85
+     - 4.60
+     - 5.02
+     - 6.32
+     - pa, extracted
+
+The total supply power at tt and code 8 is 76.5 mW, against the 100 mW
+limit. The last five rows are the project's own bias and device-range
+rows. The phase after a code step from 7 to 8 takes 298 ns at tt to come
+within 2 degrees of its final value (``signoff sim
+signoff/alnico_swing.toml step --corner tt``), against the 40 ns
+stretch target, because the bank bias settles with time constants of
+100 to 300 ns and the lower bits turn off before the top bit turns on.
+The stretch row gates nothing and is listed in signoff/pending.
+
+The plots of phase, output power and drain efficiency against code
+were drawn by doc/plots/plots.tcl from the pa runs of the table above
+(own VPA of each corner).
+
+.. image:: plots/phase.png
+.. image:: plots/power.png
+.. image:: plots/efficiency.png
+
+8. Verification status
 ======================
 
 Every figure above comes from transistor-level simulation with junction

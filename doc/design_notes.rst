@@ -441,6 +441,55 @@ from -5.12 to -5.34 V, and the form above was chosen between them. Its
 figures at the four corners are in the README's results table and the
 datasheet.
 
+1.14 Model phase with off-state switch capacitances
+---------------------------------------------------
+
+The first model (model/, run by bench/model.tcl) took the switch's
+capacitances at a gate of 0 V alone, against drain voltage, and the
+switch gate straight from the drive bench's gate waveform. It led the
+transistors by 1.2 degrees at code 0 and by 4.9 to 5.3 degrees from
+code 6 up (signoff sim of the model bench at tt, scratch
+configuration). A scratch pa run at code 8 that saved the drain, gate,
+series current and the bank nodes showed where: the bank's T network
+of the model, fed with the transistors' own drain fundamental, gave
+back their series current within 0.1 degree and 1 %, so the load was
+right; the drain was not. While the gate falls through 1.4 to 0.7 V the
+channel's charge leaves through the drain, and the off-state c_dg
+(0.96 pF) misses it, so the model's drain rose about 15 ps early. The
+fix is a table of c_dd and c_dg, and of c_gg and c_gd, over the gate
+and drain grid (bench/switch_clamp.sp). The kit's model gives
+capacitances that change sign near 1 V of gate above 4.5 V of drain
+(impact ionisation region), which the switch does not visit; a drain
+or gate capacitance that is not positive stops the model run.
+
+1.15 Model phase at code 0 with the drive bench's gate
+------------------------------------------------------
+
+With those tables the error fell to 0.33 degrees from code 3 up, but
+stayed at 2.2 degrees at code 0 and 1.4 at code 1. There the drain is
+not at zero when the switch turns on: it rises again to 1.7 V before
+the gate edge, and through the switch's c_gd (1 to 1.5 pF) it pulls the
+gate up, which then crosses 0.35 V about 15 ps earlier than in the
+drive bench (scratch pa run at code 0, gate saved). Fed with the
+transistors' own gate at code 0, the model came within 0.6 degrees.
+The fix is a gate that is a state of the model: drv_last is tabulated
+as its output current and capacitances against input and output
+(bench/driver.sp), and the drive bench gives the waveform at drv_last's
+input, which the drain does not reach. The drain and gate slopes then
+solve the coupled pair of charge equations at each step. The error is
+0.07 to 0.33 degrees over the 16 codes (section 4 of the datasheet).
+
+1.16 Reservoir level of the model
+---------------------------------
+
+The model sets the clamp's reservoir once a cycle to the level at which
+the diode's mean current feeds the bleed. A step of the diode slope
+times the logarithm of the current ratio oscillated between codes and
+never settled at 9 of 16 codes, because the diode's reverse current
+(about 10 uA at -1 V in the kit's card) makes the mean negative over
+most cycles. A Newton step on the mean current less the bleed current,
+with the table's own slope, settles in 22 to 28 cycles.
+
 2. Simulation time
 ==================
 

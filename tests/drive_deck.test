@@ -22,6 +22,13 @@ if {[auto_execok ngspice] eq ""} {
     exit 1
 }
 
+set vdd       1.8
+set steepness 50
+set f0        915e6
+set r_drive   1e3
+set c_slow    100e-15
+set c_quick   60e-15
+
 # The deck less its title line and the blocks it includes
 proc deck_body {} {
     set channel [open [file join $::root bench drive.sp]]
@@ -36,7 +43,7 @@ proc deck_body {} {
 proc stand_in {last} {
     return [join [list \
         ".subckt drv_front clk out vdrv vss" \
-        "bthreshold out vss v = v(vdrv)*0.5*(1 + tanh(50*(v(clk) - 0.5*v(vdrv))))" \
+        "bthreshold out vss v = v(vdrv)*0.5*(1 + tanh($::steepness*(v(clk) - 0.5*v(vdrv))))" \
         ".ends" \
         $last \
         ".subckt pa_switch drain gate vss" \
@@ -71,7 +78,7 @@ proc run_deck {name last} {
     cd $folder
     set channel [open run.sp w]
     puts $channel "drive deck measurement check"
-    puts $channel ".param vdd = 1.8"
+    puts $channel ".param vdd = $::vdd"
     puts $channel ".param vpa = 1.5"
     puts $channel [stand_in $last]
     puts $channel [deck_body]
@@ -91,6 +98,44 @@ proc figure {log name} {
     return none
 }
 
+# Column names and columns of a written table
+proc table {name file} {
+    set channel [open [file join $::scratch $name $file]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [lrepeat [llength $names] {}]
+    foreach line [lrange $lines 1 end] {
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != [llength $names]} {
+            error "$file row \"$line\" does not match its columns $names"
+        }
+        for {set index 0} {$index < [llength $row]} {incr index} {
+            lset columns $index end+1 [lindex $row $index]
+        }
+    }
+    return [list $names $columns]
+}
+
+# Output of the stand-in front for a clock level
+proc threshold {clock} {
+    return [expr {$::vdd * 0.5 * (1 + tanh($::steepness * ($clock - 0.5 * $::vdd)))}]
+}
+
+# Interpolated time of the first rising crossing of level after start
+proc rising {time values level start} {
+    for {set index 1} {$index < [llength $time]} {incr index} {
+        set before [lindex $values [expr {$index - 1}]]
+        set after [lindex $values $index]
+        if {[lindex $time $index] > $start && $before < $level && $after >= $level} {
+            set t0 [lindex $time [expr {$index - 1}]]
+            set t1 [lindex $time $index]
+            return [expr {$t0 + ($t1 - $t0) * ($level - $before) / ($after - $before)}]
+        }
+    }
+    return none
+}
+
 proc near {value expected tolerance} {
     if {[string is double -strict $value] && abs($value - $expected) <= $tolerance} {
         return ok
@@ -98,8 +143,8 @@ proc near {value expected tolerance} {
     return "$value, expected $expected"
 }
 
-set slow  [run_deck slow  [rc_last 1k 100f]]
-set quick [run_deck quick [rc_last 1k 60f]]
+set slow  [run_deck slow  [rc_last $r_drive $c_slow]]
+set quick [run_deck quick [rc_last $r_drive $c_quick]]
 set dead [run_deck dead [dead_last]]
 
 # ----------------------------------------------------------------------
@@ -123,6 +168,42 @@ test drive-deck-3 {a gate that never rises prints an error and no figure} -body 
     list [regexp {Error: switch gate edges} $dead] [figure $dead gate_rise_ps] \
         [figure $dead gate_fall_ps] [figure $dead gate_rise_delay_ps]
 } -result {1 none none none}
+
+test drive-deck-4 {gate wave columns, and a window of one whole cycle from t_window} -body {
+    lassign [table slow drive_gate.dat] names columns
+    set channel [open [file join $scratch slow drive_gate.meta]]
+    set meta [read $channel]
+    close $channel
+    set t_window [figure $meta t_window]
+    set time [lindex $columns 0]
+    list $names [near $t_window [expr {1e-9 + 29 / $f0}] 1e-18] \
+        [expr {[lindex $time 0] <= $t_window && [lindex $time end] >= $t_window + 1 / $f0}]
+} -result {{time v(clksrc) v(drive) v(gate)} ok 1}
+
+# The B source meets its expression only to ngspice's reltol of 1e-3
+# at each time point, so the drive is allowed 2 mV.
+test drive-deck-5 {drive column is the front's threshold of the clock source} -body {
+    lassign [table slow drive_gate.dat] names columns
+    set worst 0.0
+    foreach clock [lindex $columns 1] drive [lindex $columns 2] {
+        set worst [expr {max($worst, abs($drive - [threshold $clock]))}]
+    }
+    expr {$worst < 2e-3}
+} -result 1
+
+test drive-deck-6 {gate column rises tau ln 2 after the drive in the window} -body {
+    set result {}
+    foreach {name capacitance} [list slow $c_slow quick $c_quick] {
+        lassign [table $name drive_gate.dat] names columns
+        lassign $columns time clock drive gate
+        set t_window [expr {1e-9 + 29 / $f0}]
+        set drive_rise [rising $time $drive [expr {0.5 * $vdd}] $t_window]
+        set gate_rise [rising $time $gate [expr {0.5 * $vdd}] $drive_rise]
+        lappend result [near [expr {1e12 * ($gate_rise - $drive_rise)}] \
+            [expr {1e12 * $r_drive * $capacitance * log(2)}] 3]
+    }
+    set result
+} -result {ok ok}
 
 file delete -force $scratch
 cleanupTests

@@ -7,6 +7,8 @@
 # draws the PNG files, whose titles name the run: SOURCE, by default
 # the sign-off run with the drawn blocks extracted.
 
+source [file join [file dirname [info script]] .. .. bench measure.tcl]
+
 set corners {tt ss_hot ss_cold ff_cold}
 
 if {[llength $argv] ni {2 3}} {
@@ -41,11 +43,22 @@ proc read_table {path} {
         if {[lrange $fields 0 3] eq {code pout_dBm eff_pct phase_deg}} {
             set width [llength $fields]
         } elseif {$width > 0 && [llength $fields] == $width && [string is integer -strict [lindex $fields 0]]} {
+            set code [lindex $fields 0]
+            foreach name {pout_dBm eff_pct phase_deg} field [lrange $fields 1 3] {
+                measure::number $field "$path code $code $name"
+            }
             lappend rows [lrange $fields 0 3]
         }
     }
     if {[llength $rows] != 16} {
         error "$path holds [llength $rows] code rows, not 16"
+    }
+    set expected 0
+    foreach row $rows {
+        if {[lindex $row 0] != $expected} {
+            error "$path gives code [lindex $row 0] where code $expected belongs"
+        }
+        incr expected
     }
     return $rows
 }

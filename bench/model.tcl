@@ -1,0 +1,585 @@
+# ----------------------------------------------------------------------
+# model.tcl  Model bench: block runs, tables, model, whole circuit
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval model {
+    variable root [pwd]
+    variable codes 16
+    variable gate_points 1024
+
+    # integration of the model
+    variable settings {
+        steps        4096
+        cycles       3000
+        tolerance    1e-6
+        res_start    1.0
+        clamp        1
+    }
+
+    # run by signoff's own simulations too
+    variable spiceinit {
+        set num_threads=1
+        set ng_nomodcheck
+        set norefvalue
+        set numdgt=10
+        set ngbehavior=hsa
+    }
+}
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+# Cell names of the netlist that signoff gives, whose own files a deck
+# must not include again
+proc model::netlist_cells {netlist} {
+    set cells {}
+    foreach line [split [measure::read_text $netlist] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            lappend cells [string tolower $name]
+        }
+    }
+    if {[llength $cells] == 0} {
+        error "$netlist defines no subcircuit"
+    }
+    return $cells
+}
+
+# Deck text with its includes inlined, leaf cells left to the netlist
+proc model::inline {path cells depth} {
+    variable root
+    if {$depth > 8} {
+        error "$path: includes nest deeper than 8"
+    }
+    set text ""
+    set first 1
+    foreach line [split [measure::read_text $path] \n] {
+        if {$depth == 0 && $first} {
+            set first 0
+            continue
+        }
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            set file [file join $root $name]
+            if {[string tolower [file rootname [file tail $name]]] in $cells} {
+                continue
+            }
+            append text [inline $file $cells [expr {$depth + 1}]]
+            continue
+        }
+        append text $line \n
+    }
+    return $text
+}
+
+proc model::write_deck {deck folder header netlist cells} {
+    set title [lindex [split [measure::read_text $deck] \n] 0]
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel $title
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts -nonewline $channel [inline $deck $cells 0]
+    close $channel
+
+    variable spiceinit
+    set channel [open [file join $folder .spiceinit] w]
+    foreach line [split [string trim $spiceinit] \n] {
+        puts $channel [string trim $line]
+    }
+    puts $channel "setcs sourcepath = ( \$sourcepath '$model::root' )"
+    close $channel
+}
+
+# Start ngspice on a written deck; finish_deck waits for it
+proc model::start_deck {folder} {
+    set command [list ngspice -b run.sp -o run.log]
+    set here [pwd]
+    cd $folder
+    set channel [open "|$command 2>@1" r]
+    cd $here
+    return $channel
+}
+
+proc model::finish_deck {channel folder} {
+    set output [read $channel]
+    if {[catch {close $channel} message]} {
+        error "ngspice failed in $folder: $message"
+    }
+    set log [measure::read_text [file join $folder run.log]]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*Error} $line]} {
+            error "ngspice in $folder: [string trim $line]"
+        }
+    }
+    return $log
+}
+
+proc model::run_deck {deck folder header netlist cells} {
+    write_deck $deck $folder $header $netlist $cells
+    return [finish_deck [start_deck $folder] $folder]
+}
+
+# ----------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------
+
+# Rows of numbers under one header line, each of width values
+proc model::read_rows {path width} {
+    set lines [split [string trim [measure::read_text $path]] \n]
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "$path line $number has [llength $fields] values, not $width"
+        }
+        set row {}
+        foreach field $fields {
+            lappend row [measure::number $field "$path line $number"]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        error "$path holds [llength $rows] rows"
+    }
+    return $rows
+}
+
+# Grid of a column: least value, step and count, each value on it
+proc model::grid_of {values what} {
+    set sorted [lsort -real -unique [lmap value $values {format %.6g $value}]]
+    set count [llength $sorted]
+    if {$count < 2} {
+        error "$what has a grid of $count points"
+    }
+    set minimum [lindex $sorted 0]
+    set step [expr {(double([lindex $sorted end]) - $minimum) / ($count - 1)}]
+    for {set index 0} {$index < $count} {incr index} {
+        set value [lindex $sorted $index]
+        if {abs($value - ($minimum + $index * $step)) > 1e-3 * $step} {
+            error "$what value $value is off its uniform grid"
+        }
+    }
+    return [list [format %.6g $minimum] [format %.6g $step] $count]
+}
+
+proc model::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# One cycle of clock, drv_last input and gate from the window start,
+# uniform in time
+proc model::wave_table {folder f0 out} {
+    variable gate_points
+    set meta [measure::read_meta [file join $folder drive_gate.meta] {t_window}]
+    set t_window [dict get $meta t_window]
+    set columns {v(clksrc) v(drive) v(gate)}
+    set table [measure::read_table [file join $folder drive_gate.dat] [linsert $columns 0 time]]
+    set time [dict get $table time]
+    if {[lindex $time end] < $t_window + 1.0 / $f0} {
+        error "drive run ends before one whole cycle after $t_window s"
+    }
+
+    set text "points $gate_points\n"
+    for {set j 0} {$j < $gate_points} {incr j} {
+        set offset [expr {$j / ($f0 * $gate_points)}]
+        set t [expr {$t_window + $offset}]
+        set index [measure::locate $time $t]
+        if {$index < 0} {
+            error "drive run starts after $t s"
+        }
+        append text [format "%.10e" $offset]
+        foreach column $columns {
+            append text [format " %.6f" [measure::value_at $time [dict get $table $column] $index $t]]
+        }
+        append text \n
+    }
+    write_text $out $text
+}
+
+# Table on a two-dimensional uniform grid, outer column first; a DC
+# sweep's scale is its inner variable
+proc model::grid_table {rows outer inner values names what out} {
+    lassign $names outer_name inner_name
+    lassign [grid_of [lmap row $rows {lindex $row $outer}] "$what $outer_name"] outer_min outer_step outer_count
+    lassign [grid_of [lmap row $rows {lindex $row $inner}] "$what $inner_name"] inner_min inner_step inner_count
+    if {[llength $rows] != $outer_count * $inner_count} {
+        error "$what holds [llength $rows] points, not $outer_count x $inner_count"
+    }
+    set text "grid $outer_name $outer_min $outer_step $outer_count\n"
+    append text "grid $inner_name $inner_min $inner_step $inner_count\n"
+    set index 0
+    for {set a 0} {$a < $outer_count} {incr a} {
+        set outer_grid [expr {$outer_min + $a * $outer_step}]
+        for {set b 0} {$b < $inner_count} {incr b} {
+            set inner_grid [expr {$inner_min + $b * $inner_step}]
+            set row [lindex $rows $index]
+            incr index
+            if {abs([lindex $row $outer] - $outer_grid) > 1e-3 * $outer_step
+                    || abs([lindex $row $inner] - $inner_grid) > 1e-3 * $inner_step} {
+                error "$what point $index is not ($outer_grid, $inner_grid) V"
+            }
+            append text [format "%.6g %.6g" $outer_grid $inner_grid]
+            foreach column $values {
+                append text [format " %.8g" [lindex $row $column]]
+            }
+            append text \n
+        }
+    }
+    write_text $out $text
+}
+
+# Clamp diode current and capacitance against drain less reservoir
+proc model::clamp_table {folder out} {
+    set current_rows [read_rows [file join $folder clamp_dc.dat] 3]
+    set cap_rows [read_rows [file join $folder clamp_caps.dat] 2]
+    if {[llength $current_rows] != [llength $cap_rows]} {
+        error "clamp sweeps hold [llength $current_rows] and [llength $cap_rows] points"
+    }
+    lassign [grid_of [lmap row $cap_rows {lindex $row 0}] "clamp voltage"] minimum step count
+    if {$count != [llength $cap_rows]} {
+        error "clamp capacitance sweep repeats a point"
+    }
+    set text "grid v $minimum $step $count\n"
+    set index 0
+    foreach current_row $current_rows cap_row $cap_rows {
+        lassign $current_row scale v current
+        lassign $cap_row v_cap capacitance
+        set v_grid [expr {$minimum + $index * $step}]
+        incr index
+        if {abs($v - $v_grid) > 1e-3 * $step || abs($v_cap - $v_grid) > 1e-3 * $step} {
+            error "clamp point $index is not at $v_grid V"
+        }
+        append text [format "%.6g %.10g %.6g\n" $v_grid $current [expr {max($capacitance, 0.0)}]]
+    }
+    write_text $out $text
+}
+
+# Bank T network at the carrier from its admittance matrix per code
+proc model::bank_table {folder f0 out} {
+    variable codes
+    set rows [read_rows [file join $folder bank_ports.dat] 9]
+    if {[llength $rows] != $codes} {
+        error "bank run gives [llength $rows] codes, not $codes"
+    }
+    set omega [expr {2.0 * 3.14159265358979 * $f0}]
+    set text ""
+    set expected 0
+    foreach row $rows {
+        lassign $row code a_re a_im b_re b_im c_re c_im d_re d_im
+        if {$code != $expected} {
+            error "bank run gives code $code where code $expected belongs"
+        }
+        incr expected
+
+        # Z = Y^-1, with the mean of the two transfer terms
+        set t_re [expr {0.5 * ($b_re + $c_re)}]
+        set t_im [expr {0.5 * ($b_im + $c_im)}]
+        set det_re [expr {$a_re * $d_re - $a_im * $d_im - ($t_re * $t_re - $t_im * $t_im)}]
+        set det_im [expr {$a_re * $d_im + $a_im * $d_re - 2.0 * $t_re * $t_im}]
+        set det2 [expr {$det_re ** 2 + $det_im ** 2}]
+        if {$det2 == 0} {
+            error "bank admittance matrix is singular at code $code"
+        }
+        lassign [divide $d_re $d_im $det_re $det_im] z11_re z11_im
+        lassign [divide $a_re $a_im $det_re $det_im] z22_re z22_im
+        lassign [divide [expr {-$t_re}] [expr {-$t_im}] $det_re $det_im] z12_re z12_im
+
+        set arms {}
+        foreach {re im} [list [expr {$z11_re - $z12_re}] [expr {$z11_im - $z12_im}] \
+                $z12_re $z12_im [expr {$z22_re - $z12_re}] [expr {$z22_im - $z12_im}]] {
+            if {$im >= 0} {
+                error "bank arm at code $code is not capacitive ($re + j$im ohm)"
+            }
+            lappend arms [format %.6g $re] [format %.6g [expr {-1.0 / ($omega * $im)}]]
+        }
+        append text [format "%2d %s\n" [expr {int($code)}] $arms]
+    }
+    write_text $out $text
+}
+
+# Rows of a bank table: code and the T network's three arms
+proc model::read_bank {path} {
+    set rows {}
+    foreach line [split [string trim [measure::read_text $path]] \n] {
+        set row {}
+        foreach field [regexp -all -inline {\S+} $line] {
+            lappend row [measure::number $field $path]
+        }
+        if {[llength $row] != 7} {
+            error "$path row \"$line\" does not hold a code and six values"
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc model::divide {a_re a_im b_re b_im} {
+    set denominator [expr {$b_re ** 2 + $b_im ** 2}]
+    return [list [expr {($a_re * $b_re + $a_im * $b_im) / $denominator}] \
+                 [expr {($a_im * $b_re - $a_re * $b_im) / $denominator}]]
+}
+
+# Load seen from the drain at the carrier, series coil onwards, as R and
+# X for each row of the bank table
+proc model::drain_load {params bank_rows} {
+    foreach name {f0 l_series r_series l_match r_match c_match r_load} {
+        set $name [dict get $params $name]
+    }
+    set omega [expr {2.0 * 3.14159265358979 * $f0}]
+
+    # match coil, then C_m beside the load
+    lassign [divide 1.0 0.0 [expr {1.0 / $r_load}] [expr {$omega * $c_match}]] out_re out_im
+    set loads {}
+    foreach row $bank_rows {
+        lassign $row code r_bank c_bank r_well c_well r_fix c_fix
+        set match_re [expr {$r_fix + $r_match + $out_re}]
+        set match_im [expr {$omega * $l_match - 1.0 / ($omega * $c_fix) + $out_im}]
+        set well_re $r_well
+        set well_im [expr {-1.0 / ($omega * $c_well)}]
+
+        # shunt arm beside the output arm, then the input arm and the coil
+        lassign [divide [expr {$well_re * $match_re - $well_im * $match_im}] \
+                        [expr {$well_re * $match_im + $well_im * $match_re}] \
+                        [expr {$well_re + $match_re}] [expr {$well_im + $match_im}]] tee_re tee_im
+        lappend loads [list [expr {$r_series + $r_bank + $tee_re}] \
+            [expr {$omega * $l_series - 1.0 / ($omega * $c_bank) + $tee_im}]]
+    }
+    return $loads
+}
+
+# Off-core coils from the harness, bleed and C_m from the block runs
+proc model::params_table {harness r_bleed c_match vcode out} {
+    variable settings
+    set text [measure::read_text $harness]
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\.param\s+(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    foreach name {f0 lchoke lseries lmatch qchoke qcoil} {
+        if {![dict exists $values $name]} {
+            error "$harness sets no .param $name"
+        }
+        dict set values $name [spice_number [dict get $values $name] "$harness .param $name"]
+    }
+    dict with values {}
+    foreach {name pattern} {r_choke {^rchoke\s+choke\s+drain\s+(\S+)} r_load {^rload\s+rfout\s+0\s+(\S+)}} {
+        if {![regexp -line $pattern $text -> value]} {
+            error "$harness has no $name"
+        }
+        set $name [spice_number $value "$harness $name"]
+    }
+    set omega [expr {2.0 * 3.14159265358979 * $f0}]
+
+    set table [list \
+        f0         $f0 \
+        vcode      $vcode \
+        l_choke    $lchoke \
+        r_choke_q  [expr {$qchoke * $omega * $lchoke}] \
+        r_choke    $r_choke \
+        l_series   $lseries \
+        r_series   [expr {$omega * $lseries / $qcoil}] \
+        l_match    $lmatch \
+        r_match    [expr {$omega * $lmatch / $qcoil}] \
+        c_match    $c_match \
+        r_load     $r_load \
+        r_bleed    $r_bleed]
+    set text ""
+    foreach {name value} [concat $table $settings] {
+        append text [format "%-12s %.10g\n" $name $value]
+    }
+    write_text $out $text
+}
+
+# A SPICE value with its scale suffix
+proc model::spice_number {text what} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> mantissa suffix]} {
+        error "$what is not a SPICE number ($text)"
+    }
+    set value [measure::number $mantissa $what]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+# ----------------------------------------------------------------------
+# Model and whole circuit
+# ----------------------------------------------------------------------
+
+proc model::build {folder} {
+    variable root
+    if {[catch {exec make -C $root -s model MODEL_DIR=$folder 2>@1} message]} {
+        error "model build failed: $message"
+    }
+}
+
+# Rows of the model's code table by code: amplitude phase pout eff vpeak
+# vres cycles
+proc model::run_model_rows {binary tables vpa codes} {
+    if {[catch {exec $binary +tables=$tables +vpa=$vpa +codes=$codes 2>@1} output]} {
+        error "model run failed: $output"
+    }
+    set results [dict create]
+    foreach line [split $output \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 8 && [string is integer -strict [lindex $fields 0]]} {
+            set row {}
+            foreach field [lrange $fields 1 end] {
+                lappend row [measure::number $field "model output"]
+            }
+            dict set results [lindex $fields 0] $row
+        }
+    }
+    if {[dict size $results] != $codes} {
+        error "model gave [dict size $results] codes, not $codes:\n$output"
+    }
+    return $results
+}
+
+proc model::run_model {binary tables vpa} {
+    variable codes
+    return [run_model_rows $binary $tables $vpa $codes]
+}
+
+# Rows of the pa post script's code table: power, efficiency, phase and
+# the running peak, before the clock stops
+proc model::pa_results {output} {
+    variable codes
+    set results [dict create]
+    set width 0
+    foreach line [split $output \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lrange $fields 0 3] eq {code pout_dBm eff_pct phase_deg}} {
+            set width [llength $fields]
+        } elseif {$width > 0 && [llength $fields] == $width
+                  && [string is integer -strict [lindex $fields 0]]} {
+            dict set results [lindex $fields 0] [list \
+                [measure::number [lindex $fields 1] "pa power"] \
+                [measure::number [lindex $fields 2] "pa efficiency"] \
+                [measure::number [lindex $fields 3] "pa phase"] \
+                [measure::number [lindex $fields 5] "pa running peak"]]
+        }
+    }
+    if {[dict size $results] != $codes} {
+        error "pa post script gave [dict size $results] codes, not $codes"
+    }
+    return $results
+}
+
+proc model::run_pa {folder} {
+    variable root
+    set post [list tclsh [file join $root bench pa_post.tcl]]
+    if {[catch {exec env SIGNOFF_DIR=$folder {*}$post 2>@1} output]} {
+        error "pa post script failed: $output"
+    }
+    return [pa_results $output]
+}
+
+# ----------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------
+
+proc model::main {} {
+    variable root
+    variable codes
+
+    set dir [measure::signoff_dir]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VPA SIGNOFF_VCODE} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    set vpa [measure::number $::env(SIGNOFF_VPA) SIGNOFF_VPA]
+    set vcode [measure::number $::env(SIGNOFF_VCODE) SIGNOFF_VCODE]
+    set cells [netlist_cells $netlist]
+    set harness [file join $root bench harness.spice]
+
+    # whole circuit beside the block runs
+    set pa_folder [file join $dir pa]
+    write_deck [file join $root bench pa.sp] $pa_folder $header $netlist $cells
+    set pa_run [start_deck $pa_folder]
+
+    # block runs
+    set drive [file join $dir drive]
+    set driver [file join $dir driver]
+    set switch [file join $dir switch]
+    set bank [file join $dir bank]
+    run_deck [file join $root bench drive.sp] $drive $header $netlist $cells
+    run_deck [file join $root bench driver.sp] $driver $header $netlist $cells
+    set switch_log [run_deck [file join $root bench switch_clamp.sp] $switch $header $netlist $cells]
+    run_deck [file join $root bench bank_ports.sp] $bank $header $netlist $cells
+    if {![regexp -line {^r_bleed_ohm\s*=\s*(\S+)} $switch_log -> r_bleed]} {
+        error "switch and clamp run printed no r_bleed_ohm"
+    }
+    set r_bleed [measure::number $r_bleed "r_bleed_ohm"]
+    set c_match [dict get [measure::read_meta [file join $bank match.dat] {c_match_f}] c_match_f]
+
+    # tables
+    set tables [file join $dir tables]
+    file mkdir $tables
+    params_table $harness $r_bleed $c_match $vcode [file join $tables params.txt]
+    set f0 [dict get [measure::read_meta [file join $tables params.txt] {f0}] f0]
+    wave_table $drive $f0 [file join $tables wave.txt]
+    grid_table [read_rows [file join $switch switch_dc.dat] 3] 1 0 {2} {vg vd} \
+        "switch sweep" [file join $tables switch.txt]
+    grid_table [read_rows [file join $switch switch_caps.dat] 6] 0 1 {2 3 4 5} {vg vd} \
+        "switch capacitance sweep" [file join $tables switch_caps.txt]
+    grid_table [read_rows [file join $driver driver_dc.dat] 3] 1 0 {2} {vin vout} \
+        "driver sweep" [file join $tables driver.txt]
+    grid_table [read_rows [file join $driver driver_caps.dat] 4] 0 1 {2 3} {vin vout} \
+        "driver capacitance sweep" [file join $tables driver_caps.txt]
+    clamp_table $switch [file join $tables clamp.txt]
+    bank_table $bank $f0 [file join $tables bank.txt]
+
+    # model
+    set model_folder [file join $dir model]
+    build $model_folder
+    set model [run_model [file join $model_folder Vmodel_main] $tables $vpa]
+
+    # whole circuit
+    finish_deck $pa_run $pa_folder
+    set pa [run_pa $pa_folder]
+
+    # comparison
+    set params [measure::read_meta [file join $tables params.txt] \
+        {f0 l_series r_series l_match r_match c_match r_load}]
+    set r_load [dict get $params r_load]
+    set loads [drain_load $params [read_bank [file join $tables bank.txt]]]
+    puts "model bench, VPA $vpa V, run folder $dir"
+    puts [format "%4s %11s %9s %9s %11s %9s %10s %9s %9s %9s %11s %9s %9s %9s" code \
+        phase_model phase_pa error_deg amplitude_V pa_V pout_model pout_pa eff_model eff_pa \
+        vpeak_model vpeak_pa r_drain x_drain]
+    set figures {}
+    for {set code 0} {$code < $codes} {incr code} {
+        lassign [dict get $model $code] amplitude phase pout eff vpeak vres cycles
+        lassign [dict get $pa $code] pa_pout pa_eff pa_phase pa_vpeak
+        set pa_amplitude [expr {sqrt(2.0 * $r_load * 1e-3 * 10.0 ** ($pa_pout / 10.0))}]
+        set error [expr {abs([measure::wrap_deg [expr {$phase - $pa_phase}]])}]
+        lassign [lindex $loads $code] r_drain x_drain
+        puts [format "%4d %11.3f %9.3f %9.3f %11.4f %9.4f %10.3f %9.3f %9.2f %9.2f %11.3f %9.3f %9.2f %9.2f" \
+            $code $phase $pa_phase $error $amplitude $pa_amplitude $pout $pa_pout $eff $pa_eff \
+            $vpeak $pa_vpeak $r_drain $x_drain]
+        lappend figures phase_error_deg $error
+        lappend figures amplitude_error_pct [expr {100.0 * ($amplitude / $pa_amplitude - 1.0)}]
+    }
+    foreach {name value} $figures {
+        puts "$name = [measure::format_number $value]"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch model::main message]} {
+        measure::fail $message
+    }
+}

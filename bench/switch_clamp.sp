@@ -1,0 +1,118 @@
+alnico-swing switch and drain clamp tables for the model
+* ----------------------------------------------------------------------
+* switch_clamp.sp  Switch current, capacitances and clamp tables
+* ----------------------------------------------------------------------
+* The switch's drain current is a DC sweep over gate and drain. Its
+* capacitances come from its admittances at 915 MHz, the drain driven
+* with the gate held (c_dd, and c_gd, the gate charge that a rising
+* drain pulls in) and the gate driven with the drain held (c_gg, and
+* c_dg, the drain charge that a falling gate pushes out, channel charge
+* included). The
+* clamp's reservoir is held by a source, so that the diode alone is
+* swept against the drain less the reservoir.
+
+.include spice/pa_switch.spice
+.include spice/drain_clamp.spice
+
+.param f0 = 915e6
+
+* ----------------------------------------------------------------------
+* Switch
+* ----------------------------------------------------------------------
+vdrain drain 0 dc 0 ac 0
+vgate  gate  0 dc 0 ac 0
+xswitch drain gate 0 pa_switch
+
+* ----------------------------------------------------------------------
+* Drain clamp, reservoir held
+* ----------------------------------------------------------------------
+vanode   anode   0 dc 0 ac 0
+vclamp   vclamp  0 dc {vcode}
+xclamp   anode vclamp 0 drain_clamp
+vreserve xclamp.reservoir 0 dc {vcode+1}
+
+.control
+set num_threads = 1
+set numdgt = 12
+set wr_singlescale
+set wr_vecnames
+let omega = 2*pi*915e6
+
+* switch drain current, drain inner, gate outer
+dc vdrain -1.5 9.5 0.1 vgate -0.4 2.4 0.05
+let id = -i(vdrain)
+wrdata switch_dc.dat v(gate) id
+destroy all
+
+* switch capacitances, gate and drain on a coarser grid
+echo "vg vd c_dd c_dg c_gg c_gd" > switch_caps.dat
+let vg = -0.4
+while vg < 2.45
+  alter vgate dc = $&vg
+  let vd = -1.5
+  while vd < 9.55
+    alter vdrain dc = $&vd
+    alter vdrain ac = 1
+    alter vgate ac = 0
+    ac lin 1 915e6 915e6
+    let cdd = imag(-i(vdrain))/omega
+    let cgd = imag(i(vgate))/omega
+    set drain_caps = "$&cdd"
+    set gate_drain_cap = "$&cgd"
+    alter vdrain ac = 0
+    alter vgate ac = 1
+    ac lin 1 915e6 915e6
+    let cdg = imag(i(vdrain))/omega
+    let cgg = imag(-i(vgate))/omega
+    if real(frequency) gt 9e8
+      echo "$&vg $&vd $drain_caps $&cdg $&cgg $gate_drain_cap" >> switch_caps.dat
+    else
+      echo "Error: switch AC run failed at vg $&vg vd $&vd"
+    end
+    destroy all
+    let vd = vd + 0.25
+  end
+  let vg = vg + 0.1
+end
+alter vgate dc = 0
+alter vdrain dc = 0
+alter vdrain ac = 0
+alter vgate ac = 0
+
+* clamp diode against drain less reservoir
+let vr = @vreserve[dc]
+let v_low = vr - 10
+let v_high = vr + 3
+dc vanode $&v_low $&v_high 0.02
+let idiode = -i(vanode)
+let vdiode = v(anode) - vr
+wrdata clamp_dc.dat vdiode idiode
+destroy all
+
+echo "v c" > clamp_caps.dat
+let v = -10
+while v < 3.01
+  let va = vr + v
+  alter vanode dc = $&va
+  alter vanode ac = 1
+  ac lin 1 915e6 915e6
+  let cdiode = imag(-i(vanode))/omega
+  if real(frequency) gt 9e8
+    echo "$&v $&cdiode" >> clamp_caps.dat
+  else
+    echo "Error: clamp AC run failed at $&v V"
+  end
+  destroy all
+  let v = v + 0.02
+end
+alter vanode ac = 0
+
+* bleed, from the held reservoir with the diode reverse biased
+let va = vr - 5
+alter vanode dc = $&va
+op
+let r_bleed_ohm = (@vreserve[dc] - @vclamp[dc])/(-i(vreserve) - i(vanode))
+print r_bleed_ohm
+.endc
+
+.end

@@ -1,0 +1,317 @@
+# ----------------------------------------------------------------------
+# model.test  Real-number model and its table converters
+# ----------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set temporary /tmp
+if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+    set temporary $::env(TMPDIR)
+}
+set scratch [file join $temporary model_test_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+source [file join $root bench model.tcl]
+
+# ----------------------------------------------------------------------
+# Model build
+# ----------------------------------------------------------------------
+set binary [file join $scratch model Vmodel_main]
+if {[catch {exec make -C $root -s model MODEL_DIR=[file join $scratch model] 2>@1} message]} {
+    puts stderr "model build failed: $message"
+    exit 1
+}
+
+# Ideal tables, with settings of tests/cases/ideal_tables.tcl
+proc ideal {name args} {
+    set folder [file join $::scratch $name]
+    set output [exec [info nameofexecutable] [file join $::root tests cases ideal_tables.tcl] \
+        $folder {*}$args]
+    if {![regexp {^r (\S+) } $output -> resistance]} {
+        error "ideal tables printed no load resistance: $output"
+    }
+    return [list $folder $resistance]
+}
+
+# Code rows of a model run: amplitude phase pout_dbm eff vpeak vres cycles
+proc run {folder vpa {codes 1}} {
+    return [model::run_model_rows $::binary $folder $vpa $codes]
+}
+
+proc watts {dbm} {
+    return [expr {1e-3 * 10.0 ** ($dbm / 10.0)}]
+}
+
+proc within {value expected fraction} {
+    if {abs($value / $expected - 1.0) <= $fraction} {
+        return ok
+    }
+    return "$value, expected $expected within [expr {100.0 * $fraction}] %"
+}
+
+# Model run on a copy of good tables with one file edited, its message
+proc broken {name file edit} {
+    lassign [ideal $name l_choke 1e-6 cycles 5] folder
+    set path [file join $folder $file]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set text [apply $edit $text]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    if {![catch {exec $::binary +tables=$folder +vpa=1.0 +codes=1 2>@1} output]} {
+        return "model ran: $output"
+    }
+    if {[regexp -line {^Error: (.*)$} $output -> message]} {
+        return $message
+    }
+    return "no Error line: $output"
+}
+
+# ----------------------------------------------------------------------
+# Ideal class-E stage
+# ----------------------------------------------------------------------
+# Ideal switch (0.1 ohm, 0.2 % of R), 10 uH choke and a loaded Q of 100
+lassign [ideal classic] classic resistance
+set classic_row [dict get [run $classic 1.0] 0]
+
+test model-1 {ideal stage gives 0.5768 VDD^2/R} -body {
+    within [watts [lindex $classic_row 2]] [expr {0.5768 / $resistance}] 0.01
+} -result ok
+
+test model-2 {ideal stage peaks at 3.562 VDD} -body {
+    within [lindex $classic_row 4] 3.562 0.01
+} -result ok
+
+test model-3 {ideal stage converges, loss only in the switch} -body {
+    list [expr {[lindex $classic_row 6] < 3000}] [within [lindex $classic_row 3] 99.7 0.002]
+} -result {1 ok}
+
+# Doubled supply, same tables
+lassign [ideal supply l_choke 1e-6] supply
+set single [dict get [run $supply 1.0] 0]
+set double [dict get [run $supply 2.0] 0]
+
+test model-4 {doubled VPA quadruples the power and doubles the peak} -body {
+    list [within [expr {[watts [lindex $double 2]] / [watts [lindex $single 2]]}] 4.0 0.01] \
+        [within [expr {[lindex $double 4] / [lindex $single 4]}] 2.0 0.01]
+} -result {ok ok}
+
+test model-5 {phase and efficiency do not move with the supply} -body {
+    list [expr {abs([lindex $double 1] - [lindex $single 1]) < 0.05}] \
+        [expr {abs([lindex $double 3] - [lindex $single 3]) < 0.05}]
+} -result {1 1}
+
+# Series reactance 5 ohm below, at and above the classic set
+lassign [ideal reactance l_choke 1e-6 step_ohm 5 center 1] reactance
+set steps [run $reactance 1.0 3]
+
+test model-6 {phase falls as the series reactance rises} -body {
+    set phases [lmap code {0 1 2} {lindex [dict get $steps $code] 1}]
+    set falls {}
+    foreach earlier [lrange $phases 0 end-1] later [lrange $phases 1 end] {
+        lappend falls [expr {$earlier - $later > 1.0 && $earlier - $later < 10.0}]
+    }
+    set falls
+} -result {1 1}
+
+# ----------------------------------------------------------------------
+# Broken tables
+# ----------------------------------------------------------------------
+test model-7 {a missing switch row fails} -body {
+    broken missing switch.txt {text {
+        set lines [split $text \n]
+        join [lreplace $lines 40 40] \n
+    }}
+} -match glob -result {*switch.txt*row is not grid point*}
+
+test model-8 {a garbled bank number fails} -body {
+    broken garbled bank.txt {text {
+        regsub {1e-15} $text {1e-1x5} text
+        set text
+    }}
+} -match glob -result {*bank.txt*}
+
+test model-9 {text after the numbers of a row fails} -body {
+    broken trailing clamp.txt {text {
+        regsub {(\n-5\.000 0 0)} $text {\1 volts} text
+        set text
+    }}
+} -match glob -result {*clamp.txt*text after 3 numbers*}
+
+test model-10 {a missing parameter fails} -body {
+    broken parameter params.txt {text {
+        regsub -line {^r_load .*$} $text {} text
+        set text
+    }}
+} -match glob -result {*parameter r_load missing*}
+
+test model-11 {an unknown parameter fails} -body {
+    broken unknown params.txt {text {
+        append text "r_loud 50\n"
+    }}
+} -match glob -result {*unknown parameter r_loud*}
+
+test model-12 {a wave row off its time grid fails} -body {
+    broken time wave.txt {text {
+        set lines [split $text \n]
+        set row [lindex $lines 11]
+        lset row 0 [expr {[lindex $row 0] * 1.5}]
+        join [lreplace $lines 11 11 $row] \n
+    }}
+} -match glob -result {*wave.txt*is not sample 10 of the cycle*}
+
+test model-13 {a short capacitance table fails} -body {
+    broken short switch_caps.txt {text {
+        set lines [split [string trim $text] \n]
+        join [lrange $lines 0 end-1] \n
+    }}
+} -match glob -result {*switch_caps.txt*3 of 4 rows*}
+
+test model-14 {a swing beyond the tables fails, never clips} -body {
+    lassign [ideal narrow l_choke 1e-6] folder
+    catch {exec $::binary +tables=$folder +vpa=3.0 +codes=1 2>@1} output
+    regexp -line {^Error: code 0: RUN_OFF_TABLE} $output
+} -result 1
+
+# ----------------------------------------------------------------------
+# Table converters of the model bench
+# ----------------------------------------------------------------------
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Admittance matrix of a T network of capacitors with series resistances
+proc t_network {arms omega} {
+    lassign $arms r1 c1 r2 c2 r3 c3
+    set z1 [list $r1 [expr {-1.0 / ($omega * $c1)}]]
+    set z2 [list $r2 [expr {-1.0 / ($omega * $c2)}]]
+    set z3 [list $r3 [expr {-1.0 / ($omega * $c3)}]]
+    # Z11 = z1 + z2, Z22 = z3 + z2, Z12 = z2
+    set z11 [list [expr {[lindex $z1 0] + [lindex $z2 0]}] [expr {[lindex $z1 1] + [lindex $z2 1]}]]
+    set z22 [list [expr {[lindex $z3 0] + [lindex $z2 0]}] [expr {[lindex $z3 1] + [lindex $z2 1]}]]
+    set z12 $z2
+    lassign [complex_multiply $z11 $z22] p_re p_im
+    lassign [complex_multiply $z12 $z12] q_re q_im
+    set det [list [expr {$p_re - $q_re}] [expr {$p_im - $q_im}]]
+    set y11 [model::divide {*}$z22 {*}$det]
+    set y22 [model::divide {*}$z11 {*}$det]
+    set y12 [model::divide [expr {-[lindex $z12 0]}] [expr {-[lindex $z12 1]}] {*}$det]
+    return [concat $y11 $y12 $y12 $y22]
+}
+
+proc complex_multiply {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    return [list [expr {$a_re * $b_re - $a_im * $b_im}] [expr {$a_re * $b_im + $a_im * $b_re}]]
+}
+
+test model-15 {bank admittances give back the T network per code} -body {
+    set omega [expr {2.0 * acos(-1.0) * 915e6}]
+    set folder [file join $scratch bank_ports]
+    file mkdir $folder
+    set text "code y11_re y11_im y21_re y21_im y12_re y12_im y22_re y22_im\n"
+    for {set code 0} {$code < 16} {incr code} {
+        set arms [list 0.3 [expr {(4.0 + 0.4 * $code) * 1e-12}] 0.9 2.9e-12 0.1 4.5e-12]
+        append text "$code [t_network $arms $omega]\n"
+    }
+    write_file [file join $folder bank_ports.dat] $text
+    model::bank_table $folder 915e6 [file join $folder bank.txt]
+    set rows [split [string trim [measure::read_text [file join $folder bank.txt]]] \n]
+    set code5 [regexp -all -inline {\S+} [lindex $rows 5]]
+    list [llength $rows] [within [lindex $code5 2] 6e-12 1e-4] [within [lindex $code5 1] 0.3 1e-3] \
+        [within [lindex $code5 4] 2.9e-12 1e-4] [within [lindex $code5 6] 4.5e-12 1e-4]
+} -result {16 ok ok ok ok}
+
+test model-16 {a bank row out of code order fails} -body {
+    set folder [file join $scratch bank_order]
+    file mkdir $folder
+    set omega [expr {2.0 * acos(-1.0) * 915e6}]
+    set text "code y11_re y11_im y21_re y21_im y12_re y12_im y22_re y22_im\n"
+    foreach code {0 1 3 2 4 5 6 7 8 9 10 11 12 13 14 15} {
+        append text "$code [t_network {0.3 4e-12 0.9 2.9e-12 0.1 4.5e-12} $omega]\n"
+    }
+    write_file [file join $folder bank_ports.dat] $text
+    catch {model::bank_table $folder 915e6 [file join $folder bank.txt]} message
+    set message
+} -match glob -result {*code 3.0 where code 2 belongs*}
+
+test model-17 {a grid sweep with a missing point fails} -body {
+    set rows {}
+    foreach vg {0 0.5 1} {
+        foreach vd {0 1 2 3} {
+            lappend rows [list $vd $vg [expr {$vg * $vd}]]
+        }
+    }
+    set rows [lreplace $rows 5 5]
+    catch {model::grid_table $rows 1 0 {2} {vg vd} "sweep" [file join $scratch grid.txt]} message
+    set message
+} -match glob -result {*sweep holds 11 points, not 3 x 4*}
+
+test model-18 {a grid sweep is written outer first with its grids} -body {
+    set rows {}
+    foreach vg {0 0.5 1} {
+        foreach vd {0 1 2 3} {
+            lappend rows [list $vd $vg [expr {$vg * $vd}]]
+        }
+    }
+    model::grid_table $rows 1 0 {2} {vg vd} "sweep" [file join $scratch grid.txt]
+    set lines [split [string trim [measure::read_text [file join $scratch grid.txt]]] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 9]
+} -result {{grid vg 0 0.5 3} {grid vd 0 1 4} {0.5 3 1.5}}
+
+test model-19 {a garbled deck row fails} -body {
+    write_file [file join $scratch rows.dat] "vd c\n0 1e-12\n0.1 1.2e-1z\n"
+    catch {model::read_rows [file join $scratch rows.dat] 2} message
+    set message
+} -match glob -result {*rows.dat line 3*not a number*}
+
+test model-20 {SPICE values take their scale suffix} -body {
+    list [within [model::spice_number 25n x] 25e-9 1e-12] [within [model::spice_number 4.17N x] 4.17e-9 1e-12] \
+        [within [model::spice_number 1meg x] 1e6 1e-12] [within [model::spice_number 50 x] 50 1e-12] \
+        [catch {model::spice_number 13.7nh x}]
+} -result {ok ok ok ok 1}
+
+test model-21 {the harness gives the coils, their losses and the load} -body {
+    set folder [file join $scratch harness]
+    file mkdir $folder
+    model::params_table [file join $root bench harness.spice] 1e5 0.8e-12 3.3 \
+        [file join $folder params.txt]
+    set params [measure::read_meta [file join $folder params.txt] \
+        {l_choke r_choke_q r_choke l_series r_series r_load}]
+    set omega [expr {2.0 * acos(-1.0) * 915e6}]
+    list [within [dict get $params l_choke] 25e-9 1e-9] \
+        [within [dict get $params r_choke_q] [expr {8 * $omega * 25e-9}] 1e-6] \
+        [within [dict get $params r_series] [expr {$omega * 13.7e-9 / 40}] 1e-6] \
+        [dict get $params r_choke] [dict get $params r_load]
+} -result {ok ok ok 1.0 50.0}
+
+test model-22 {a deck is written with leaf cells left to the netlist} -body {
+    set folder [file join $scratch deck]
+    model::write_deck [file join $root bench drive.sp] $folder /x/header.spice /x/cells.spice \
+        {drv_front drv_last pa_switch}
+    set text [measure::read_text [file join $folder run.sp]]
+    list [regexp -line {^\.include /x/header.spice$} $text] \
+        [regexp {\.include spice/} $text] [regexp -line {^xlast } $text] \
+        [file exists [file join $folder .spiceinit]]
+} -result {1 0 1 1}
+
+test model-23 {drain load of a plain series network} -body {
+    set omega [expr {2.0 * acos(-1.0) * 915e6}]
+    set params [dict create f0 915e6 l_series 13.7e-9 r_series 2.0 l_match 4.17e-9 \
+        r_match 0.6 c_match 1e-18 r_load 50.0]
+    # shunt arm open (1e-18 F), output arm shorted (1 F)
+    set loads [model::drain_load $params [list [list 0 0.5 5e-12 0 1e-18 0.1 1.0]]]
+    lassign [lindex $loads 0] r x
+    list [within $r 53.2 1e-4] \
+        [within $x [expr {$omega * 17.87e-9 - 1.0 / ($omega * 5e-12)}] 1e-4]
+} -result {ok ok}
+
+file delete -force $scratch
+cleanupTests
