@@ -17,8 +17,7 @@ the output phase moves by 21 to 25 degrees over the corners while the
 power changes by at most 2.4 dB over the codes. A 4.17 nH coil (off the core) and the
 0.8 pF MIM capacitor C_m take the 50 ohm load to about 47 ohm; with the
 bank's own wiring to the substrate the drain sees 20 to 29 ohm over the
-codes at tt (AC run of the load seen from the drain with the switch left
-out and the bank extracted; a scratch deck, not kept).
+codes at tt (section 6).
 
 Each bit unit is a MIM Ca, a 330 um thick-oxide switch and a MIM Cb.
 Three MIM strings form the base capacitor across the bank: A from xmid
@@ -37,7 +36,9 @@ A peak clamp holds the drain when the clock stops. A 200 um^2 p+ to
 n-well 11 V diode leads from the drain to a 25.5 pF MIM reservoir, and a
 100 kohm bleed discharges it, both returned to vcode. While the carrier
 runs the reservoir rests near the running peak less a diode drop, so
-the clamp is idle.
+the clamp is idle. A real-number model of the core, built by Verilator
+from tables of block runs, gives the phase within 0.33 degrees of the
+transistors at tt (section 7).
 
 2. Pins
 =======
@@ -347,6 +348,299 @@ were drawn by doc/plots/plots.tcl from the pa runs of the table above
 .. image:: plots/power.png
 .. image:: plots/efficiency.png
 
+The drain and output waveforms at code 8 (pa at tt) and the phase after
+a code step from 7 to 8 (step at tt) were drawn by doc/plots/runs.tcl
+from the runs of the same sign-off run, on the extracted switch,
+driver and bank.
+
+.. image:: plots/waveform.png
+.. image:: plots/step.png
+
+6. Design set against simulation
+================================
+
+The ideal design set of design/classe.tcl (``make design``: VPA 1.5 V,
+16 dBm, loaded Q 3.2) is set against the simulated core at code 8 and
+tt in the table below. The drain load and the shunt capacitance come
+from the block runs of the model bench (``signoff sim
+signoff/alnico_swing.toml model --corner tt``): the load is the series
+coil, the bank's T network from bench/bank_ports.sp and the match, seen
+from the drain at 915 MHz, and the shunt capacitance is the switch's
+c_dd at 1.5 V with its gate off plus the clamp diode's at its running
+reservoir level. Peak, power and efficiency come from the pa bench at tt.
+Every simulated figure is on the extracted switch, driver and bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Ideal
+     - Simulated, code 8, tt
+     - Run
+   * - Load resistance R at the drain
+     - 32.6 ohm
+     - 26.1 ohm
+     - model bench tables (bank_ports, harness)
+   * - Shunt capacitance at the drain
+     - 0.98 pF
+     - 1.71 pF (switch 1.61 pF, clamp 0.09 pF)
+     - model bench tables (switch_clamp)
+   * - Excess reactance X at the drain
+     - 37.6 ohm
+     - 29.6 ohm
+     - model bench tables (bank_ports, harness)
+   * - Peak drain voltage while running
+     - 5.34 V
+     - 5.27 V
+     - pa, extracted
+   * - Output power
+     - 16.0 dBm
+     - 15.48 dBm
+     - pa, extracted
+   * - Drain efficiency
+     - 100 %
+     - 62.6 %
+     - pa, extracted
+
+The switch's own drain capacitance is 1.7 times the classic shunt
+capacitor, because its on-resistance must stay near 1.4 ohm, so the
+zero-voltage window sits at a lower R and X than the classic set. The
+bank's wiring and wells to the substrate form the shunt arm of its T
+network and lower R further. Over the codes the drain sees 20.1 to
+28.7 ohm and 12.9 to 36.6 ohm of reactance at tt (same tables). The
+efficiency lost to the ideal is the switch's on-resistance and its
+transitions, the coils' Q and the choke's feed loss.
+
+7. Real-number model
+====================
+
+The model (model/alnico_swing_model.sv, synthesisable-style
+SystemVerilog built by Verilator with ``make model``) maps VPA and code
+to the output's amplitude and phase. It integrates the state equations
+below over carrier cycles, with a fixed fourth-order Runge-Kutta step
+of 1/4096 of a cycle, until no state moves by more than 1 uV (a current
+counted over 10 ohm) from one cycle to the next, and takes amplitude
+and phase from the fundamental of v_out over that cycle, against the
+clock's fundamental. The clamp's reservoir is set once a cycle, by a
+Newton step, to the level at which the diode's mean current feeds the
+bleed. A code takes 22 to 28 cycles to settle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Equation
+   * - i_choke
+     - L_choke di_choke/dt = VPA - v_feed, with v_feed after the 1 ohm
+       DC resistance and the Q resistance across the choke
+   * - v_drain
+     - (c_dd + c_clamp) dv_drain/dt - c_dg dv_gate/dt = i_feed -
+       i_switch - i_clamp - i_series
+   * - v_gate
+     - (c_gg + c_out) dv_gate/dt - c_gd dv_drain/dt = i_driver +
+       c_in dv_drive/dt
+   * - i_series
+     - L_s di_series/dt = v_drain - (R_s + r_bank) i_series - v_bank -
+       v_center
+   * - v_bank
+     - c_bank dv_bank/dt = i_series
+   * - v_well
+     - c_well dv_well/dt = i_series - i_match
+   * - v_fix
+     - c_fix dv_fix/dt = i_match
+   * - i_match
+     - L_m di_match/dt = v_center - v_fix - (r_fix + R_m) i_match - v_out
+   * - v_out
+     - C_m dv_out/dt = i_match - v_out / R_load
+
+Here v_center = v_well + r_well (i_series - i_match) is the middle of
+the bank's T network, v_drive is drv_last's input, and the switch and
+driver figures are read from their tables at the present gate, drain
+and input voltages. The tables come from the block runs below, which
+the model bench runs itself at the corner, through the corner's models
+and netlists, in its own run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Block run
+     - Grid
+   * - Clock and drv_last input over one cycle
+     - bench/drive.sp
+     - 1024 points
+   * - drv_last output current, c_out and c_in
+     - bench/driver.sp
+     - input -0.2 to 2.2 V, output -0.6 to 2.6 V, by 0.05 V (0.1 V for
+       the capacitances)
+   * - Switch drain current, c_dd, c_dg, c_gg and c_gd
+     - bench/switch_clamp.sp
+     - gate -0.4 to 2.4 V by 0.05 V, drain -1.5 to 9.5 V by 0.1 V
+       (0.1 V and 0.25 V for the capacitances)
+   * - Clamp diode current and capacitance, bleed
+     - bench/switch_clamp.sp
+     - drain less reservoir -10 to 3 V by 0.02 V
+   * - Bank T network per code, C_m
+     - bench/bank_ports.sp
+     - the 16 codes, at 915 MHz
+   * - Coils, their Q, and the load
+     - bench/harness.spice
+     -
+
+The model bench then runs the pa deck at the 16 codes and compares. The
+table gives both at tt, from the model bench of the sign-off run of
+.ci/run (pa deck and block runs on the extracted switch, driver and
+bank, drv_front and drain_clamp as schematics). The phase error is 0.07
+to 0.33 degrees, within the 1.5 degree row, and the amplitude is 0.1 to
+0.7 % above the transistors'. The whole model bench takes about
+2 min 40 s on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Phase, model (deg)
+     - Phase, transistors (deg)
+     - Phase error (deg)
+     - Amplitude, model (V)
+     - Amplitude, transistors (V)
+     - Power, model (dBm)
+     - Power, transistors (dBm)
+   * - 0
+     - 26.930
+     - 26.862
+     - 0.068
+     - 2.2484
+     - 2.2451
+     - 17.037
+     - 17.025
+   * - 1
+     - 23.737
+     - 23.644
+     - 0.093
+     - 2.2041
+     - 2.1982
+     - 16.864
+     - 16.841
+   * - 2
+     - 20.830
+     - 20.704
+     - 0.126
+     - 2.1497
+     - 2.1430
+     - 16.647
+     - 16.620
+   * - 3
+     - 18.474
+     - 18.311
+     - 0.164
+     - 2.1005
+     - 2.0924
+     - 16.446
+     - 16.413
+   * - 4
+     - 16.121
+     - 15.923
+     - 0.198
+     - 2.0472
+     - 2.0381
+     - 16.223
+     - 16.185
+   * - 5
+     - 14.236
+     - 14.008
+     - 0.228
+     - 2.0028
+     - 1.9931
+     - 16.033
+     - 15.991
+   * - 6
+     - 12.412
+     - 12.158
+     - 0.254
+     - 1.9597
+     - 1.9488
+     - 15.844
+     - 15.796
+   * - 7
+     - 10.972
+     - 10.698
+     - 0.274
+     - 1.9250
+     - 1.9136
+     - 15.688
+     - 15.637
+   * - 8
+     - 9.565
+     - 9.279
+     - 0.286
+     - 1.8912
+     - 1.8799
+     - 15.535
+     - 15.483
+   * - 9
+     - 8.229
+     - 7.928
+     - 0.301
+     - 1.8590
+     - 1.8472
+     - 15.386
+     - 15.330
+   * - 10
+     - 7.094
+     - 6.784
+     - 0.310
+     - 1.8325
+     - 1.8200
+     - 15.261
+     - 15.201
+   * - 11
+     - 6.032
+     - 5.713
+     - 0.319
+     - 1.8071
+     - 1.7944
+     - 15.140
+     - 15.079
+   * - 12
+     - 5.070
+     - 4.747
+     - 0.323
+     - 1.7842
+     - 1.7717
+     - 15.029
+     - 14.968
+   * - 13
+     - 4.153
+     - 3.826
+     - 0.327
+     - 1.7622
+     - 1.7501
+     - 14.921
+     - 14.861
+   * - 14
+     - 3.325
+     - 2.997
+     - 0.328
+     - 1.7431
+     - 1.7311
+     - 14.826
+     - 14.766
+   * - 15
+     - 2.578
+     - 2.246
+     - 0.331
+     - 1.7261
+     - 1.7138
+     - 14.741
+     - 14.679
+
+.. image:: plots/model.png
+
+An ideal switch and a loss-free choke at a loaded Q of 100 give back
+0.5768 VDD^2/R and a 3.562 VDD peak within 0.1 % and 0.4 %, and a
+doubled VPA four times the power (tests/model.test).
+
 8. Verification status
 ======================
 
@@ -359,9 +653,10 @@ well capacitors, which the junction cards of spice/bank_wells.spice
 replace (doc/design_notes.rst, section 1.13). drv_front and
 drain_clamp are not drawn. At the corner crossing ff_cold_low_code
 (outside the specification's corners) the bank junction bias is 0.16 V
-at code 0, against 0.3 V (doc/design_notes.rst, section 3). The
-real-number model and its comparison row are not built. The open items
-are listed in signoff/pending.
+at code 0, against 0.3 V, and the row is believed out of reach in this
+bias scheme (doc/design_notes.rst, section 3). The real-number model is
+compared with the transistors at tt alone, where the specification sets
+its row. The open items are listed in signoff/pending.
 
 .. image:: plots/pa_switch.png
 .. image:: plots/drv_last.png

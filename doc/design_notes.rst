@@ -493,13 +493,16 @@ with the table's own slope, settles in 22 to 28 cycles.
 2. Simulation time
 ==================
 
-With the drawn switch, driver and bank, the clamp and the stop bench,
-the whole CI script (.ci/run on a clean clone with an empty HOME, eight
-cores) took 430 s and ended green, with SIGNOFF OPEN on the models
-configuration (model_phase alone, listed in signoff/pending) and
-SIGNOFF PASS on the three drawn blocks. Earlier, with the bank
-simulated as its schematic, it took 490 s. The figures below are those
-of the first whole circuit.
+With the drawn switch, driver and bank, the clamp, the stop bench, the
+model bench and the second bank fault, the whole CI script (.ci/run on
+a clean clone with an empty HOME, eight cores) took 509 s and ended
+green, with SIGNOFF PASS on the models configuration and on the three
+drawn blocks. Its spec check took 286 s, the model bench (block runs,
+Verilator build, model and the pa deck at 16 codes) about 2 min 40 s of
+it, and the tests about 2 min 15 s, of which tests/model.test takes
+45 s. Before the model, it took 430 s, and with the bank simulated as
+its schematic, 490 s. The figures below are those of the first whole
+circuit.
 
 One whole-circuit transient, one code of the pa bench over 100 carrier
 cycles and the ring-down (127 ns), takes about 6 s of CPU time at tt:
@@ -587,18 +590,68 @@ where they do not apply.
 
 Every binding row and every device-range row was met at every crossing
 but one: at ff_cold_low_code, code 0, the least junction bias is
-0.16 V against the 0.3 V row (codes 1 and up: 0.35 V and more). A
-scratch probe of that run (code 0 alone, not kept) showed the weak
-junction to be the deep n-well to the substrate: the deep n-well rests
-at vcode, 3.0 V here, and follows the p-well's swing (-3.6 to 4.0 V)
-from 0.22 to 6.33 V, while the p-well to deep n-well junction keeps
-2.3 V. One mend was tried on a scaled copy of the extraction: 1.06 pF
-of MIM from the deep n-well to vcode, to hold the deep n-well still.
-It made things worse (junction -0.29 V there, and 0.22 V and a body of
--5.79 V at ff_cold), because the p-well junction then takes the whole
-swing. The miss is listed in signoff/pending. A deep n-well biased
-above vcode, for example from the clamp's reservoir, is the next
-candidate.
+0.16 V against the 0.3 V row (codes 1 and up: 0.35 V and more).
+Probes of that run at code 0 (scratch copies of bench/pa.sp that print
+each junction apart, ``signoff sim`` of bench/crossings.toml at
+ff_cold_low_code) show two junctions near the limit: the off switches'
+n+ sources and drains against the p-well, 0.158 V, and the deep n-well
+against the substrate, 0.217 V. The p-well swings from -3.62 to
+4.01 V. The deep n-well rests at vcode, 3.0 V here, and follows the
+p-well through their junction to 0.22 V; the p-well to deep n-well
+junction keeps 2.32 V. Four mends were run on scaled copies of the
+schematic and the merged extraction, code 0 at this crossing unless
+stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mend
+     - Off channel to p-well (V)
+     - Deep n-well to substrate (V)
+     - Other
+   * - None (this tree)
+     - 0.158
+     - 0.217
+     - body -5.27 V at ff_cold
+   * - MIM of 1.06 pF from the deep n-well to vcode
+     - not probed apart
+     - not probed apart
+     - junction -0.29 V, and 0.22 V with a body of -5.79 V at ff_cold
+   * - MIM of 0.17 pF (9 um) from the deep n-well to vcode
+     - 0.075 (least junction, all 16 codes)
+     - not probed apart
+     - worse at every code
+   * - MIM of 0.17 pF from the deep n-well to the p-well
+     - 0.151 (least junction)
+     - 0.194
+     - not probed apart
+   * - Off level v_hi at 0.88 vcode (xrtop 3.26 um, xrmidl 20.03 um)
+     - 0.303
+     - 0.218
+     - body -5.45 V at ff_cold (all 16 codes); junction 0.218 V at the crossing
+   * - The same, with 4 and 6 um MIMs from the deep n-well to vcode
+     - 0.286, 0.265
+     - 0.231, 0.246
+     - not probed apart
+
+The first junction follows the off level v_hi, which the bank takes
+from vcode. The off channel swings 4.6 V against the p-well at this
+swing (ff, MIM low, VPA 1.8 V), so its window between a 0.3 V
+junction and the 5.5 V body limit is 0.6 V wide, while v_hi moves by
+0.50 V over the code rail's 3.0 to 3.6 V: the tap at 0.88 vcode meets
+0.3 V here and leaves 0.05 V of the body row at ff_cold (vcode 3.6 V).
+The second junction follows the deep n-well's level, vcode, less 80 %
+of the p-well's swing. Holding the deep n-well harder raises it by
+0.014 V for each 0.017 V that the first junction loses, so the two
+cannot both reach 0.3 V from vcode. A deep n-well held above vcode
+from the carrier itself (the clamp's reservoir) rises only after 10
+to 30 cycles and through its 100 kohm bias resistor, while the
+p-well swings in full from the first cycles, so it does not help at
+key-up. The core has no supply above the code rail. The row is
+believed out of reach in this bias scheme, with a best figure of
+0.16 V (this tree) and 0.22 V with the v_hi tap above, which was not
+taken because it spends most of the body margin at ff_cold. The miss
+stays in signoff/pending.
 
 The block benches at the crossings gave the figures below (bench
 drive, switch and bank of the same runs).

@@ -125,11 +125,15 @@ BENCH at CORNER), and sign-off runs as ``signoff run`` of the same file.
      - Class-E load equations assume a sinusoidal load current and cannot
        reach 1.5 degrees at a loaded Q of 2 to 3.
      - serious
-     - Not built yet. The model must solve the network's periodic steady
-       state with its harmonics, the finite choke, the match, Ron,
-       voltage-dependent Cds and the switching instants from block runs.
-       Listed in signoff/pending with the model row.
-     - model bench (not built).
+     - The real-number model (model/) integrates the state equations of
+       the choke, the drain, the gate, the series coil, the bank's T
+       network, the match coil and the output over carrier cycles until
+       the waveform repeats, and takes phase and amplitude from the
+       output's fundamental. Its tables come from block runs at the
+       same corner (doc/datasheet.rst, section 7).
+     - model at tt: model_phase, 0.07 to 0.33 deg over the 16 codes;
+       tests/model.test (the ideal stage gives 0.5768 VDD^2/R and
+       3.562 VDD within 1 %).
 
 2. Second round: device ranges, carrier stop and model
 ======================================================
@@ -191,19 +195,28 @@ named as in section 1.
      - serious
      - The crossing ff_cold_low_code of bench/crossings.toml runs it.
        With the drawn bank the least junction bias there is 0.16 V at
-       code 0, against the 0.3 V row: the deep n-well follows the
-       p-well's swing down to 0.22 V above the substrate. Not mended;
-       one trial is recorded in doc/design_notes.rst, section 3.
+       code 0, against the 0.3 V row: the off channels reach 0.158 V
+       against the p-well and the deep n-well 0.217 V against the
+       substrate. Four mends are recorded in doc/design_notes.rst,
+       section 3; none meets both junctions from vcode while the body
+       row holds at ff_cold, and the row is believed out of reach in
+       this bias scheme.
      - make crossings (doc/design_notes.rst, section 3); the miss is
        listed in signoff/pending.
    * - F15
      - The model leaves out the clamp's capacitance and the moving
        turn-off instant.
      - serious
-     - Not built. The switch bench has a place for the clamp and the
-       drive bench prints the gate's edge instants, which the model is
-       to read.
-     - model bench (not built, listed in signoff/pending).
+     - The model's drain capacitance is the switch's c_dd over its gate
+       and drain grid plus the clamp diode's against the drain less the
+       reservoir, which the model holds at the level where the diode's
+       mean current feeds the bleed. The switch is a conductance table
+       against gate and drain, and its gate is a state driven by
+       drv_last's own tables from the drive bench's waveform at
+       drv_last's input, because the drain moves the gate through c_gd
+       by about 15 ps at turn-on at code 0 (doc/design_notes.rst,
+       sections 1.14 to 1.16).
+     - model at tt: model_phase.
    * - F16
      - The reservoir rise and the bleed cost were underestimated.
      - minor

@@ -247,6 +247,18 @@ module alnico_swing_model
   real    clk_cos, clk_sin;
   logic   running;
 
+  // Start of a cycle: its first state and empty sums
+  function automatic void new_cycle();
+    x_cycle_start = x;
+    step          = 0;
+    out_cos       = 0.0;
+    out_sin       = 0.0;
+    feed_sum      = 0.0;
+    clamp_sum     = 0.0;
+    slope_sum     = 0.0;
+    drain_peak    = x[V_DRAIN];
+  endfunction
+
   always_ff @(posedge clock) begin
     if (reset) begin
       running <= 1'b0;
@@ -273,17 +285,9 @@ module alnico_swing_model
       x[V_DRAIN] = vpa;
       x[V_BANK]  = vpa;
       x[V_GATE]  = wave_gate[0];
-      x_cycle_start = x;
       vres       = param[P_VCODE] + param[P_RES_START];
-
-      step       = 0;
       cycles     = 0;
-      out_cos    = 0.0;
-      out_sin    = 0.0;
-      feed_sum   = 0.0;
-      clamp_sum  = 0.0;
-      slope_sum  = 0.0;
-      drain_peak = x[V_DRAIN];
+      new_cycle();
       running   <= 1'b1;
       done      <= 1'b0;
       outcome   <= RUN_BUSY;
@@ -362,15 +366,8 @@ module alnico_swing_model
           outcome    <= RUN_NOT_CONVERGED;
         end
 
-        vres          = vres + vres_step;
-        x_cycle_start = x;
-        step          = 0;
-        out_cos       = 0.0;
-        out_sin       = 0.0;
-        feed_sum      = 0.0;
-        clamp_sum     = 0.0;
-        slope_sum     = 0.0;
-        drain_peak    = x[V_DRAIN];
+        vres = vres + vres_step;
+        new_cycle();
       end
     end
   end

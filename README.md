@@ -51,8 +51,13 @@ clock stop in every run.
 | Bank body below channel, least (V) | at least -5.5 | -4.79 | -4.01 | -4.10 | -5.27 |
 | Voltage across a MIM, largest (V) | at most 5.0 | 3.41 | 2.93 | 2.96 | 3.84 |
 | Bank junction reverse bias, least (V) | at least 0.3 | 0.61 | 0.64 | 0.62 | 0.69 |
+| Model against transistors, phase error, largest (deg) | at most 1.5 at tt | 0.33 | | | |
 
-The last four rows are the project's own device-range and bias rows.
+The four rows above the last are the project's own device-range and
+bias rows. The last row compares the real-number model (model/) with the
+same pa deck at tt; the model bench (`signoff sim
+signoff/alnico_swing.toml model --corner tt`) runs the block benches
+that give its tables, the model and the whole circuit itself.
 The datasheet, doc/datasheet.rst, gives the rest, and signoff/pending
 lists every row not met and every part not built yet with its reason.
 
@@ -71,6 +76,10 @@ drawn by layout/draw.tcl with the kit's device generators.
 | drain_clamp | pd2nw_11v0 diode, cap_mim_m3_1, res_high_po | Catches the drain ring when the clock stops | no |
 | bank_wells | parasitic well diodes | Isolated p-well and deep n-well junctions of the bank | |
 | alnico_swing | the above, C_m | Top of the core | |
+
+The real-number model of the core is synthesisable-style SystemVerilog
+under model/ (alnico_swing_model.sv and its package), with a table
+loader and code sweep around it (model_main.sv), built by Verilator.
 
 The coils (DC feed choke 25 nH with Q 8, series coil 13.7 nH and match
 coil 4.17 nH with Q 40) and the 50 ohm load are off the core and sit in
@@ -95,14 +104,15 @@ switch`, `make drive`, `make bank`, `make step` and `make stuck` run
 one bench at `CORNER` (default tt). `make -j5 crossings` runs the
 block benches and the pa bench at the corner crossings of
 bench/crossings.toml. `make design` prints the ideal class-E design set
-of design/classe.tcl, and `make plots` redraws doc/plots from the last
-sign-off run (it needs gnuplot).
+of design/classe.tcl, `make model` builds the real-number model into
+build/model, and `make plots` redraws doc/plots from the last sign-off
+run (it needs gnuplot).
 
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off command installed on the
-machine, together with ngspice, Magic, tclsh with tcltest, make and the
-SKY130 PDK under $PDK_ROOT. `signoff run signoff/alnico_swing.toml` judges every
+machine, together with ngspice, Magic, Verilator 5 with g++, tclsh with
+tcltest, make and the SKY130 PDK under $PDK_ROOT. `signoff run signoff/alnico_swing.toml` judges every
 row of the specification, which is locked in
 signoff/alnico_swing.limits.toml. The drawn blocks have configurations
 of kind analog of their own (signoff/pa_switch.toml, signoff/drv_last.toml,
