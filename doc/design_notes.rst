@@ -147,6 +147,41 @@ bank sits near code 0 and the phase swings towards the code 0 value, by
 then takes 420 ns at tt and 533 ns at ss_cold to come within 2 degrees
 of its final value. A make-before-break order of the bits is not built.
 
+With the drawn bank the step takes 298 ns at tt. Three faster bias
+networks were run on scaled copies of the schematic and the merged
+extraction (``signoff sim`` of the step and pa benches at tt, scratch
+configurations), none of them taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias network
+     - Settle at tt
+     - Least efficiency at tt
+   * - Gate and level resistors of every bit divided by 4
+     - 185 ns
+     - not run
+   * - The same, divided by 8 (time constants of about 16 to 18 ns)
+     - 146 ns
+     - 55.2 % (from 58.1 %)
+   * - Divided by 8, level inverters 8 times wider
+     - 57 ns
+     - not run
+
+With the resistors alone, the level inverters (1 and 2 um, about
+12 kohm) become the slow part, into the 8.4 pF of the top bit's Ca and
+Cb groups. With them widened the bias follows in about 15 ns, and what
+is left is the break before make: bits 0 to 2 turn off when their gates
+fall below v_lo plus a threshold, at about 0.55 of the gate's time
+constant, while bit 3 turns on only at about 0.86 of it, so the phase
+still swings to 25.6 degrees for some 30 ns. A make-before-break order
+needs a gate that rises faster than it falls, while every gate must
+still follow the RF swing through its resistor, so it is a change of
+the bias scheme and is not built. The faster resistors also cost about
+3 points of efficiency at tt, through the carrier current that the
+bias resistors carry, close to the 55 % stretch row. The stretch row
+stays missed and is listed in signoff/pending.
+
 The first step post script took the mean of the last 10 cycles as the
 final phase and called the run settled if those cycles lay within
 2 degrees of each other. At ss_cold, with a 766 ns run, the phase was
