@@ -407,9 +407,10 @@ capacitor, because its on-resistance must stay near 1.4 ohm, so the
 zero-voltage window sits at a lower R and X than the classic set. The
 bank's wiring and wells to the substrate form the shunt arm of its T
 network and lower R further. Over the codes the drain sees 20.1 to
-28.7 ohm and 12.9 to 36.6 ohm of reactance at tt (same tables). The
-efficiency lost to the ideal is the switch's on-resistance and its
-transitions, the coils' Q and the choke's feed loss.
+28.8 ohm and 12.9 to 36.6 ohm of reactance at tt (same tables). The
+efficiency below the ideal's 100 % is lost in the switch's
+on-resistance and transitions, the coils and the choke's feed; no run
+breaks it down.
 
 7. Real-number model
 ====================
