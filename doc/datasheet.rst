@@ -638,6 +638,31 @@ to 0.33 degrees, within the 1.5 degree row, and the amplitude is 0.1 to
 
 .. image:: plots/model.png
 
+The specification compares the model at tt alone. The same bench was
+also run once at the other corners, outside sign-off (``signoff sim
+signoff/alnico_swing.toml model --corner CORNER``, each at its own VPA),
+with the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VPA
+     - Phase error over the codes (deg)
+     - Amplitude, model against transistors
+   * - ss_hot
+     - 1.2 V
+     - 0.06 to 0.49
+     - -0.2 to +0.6 %
+   * - ss_cold
+     - 1.8 V
+     - 0.37 to 0.82
+     - -0.9 to 0.0 %
+   * - ff_cold
+     - 1.8 V
+     - 0.01 to 0.10
+     - -0.1 to +0.5 %
+
 An ideal switch and a loss-free choke at a loaded Q of 100 give back
 0.5768 VDD^2/R and a 3.562 VDD peak within 0.1 % and 0.4 %, and a
 doubled VPA four times the power (tests/model.test).
