@@ -18,7 +18,7 @@ namespace eval model {
         clamp        1
     }
 
-    # run by signoff's own simulations too
+    # as in signoff's own runs
     variable spiceinit {
         set num_threads=1
         set ng_nomodcheck
