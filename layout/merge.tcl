@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------
 # merge.tcl  Parallel transistor fingers of an extraction as one device
 # ----------------------------------------------------------------------
-# Usage: tclsh layout/merge.tcl ?-drop A:B,...? EXTRACTED.spice MERGED.spice ?FINGERS?
+# Usage: tclsh layout/merge.tcl ?-drop A:B,...? ?-param MODEL:KEY=VALUE,...?
+#            EXTRACTED.spice MERGED.spice ?FINGERS?
 #
 # Magic gives every finger its own device, and the switch and driver
 # fingers made the whole-circuit transients six times slower. Fingers
@@ -15,22 +16,59 @@
 # diode cards of spice/bank_wells.spice, which Magic's capacitance-only
 # extraction repeats as linear capacitors (dnwell to pwell and to vss);
 # counted twice, they load the well at RF. A pair that matches no
-# capacitor is an error. Every other line passes unchanged.
+# capacitor is an error.
+#
+# With -param, every device of MODEL gets KEY=VALUE, which replaces a
+# value of that name. Magic writes the clamp diode as the kit's
+# sky130_fd_pr__diode_pd2nw_11v0 with its area and perimeter alone, and
+# the kit's subcircuit then leaves it without series resistance, so the
+# whole circuit stops in its first carrier cycle. rs_int=600 restores
+# the resistance that spice/drain_clamp.spice gives its diode. A model
+# that matches no device, or a transistor model, is an error. Every
+# other line passes unchanged.
 
+set usage "usage: tclsh merge.tcl ?-drop A:B,...? ?-param MODEL:KEY=VALUE,...? EXTRACTED.spice MERGED.spice ?FINGERS?"
 set drop_pairs {}
-if {[lindex $argv 0] eq "-drop"} {
-    foreach pair [split [lindex $argv 1] ,] {
-        set nets [split $pair :]
-        if {[llength $nets] != 2 || [lindex $nets 0] eq "" || [lindex $nets 1] eq ""} {
-            puts stderr "merge.tcl: -drop takes net pairs A:B separated by commas, not $pair"
+set device_params {}
+while {[string match -* [lindex $argv 0]]} {
+    lassign $argv option value
+    if {[llength $argv] < 2} {
+        puts stderr $usage
+        exit 1
+    }
+    switch -- $option {
+        -drop {
+            foreach pair [split $value ,] {
+                set nets [split $pair :]
+                if {[llength $nets] != 2 || [lindex $nets 0] eq "" || [lindex $nets 1] eq ""} {
+                    puts stderr "merge.tcl: -drop takes net pairs A:B separated by commas, not $pair"
+                    exit 1
+                }
+                lappend drop_pairs [lsort [string tolower $nets]]
+            }
+        }
+        -param {
+            foreach item [split $value ,] {
+                if {![regexp {^([^:=\s]+):(\w+)=(\S+)$} $item -> model key setting]} {
+                    puts stderr "merge.tcl: -param takes MODEL:KEY=VALUE separated by commas, not $item"
+                    exit 1
+                }
+                if {[string match -nocase *fet* $model]} {
+                    puts stderr "merge.tcl: -param takes no transistor model, not $model"
+                    exit 1
+                }
+                dict set device_params [string tolower $model] [string tolower $key] $setting
+            }
+        }
+        default {
+            puts stderr $usage
             exit 1
         }
-        lappend drop_pairs [lsort [string tolower $nets]]
     }
     set argv [lrange $argv 2 end]
 }
 if {[llength $argv] ni {2 3}} {
-    puts stderr "usage: tclsh merge.tcl ?-drop A:B,...? EXTRACTED.spice MERGED.spice ?FINGERS?"
+    puts stderr $usage
     exit 1
 }
 lassign $argv extracted_path merged_path unit_fingers
@@ -67,12 +105,31 @@ set output {}
 set groups {}
 set count 0
 set dropped [dict create]
+set set_devices [dict create]
 foreach line $lines {
     set fields [regexp -all -inline {\S+} $line]
     if {[regexp -nocase {^c} [lindex $fields 0]] && [llength $fields] >= 4} {
         set nets [lsort [string tolower [lrange $fields 1 2]]]
         if {$nets in $drop_pairs} {
             dict lappend dropped $nets [lindex $fields 3]
+            continue
+        }
+    }
+
+    # the model is the last word before the first KEY=VALUE
+    if {[regexp -nocase {^x} [lindex $fields 0]] && [dict size $device_params] > 0} {
+        set first [lsearch -glob $fields *=*]
+        set last [expr {$first < 0 ? [llength $fields] - 1 : $first - 1}]
+        set model [string tolower [lindex $fields $last]]
+        if {[dict exists $device_params $model]} {
+            set values [lrange $fields $last+1 end]
+            dict for {key setting} [dict get $device_params $model] {
+                set values [lsearch -all -inline -not -regexp $values "(?i)^${key}="]
+                lappend values $key=$setting
+            }
+            set line [join [concat [lrange $fields 0 $last] $values] " "]
+            dict lappend set_devices $model [lindex $fields 0]
+            lappend output [list line $line]
             continue
         }
     }
@@ -128,8 +185,13 @@ foreach line $lines {
     dict set groups $key $group
     incr count
 }
-if {$count == 0} {
+if {$count == 0 && [dict size $set_devices] == 0} {
     fail "$extracted_path holds no transistor"
+}
+foreach model [dict keys $device_params] {
+    if {![dict exists $set_devices $model]} {
+        fail "no device of $model in $extracted_path for -param"
+    }
 }
 foreach pair $drop_pairs {
     if {![dict exists $dropped $pair]} {
@@ -172,6 +234,10 @@ foreach item $output {
 }
 close $channel
 puts "merge.tcl: $count fingers of $extracted_path in $index devices, $merged_path"
+dict for {model names} $set_devices {
+    set settings [lmap {key setting} [dict get $device_params $model] {string cat $key = $setting}]
+    puts "merge.tcl: [join $settings { }] on [llength $names] device(s) of $model"
+}
 dict for {pair values} $dropped {
     puts "merge.tcl: dropped [llength $values] capacitor(s) between [join $pair { and }]: [join $values {, }] F"
 }

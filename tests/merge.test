@@ -82,6 +82,15 @@ Cw3 sa dnwell 1e-15
 .ends unit
 }
 
+# The clamp: a kit diode with an rs_int of its own, a MIM and no transistor
+set clamp {.subckt drain_clamp drain vcode vss
+X0 reservoir vcode sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X5 drain reservoir sky130_fd_pr__diode_pd2nw_11v0 perim=60 area=200
+X6 drain reservoir sky130_fd_pr__diode_pd2nw_11v0 perim=60 area=200 RS_INT=1e-12
+Cw0 drain reservoir 2.06e-14
+.ends drain_clamp
+}
+
 # ----------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------
@@ -133,6 +142,22 @@ test merge-11 {a pair that matches no capacitor, or a malformed pair, is refused
     list [lindex [merge wells_none $wells "" {-drop dnwell:xin}] 0] \
         [lindex [merge wells_bad $wells "" {-drop dnwell}] 0]
 } -result {error error}
+
+test merge-12 {-param sets a value on every device of its model, and a netlist of such devices needs no transistor} -body {
+    lrange [merge clamp $clamp "" {-param sky130_fd_pr__diode_pd2nw_11v0:rs_int=600}] 1 4
+} -result {{X0 reservoir vcode sky130_fd_pr__cap_mim_m3_1 l=30 w=30} {X5 drain reservoir sky130_fd_pr__diode_pd2nw_11v0 perim=60 area=200 rs_int=600} {X6 drain reservoir sky130_fd_pr__diode_pd2nw_11v0 perim=60 area=200 rs_int=600} {Cw0 drain reservoir 2.06e-14}}
+
+test merge-13 {-param and -drop together, in either order} -body {
+    list [lsearch -all -inline [merge clamp_both $clamp "" {-drop drain:reservoir -param sky130_fd_pr__diode_pd2nw_11v0:rs_int=600}] C*] \
+        [llength [lsearch -all -inline [merge clamp_turned $clamp "" {-param sky130_fd_pr__diode_pd2nw_11v0:rs_int=600 -drop drain:reservoir}] *rs_int=600]]
+} -result {{} 2}
+
+test merge-14 {-param on a model with no device, on a transistor model, or malformed, is refused} -body {
+    list [lindex [merge clamp_none $clamp "" {-param sky130_fd_pr__diode_pw2nd_11v0:rs_int=600}] 0] \
+        [lindex [merge switch_param $switch "" {-param sky130_fd_pr__nfet_g5v0d10v5:nrd=0}] 0] \
+        [lindex [merge clamp_bad $clamp "" {-param sky130_fd_pr__diode_pd2nw_11v0:rs_int}] 0] \
+        [lindex [merge clamp_option $clamp "" {-keep drain:reservoir}] 0]
+} -result {error error error error}
 
 file delete -force $scratch
 cleanupTests
