@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 CONFIG     := signoff/alnico_swing.toml
-BLOCKS     := pa_switch drv_last xbank
+BLOCKS     := pa_switch drv_last xbank drain_clamp
 CORNER     ?= tt
 TCLSH      ?= tclsh
 MAGIC      ?= magic
@@ -70,16 +70,18 @@ build/gds/%.gds: layout/draw.tcl
 # Extraction with each transistor's fingers merged, for the whole circuit.
 # The bank's fingers go back into its units of 33, and its wells' linear
 # capacitors are left out, because spice/bank_wells.spice models the same
-# junctions with their bias.
-FINGERS_xbank := 33
-DROP_xbank    := -drop dnwell:pwell,dnwell:vss
+# junctions with their bias. The clamp diode gets back the series
+# resistance that the kit's combined subcircuit leaves out.
+FINGERS_xbank      := 33
+DROP_xbank         := -drop dnwell:pwell,dnwell:vss
+PARAM_drain_clamp  := -param sky130_fd_pr__diode_pd2nw_11v0:rs_int=600
 
 extracted: $(MERGED)
 
 build/merged/%.spice: build/gds/%.gds signoff/%.toml layout/merge.tcl
 	signoff extract -D merged= signoff/$*.toml $*
 	@mkdir -p build/merged
-	$(TCLSH) layout/merge.tcl $(DROP_$*) build/extracted/$*.spice $@ $(FINGERS_$*)
+	$(TCLSH) layout/merge.tcl $(DROP_$*) $(PARAM_$*) build/extracted/$*.spice $@ $(FINGERS_$*)
 
 # ----------------------------------------------------------------------
 # Real-number model under Verilator

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# draw.tcl  Drawn cores of the switch, last driver and phase bank
+# draw.tcl  Drawn cores of the switch, driver, bank and clamp
 # ----------------------------------------------------------------------
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl [CELL ...]
@@ -913,6 +913,159 @@ proc draw::draw_xbank {} {
             pin $name metal2 [expr {$x1 - 4.0}] $y0 $x1 $y1
         }
     }
+}
+
+# ----------------------------------------------------------------------
+# drain_clamp
+# ----------------------------------------------------------------------
+# The 10 x 20 um diode sits west of the reservoir, 14 MIM units of
+# 30 um in two rows of seven, with the bleed below them. The drain
+# enters on a metal3 sheet over the whole anode, stacked down to it,
+# because the clamp carries the ring current. The cathode's n-well
+# ring goes up to a metal2 ring and east to a metal5 spine that feeds
+# the reservoir stripes over the top plates. The bottom plates form
+# one metal3 sheet on vcode. The diode's outer p-tap ring and the
+# bleed's ring are tied to vss on metal1.
+
+# Rectangular ring of one layer around cx cy, its centre line hx and
+# hy from the centre, width wide
+proc draw::ring {layer cx cy hx hy width} {
+    set half [expr {$width / 2.0}]
+    foreach y [list [expr {$cy - $hy}] [expr {$cy + $hy}]] {
+        rect $layer [expr {$cx - $hx - $half}] [expr {$y - $half}] \
+            [expr {$cx + $hx + $half}] [expr {$y + $half}]
+    }
+    foreach x [list [expr {$cx - $hx}] [expr {$cx + $hx}]] {
+        rect $layer [expr {$x - $half}] [expr {$cy - $hy - $half}] \
+            [expr {$x + $half}] [expr {$cy + $hy + $half}]
+    }
+}
+
+proc draw::draw_drain_clamp {} {
+    # sizes of spice/drain_clamp.spice
+    set diode_w    10.0
+    set diode_l    20.0
+    set unit       30.0
+    set columns    7
+    set rows       2
+    set bleed_l    88.9
+
+    # ------------------------------------------------------------------
+    # Diode
+    # ------------------------------------------------------------------
+    # The generator's fixed box is the centre line of the n-tap ring,
+    # and the p-tap ring lies 1.05 um outside it. Both rings come with
+    # local interconnect only.
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__diode_pd2nw_11v0 diode \
+        w $diode_w l $diode_l
+    set fixed [cellname property [instance list celldef diode] FIXED_BBOX]
+    lassign $fixed fixed_left fixed_bottom fixed_right fixed_top
+    set cx [expr {-$fixed_left}]
+    set cy [expr {-$fixed_bottom}]
+    set tap_x [expr {($fixed_right - $fixed_left) / 2.0}]
+    set tap_y [expr {($fixed_top - $fixed_bottom) / 2.0}]
+    set guard_x [expr {$tap_x + 1.05}]
+    set guard_y [expr {$tap_y + 1.05}]
+    set anode_x [expr {$diode_w / 2.0 - 0.35}]
+    set anode_y [expr {$diode_l / 2.0 - 0.35}]
+
+    # anode up to the drain sheet
+    bank_via 1 3 [expr {$cx - $anode_x + 0.05}] [expr {$cy - $anode_y + 0.05}] \
+        [expr {$cx + $anode_x - 0.05}] [expr {$cy + $anode_y - 0.05}]
+    rect metal3 [expr {$cx - $tap_x - 8.0}] [expr {$cy - $anode_y}] [expr {$cx + $anode_x}] [expr {$cy + $anode_y}]
+    pin drain metal3 [expr {$cx - $tap_x - 8.0}] [expr {$cy - $anode_y}] \
+        [expr {$cx - $tap_x - 4.0}] [expr {$cy + $anode_y}]
+
+    # cathode ring up to a metal2 ring, then to metal5 on the east side
+    ring mcon   $cx $cy $tap_x $tap_y 0.17
+    ring metal1 $cx $cy $tap_x $tap_y 0.43
+    ring via1   $cx $cy $tap_x $tap_y 0.26
+    ring metal2 $cx $cy [expr {$tap_x + 0.935}] [expr {$tap_y + 0.935}] 2.3
+    set spine_x0 [expr {$cx + $tap_x + 0.35}]
+    set spine_x1 [expr {$spine_x0 + 3.2}]
+    bank_via 2 5 [expr {$spine_x0 + 0.15}] [expr {$cy - $anode_y + 1.0}] \
+        [expr {$spine_x0 + 1.45}] [expr {$cy + $anode_y - 1.0}]
+
+    # p-tap ring
+    ring mcon   $cx $cy $guard_x $guard_y 0.17
+    ring metal1 $cx $cy $guard_x $guard_y 0.29
+
+    # ------------------------------------------------------------------
+    # Reservoir
+    # ------------------------------------------------------------------
+    set plate_w [expr {$unit + 1.86}]
+    set plate_h [expr {$unit + 0.4}]
+    set array_x0 [expr {$spine_x1 + 2.0}]
+    set array_y0 [expr {$cy - ($rows * $plate_h + ($rows - 1) * 1.3) / 2.0}]
+    for {set j 0} {$j < $columns} {incr j} {
+        set col_x($j) [expr {$array_x0 + $j * ($plate_w + 1.34)}]
+    }
+    for {set i 0} {$i < $rows} {incr i} {
+        set row_y($i) [expr {$array_y0 + $i * ($plate_h + 1.3)}]
+    }
+    set last [expr {$columns - 1}]
+    set top_row [expr {$rows - 1}]
+    set array_x1 [expr {$col_x($last) + $plate_w}]
+    set array_y1 [expr {$row_y($top_row) + $plate_h}]
+
+    for {set i 0} {$i < $rows} {incr i} {
+        set y $row_y($i)
+        for {set j 0} {$j < $columns} {incr j} {
+            set x $col_x($j)
+            set unit_shapes [bank_mim reservoir_${i}_$j $x $y $unit]
+            bank_top_via $unit_shapes
+            if {$j > 0} {
+                rect metal3 [expr {$x - 1.44}] $y [expr {$x + 0.1}] [expr {$y + $plate_h}]
+            }
+            if {$i > 0} {
+                rect metal3 $x [expr {$y - 1.4}] [expr {$x + $plate_w}] [expr {$y + 0.1}]
+            }
+        }
+        rect metal5 $spine_x0 [expr {$y + 0.8}] [expr {$col_x($last) + $unit}] [expr {$y + $plate_h - 0.8}]
+    }
+
+    # vcode on the bottom plates' east edge
+    rect metal3 [expr {$array_x1 - 0.1}] $array_y0 [expr {$array_x1 + 4.0}] $array_y1
+    pin vcode metal3 $array_x1 $array_y0 [expr {$array_x1 + 4.0}] $array_y1
+
+    # ------------------------------------------------------------------
+    # Bleed
+    # ------------------------------------------------------------------
+    set bleed [bank_resistor bleed 0p35 $bleed_l [expr {$array_x0 + 2.0}] [expr {$array_y0 - 3.0}]]
+    lassign [dict get $bleed ends] reservoir_x vcode_x
+    set end_y [expr {$array_y0 - 4.3}]
+
+    # one end up to the spine's stripe, the other into the bottom plates
+    bank_stack 1 5 $reservoir_x $end_y
+    rect metal3 [expr {$reservoir_x - 0.35}] [expr {$end_y - 0.35}] \
+        [expr {$reservoir_x + 0.35}] [expr {$end_y + 0.35}]
+    rect metal5 [expr {$reservoir_x - 0.8}] [expr {$end_y - 0.75}] \
+        [expr {$reservoir_x + 0.8}] [expr {$array_y0 + 2.0}]
+    bank_stack 1 3 $vcode_x $end_y
+    rect metal3 [expr {$vcode_x - 0.3}] [expr {$end_y - 0.3}] \
+        [expr {$vcode_x + 0.3}] [expr {$array_y0 + 0.5}]
+
+    # spine from the bleed's stripe to the top row
+    rect metal5 $spine_x0 [expr {$row_y(0) + 0.8}] $spine_x1 [expr {$array_y1 - 0.8}]
+    pin reservoir metal5 $spine_x0 [expr {$cy - 2.0}] $spine_x1 [expr {$cy + 2.0}]
+
+    # ------------------------------------------------------------------
+    # vss
+    # ------------------------------------------------------------------
+    set bleed_bottom [dict get $bleed bottom]
+    set bleed_left [dict get $bleed left]
+    set bleed_right [dict get $bleed right]
+    rect mcon [expr {$bleed_left + 0.6}] [expr {$bleed_bottom - 0.085}] \
+        [expr {$bleed_right - 0.6}] [expr {$bleed_bottom + 0.085}]
+    rect metal1 [expr {$bleed_left + 0.3}] [expr {$bleed_bottom - 0.145}] \
+        [expr {$bleed_right - 0.3}] [expr {$bleed_bottom + 0.145}]
+    set bus_y1 [expr {$bleed_bottom - 2.0}]
+    set bus_y0 [expr {$bus_y1 - 2.0}]
+    rect metal1 [expr {$bleed_left + 0.3}] $bus_y0 [expr {$bleed_left + 1.3}] [expr {$bleed_bottom + 0.145}]
+    rect metal1 [expr {$cx - 1.0}] $bus_y0 [expr {$cx + 1.0}] [expr {$cy - $guard_y + 0.145}]
+    rect metal1 [expr {$cx - $tap_x - 8.0}] $bus_y0 [expr {$bleed_left + 1.3}] $bus_y1
+    pin vss metal1 [expr {$cx - $tap_x - 8.0}] $bus_y0 [expr {$cx - $tap_x - 4.0}] $bus_y1
 }
 
 # ----------------------------------------------------------------------
