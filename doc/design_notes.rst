@@ -525,6 +525,64 @@ never settled at 9 of 16 codes, because the diode's reverse current
 most cycles. A Newton step on the mean current less the bleed current,
 with the table's own slope, settles in 22 to 28 cycles.
 
+1.17 The drawn drain clamp
+--------------------------
+
+The clamp is drawn by layout/draw.tcl as the fourth block, 259.6 by
+93.4 um (24 250 um^2). Its parts are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Drawn
+   * - Diode
+     - One 10 x 20 um p+ island (sky130_fd_pr__diode_pd2nw_11v0) with
+       its n-tap ring on the reservoir and a p-tap guard ring on vss
+   * - Reservoir
+     - 14 cap_mim_m3_1 units of 30 x 30 um in two rows of seven, top
+       plates on metal5 stripes, bottom plates one metal3 sheet on vcode
+   * - Bleed
+     - res_high_po_0p35 of four legs, 88.9 um in all, its guard ring on
+       vss
+
+The drain pin is a metal3 sheet that is stacked down over the whole
+anode, because the clamp carries the ring current. The kit's generator
+draws both diode rings in local interconnect only, so contacts and
+metal1 are drawn over them, and the n-tap ring goes up through a metal2
+ring to the reservoir's metal5 spine. The capacitance-only extraction
+puts 24 fF of wiring on the drain, 21 fF of it to the reservoir. The
+clamp bench (bench/clamp.sp) reads 0.117 pF at the drain at tt,
+0.127 pF at ss_hot and 0.106 pF at ff_cold.
+
+signoff matches kit devices only, so the schematic's diode on the
+project's own card (section 1.10) counted as no diode, and the first
+match reported one diode in the layout and none in the schematic
+(``signoff extract signoff/drain_clamp.toml drain_clamp``). The
+schematic now names the kit's subcircuit and passes it rs_int=600, the
+parameter from which the combined subcircuit takes its rs. A scratch DC
+run gave 44.12 mA at 1.2 V for 200 um^2 with either form, so the
+simulated diode is that of section 1.10. Magic writes the kit device
+with its area and perimeter alone, and the ``-param`` option of
+layout/merge.tcl puts rs_int=600 on it in the merged netlist, which
+signoff also matches against the schematic.
+
+The following faults were met and mended while drawing the clamp.
+
+- A metal3 area under 0.24 um^2 (m3.6 in KLayout, met3.6 in Magic) at
+  the via stack on the bleed's reservoir end, where metal3 is only a
+  step to metal5. A 0.7 um metal3 pad mends it.
+- layout/merge.tcl refused the extraction because it holds no
+  transistor. A netlist whose devices are named by ``-param`` now
+  passes.
+
+With the extracted clamp every row of the pa bench at tt and ff_cold,
+the stop bench at ff_cold and the model bench at tt is still met. At
+ff_cold the peak drain voltage fell from 6.86 to 6.81 V, and in the
+stop bench from 6.72 to 6.66 V, while the bank's Vgs (-5.08 V), body
+(-5.27 V) and MIM (3.84 V) did not move by more than 0.01 V. The
+model's largest phase error at tt fell from 0.33 to 0.31 degrees.
+
 2. Simulation time
 ==================
 
