@@ -37,7 +37,7 @@ n-well 11 V diode leads from the drain to a 25.5 pF MIM reservoir, and a
 100 kohm bleed discharges it, both returned to vcode. While the carrier
 runs the reservoir rests near the running peak less a diode drop, so
 the clamp is idle. A real-number model of the core, built by Verilator
-from tables of block runs, gives the phase within 0.33 degrees of the
+from tables of block runs, gives the phase within 0.31 degrees of the
 transistors at tt (section 7).
 
 2. Pins
@@ -123,7 +123,7 @@ The clock must idle low. Three inversions in drv_front and one in
 drv_last then hold the switch off, and the choke carries no current,
 so the drain rests at VPA. The code pins are static while the carrier
 runs. A code step moves the bank's bias with time constants of 100 to
-300 ns, so the phase settles in 298 ns at tt (section 5).
+300 ns, so the phase settles in 299 ns at tt (section 5).
 
 3.2 Carrier stop and drain clamp
 --------------------------------
@@ -133,9 +133,9 @@ the ring of the choke and series-coil current. Bench stop runs the whole
 circuit at VPA 1.8 V twice at each corner: a step of the code from 15 to
 0 followed 100 ns later by a clock stop, and a VPA step from 1.2 to
 1.8 V followed by a stop. The table gives the peak drain voltage of each
-run, from ``signoff sim signoff/alnico_swing.toml stop --corner CORNER``
-with the netlists of section 5 (bank extracted), against the project's
-own 7.5 V row.
+run, from the stop bench of the sign-off run of .ci/run (``signoff sim
+signoff/alnico_swing.toml stop --corner CORNER`` runs one corner) with
+the netlists of section 5, against the project's own 7.5 V row.
 
 .. list-table::
    :header-rows: 1
@@ -144,20 +144,20 @@ own 7.5 V row.
      - Code 15 to 0, then stop
      - VPA step, then stop
    * - tt
-     - 6.29 V
-     - 6.21 V
+     - 6.24 V
+     - 6.18 V
    * - ss_hot
-     - 5.51 V
-     - 5.30 V
+     - 5.48 V
+     - 5.28 V
    * - ss_cold
-     - 5.88 V
-     - 5.72 V
+     - 5.85 V
+     - 5.69 V
    * - ff_cold
-     - 6.72 V
-     - 6.53 V
+     - 6.66 V
+     - 6.48 V
 
-In these runs the clamp's reservoir MIM holds at most 2.09 V, any bank
-MIM at most 3.88 V and the clamp diode at most 6.24 V in reverse.
+In these runs the clamp's reservoir MIM holds at most 2.03 V, any bank
+MIM at most 3.88 V and the clamp diode at most 6.18 V in reverse.
 
 3.3 Clock stuck high
 --------------------
@@ -218,9 +218,10 @@ section 5 hold for these values.
 ==============
 
 The table gives the worst value over the 16 codes at each corner of the
-specification, from ``signoff sim signoff/alnico_swing.toml pa --corner
-CORNER``. pa_switch, drv_last and xbank are simulated as their extracted
-layouts, and drv_front and drain_clamp as schematics (section 8). The
+specification, from the pa runs of the sign-off run of .ci/run on a
+clean clone (``signoff sim signoff/alnico_swing.toml pa --corner
+CORNER`` prints the same for one corner). pa_switch, drv_last, xbank and drain_clamp are simulated as
+their extracted layouts, and drv_front as its schematic (section 8). The
 corners are tt (VPA 1.5 V, vdrv 1.8 V, vcode 3.3 V, 27 C), ss_hot
 (1.2 V, 1.62 V, 3.0 V, 105 C), ss_cold (1.8 V, 1.62 V, 3.0 V, -40 C) and
 ff_cold (1.8 V, 1.98 V, 3.6 V, -40 C). Each corner also runs at VPA
@@ -241,52 +242,52 @@ included.
      - Run
    * - Output power, code 8 (dBm)
      - at least 13 at tt
-     - 15.48
+     - 15.46
      - 12.10
-     - 15.59
-     - 18.03
+     - 15.58
+     - 18.01
      - pa, extracted
    * - Output power, least over codes (dBm)
      - at least 8.5
-     - 14.68
-     - 11.48
-     - 15.00
-     - 17.13
+     - 14.65
+     - 11.47
+     - 14.98
+     - 17.10
      - pa, extracted
    * - Drain efficiency, least over codes (%)
      - 40 at tt, 30
-     - 56.6
-     - 43.3
-     - 47.0
-     - 63.5
+     - 56.8
+     - 43.6
+     - 47.3
+     - 63.7
      - pa, extracted
    * - Phase span (deg)
      - at least 20
-     - 23.5
-     - 22.6
-     - 21.1
-     - 24.0
+     - 23.8
+     - 22.9
+     - 21.4
+     - 24.4
      - pa, extracted
    * - Smallest phase step (deg)
      - at least 0
-     - 0.70
+     - 0.71
      - 0.62
-     - 0.58
+     - 0.59
      - 0.80
      - pa, extracted
    * - Largest phase step (deg)
      - at most 4
-     - 3.22
-     - 3.42
-     - 3.16
-     - 2.78
+     - 3.26
+     - 3.45
+     - 3.18
+     - 2.83
      - pa, extracted
    * - Peak drain voltage at VPA 1.8 V (V)
      - at most 7.5
-     - 6.43
-     - 5.52
-     - 5.92
-     - 6.86
+     - 6.39
+     - 5.50
+     - 5.89
+     - 6.81
      - pa, extracted
    * - Least bank junction reverse bias (V)
      - at least 0.3
@@ -325,15 +326,15 @@ included.
      - pa, extracted
    * - Clamp diode reverse voltage at VPA 1.8 V (V)
      - at most 11
-     - 5.85
-     - 4.60
-     - 5.02
-     - 6.32
+     - 5.81
+     - 4.57
+     - 4.98
+     - 6.26
      - pa, extracted
 
-The total supply power at tt and code 8 is 76.5 mW, against the 100 mW
+The total supply power at tt and code 8 is 76.1 mW, against the 100 mW
 limit. The last five rows are the project's own bias and device-range
-rows. The phase after a code step from 7 to 8 takes 298 ns at tt to come
+rows. The phase after a code step from 7 to 8 takes 299 ns at tt to come
 within 2 degrees of its final value (``signoff sim
 signoff/alnico_swing.toml step --corner tt``), against the 40 ns
 stretch target, because the bank bias settles with time constants of
@@ -351,7 +352,7 @@ were drawn by doc/plots/plots.tcl from the pa runs of the table above
 The drain and output waveforms at code 8 (pa at tt) and the phase after
 a code step from 7 to 8 (step at tt) were drawn by doc/plots/runs.tcl
 from the runs of the same sign-off run, on the extracted switch,
-driver and bank.
+driver, bank and clamp.
 
 .. image:: plots/waveform.png
 .. image:: plots/step.png
@@ -367,8 +368,9 @@ signoff/alnico_swing.toml model --corner tt``): the load is the series
 coil, the bank's T network from bench/bank_ports.sp and the match, seen
 from the drain at 915 MHz, and the shunt capacitance is the switch's
 c_dd at 1.5 V with its gate off plus the clamp diode's at its running
-reservoir level. Peak, power and efficiency come from the pa bench at tt.
-Every simulated figure is on the extracted switch, driver and bank.
+reservoir level. Peak, power and efficiency come from the pa bench at tt
+of the sign-off run. Every simulated figure is on the extracted switch,
+driver, bank and clamp.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +385,7 @@ Every simulated figure is on the extracted switch, driver and bank.
      - model bench tables (bank_ports, harness)
    * - Shunt capacitance at the drain
      - 0.98 pF
-     - 1.71 pF (switch 1.61 pF, clamp 0.09 pF)
+     - 1.73 pF (switch 1.61 pF, clamp 0.12 pF)
      - model bench tables (switch_clamp)
    * - Excess reactance X at the drain
      - 37.6 ohm
@@ -391,18 +393,18 @@ Every simulated figure is on the extracted switch, driver and bank.
      - model bench tables (bank_ports, harness)
    * - Peak drain voltage while running
      - 5.34 V
-     - 5.27 V
+     - 5.23 V
      - pa, extracted
    * - Output power
      - 16.0 dBm
-     - 15.48 dBm
+     - 15.46 dBm
      - pa, extracted
    * - Drain efficiency
      - 100 %
-     - 62.6 %
+     - 62.9 %
      - pa, extracted
 
-The switch's own drain capacitance is 1.7 times the classic shunt
+The switch's own drain capacitance is 1.6 times the classic shunt
 capacitor, because its on-resistance must stay near 1.4 ohm, so the
 zero-voltage window sits at a lower R and X than the classic set. The
 bank's wiring and wells to the substrate form the shunt arm of its T
@@ -424,7 +426,7 @@ counted over 10 ohm) from one cycle to the next, and takes amplitude
 and phase from the fundamental of v_out over that cycle, against the
 clock's fundamental. The clamp's reservoir is set once a cycle, by a
 Newton step, to the level at which the diode's mean current feeds the
-bleed. A code takes 22 to 28 cycles to settle.
+bleed. A code takes 21 to 28 cycles to settle.
 
 .. list-table::
    :header-rows: 1
@@ -490,9 +492,9 @@ and netlists, in its own run folder.
 
 The model bench then runs the pa deck at the 16 codes and compares. The
 table gives both at tt, from the model bench of the sign-off run of
-.ci/run (pa deck and block runs on the extracted switch, driver and
-bank, drv_front and drain_clamp as schematics). The phase error is 0.07
-to 0.33 degrees, within the 1.5 degree row, and the amplitude is 0.1 to
+.ci/run (pa deck and block runs on the extracted switch, driver, bank
+and clamp, drv_front as its schematic). The phase error is 0.05
+to 0.31 degrees, within the 1.5 degree row, and the amplitude is 0.1 to
 0.7 % above the transistors'. The whole model bench takes about
 2 min 40 s on two cores.
 
@@ -508,133 +510,133 @@ to 0.33 degrees, within the 1.5 degree row, and the amplitude is 0.1 to
      - Power, model (dBm)
      - Power, transistors (dBm)
    * - 0
-     - 26.930
-     - 26.862
-     - 0.068
-     - 2.2484
-     - 2.2451
-     - 17.037
-     - 17.025
+     - 26.566
+     - 26.515
+     - 0.051
+     - 2.2488
+     - 2.2458
+     - 17.039
+     - 17.027
    * - 1
-     - 23.737
-     - 23.644
-     - 0.093
-     - 2.2041
-     - 2.1982
-     - 16.864
-     - 16.841
+     - 23.329
+     - 23.253
+     - 0.076
+     - 2.2034
+     - 2.1977
+     - 16.862
+     - 16.839
    * - 2
-     - 20.830
-     - 20.704
-     - 0.126
-     - 2.1497
-     - 2.1430
-     - 16.647
-     - 16.620
+     - 20.383
+     - 20.273
+     - 0.110
+     - 2.1479
+     - 2.1415
+     - 16.640
+     - 16.614
    * - 3
-     - 18.474
-     - 18.311
-     - 0.164
-     - 2.1005
-     - 2.0924
-     - 16.446
-     - 16.413
+     - 17.994
+     - 17.846
+     - 0.147
+     - 2.0981
+     - 2.0903
+     - 16.436
+     - 16.404
    * - 4
-     - 16.121
-     - 15.923
-     - 0.198
-     - 2.0472
-     - 2.0381
-     - 16.223
-     - 16.185
+     - 15.608
+     - 15.427
+     - 0.181
+     - 2.0441
+     - 2.0353
+     - 16.210
+     - 16.173
    * - 5
-     - 14.236
-     - 14.008
-     - 0.228
-     - 2.0028
-     - 1.9931
-     - 16.033
-     - 15.991
+     - 13.696
+     - 13.486
+     - 0.210
+     - 1.9992
+     - 1.9898
+     - 16.017
+     - 15.976
    * - 6
-     - 12.412
-     - 12.158
-     - 0.254
-     - 1.9597
-     - 1.9488
-     - 15.844
-     - 15.796
+     - 11.846
+     - 11.612
+     - 0.234
+     - 1.9557
+     - 1.9452
+     - 15.826
+     - 15.779
    * - 7
-     - 10.972
-     - 10.698
-     - 0.274
-     - 1.9250
-     - 1.9136
-     - 15.688
-     - 15.637
+     - 10.385
+     - 10.132
+     - 0.254
+     - 1.9207
+     - 1.9097
+     - 15.669
+     - 15.619
    * - 8
-     - 9.565
-     - 9.279
-     - 0.286
-     - 1.8912
-     - 1.8799
-     - 15.535
-     - 15.483
+     - 8.961
+     - 8.694
+     - 0.267
+     - 1.8867
+     - 1.8758
+     - 15.514
+     - 15.463
    * - 9
-     - 8.229
-     - 7.928
-     - 0.301
-     - 1.8590
-     - 1.8472
-     - 15.386
-     - 15.330
+     - 7.606
+     - 7.325
+     - 0.281
+     - 1.8543
+     - 1.8429
+     - 15.364
+     - 15.310
    * - 10
-     - 7.094
-     - 6.784
-     - 0.310
-     - 1.8325
-     - 1.8200
-     - 15.261
-     - 15.201
+     - 6.455
+     - 6.165
+     - 0.290
+     - 1.8276
+     - 1.8155
+     - 15.237
+     - 15.180
    * - 11
-     - 6.032
-     - 5.713
-     - 0.319
-     - 1.8071
-     - 1.7944
-     - 15.140
-     - 15.079
+     - 5.378
+     - 5.081
+     - 0.297
+     - 1.8020
+     - 1.7898
+     - 15.115
+     - 15.056
    * - 12
-     - 5.070
-     - 4.747
-     - 0.323
-     - 1.7842
-     - 1.7717
-     - 15.029
-     - 14.968
+     - 4.402
+     - 4.103
+     - 0.299
+     - 1.7790
+     - 1.7671
+     - 15.003
+     - 14.945
    * - 13
-     - 4.153
-     - 3.826
-     - 0.327
-     - 1.7622
-     - 1.7501
-     - 14.921
-     - 14.861
+     - 3.472
+     - 3.170
+     - 0.302
+     - 1.7569
+     - 1.7454
+     - 14.895
+     - 14.838
    * - 14
-     - 3.325
-     - 2.997
-     - 0.328
-     - 1.7431
-     - 1.7311
-     - 14.826
-     - 14.766
+     - 2.633
+     - 2.330
+     - 0.303
+     - 1.7377
+     - 1.7262
+     - 14.800
+     - 14.742
    * - 15
-     - 2.578
-     - 2.246
-     - 0.331
-     - 1.7261
-     - 1.7138
-     - 14.741
-     - 14.679
+     - 1.876
+     - 1.570
+     - 0.306
+     - 1.7206
+     - 1.7089
+     - 14.714
+     - 14.654
 
 .. image:: plots/model.png
 
@@ -652,16 +654,16 @@ with the results below.
      - Amplitude, model against transistors
    * - ss_hot
      - 1.2 V
-     - 0.06 to 0.49
-     - -0.2 to +0.6 %
+     - 0.03 to 0.44
+     - -0.2 to +0.5 %
    * - ss_cold
      - 1.8 V
-     - 0.37 to 0.82
+     - 0.35 to 0.79
      - -0.9 to 0.0 %
    * - ff_cold
      - 1.8 V
-     - 0.01 to 0.10
-     - -0.1 to +0.5 %
+     - 0.00 to 0.09
+     - -0.1 to +0.4 %
 
 An ideal switch and a loss-free choke at a loaded Q of 100 give back
 0.5768 VDD^2/R and a 3.562 VDD peak within 0.1 % and 0.4 %, and a
@@ -671,13 +673,14 @@ doubled VPA four times the power (tests/model.test).
 ======================
 
 Every figure above comes from transistor-level simulation with junction
-areas. pa_switch, drv_last and xbank are drawn, pass DRC and LVS in
-their own configurations, and are simulated as their capacitance-only
-extractions with the fingers of each transistor merged
+areas. pa_switch, drv_last, xbank and drain_clamp are drawn, pass DRC
+and LVS in their own configurations, and are simulated as their
+capacitance-only extractions with the fingers of each transistor merged
 (layout/merge.tcl); the bank's merged netlist leaves out Magic's linear
 well capacitors, which the junction cards of spice/bank_wells.spice
-replace (doc/design_notes.rst, section 1.13). drv_front and
-drain_clamp are not drawn. At the corner crossing ff_cold_low_code
+replace (doc/design_notes.rst, section 1.13), and the clamp's diode
+takes the series resistance of the kit's per-device card (section
+1.17). drv_front is not drawn. At the corner crossing ff_cold_low_code
 (outside the specification's corners) the bank junction bias is 0.16 V
 at code 0, against 0.3 V, and the row is believed out of reach in this
 bias scheme (doc/design_notes.rst, section 3). The real-number model is
@@ -687,3 +690,4 @@ its row. The open items are listed in signoff/pending.
 .. image:: plots/pa_switch.png
 .. image:: plots/drv_last.png
 .. image:: plots/xbank.png
+.. image:: plots/drain_clamp.png

@@ -512,7 +512,8 @@ as its output current and capacitances against input and output
 (bench/driver.sp), and the drive bench gives the waveform at drv_last's
 input, which the drain does not reach. The drain and gate slopes then
 solve the coupled pair of charge equations at each step. The error is
-0.07 to 0.33 degrees over the 16 codes (section 4 of the datasheet).
+0.07 to 0.33 degrees over the 16 codes with the clamp's schematic, and
+0.05 to 0.31 degrees with the drawn clamp (datasheet, section 7).
 
 1.16 Reservoir level of the model
 ---------------------------------
@@ -590,7 +591,8 @@ With the drawn switch, driver and bank, the clamp, the stop bench, the
 model bench and the second bank fault, the whole CI script (.ci/run on
 a clean clone with an empty HOME, eight cores) took 509 s and ended
 green, with SIGNOFF PASS on the models configuration and on the three
-drawn blocks. Its spec check took 286 s, the model bench (block runs,
+drawn blocks. With the drawn clamp as a fourth block it took 478 s,
+with SIGNOFF PASS on all five configurations. Its spec check took 286 s, the model bench (block runs,
 Verilator build, model and the pa deck at 16 codes) about 2 min 40 s of
 it, and the tests about 2 min 15 s, of which tests/model.test takes
 45 s. Before the model, it took 430 s, and with the bank simulated as
@@ -614,8 +616,9 @@ bounds it near 8 minutes.
 ``make -k -j5 crossings`` ran the drive, switch, bank and pa benches
 once at each crossing of bench/crossings.toml (``signoff sim
 bench/crossings.toml BENCH --corner CORNER --samples 0``), on the
-netlists of this tree: pa_switch, drv_last and xbank extracted,
-drv_front and drain_clamp as schematics. The pa bench runs all 16
+netlists of the tree before the clamp was drawn (section 1.17):
+pa_switch, drv_last and xbank extracted, drv_front and drain_clamp as
+schematics; they were not rerun with the drawn clamp. The pa bench runs all 16
 codes, at the crossing's VPA and again at VPA 1.8 V; the table gives
 the worst of both runs, and vpeak at VPA 1.8 V. The make target exits
 non-zero, because ff_cold_low_code misses bank_junction_bias, and

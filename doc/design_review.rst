@@ -131,7 +131,7 @@ BENCH at CORNER), and sign-off runs as ``signoff run`` of the same file.
        the waveform repeats, and takes phase and amplitude from the
        output's fundamental. Its tables come from block runs at the
        same corner (doc/datasheet.rst, section 7).
-     - model at tt: model_phase, 0.07 to 0.33 deg over the 16 codes;
+     - model at tt: model_phase, 0.05 to 0.31 deg over the 16 codes;
        tests/model.test (the ideal stage gives 0.5768 VDD^2/R and
        3.562 VDD within 1 %).
 

@@ -29,9 +29,9 @@ drain catches the ring when the clock stops.
 
 The table gives the worst value over the 16 codes at each corner, from
 `signoff sim signoff/alnico_swing.toml pa --corner CORNER` on the
-netlists of this tree: pa_switch, drv_last and xbank are simulated as
-their extracted layouts (capacitance only, fingers merged), while
-drv_front and drain_clamp are simulated as schematics. Each corner runs
+netlists of this tree: pa_switch, drv_last, xbank and drain_clamp are
+simulated as their extracted layouts (capacitance only, fingers
+merged), while drv_front is simulated as its schematic. Each corner runs
 at its own VPA and again at VPA 1.8 V; a figure is the worst of both
 runs, except the output power at code 8 and the supply power, which
 are taken at the corner's own VPA. The peak drain voltage counts the
@@ -39,19 +39,19 @@ clock stop in every run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power, code 8 (dBm) | at least 13 at tt | 15.48 | 12.10 | 15.59 | 18.03 |
-| Output power, least (dBm) | at least 8.5 | 14.68 | 11.48 | 15.00 | 17.13 |
-| Drain efficiency, least (%) | 40 at tt, 30 | 56.6 | 43.3 | 47.0 | 63.5 |
-| Phase span (deg) | at least 20 | 23.5 | 22.6 | 21.1 | 24.0 |
-| Largest phase step (deg) | at most 4 | 3.22 | 3.42 | 3.16 | 2.78 |
-| Smallest phase step (deg) | at least 0 | 0.70 | 0.62 | 0.58 | 0.80 |
-| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.43 | 5.52 | 5.92 | 6.86 |
-| Total supply power, code 8 (mW) | at most 100 at tt | 76.5 | | | |
+| Output power, code 8 (dBm) | at least 13 at tt | 15.46 | 12.10 | 15.58 | 18.01 |
+| Output power, least (dBm) | at least 8.5 | 14.65 | 11.47 | 14.98 | 17.10 |
+| Drain efficiency, least (%) | 40 at tt, 30 | 56.8 | 43.6 | 47.3 | 63.7 |
+| Phase span (deg) | at least 20 | 23.8 | 22.9 | 21.4 | 24.4 |
+| Largest phase step (deg) | at most 4 | 3.26 | 3.45 | 3.18 | 2.83 |
+| Smallest phase step (deg) | at least 0 | 0.71 | 0.62 | 0.59 | 0.80 |
+| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.39 | 5.50 | 5.89 | 6.81 |
+| Total supply power, code 8 (mW) | at most 100 at tt | 76.1 | | | |
 | Bank switch Vgs, least (V) | at least -5.5 | -4.61 | -3.88 | -3.96 | -5.08 |
 | Bank body below channel, least (V) | at least -5.5 | -4.79 | -4.01 | -4.10 | -5.27 |
 | Voltage across a MIM, largest (V) | at most 5.0 | 3.41 | 2.93 | 2.96 | 3.84 |
 | Bank junction reverse bias, least (V) | at least 0.3 | 0.61 | 0.64 | 0.62 | 0.69 |
-| Model against transistors, phase error, largest (deg) | at most 1.5 at tt | 0.33 | | | |
+| Model against transistors, phase error, largest (deg) | at most 1.5 at tt | 0.31 | | | |
 
 The four rows above the last are the project's own device-range and
 bias rows. The last row compares the real-number model (model/) with the
@@ -64,7 +64,7 @@ lists every row not met and every part not built yet with its reason.
 ## 2. Blocks
 
 The core is built from the blocks in the table below. Each is one
-hand-written SPICE subcircuit under spice/. The three drawn blocks are
+hand-written SPICE subcircuit under spice/. The four drawn blocks are
 drawn by layout/draw.tcl with the kit's device generators.
 
 | Block | Devices | Function | Drawn |
@@ -73,7 +73,7 @@ drawn by layout/draw.tcl with the kit's device generators.
 | drv_last | nfet_01v8, pfet_01v8 | Last inverter, drives the switch gate | yes |
 | pa_switch | nfet_g5v0d10v5, 2800 um, L = 0.5 um | Class-E switch, its drain capacitance is the shunt element | yes |
 | xbank | cap_mim_m3_1, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po | C_fix, 4-bit bank with base strings, bias, v_hi and v_lo taps | yes |
-| drain_clamp | pd2nw_11v0 diode, cap_mim_m3_1, res_high_po | Catches the drain ring when the clock stops | no |
+| drain_clamp | pd2nw_11v0 diode, cap_mim_m3_1, res_high_po | Catches the drain ring when the clock stops | yes |
 | bank_wells | parasitic well diodes | Isolated p-well and deep n-well junctions of the bank | |
 | alnico_swing | the above, C_m | Top of the core | |
 
@@ -97,7 +97,7 @@ runs):
 
     make check
 
-`make layout` draws the three blocks into build/gds, `make extracted`
+`make layout` draws the four blocks into build/gds, `make extracted`
 writes their extracted netlists with merged fingers, and `make
 layout-plots` redraws their pictures in doc/plots. `make stop`, `make
 switch`, `make drive`, `make bank`, `make step` and `make stuck` run
@@ -116,7 +116,8 @@ tcltest, make and the SKY130 PDK under $PDK_ROOT. `signoff run signoff/alnico_sw
 row of the specification, which is locked in
 signoff/alnico_swing.limits.toml. The drawn blocks have configurations
 of kind analog of their own (signoff/pa_switch.toml, signoff/drv_last.toml,
-signoff/xbank.toml), each with zero DRC errors, an LVS match and rows
-on the block alone, and `make check` runs all four. Only a run that ends in SIGNOFF PASS
+signoff/xbank.toml, signoff/drain_clamp.toml), each with zero DRC
+errors, an LVS match and rows on the block alone, and `make check` runs
+all five. Only a run that ends in SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure is listed in
 signoff/pending, and is not a sign-off.
