@@ -524,7 +524,8 @@ times the logarithm of the current ratio oscillated between codes and
 never settled at 9 of 16 codes, because the diode's reverse current
 (about 10 uA at -1 V in the kit's card) makes the mean negative over
 most cycles. A Newton step on the mean current less the bleed current,
-with the table's own slope, settles in 22 to 28 cycles.
+with the table's own slope, settles in 22 to 28 cycles (21 to 28 with
+the drawn clamp).
 
 1.17 The drawn drain clamp
 --------------------------
