@@ -12,6 +12,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 GDS        := $(BLOCKS:%=build/gds/%.gds)
 MERGED     := $(BLOCKS:%=build/merged/%.spice)
+WIRED      := build/wired/pa_switch.spice build/wired/xbank.spice
 
 .PHONY: all check test signoff pa bank step stuck switch drive stop design layout \
         extracted crossings plots layout-plots clean model
@@ -76,12 +77,24 @@ FINGERS_xbank      := 33
 DROP_xbank         := -drop dnwell:pwell,dnwell:vss
 PARAM_drain_clamp  := -param sky130_fd_pr__diode_pd2nw_11v0:rs_int=600
 
-extracted: $(MERGED)
+extracted: $(MERGED) $(WIRED)
 
 build/merged/%.spice: build/gds/%.gds signoff/%.toml layout/merge.tcl
 	signoff extract -D merged= signoff/$*.toml $*
 	@mkdir -p build/merged
 	$(TCLSH) layout/merge.tcl $(DROP_$*) $(PARAM_$*) build/extracted/$*.spice $@ $(FINGERS_$*)
+
+# Hand estimates of the wiring resistance, in ohm, for the block benches
+# of the switch and the bank (doc/design_notes.rst section 5): the
+# switch's stacked straps, buses, strips and contacts on each terminal,
+# and the mean track of a bank unit of each bit, source side (sa) and
+# drain side (sb).
+WIRE_pa_switch := drain=0.074,vss=0.074
+WIRE_xbank     := sa0=12.1,sb0=11.1,sa1=10.25,sb1=9.25,sa2=10.25,sb2=9.25,sa3=10.25,sb3=9.25
+
+build/wired/%.spice: build/merged/%.spice layout/wire.tcl Makefile
+	@mkdir -p build/wired
+	$(TCLSH) layout/wire.tcl -wire $(WIRE_$*) $< $@
 
 # ----------------------------------------------------------------------
 # Real-number model under Verilator

@@ -156,43 +156,82 @@ proc draw::strap_out {array kind bus} {
 # ----------------------------------------------------------------------
 # pa_switch
 # ----------------------------------------------------------------------
-# 280 fingers of 10 um in four rows of 70. Two rows share a ring, so
+# 280 fingers of 10 um in eight rows of 35. Two rows share a ring, so
 # that no diffusion lies 15 um or more from a tap. The drain leaves to
-# the east and the source and rings to the west, on straps of metal2
-# and metal3 that never cross the other terminal. Gate bars reach buses
-# on both sides, so that no bar is fed from one end.
+# the east and the source and rings to the west, on straps that never
+# cross the other terminal. Gate bars reach buses on both sides, so
+# that no bar is fed from one end.
 #
-# The drain's wiring capacitance adds to the class-E shunt capacitance,
-# so the straps are 2 um high rather than half a finger. That keeps
-# about 110 fF off the drain and adds under 0.1 ohm of strap resistance.
+# Each strap carries its row's share of the switch current out to its
+# bus, up to 13.5 mA RMS at ff_cold, so it is metal2 to metal5 stacked,
+# 3 um high, and the buses are metal3 to metal5, 24 um wide (current
+# densities in doc/design_notes.rst section 5). Metal5 sits 0.4 um
+# inside each strap to keep its spacing to the next row's strap. The
+# straps stay shorter than half the finger because the drain's wiring
+# capacitance adds to the class-E shunt capacitance.
+
+proc draw::switch_strap_stack {array kind bus} {
+    set x0 [dict get $array strip_x0]
+    set x1 [dict get $array strip_x1]
+    set bus_x0 [expr {min($bus, $x0 - 0.2)}]
+    set bus_x1 [expr {max($bus, $x1 + 0.2)}]
+    foreach span [dict get $array $kind] {
+        lassign $span y0 y1
+        rect metal4 $bus_x0 $y0 $bus_x1 $y1
+        rect metal5 $bus_x0 [expr {$y0 + 0.4}] $bus_x1 [expr {$y1 - 0.4}]
+        rect via3 $x0 [expr {$y0 + 0.1}] $x1 [expr {$y1 - 0.1}]
+        rect via4 [expr {$x0 + 0.2}] [expr {$y0 + 0.75}] [expr {$x1 - 0.2}] [expr {$y1 - 0.75}]
+    }
+}
+
+proc draw::switch_bus {x0 y0 x1 y1} {
+    foreach metal {metal3 metal4 metal5} {
+        rect $metal $x0 $y0 $x1 $y1
+    }
+    rect via3 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect via4 [expr {$x0 + 0.6}] [expr {$y0 + 0.6}] [expr {$x1 - 0.6}] [expr {$y1 - 0.6}]
+}
 
 proc draw::draw_pa_switch {} {
-    set lower [mos_array sky130_fd_pr__nfet_g5v0d10v5 switch_lower 0 0 10 0.5 70 2 2.0]
-    set upper [mos_array sky130_fd_pr__nfet_g5v0d10v5 switch_upper 0 \
-        [expr {[dict get $lower top] + 1.0}] 10 0.5 70 2 2.0]
-    set cx     [dict get $lower cx]
-    set left   [dict get $lower left]
-    set right  [dict get $lower right]
-    set bottom [expr {[dict get $lower bottom] - 0.4}]
-    set top    [expr {[dict get $upper top] + 0.4}]
+    set bus_w 24.0
+    set arrays {}
+    set y 0
+    for {set i 0} {$i < 4} {incr i} {
+        set array [mos_array sky130_fd_pr__nfet_g5v0d10v5 switch_$i 0 $y 10 0.5 35 2 3.0]
+        lappend arrays $array
+        set y [expr {[dict get $array top] + 1.0}]
+    }
+    set first  [lindex $arrays 0]
+    set last   [lindex $arrays end]
+    set cx     [dict get $first cx]
+    set left   [dict get $first left]
+    set right  [dict get $first right]
+    set bottom [expr {[dict get $first bottom] - 0.4}]
+    set top    [expr {[dict get $last top] + 0.4}]
+    set source_bus [expr {$left - 3.3}]
+    set drain_bus  [expr {$right + 3.3}]
 
     # gate
-    foreach array [list $lower $upper] {
+    foreach array $arrays {
         gate_bus $array w [expr {$left - 2.8}] [expr {$left - 0.8}]
         gate_bus $array e [expr {$right + 0.8}] [expr {$right + 2.8}]
     }
     rect metal2 [expr {$right + 0.8}] $bottom [expr {$right + 2.8}] $top
 
     # source and rings, drain
-    foreach array [list $lower $upper] {
-        ring_tie $array [expr {$left + 0.6}] [expr {$cx - 1.0}] [expr {$left - 3.3}]
-        strap_out $array source_straps [expr {$left - 3.3}]
-        strap_out $array drain_straps [expr {$right + 3.3}]
+    foreach array $arrays {
+        ring_tie $array [expr {$left + 0.6}] [expr {$cx - 1.0}] $source_bus
+        strap_out $array source_straps $source_bus
+        strap_out $array drain_straps $drain_bus
+        switch_strap_stack $array source_straps $source_bus
+        switch_strap_stack $array drain_straps $drain_bus
     }
+    switch_bus [expr {$source_bus - $bus_w}] $bottom $source_bus $top
+    switch_bus $drain_bus $bottom [expr {$drain_bus + $bus_w}] $top
 
     # ports
-    pin vss   metal3 [expr {$left - 8.3}] $bottom [expr {$left - 3.3}] $top
-    pin drain metal3 [expr {$right + 3.3}] $bottom [expr {$right + 8.3}] $top
+    pin vss   metal3 [expr {$source_bus - $bus_w}] $bottom $source_bus $top
+    pin drain metal3 $drain_bus $bottom [expr {$drain_bus + $bus_w}] $top
     pin gate  metal2 [expr {$left - 2.8}] $bottom [expr {$left - 0.8}] $top
 }
 
