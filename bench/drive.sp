@@ -6,6 +6,7 @@ alnico-swing drive bench, switch gate edges under a swinging drain
 * the bank and match, sized so that it swings from 0 to about 3.6 VPA
 * like the whole circuit. Edges are taken over the last whole cycle.
 
+.include spice/drv_rail.spice
 .include spice/drv_front.spice
 .include spice/pa_switch.spice
 
@@ -32,10 +33,11 @@ vclock clksrc 0 pulse(0 {vdd} {delay} 100p 100p {period/2-100p} {period} {cycles
 rclock clksrc clk 50
 
 * ----------------------------------------------------------------------
-* Drive chain and switch
+* Drive chain on its own rail, and switch
 * ----------------------------------------------------------------------
-xfront  clk   drive vdrv 0 drv_front
-xlast   drive gate  vdrv 0 drv_last
+xrail   vdrv  vchain 0 drv_rail
+xfront  clk   drive vchain 0 drv_front
+xlast   drive gate  vchain 0 drv_last
 xswitch drain gate  0 pa_switch
 
 * ----------------------------------------------------------------------
@@ -52,16 +54,21 @@ rload    load   0      {rload}
 set num_threads = 1
 * print keeps twelve digits, echo only six
 set numdgt = 12
-save clksrc clk drive gate drain
+save clksrc clk drive gate drain vchain
 let period = 1/915e6
 let t_window = 1e-9 + 29*period
 let t_stop = t_window + 1.75*period
 tran 2p $&t_stop 0 2p
 
-* the last whole cycle of the clock, and the gate edges that follow it
-let low  = 0.1*@vdrv_supply[dc]
-let half = 0.5*@vdrv_supply[dc]
-let high = 0.9*@vdrv_supply[dc]
+* the last whole cycle of the clock, and the gate edges that follow it;
+* the gate swings to the chain's rail, so its levels are fractions of the
+* rail's mean over that cycle, and the clock's of the vdrv pin
+let t_cycle_end = t_window + period
+meas tran rail_v avg v(vchain) from=$&t_window to=$&t_cycle_end
+let low  = 0.1*rail_v
+let half = 0.5*rail_v
+let high = 0.9*rail_v
+let clk_half = 0.5*@vdrv_supply[dc]
 let clk_rise = -1
 let clk_fall = -1
 let gate_rise = -1
@@ -70,8 +77,8 @@ let rise_low = -1
 let rise_high = -1
 let fall_high = -1
 let fall_low = -1
-meas tran clk_rise  when v(clk)=$&half  rise=1 td=$&t_window
-meas tran clk_fall  when v(clk)=$&half  fall=1 td=$&t_window
+meas tran clk_rise  when v(clk)=$&clk_half  rise=1 td=$&t_window
+meas tran clk_fall  when v(clk)=$&clk_half  fall=1 td=$&t_window
 
 * gate edges after the clock edge that causes them, since at ss_hot the
 * chain delay and the edge together last longer than half a cycle
@@ -87,6 +94,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata drive_gate.dat v(clksrc) v(drive) v(gate)
 print t_window > drive_gate.meta
+print rail_v >> drive_gate.meta
 
 let gate_rise_delay_ps = 1e12*(gate_rise - clk_rise)
 let gate_fall_delay_ps = 1e12*(gate_fall - clk_fall)
@@ -107,6 +115,7 @@ if found and ordered and short
   print gate_rise_ps
   print gate_fall_ps
   print drain_peak_v
+  print rail_v
 else
   echo "Error: switch gate edges not found in the last cycle or out of order"
 end

@@ -12,7 +12,10 @@ alnico-swing last driver tables for the model
 * ----------------------------------------------------------------------
 * Last driver, both ends held
 * ----------------------------------------------------------------------
-vdrv_supply vdrv 0 {vdd}
+* drv_last's supply is the chain's rail (drv_rail), which sits below the
+* vdrv pin while the carrier runs. The model bench (bench/model.tcl)
+* sets vrail to its mean over the cycle that the drive run tabulates.
+vdrv_supply vdrv 0 {vrail}
 vinput  drive 0 dc 0 ac 0
 voutput gate  0 dc 0 ac 0
 xlast drive gate vdrv 0 drv_last

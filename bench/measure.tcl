@@ -356,6 +356,66 @@ proc measure::fundamental {time values f0 t_start t_stop} {
     return [list $magnitude $phase]
 }
 
+# Harmonic n of a signal against its fundamental f0, in dB, both over
+# one window. n is an integer of 2 or more. A fundamental under 1e-3 of
+# the signal's peak in the window counts as none.
+proc measure::harmonic_dbc {time values f0 n t_start t_stop} {
+    if {![string is integer -strict $n] || $n < 2} {
+        error "harmonic $n is not an integer of 2 or more"
+    }
+    set fundamental [lindex [fundamental $time $values $f0 $t_start $t_stop] 0]
+    lassign [window $time $values $t_start $t_stop] times points
+    set peak [tcl::mathfunc::max {*}[lmap x $points {expr {abs($x)}}]]
+    if {$fundamental <= 1e-3 * $peak} {
+        error "signal has no fundamental at $f0 Hz in the window"
+    }
+    set harmonic [lindex [fundamental $time $values [expr {$n * $f0}] $t_start $t_stop] 0]
+    if {$harmonic <= 0} {
+        error "harmonic $n of the signal is exactly zero, its level in dB is not finite"
+    }
+    return [finite [expr {20.0 * log10($harmonic / $fundamental)}] "harmonic $n level"]
+}
+
+# Value of a signal at each crossing of a reference through a level in
+# one direction (rise or fall) inside a window. The crossing time is
+# interpolated linearly between the two reference samples around it,
+# and the signal is interpolated at that time. Returns a list of time
+# and value pairs, earliest first.
+proc measure::at_crossings {time reference values level direction t_start t_stop} {
+    if {$direction ni {rise fall}} {
+        error "crossing direction $direction is neither rise nor fall"
+    }
+    if {[llength $time] != [llength $reference] || [llength $time] != [llength $values]} {
+        error "time, reference and signal differ in length"
+    }
+    if {![is_finite $level]} {
+        error "crossing level $level is not a finite number"
+    }
+    if {![is_finite $t_start] || ![is_finite $t_stop] || $t_stop <= $t_start} {
+        error "window $t_start s to $t_stop s is empty"
+    }
+    set sign [expr {$direction eq "rise" ? 1.0 : -1.0}]
+    set found {}
+    set previous_t [lindex $time 0]
+    set previous_r [lindex $reference 0]
+    set previous_x [lindex $values 0]
+    foreach t [lrange $time 1 end] r [lrange $reference 1 end] x [lrange $values 1 end] {
+        set below [expr {$sign * ($previous_r - $level)}]
+        set above [expr {$sign * ($r - $level)}]
+        if {$below < 0 && $above >= 0} {
+            set fraction [expr {$below / ($below - $above)}]
+            set tc [expr {$previous_t + $fraction * ($t - $previous_t)}]
+            if {$tc >= $t_start && $tc <= $t_stop} {
+                lappend found [list $tc [expr {$previous_x + $fraction * ($x - $previous_x)}]]
+            }
+        }
+        set previous_t $t
+        set previous_r $r
+        set previous_x $x
+    }
+    return $found
+}
+
 proc measure::mean {time values t_start t_stop} {
     lassign [window $time $values $t_start $t_stop] times points
 

@@ -73,13 +73,17 @@ proc model::inline {path cells depth} {
     return $text
 }
 
-proc model::write_deck {deck folder header netlist cells} {
+# params: more .param lines for the deck, as name and value pairs
+proc model::write_deck {deck folder header netlist cells {params {}}} {
     set title [lindex [split [measure::read_text $deck] \n] 0]
     file mkdir $folder
     set channel [open [file join $folder run.sp] w]
     puts $channel $title
     puts $channel ".include $header"
     puts $channel ".include $netlist"
+    foreach {name value} $params {
+        puts $channel ".param $name = $value"
+    }
     puts -nonewline $channel [inline $deck $cells 0]
     close $channel
 
@@ -116,8 +120,8 @@ proc model::finish_deck {channel folder} {
     return $log
 }
 
-proc model::run_deck {deck folder header netlist cells} {
-    write_deck $deck $folder $header $netlist $cells
+proc model::run_deck {deck folder header netlist cells {params {}}} {
+    write_deck $deck $folder $header $netlist $cells $params
     return [finish_deck [start_deck $folder] $folder]
 }
 
@@ -516,7 +520,15 @@ proc model::main {} {
     set switch [file join $dir switch]
     set bank [file join $dir bank]
     run_deck [file join $root bench drive.sp] $drive $header $netlist $cells
-    run_deck [file join $root bench driver.sp] $driver $header $netlist $cells
+
+    # drv_last sits on the chain's rail (drv_rail), which the chain's
+    # current holds below the vdrv pin while the carrier runs; its tables
+    # are taken at the rail's mean over the drive run's tabulated cycle
+    set rail [dict get [measure::read_meta [file join $drive drive_gate.meta] {rail_v}] rail_v]
+    if {$rail <= 0} {
+        error "drive run gives the chain's rail at $rail V"
+    }
+    run_deck [file join $root bench driver.sp] $driver $header $netlist $cells [list vrail $rail]
     set switch_log [run_deck [file join $root bench switch_clamp.sp] $switch $header $netlist $cells]
     run_deck [file join $root bench bank_ports.sp] $bank $header $netlist $cells
     if {![regexp -line {^r_bleed_ohm\s*=\s*(\S+)} $switch_log -> r_bleed]} {

@@ -27,6 +27,20 @@ vcode1 codesrc1 0 {vcode*bit1}
 vcode2 codesrc2 0 {vcode*bit2}
 vcode3 codesrc3 0 {vcode*bit3}
 
+* ----------------------------------------------------------------------
+* Threshold of the class-E switch
+* ----------------------------------------------------------------------
+* A separate one-finger copy of the switch's device (10 um, L 0.5 um),
+* drain at 0.1 V, not connected to the core. The control block sweeps
+* its gate before the transients. The switch's threshold is the gate
+* voltage at a constant drain current of 100 nA x W/L = 2 uA, at this
+* run's corner and temperature. The switch turns on when its gate rises
+* through it, and pa_post.tcl takes the drain voltage at that instant
+* (zvs_v).
+vvth_drain vth_drain 0 0.1
+vvth_gate  vth_gate  0 0
+xvth vth_drain vth_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
+
 .control
 * print keeps twelve digits, echo only six
 set numdgt = 12
@@ -35,10 +49,71 @@ let t_stop  = 1e-9 + 100/915e6
 let t_start = t_stop - window_cycles/915e6
 let t_end   = t_stop + 16/915e6
 
+* threshold of the switch, gate voltage at 2 uA of drain current. Each
+* sweep point solves the whole core again, so the sweep takes 10 mV
+* steps and the crossing is read on the logarithm of the current, which
+* is nearly straight between them. A sweep that never reaches 2 uA
+* leaves no vector, and the set below fails.
+dc vvth_gate 0 2.5 10m
+let vth_log = log10(abs(i(vvth_drain)) + 1e-18)
+meas dc vth_at find v(vth_gate) when vth_log=-5.698970004336
+set switch_vth = "$&vth_at"
+destroy all
+
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
   tran 10p $&t_end 0 5p
+
+  * 1.8 V devices of the gate-drive chain, over the whole run, before
+  * the clk vector below replaces the clk node: the three inverters of
+  * drv_front (clk, n1, n2, drive), drv_last (drive, gate) and the two
+  * diode-connected bleed nfets of drv_rail (vchain, bleed). Every nfet
+  * sits on vss, the core's ground pin tied to the deck's ground, and
+  * every pfet on vchain, the chain's rail as the run sees it. The nfet
+  * and pfet of a stage share gate and drain, so both have its Vgd.
+  let drv_in1  = v(clk)
+  let drv_out1 = v(xcore.xfront.n1)
+  let drv_in2  = v(xcore.xfront.n1)
+  let drv_out2 = v(xcore.xfront.n2)
+  let drv_in3  = v(xcore.xfront.n2)
+  let drv_out3 = v(xcore.drive)
+  let drv_in4  = v(xcore.drive)
+  let drv_out4 = v(xcore.gate)
+  let drv_rail = v(xcore.vchain)
+  let drv_bleed = v(xcore.xrail.bleed)
+  let drvvds = vecmax(abs(drv_rail - drv_bleed))
+  let drvvgs = drvvds
+  let drvvgd = 0
+  let j = vecmax(abs(drv_bleed))
+  if j > drvvds
+    let drvvds = j
+    let drvvgs = j
+  end
+  foreach stage 1 2 3 4
+    let vin  = drv_in{$stage}
+    let vout = drv_out{$stage}
+    let j = vecmax(abs(vout))
+    if j > drvvds
+      let drvvds = j
+    end
+    let j = vecmax(abs(drv_rail - vout))
+    if j > drvvds
+      let drvvds = j
+    end
+    let j = vecmax(abs(vin))
+    if j > drvvgs
+      let drvvgs = j
+    end
+    let j = vecmax(abs(drv_rail - vin))
+    if j > drvvgs
+      let drvvgs = j
+    end
+    let j = vecmax(abs(vin - vout))
+    if j > drvvgd
+      let drvvgd = j
+    end
+  end
 
   * waveforms for the post script
   let clk   = v(clksrc)
@@ -46,9 +121,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let idrv  = -i(vdrv_supply)
   let icode = -(i(vcode_supply) + i(vcode0) + i(vcode1) + i(vcode2) + i(vcode3))
   let vdrain = v(drain)
+  let vgate = v(xcore.gate)
   set wr_singlescale
   set wr_vecnames
-  wrdata pa_{$code}.dat clk rfout ipa idrv icode vdrain
+  wrdata pa_{$code}.dat clk rfout ipa idrv icode vdrain vgate
 
   * bank junctions, reverse bias, and body below source and drain
   let jmin = vecmin(v(xcore.dnwell) - v(xcore.pwell))
@@ -154,6 +230,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "vpa $&vpa_value"          >> pa_{$code}.meta
   echo "vdd $&vdd_value"          >> pa_{$code}.meta
   echo "vcode $&vcode_value"      >> pa_{$code}.meta
+  echo "switch_vth $switch_vth"   >> pa_{$code}.meta
   print t_start                   >> pa_{$code}.meta
   print t_stop                    >> pa_{$code}.meta
   print vpeak                     >> pa_{$code}.meta
@@ -172,6 +249,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   print bank_vbs_min              >> pa_{$code}.meta
   print mim_max                   >> pa_{$code}.meta
   print switch_vgs_max            >> pa_{$code}.meta
+  let driver_vds_max = drvvds
+  let driver_vgs_max = drvvgs
+  let driver_vgd_max = drvvgd
+  print driver_vds_max            >> pa_{$code}.meta
+  print driver_vgs_max            >> pa_{$code}.meta
+  print driver_vgd_max            >> pa_{$code}.meta
   if offcount > 0.5
     print offvgs_max              >> pa_{$code}.meta
   else

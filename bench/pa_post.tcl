@@ -7,11 +7,12 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval pa {
     variable codes 16
     variable window_cycles 20
-    variable meta_keys {code f0 t_start t_stop vpa vdd vcode rload vpeak run_peak
+    variable meta_keys {code f0 t_start t_stop vpa vdd vcode rload switch_vth vpeak run_peak
         clamp_rest clamp_mim clamp_diode junction_min
-        bank_vgs_min bank_vgs_max bank_vbs_min mim_max switch_vgs_max}
+        bank_vgs_min bank_vgs_max bank_vbs_min mim_max switch_vgs_max
+        driver_vds_max driver_vgs_max driver_vgd_max}
     variable all_on 15
-    variable columns {time clk rfout ipa idrv icode}
+    variable columns {time clk rfout ipa idrv icode vdrain vgate}
 }
 
 # ----------------------------------------------------------------------
@@ -69,6 +70,10 @@ proc pa::measure_code {run index} {
         set ipa [measure::mean $time [dict get $table ipa] $t_start $t_stop]
         set idrv [measure::mean $time [dict get $table idrv] $t_start $t_stop]
         set icode [measure::mean $time [dict get $table icode] $t_start $t_stop]
+        set h2 [measure::harmonic_dbc $time [dict get $table rfout] $f0 2 $t_start $t_stop]
+        set h3 [measure::harmonic_dbc $time [dict get $table rfout] $f0 3 $t_start $t_stop]
+        set turn_ons [measure::at_crossings $time [dict get $table vgate] [dict get $table vdrain] \
+            $switch_vth rise $t_start $t_stop]
     } message]} {
         error "$data_path: $message"
     }
@@ -79,6 +84,16 @@ proc pa::measure_code {run index} {
     if {$clk_swing <= 0 || $clk_magnitude < 0.1 * $clk_swing} {
         error "$data_path: clk has no fundamental at $f0 Hz in the window"
     }
+
+    # Drain voltage at the switch's turn-on, the gate rising through the
+    # threshold of this run, once a carrier cycle; the highest of the
+    # window's turn-ons is the worst for the discharge of the shunt C
+    set count [llength $turn_ons]
+    if {abs($count - $window_cycles) > 1} {
+        error [format "%s: switch gate rises through its threshold %.4f V %d times in %d carrier cycles" \
+            $data_path $switch_vth $count $window_cycles]
+    }
+    set zvs [tcl::mathfunc::max {*}[lmap pair $turn_ons {lindex $pair 1}]]
 
     set pout [expr {$rf_magnitude ** 2 / (2.0 * $rload)}]
     set p_vpa [expr {$vpa * $ipa}]
@@ -100,7 +115,14 @@ proc pa::measure_code {run index} {
         bank_vbs_min_v  $bank_vbs_min \
         mim_max_v       $mim_max \
         switch_vgs_max_v $switch_vgs_max \
+        driver_vds_v    $driver_vds_max \
+        driver_vgs_v    $driver_vgs_max \
+        driver_vgd_v    $driver_vgd_max \
         off_vgs_v       $offvgs_max \
+        zvs_v           [measure::finite $zvs "code $index turn-on drain voltage"] \
+        h2_dbc          $h2 \
+        h3_dbc          $h3 \
+        switch_vth_v    $switch_vth \
         phase           [measure::wrap_deg [expr {$rf_phase - $clk_phase}]] \
         psupply_mw      [measure::finite [expr {1000.0 * ($vpa * $ipa + $vdd * $idrv + $vcode * $icode)}] \
                             "code $index supply power"]]
@@ -128,7 +150,8 @@ proc pa::main {} {
     set figures {}
     foreach name {pout_dbm eff_pct vpeak_v run_peak_v clamp_rest_v clamp_mim_v clamp_diode_v
             junction_bias_v off_vgs_v
-            bank_vgs_min_v bank_vgs_max_v bank_vbs_min_v mim_max_v switch_vgs_max_v} {
+            bank_vgs_min_v bank_vgs_max_v bank_vbs_min_v mim_max_v switch_vgs_max_v
+            driver_vds_v driver_vgs_v driver_vgd_v zvs_v h2_dbc h3_dbc} {
         foreach result $results {
             if {[dict get $result $name] ne "none"} {
                 lappend figures $name [dict get $result $name]
@@ -144,30 +167,34 @@ proc pa::main {} {
         phase_step_min_deg [dict get $steps step_min] \
         phase_step_max_deg [dict get $steps step_max] \
         pout_code8_dbm     [dict get $code8 pout_dbm] \
-        psupply_code8_mw   [dict get $code8 psupply_mw]
+        psupply_code8_mw   [dict get $code8 psupply_mw] \
+        switch_vth_v       [dict get [lindex $results 0] switch_vth_v]
     foreach {name value} $figures {
         measure::finite $value $name
     }
 
     # Table of codes
     puts "pa bench, $codes codes, run folder $run"
-    puts [format "%4s %10s %9s %10s %8s %8s %8s %11s %10s %11s %9s %9s %9s %8s %8s" \
+    puts [format "%4s %10s %9s %10s %8s %8s %8s %11s %10s %11s %9s %9s %9s %8s %8s %8s %8s %8s %8s %8s %8s" \
         code pout_dBm eff_pct phase_deg vpeak_V run_V rest_V junction_V off_vgs_V psupply_mW \
-        vgs_min_V vgs_max_V vbs_min_V mim_V sw_vgs_V]
+        vgs_min_V vgs_max_V vbs_min_V mim_V sw_vgs_V drv_vds drv_vgs drv_vgd zvs_V h2_dBc h3_dBc]
     for {set code 0} {$code < $codes} {incr code} {
         set result [lindex $results $code]
         set off_vgs [dict get $result off_vgs_v]
         if {$off_vgs ne "none"} {
             set off_vgs [format %.4f $off_vgs]
         }
-        puts [format "%4d %10.4f %9.3f %10.4f %8.4f %8.4f %8.4f %11.4f %10s %11.4f %9.4f %9.4f %9.4f %8.4f %8.4f" $code \
+        puts [format "%4d %10.4f %9.3f %10.4f %8.4f %8.4f %8.4f %11.4f %10s %11.4f %9.4f %9.4f %9.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.2f %8.2f" $code \
             [dict get $result pout_dbm] [dict get $result eff_pct] [lindex $phases $code] \
             [dict get $result vpeak_v] [dict get $result run_peak_v] \
             [dict get $result clamp_rest_v] [dict get $result junction_bias_v] \
             $off_vgs [dict get $result psupply_mw] \
             [dict get $result bank_vgs_min_v] [dict get $result bank_vgs_max_v] \
             [dict get $result bank_vbs_min_v] [dict get $result mim_max_v] \
-            [dict get $result switch_vgs_max_v]]
+            [dict get $result switch_vgs_max_v] \
+            [dict get $result driver_vds_v] [dict get $result driver_vgs_v] \
+            [dict get $result driver_vgd_v] [dict get $result zvs_v] \
+            [dict get $result h2_dbc] [dict get $result h3_dbc]]
     }
 
     foreach {name value} $figures {

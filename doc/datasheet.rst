@@ -6,8 +6,10 @@ alnico-swing datasheet
 ==============
 
 alnico-swing is a 915 MHz continuous class-E power amplifier core for
-the UHF RFID reader radio in SKY130. A chain of four 1.8 V inverters
-drives a 2800 um nfet_g5v0d10v5 switch, whose off-state drain
+the UHF RFID reader radio in SKY130. A chain of four 1.8 V inverters,
+on its own rail 0.07 to 0.11 V below the vdrv pin while the carrier
+runs (drv_rail), drives a
+2800 um nfet_g5v0d10v5 switch, whose off-state drain
 capacitance (1.61 pF at 1.5 V and 1.51 pF at 5 V, bench switch at tt,
 extracted layout) is the class-E shunt capacitor. The series load holds
 a 13.7 nH coil (off the core), a 4-bit binary-weighted MIM bank and a
@@ -55,7 +57,7 @@ The core has the pins listed below.
    * - clk
      - input
      - 0 to vdrv, 915 MHz
-     - Carrier clock, 50 ohm source. Must idle low
+     - Carrier clock, 50 ohm source, 2 kohm to vss on the core. Must idle low
    * - code0 to code3
      - input
      - 0 or vcode, static
@@ -79,7 +81,7 @@ The core has the pins listed below.
    * - vdrv
      - supply
      - 1.62 to 1.98 V
-     - Pre-driver
+     - Pre-driver, through drv_rail (5 ohm and a bleed of 0.5 to 17 mA)
    * - vcode
      - supply
      - 3.0 to 3.6 V
@@ -242,99 +244,148 @@ included.
      - Run
    * - Output power, code 8 (dBm)
      - at least 13 at tt
-     - 15.46
-     - 12.10
-     - 15.58
-     - 18.01
+     - 15.62
+     - 12.35
+     - 16.08
+     - 18.02
      - pa, extracted
    * - Output power, least over codes (dBm)
      - at least 8.5
-     - 14.65
-     - 11.47
-     - 14.98
-     - 17.10
+     - 14.87
+     - 11.78
+     - 15.52
+     - 17.20
      - pa, extracted
    * - Drain efficiency, least over codes (%)
      - 40 at tt, 30
-     - 56.8
-     - 43.6
-     - 47.3
-     - 63.7
+     - 57.1
+     - 44.9
+     - 49.1
+     - 62.5
      - pa, extracted
    * - Phase span (deg)
      - at least 20
-     - 23.8
-     - 22.9
-     - 21.4
-     - 24.4
+     - 21.3
+     - 20.0
+     - 22.0
+     - 21.5
      - pa, extracted
    * - Smallest phase step (deg)
      - at least 0
-     - 0.71
-     - 0.62
-     - 0.59
-     - 0.80
+     - 0.73
+     - 0.67
+     - 0.70
+     - 0.78
      - pa, extracted
    * - Largest phase step (deg)
      - at most 4
-     - 3.26
-     - 3.45
-     - 3.18
-     - 2.83
+     - 2.52
+     - 2.81
+     - 2.56
+     - 2.23
      - pa, extracted
    * - Peak drain voltage at VPA 1.8 V (V)
      - at most 7.5
+     - 6.74
+     - 6.06
      - 6.39
-     - 5.50
-     - 5.89
-     - 6.81
+     - 6.95
      - pa, extracted
    * - Least bank junction reverse bias (V)
      - at least 0.3
-     - 0.61
+     - 0.69
      - 0.64
      - 0.62
-     - 0.69
+     - 0.79
      - pa, extracted
    * - Highest off bank switch Vgs (V)
      - at most 0.4
-     - -0.80
-     - -0.98
      - -0.87
+     - -1.03
      - -0.87
+     - -0.96
      - pa, extracted
    * - Bank switch Vgs or Vgd, least (V)
      - at least -5.5
-     - -4.61
-     - -3.88
-     - -3.96
-     - -5.08
+     - -4.51
+     - -3.83
+     - -3.97
+     - -4.94
      - pa, extracted
    * - Bank body below source or drain, least (V)
      - at least -5.5
-     - -4.79
-     - -4.01
-     - -4.10
-     - -5.27
+     - -4.68
+     - -3.95
+     - -4.11
+     - -5.12
      - pa, extracted
    * - Voltage across any MIM, largest (V)
      - at most 5.0
-     - 3.41
-     - 2.93
+     - 3.38
+     - 2.92
      - 2.96
-     - 3.84
+     - 3.79
      - pa, extracted
    * - Clamp diode reverse voltage at VPA 1.8 V (V)
      - at most 11
-     - 5.81
-     - 4.57
-     - 4.98
-     - 6.26
+     - 6.08
+     - 5.24
+     - 5.56
+     - 6.34
+     - pa, extracted
+   * - Gate drive 1.8 V devices, largest abs(Vds) (V)
+     - at most 1.98
+     - 1.824
+     - 1.713
+     - 1.871
+     - 1.951
+     - pa, extracted
+   * - Gate drive 1.8 V devices, largest abs(Vgs) (V)
+     - at most 1.98
+     - 1.819
+     - 1.659
+     - 1.673
+     - 1.951
+     - pa, extracted
+   * - Gate drive 1.8 V devices, largest abs(Vgd) (V)
+     - at most 1.98
+     - 1.838
+     - 1.671
+     - 1.673
+     - 1.960
      - pa, extracted
 
-The total supply power at tt and code 8 is 76.1 mW, against the 100 mW
-limit. The last five rows are the project's own bias and device-range
-rows. The phase after a code step from 7 to 8 takes 299 ns at tt to come
+The total supply power at tt and code 8 is 84.0 mW, against the 100 mW
+limit; 9.7 mW of it is drv_rail's bleed. The last eight rows are the
+project's own bias and device-range rows. The three gate-drive rows
+take every nfet_01v8 and pfet_01v8 of drv_front, drv_last and
+drv_rail's bleed over the whole run, key-up and ring-down included,
+each terminal from its node and each pfet against the chain's rail as
+it moves (doc/design_notes.rst, section 1.18). The phase rows judge
+each corner at its own VPA, where the span is 22.6, 23.2, 22.0 and
+21.5 degrees; the table's 20.0 degrees at ss_hot is its run at VPA
+1.8 V.
+
+The pa bench also prints three figures that no row judges, each per
+code over the window of the last 20 carrier cycles:
+
+- zvs_v, the drain voltage at the switch's turn-on, the instant its
+  gate rises through the threshold, the highest of the window's 20
+  turn-ons. The threshold comes from the same run: a one-finger copy
+  of the switch's device (10 um, L 0.5 um, drain at 0.1 V, not
+  connected to the core) is swept by a dc analysis before the
+  transients, and the threshold is its gate voltage at 100 nA x W/L
+  (switch_vth_v: 0.78 V at tt, 0.73 V at ss_hot, 0.93 V at ss_cold and
+  0.82 V at ff_cold). zvs_v is 0.48 to 1.98 V at tt, 0.51 to 1.54 V at
+  ss_hot, 0.73 to 1.64 V at ss_cold and 0.58 to 2.82 V at ff_cold,
+  over the codes and both runs, highest at code 0: the low codes turn
+  on before the drain has rung down to zero.
+- h2_dbc and h3_dbc, the second and third harmonics of rfout against
+  its fundamental: -16.7 to -13.1 and -28.1 to -26.4 dBc at tt, and
+  -17.5 to -12.8 and -28.7 to -26.2 dBc over the four corners. The
+  output network (the series coil and bank, then the match coil and
+  shunt C_m) filters little at 2 and 3 f0, and no harmonic filter is
+  on the core. The phase after a code step from 7 to 8 takes 299 ns at tt to come
 within 2 degrees of its final value (``signoff sim
 signoff/alnico_swing.toml step --corner tt``), against the 40 ns
 stretch target, because the bank bias settles with time constants of

@@ -585,6 +585,159 @@ stop bench from 6.72 to 6.66 V, while the bank's Vgs (-5.08 V), body
 (-5.27 V) and MIM (3.84 V) did not move by more than 0.01 V. The
 model's largest phase error at tt fell from 0.33 to 0.31 degrees.
 
+1.18 Driver device ranges
+-------------------------
+
+The rows driver_vds, driver_vgs and driver_vgd hold every 1.8 V device
+of the gate drive (drv_front's three inverters, drv_last, and since the
+mend drv_rail's bleed) to 1.98 V, the 1.8 V rating with its 10 % range,
+over the whole pa run. The pa deck takes each terminal from its real
+node: clk (the pin, not the source behind its 50 ohm), n1, n2, drive,
+gate, and the rail that the pfets' sources sit on.
+
+On the landed core (pa, 16 codes, extracted drv_last, pa_switch, xbank
+and drain_clamp) the rows were missed at three corners, not at ff_cold
+alone: driver_vds 1.986 V at tt, 2.014 V at ss_cold and 2.088 V at
+ff_cold (code 15; scratch copies of the pa deck at codes 0 and 15). At
+ff_cold the inverters' Miller bumps (n1, n2 and drive 0.046 to 0.052 V
+above the rail, 0.016 to 0.019 V below vss) and the gate kick
+(-0.108 V) each take a device past 1.98 V, because the rail there is
+1.98 V. At tt and ss_cold the pullup of drv_last is what fails: the
+gate dips to -0.186 V (tt) and -0.394 V (ss_cold) at the switch's
+turn-on, where the drain is still falling while the pulldown lets go
+and drive's own falling edge couples through drv_last's Cgd. The clock
+itself reaches 1.98009 V at the clk pin at ff_cold (the 50 ohm source
+at vdd, and stage one's Cgd), so the first nfet's Vgs misses by 0.09 mV
+whatever the chain's rail does. The figures by phase of the run, at
+ff_cold and code 15, largest over the stages (|Vds|, |Vgs|, |Vgd|):
+key-up (first five cycles) 2.074, 2.028, 2.091 V; carrier 2.088,
+2.029, 2.118 V; ring-down after the clock stop 2.087, 1.984, 2.086 V.
+The ring-down kick is as large as the carrier's, and the first edge of
+the key-up bumps stage one above a rail that no current has yet
+pulled down.
+
+Three mends were run, each recorded. Attempts 1 and 2 were scratch
+copies of the pa deck (``signoff sim`` decks with the chain swapped,
+ideal R and C, codes 0 and 15); attempt 3 is the design, run in full.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ff_cold, code 15: |Vds|, |Vgs|, |Vgd| (V)
+     - Cost
+     - Verdict
+   * - 1a. (c) alone: 6 ohm from vdrv, 200 pF on the chain's rail
+     - 2.051, 2.028, 2.072 (rail 1.889 to 1.980 V)
+     - 0.05 dB of output, 0.5 points of efficiency
+     - key-up and ring-down at the full rail: missed
+   * - 1b. (a) alone: pulldown 450 um (300 um)
+     - 2.027, 2.027, 2.040 (2.036, 2.027, 2.061); kick -0.037 (-0.056) V
+     - efficiency at ff_cold code 15 up 1.7 points
+     - bumps at the 1.98 V rail: missed
+   * - 2. (a) + (c) with a resistor bleed: 8 ohm, 236 ohm to vss, 200 pF, pulldown 450 um, clock termination 2 kohm
+     - 1.962, 1.962, 1.962 (rail 1.807 to 1.915 V)
+     - ss_cold code 15: 12.02 dBm and 43.7 % (was 14.98 dBm, 55.3 %); 7.3 mA of bleed at tt
+     - met, rejected for its cost
+   * - 3. (a) + (c) with a diode bleed, resized chain (below)
+     - 1.951, 1.951, 1.960 over the 16 codes (rail 1.81 to 1.91 V)
+     - tt code 8: 84.0 mW (was 76.1); phase span at ss_hot, VPA 1.8 V, 20.0 deg (was 22.9)
+     - met at every corner
+
+(c) alone lowers the rail only while the chain draws current: before
+the first clock edge and again within a few of its 1.2 ns time
+constants after the stop it sits at 1.98 V, and a longer time constant
+keeps the key-up at 1.98 V for longer. (a) alone cuts the kick but not
+the bumps. So the rail must sit below the pin with the chain idle,
+which takes a static current through the series resistor. A resistor
+bleed draws in proportion to vdrv, so the drop it gives at ff_cold it
+also gives at ss_cold, where the gate drive is shortest: attempt 2
+lost 3 dB and 12 points of efficiency there. Two diode-connected nfets
+in series draw 17.4 mA at ff_cold, 5.4 mA at tt, 1.65 mA at ss_hot and
+0.53 mA at ss_cold (drv_rail alone, idle, operating point), so the
+drop is taken where the bumps cross 1.98 V and left where they do not.
+(b), a thick-oxide drv_last, was not run: it takes drv_last out of the
+rows but leaves drv_front's bumps at ff_cold, which need the same rail,
+and a pfet_g5v0d10v5 pullup (|Vt| near 1 V) driven from 1.62 V needs
+several times the width and a new drawing for the same rise.
+
+The design (attempt 3):
+
+- drv_rail, a new schematic leaf: a 5 ohm poly resistor
+  (res_generic_po 48 x 5 um) from the vdrv pin to vchain, 56 MIM units
+  of 30 um (102 pF) on vchain, and two diode-connected nfet_01v8 of
+  200 um in series from vchain to vss, bodies on vss. The chain's rail
+  rests at 1.908 V at ff_cold, 1.773 V at tt, 1.610 V at ss_hot and
+  1.617 V at ss_cold, and its mean over a carrier cycle is 1.869,
+  1.726 and 1.553 V at ff_cold, tt and ss_hot (drive bench).
+- drv_last: pulldown 150 to 450 um (three rows of 30 fingers), for the
+  kick; pullup 330 to 450 um, three rows of 30, redrawn in
+  layout/draw.tcl (DRC clean, LVS matched, 1132 um^2). The wider
+  pulldown alone cost 1.4 points of efficiency at tt, code 0 (58.3 to
+  56.9 %), and the rail 1.6 points (56.7 %), by a later turn-on; the
+  wider pullup and a stronger stage three gave them back (58.8 %;
+  scratch copies, code 0).
+- drv_front: stage two 1.25 times and stage three twice as wide, for
+  drv_last's larger input; a 2 kohm poly resistor from clk to vss,
+  which with the 50 ohm source takes the clock to 1.932 V at ff_cold.
+- A bleed of 100 um, body on vss, left the rail at 1.940 V and the rows
+  at 1.986 V at ff_cold; 200 um gives 1.908 V. A 300 um pulldown with
+  the 450 um pullup widened the span at ss_hot, VPA 1.8 V to 21.6 deg
+  but left 1.981 V at ff_cold (scratch copies).
+
+Figures of the design, pa at each corner's VPA and at VPA 1.8 V, worst
+of both (``signoff sim signoff/alnico_swing.toml pa --corner C``,
+extracted drv_last, pa_switch, xbank and drain_clamp, drv_rail and
+drv_front as schematics); before the mend in brackets, from the
+README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - driver_vds, vgs, vgd (V)
+     - 1.824, 1.819, 1.838
+     - 1.713, 1.659, 1.671
+     - 1.871, 1.673, 1.673
+     - 1.951, 1.951, 1.960
+   * - Efficiency, least (%)
+     - 57.1 (56.8)
+     - 44.9 (43.6)
+     - 49.1 (47.3)
+     - 62.5 (63.7)
+   * - Output power, least (dBm)
+     - 14.87 (14.65)
+     - 11.78 (11.47)
+     - 15.52 (14.98)
+     - 17.20 (17.10)
+   * - Phase span (deg)
+     - 21.3 (23.8)
+     - 20.0 (22.9)
+     - 22.0 (21.4)
+     - 21.5 (24.4)
+   * - Peak drain voltage at VPA 1.8 V (V)
+     - 6.74 (6.39)
+     - 6.06 (5.50)
+     - 6.39 (5.89)
+     - 6.95 (6.81)
+
+The phase span of the table is the worst of both runs; at each
+corner's own VPA, which the phase rows judge, it is 22.6, 23.2, 22.0
+and 21.5 degrees. The narrowest, 20.0 degrees at ss_hot with VPA 1.8 V,
+comes from the faster turn-off of the wide pulldown (the rail alone
+widened it to 24.5 degrees, the resized drv_last alone narrowed it to
+19.0; scratch copies at codes 0 and 15). The gate now falls in 70 ps at
+tt and 97 ps at ss_hot (was 183 and 221 ps), which is what raised the
+efficiency at ss_hot and ss_cold. The total supply power at tt and
+code 8 is 84.0 mW, 7.9 mW more, most of it the bleed's 9.7 mW; at
+ff_cold the bleed takes 34 mW. The model's largest phase error at tt is
+0.43 degrees (was 0.31), with drv_last's tables taken at the rail's
+mean (bench/driver.sp, vrail).
+
 2. Simulation time
 ==================
 

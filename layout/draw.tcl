@@ -199,17 +199,18 @@ proc draw::draw_pa_switch {} {
 # ----------------------------------------------------------------------
 # drv_last
 # ----------------------------------------------------------------------
-# The nfet is one row of 30 fingers of 5 um, the pfet two rows of 33
-# above it. Supplies leave to the west beside the input bus and the
-# output to the east on a 4 um bus for the switch gate's charging
-# current.
+# The nfet and the pfet are each three rows of 30 fingers of 5 um, the
+# pfet above the nfet. The nfet is as wide as the pfet for its hold of
+# the switch gate when the drain falls, not for the edge. Supplies leave
+# to the west beside the input bus and the output to the east on a 4 um
+# bus for the switch gate's charging current.
 
 proc draw::draw_drv_last {} {
-    set nfet [mos_array sky130_fd_pr__nfet_01v8 pulldown 0 0 5 0.15 30 1]
+    set nfet [mos_array sky130_fd_pr__nfet_01v8 pulldown 0 0 5 0.15 30 3]
     set margin [expr {[dict get $nfet strip_x0] - [dict get $nfet left]}]
-    set pfet_x [expr {[dict get $nfet cx] - 33 * [pitch sky130_fd_pr__pfet_01v8 0.15] / 2.0 - $margin}]
+    set pfet_x [expr {[dict get $nfet cx] - 30 * [pitch sky130_fd_pr__pfet_01v8 0.15] / 2.0 - $margin}]
     set pfet [mos_array sky130_fd_pr__pfet_01v8 pullup $pfet_x \
-        [expr {[dict get $nfet top] + 3.0}] 5 0.15 33 2]
+        [expr {[dict get $nfet top] + 3.0}] 5 0.15 30 3]
     set cx     [dict get $nfet cx]
     set left   [expr {min([dict get $nfet left], [dict get $pfet left])}]
     set right  [expr {max([dict get $nfet right], [dict get $pfet right])}]

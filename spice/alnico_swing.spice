@@ -12,8 +12,10 @@
 * ----------------------------------------------------------------------
 * Gate drive
 * ----------------------------------------------------------------------
-xfront clk drive vdrv vss drv_front
-xlast  drive gate vdrv vss drv_last
+* The chain's 1.8 V devices sit on vchain, below the vdrv pin (drv_rail)
+xrail  vdrv vchain vss drv_rail
+xfront clk drive vchain vss drv_front
+xlast  drive gate vchain vss drv_last
 
 * ----------------------------------------------------------------------
 * Switch

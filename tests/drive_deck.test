@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------
 # bench/drive.sp runs in ngspice around a stand-in chain: a smooth
 # threshold on the clock, then an RC of known time constant into the
-# switch gate, so every edge figure has a known answer.
+# switch gate, so every edge figure has a known answer. The chain's rail
+# is the vdrv pin itself, or a divider 10 % below it.
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -40,8 +41,11 @@ proc deck_body {} {
 # ----------------------------------------------------------------------
 # Stand-in blocks
 # ----------------------------------------------------------------------
-proc stand_in {last} {
+proc stand_in {last {rail {"vshort vdrv vchain 0"}}} {
     return [join [list \
+        ".subckt drv_rail vdrv vchain vss" \
+        {*}$rail \
+        ".ends" \
         ".subckt drv_front clk out vdrv vss" \
         "bthreshold out vss v = v(vdrv)*0.5*(1 + tanh($::steepness*(v(clk) - 0.5*v(vdrv))))" \
         ".ends" \
@@ -71,7 +75,7 @@ proc dead_last {} {
         ".ends"] \n]
 }
 
-proc run_deck {name last} {
+proc run_deck {name last {rail {"vshort vdrv vchain 0"}}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     set here [pwd]
@@ -80,7 +84,7 @@ proc run_deck {name last} {
     puts $channel "drive deck measurement check"
     puts $channel ".param vdd = $::vdd"
     puts $channel ".param vpa = 1.5"
-    puts $channel [stand_in $last]
+    puts $channel [stand_in $last $rail]
     puts $channel [deck_body]
     close $channel
     catch {exec ngspice -b run.sp >& run.log}
@@ -146,6 +150,7 @@ proc near {value expected tolerance} {
 set slow  [run_deck slow  [rc_last $r_drive $c_slow]]
 set quick [run_deck quick [rc_last $r_drive $c_quick]]
 set dead [run_deck dead [dead_last]]
+set low_rail [run_deck low_rail [rc_last $r_drive $c_slow] {"rdrop vdrv vchain 10" "rbleed vchain vss 90"}]
 
 # ----------------------------------------------------------------------
 # Tests
@@ -204,6 +209,20 @@ test drive-deck-6 {gate column rises tau ln 2 after the drive in the window} -bo
     }
     set result
 } -result {ok ok}
+
+test drive-deck-7 {rail at the pin: its mean is vdd} -body {
+    near [figure $slow rail_v] $vdd 1e-6
+} -result ok
+
+test drive-deck-8 {rail 10 % below the pin: the gate's levels follow it, edges stay tau ln 9} -body {
+    set channel [open [file join $scratch low_rail drive_gate.meta]]
+    set meta [read $channel]
+    close $channel
+    list [near [figure $low_rail rail_v] [expr {0.9 * $vdd}] 1e-6] \
+        [near [figure $meta rail_v] [expr {0.9 * $vdd}] 1e-6] \
+        [near [figure $low_rail gate_rise_ps] 219.7 3] \
+        [near [figure $low_rail gate_fall_ps] 219.7 3]
+} -result {ok ok ok ok}
 
 file delete -force $scratch
 cleanupTests

@@ -126,21 +126,36 @@ proc clone_dir {from name} {
     return $dir
 }
 
-proc rfout_wave {times amplitude phase_deg} {
+# rfout with its second and third harmonics at h2 and h3 times the
+# fundamental's amplitude
+proc rfout_wave {times amplitude phase_deg {h2 0.0} {h3 0.0}} {
     global omega clk_centre
     set phase [expr {$phase_deg * acos(-1.0) / 180.0}]
     set result {}
     foreach t $times {
-        lappend result [expr {$amplitude * cos($omega * ($t - $clk_centre) + $phase)}]
+        set angle [expr {$omega * ($t - $clk_centre) + $phase}]
+        lappend result [expr {$amplitude * (cos($angle) + $h2 * cos(2.0 * $angle + 0.3) \
+            + $h3 * sin(3.0 * $angle - 0.7))}]
     }
     return $result
+}
+
+# Turn-on drain voltages of a run: the gate is the clk trapezoid, so it
+# rises through vth at edge * vth / swing after each cycle's start, and
+# the drain is a straight ramp, exact under linear interpolation. The
+# window's 20 turn-ons are those of cycles 3 to 22.
+proc turn_on_drain {code cycle drain0 drain_slope vth} {
+    global period edge swing
+    set t [expr {$cycle * $period + $edge * $vth / $swing}]
+    return [expr {$drain0 + 0.01 * $code + $drain_slope * $t}]
 }
 
 set pa_defaults {
     vpa 1.5 vdd 1.8 vcode 3.3 rload 50.0
     ipa 0.05 idrv 0.01 icode 1e-4
-    start_cycle 2.3 cycles 20 data_cycles 24 per_cycle 48 seed 11
-    order {time clk rfout ipa idrv icode}
+    start_cycle 2.3 cycles 20 data_cycles 24 per_cycle 128 seed 11
+    h2 0.1 h3 0.01 vth 0.8 drain0 0.1 drain_slope 1e7
+    order {time clk rfout ipa idrv icode vdrain vgate}
 }
 
 # Run folder for the pa bench, rfout at the given phase per code
@@ -165,8 +180,12 @@ proc make_pa_run {name phases amplitudes args} {
     set t_start [expr {$start_cycle * $period}]
     set t_stop [expr {$t_start + $cycles * $period}]
     for {set code 0} {$code < 16} {incr code} {
-        set signals [dict merge $supplies [dict create time $times clk $clk \
-            rfout [rfout_wave $times [lindex $amplitudes $code] [lindex $phases $code]]]]
+        set drain {}
+        foreach t $times {
+            lappend drain [expr {$drain0 + 0.01 * $code + $drain_slope * $t}]
+        }
+        set signals [dict merge $supplies [dict create time $times clk $clk vgate $clk vdrain $drain \
+            rfout [rfout_wave $times [lindex $amplitudes $code] [lindex $phases $code] $h2 $h3]]]
         set columns {}
         foreach column $order {
             lappend columns [dict get $signals $column]
@@ -174,14 +193,16 @@ proc make_pa_run {name phases amplitudes args} {
         write_table [file join $dir pa_$code.dat] $order $columns
         write_meta [file join $dir pa_$code.meta] [list \
             code $code f0 $f0 t_start $t_start t_stop $t_stop \
-            vpa $vpa vdd $vdd vcode $vcode rload $rload \
+            vpa $vpa vdd $vdd vcode $vcode rload $rload switch_vth $vth \
             vpeak [expr {4.5 + 0.01 * $code}] run_peak [expr {4.0 + 0.02 * $code}] \
             clamp_rest [expr {3.5 + 0.03 * $code}] clamp_mim [expr {0.2 + 0.04 * $code}] \
             clamp_diode [expr {4.0 - 0.05 * $code}] junction_min [expr {1.2 - 0.01 * $code}] \
             offvgs_max [expr {0.1 + 0.001 * $code}] \
             bank_vgs_min [expr {-4.0 - 0.01 * $code}] bank_vgs_max [expr {2.4 + 0.002 * $code}] \
             bank_vbs_min [expr {-4.5 + 0.01 * $code}] mim_max [expr {3.0 + 0.02 * $code}] \
-            switch_vgs_max [expr {2.0 + 0.001 * $code}]]
+            switch_vgs_max [expr {2.0 + 0.001 * $code}] \
+            driver_vds_max [expr {1.9 + 0.001 * $code}] driver_vgs_max [expr {1.85 - 0.002 * $code}] \
+            driver_vgd_max [expr {1.95 + 0.003 * $code}]]
     }
     return $dir
 }
@@ -298,7 +319,8 @@ for {set code 0} {$code < 16} {incr code} {
 set pa_names {pout_dbm eff_pct vpeak_v run_peak_v clamp_rest_v clamp_mim_v clamp_diode_v
     junction_bias_v off_vgs_v phase_deg phase_span_deg phase_step_min_deg phase_step_max_deg
     pout_code8_dbm psupply_code8_mw
-    bank_vgs_min_v bank_vgs_max_v bank_vbs_min_v mim_max_v switch_vgs_max_v}
+    bank_vgs_min_v bank_vgs_max_v bank_vbs_min_v mim_max_v switch_vgs_max_v
+    driver_vds_v driver_vgs_v driver_vgd_v zvs_v h2_dbc h3_dbc switch_vth_v}
 
 # ----------------------------------------------------------------------
 # Fundamental and mean
@@ -382,6 +404,67 @@ test mean-2 {mean of an offset sine is its offset} -body {
 # Phase steps and levels
 # ----------------------------------------------------------------------
 
+# ----------------------------------------------------------------------
+# Harmonics and crossings
+# ----------------------------------------------------------------------
+
+test harmonic-1 {second and third harmonics of known level on a random grid} -body {
+    set times [sample_times [expr {24 * $period}] [expr {$period / 128}] 5]
+    set signal {}
+    foreach t $times {
+        set angle [expr {$omega * $t}]
+        lappend signal [expr {0.4 + 2.0 * cos($angle + 0.2) + 0.2 * cos(2.0 * $angle - 1.1) \
+            + 0.002 * sin(3.0 * $angle + 2.0)}]
+    }
+    list [within [measure::harmonic_dbc $times $signal $f0 2 $test_start $test_stop] -20.0 0.05] \
+        [within [measure::harmonic_dbc $times $signal $f0 3 $test_start $test_stop] -60.0 0.2]
+} -result {ok ok}
+
+test harmonic-2 {first harmonic, a flat signal and a coarse grid are refused} -body {
+    set times [sample_times [expr {24 * $period}] [expr {$period / 128}] 5]
+    set flat [lrepeat [llength $times] 0.7]
+    set coarse [sample_times [expr {24 * $period}] [expr {$period / 60}] 5]
+    set wave [lmap t $coarse {expr {cos($omega * $t)}}]
+    list [catch {measure::harmonic_dbc $times $flat $f0 1 $test_start $test_stop}] \
+        [catch {measure::harmonic_dbc $times $flat $f0 2 $test_start $test_stop} message] \
+        [string match "*no fundamental*" $message] \
+        [catch {measure::harmonic_dbc $coarse $wave $f0 3 $test_start $test_stop} message] \
+        [string match "*fewer than 32 a cycle*" $message]
+} -result {1 1 1 1 1}
+
+# A trapezoid reference (the clk shape, 0 to 1.8 V with 100 ps edges)
+# and a straight ramp, so the value at each crossing is known exactly
+set cross_times [sample_times [expr {24 * $period}] [expr {$period / 64}] 3 [corners 24 $edge]]
+set cross_reference [lmap t $cross_times {trapezoid $t $edge 0.0 $swing}]
+
+test crossing-1 {values at rising crossings, a rising ramp, earliest first} -body {
+    set ramp [lmap t $cross_times {expr {0.5 + 2e7 * $t}}]
+    set found [measure::at_crossings $cross_times $cross_reference $ramp 0.6 rise $test_start $test_stop]
+    set first [expr {2 * $period + $edge * 0.6 / $swing}]
+    set last [expr {21 * $period + $edge * 0.6 / $swing}]
+    list [llength $found] [within [lindex $found 0 0] $first 1e-15] \
+        [within [lindex $found 0 1] [expr {0.5 + 2e7 * $first}] 1e-9] \
+        [within [lindex $found end 1] [expr {0.5 + 2e7 * $last}] 1e-9] \
+        [within [tcl::mathfunc::max {*}[lmap pair $found {lindex $pair 1}]] [expr {0.5 + 2e7 * $last}] 1e-9]
+} -result {20 ok ok ok ok}
+
+test crossing-2 {falling crossings and a falling ramp: the highest value is the first} -body {
+    set ramp [lmap t $cross_times {expr {1.0 - 2e7 * $t}}]
+    set found [measure::at_crossings $cross_times $cross_reference $ramp 1.2 fall $test_start $test_stop]
+    set first [expr {2 * $period + $period / 2.0 + $edge * (1.8 - 1.2) / $swing}]
+    list [llength $found] \
+        [within [tcl::mathfunc::max {*}[lmap pair $found {lindex $pair 1}]] [expr {1.0 - 2e7 * $first}] 1e-9]
+} -result {20 ok}
+
+test crossing-3 {a level never reached gives no crossing; bad input is refused} -body {
+    set ramp [lmap t $cross_times {expr {0.5}}]
+    list [llength [measure::at_crossings $cross_times $cross_reference $ramp 2.5 rise $test_start $test_stop]] \
+        [catch {measure::at_crossings $cross_times $cross_reference $ramp 0.9 up $test_start $test_stop}] \
+        [catch {measure::at_crossings $cross_times [lrange $cross_reference 1 end] $ramp 0.9 rise $test_start $test_stop}] \
+        [catch {measure::at_crossings $cross_times $cross_reference $ramp nan rise $test_start $test_stop}] \
+        [catch {measure::at_crossings $cross_times $cross_reference $ramp 0.9 rise $test_stop $test_start}]
+} -result {0 1 1 1 1}
+
 test unwrap-1 {unwrap across 180 degrees} -body {
     measure::unwrap_deg {170.0 -178.0 -170.0 175.0}
 } -result {170.0 182.0 190.0 175.0}
@@ -425,11 +508,12 @@ test pa-2 {sixteen values of each per-code figure} -body {
     set counts {}
     foreach name {pout_dbm eff_pct vpeak_v run_peak_v clamp_rest_v clamp_mim_v clamp_diode_v
             junction_bias_v off_vgs_v phase_deg
-            bank_vgs_min_v bank_vgs_max_v bank_vbs_min_v mim_max_v switch_vgs_max_v} {
+            bank_vgs_min_v bank_vgs_max_v bank_vbs_min_v mim_max_v switch_vgs_max_v
+            driver_vds_v driver_vgs_v driver_vgd_v zvs_v h2_dbc h3_dbc} {
         lappend counts [llength [dict get [figures [dict get $run out]] $name]]
     }
     set counts
-} -result {16 16 16 16 16 16 16 16 16 16 16 16 16 16 16}
+} -result {16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16}
 
 test pa-3 {output power per code in dBm} -body {
     set checks {}
@@ -478,7 +562,7 @@ test pa-8 {rising span and unequal steps} -body {
 test pa-9 {falling phases, same steps in reverse order, columns reordered} -body {
     set steps [lmap step [lreverse $rising_steps] {expr {-$step}}]
     set dir [make_pa_run pa_falling [cumulative 25.0 $steps] $amplitudes \
-        order {time icode rfout idrv clk ipa} seed 23]
+        order {time vgate icode rfout idrv vdrain clk ipa} seed 23]
     set out [dict get [run_post pa_post.tcl $dir] out]
     list [within [figure $out phase_span_deg] 30.0 0.05] \
         [within [figure $out phase_step_min_deg] 1.0 0.05] \
@@ -515,6 +599,71 @@ test pa-12 {phases that cross 180 degrees are unwrapped} -body {
 # ----------------------------------------------------------------------
 # pa bench, broken inputs
 # ----------------------------------------------------------------------
+
+test pa-15 {gate-drive device ranges come from the meta files in code order} -body {
+    set out [dict get $run out]
+    list [figure $out driver_vds_v 4] [figure $out driver_vgs_v 10] [figure $out driver_vgd_v 15] \
+        [llength [dict get [figures $out] driver_vgd_v]]
+} -result {1.904 1.83 1.995 16}
+
+test pa-16 {turn-on drain voltage, a rising drain: the last turn-on of the window} -body {
+    set out [dict get $run out]
+    list [within [figure $out zvs_v 0] [turn_on_drain 0 22 0.1 1e7 0.8] 2e-6] \
+        [within [figure $out zvs_v 15] [turn_on_drain 15 22 0.1 1e7 0.8] 2e-6] \
+        [llength [dict get [figures $out] zvs_v]] [figure $out switch_vth_v] \
+        [llength [dict get [figures $out] switch_vth_v]]
+} -result {ok ok 16 0.8 1}
+
+test pa-17 {turn-on drain voltage, a falling drain: the first turn-on of the window} -body {
+    set dir [make_pa_run pa_zvs_falling $rising_phases $amplitudes drain0 0.6 drain_slope -1e7 vth 1.1 seed 5]
+    set out [dict get [run_post pa_post.tcl $dir] out]
+    list [within [figure $out zvs_v 0] [turn_on_drain 0 3 0.6 -1e7 1.1] 2e-6] \
+        [within [figure $out zvs_v 9] [turn_on_drain 9 3 0.6 -1e7 1.1] 2e-6] \
+        [figure $out switch_vth_v]
+} -result {ok ok 1.1}
+
+test pa-18 {second and third harmonics of rfout against its fundamental} -body {
+    set out [dict get $run out]
+    list [within [figure $out h2_dbc 0] -20.0 0.05] [within [figure $out h3_dbc 0] -40.0 0.1] \
+        [within [figure $out h2_dbc 15] -20.0 0.05] [within [figure $out h3_dbc 15] -40.0 0.1] \
+        [llength [dict get [figures $out] h3_dbc]]
+} -result {ok ok ok ok 16}
+
+test pa-18b {levels of other harmonics} -body {
+    set dir [make_pa_run pa_harmonics $rising_phases $amplitudes h2 0.03 h3 0.2 seed 17]
+    set out [dict get [run_post pa_post.tcl $dir] out]
+    list [within [figure $out h2_dbc 7] [expr {20.0 * log10(0.03)}] 0.05] \
+        [within [figure $out h3_dbc 7] [expr {20.0 * log10(0.2)}] 0.05]
+} -result {ok ok}
+
+test pa-fail-18 {missing switch threshold} -body {
+    set dir [clone_dir $pa_rising pa_novth]
+    replace_meta [file join $dir pa_6.meta] switch_vth ""
+    failed [run_post pa_post.tcl $dir] "no key switch_vth"
+} -result failed
+
+test pa-fail-19 {garbled switch threshold} -body {
+    set dir [clone_dir $pa_rising pa_badvth]
+    replace_meta [file join $dir pa_6.meta] switch_vth 0.8x
+    failed [run_post pa_post.tcl $dir] "switch_vth is not a number"
+} -result failed
+
+test pa-fail-20 {a gate that never reaches the threshold} -body {
+    set dir [clone_dir $pa_rising pa_highvth]
+    replace_meta [file join $dir pa_12.meta] switch_vth 2.5
+    failed [run_post pa_post.tcl $dir] "rises through its threshold 2.5000 V 0 times"
+} -result failed
+
+test pa-fail-21 {missing gate column} -body {
+    set dir [make_pa_run pa_nogate $rising_phases $amplitudes order {time clk rfout ipa idrv icode vdrain}]
+    failed [run_post pa_post.tcl $dir] "no column vgate"
+} -result failed
+
+test pa-fail-22 {missing gate-drive key} -body {
+    set dir [clone_dir $pa_rising pa_nodriver]
+    replace_meta [file join $dir pa_2.meta] driver_vgd_max ""
+    failed [run_post pa_post.tcl $dir] "no key driver_vgd_max"
+} -result failed
 
 test pa-fail-1 {SIGNOFF_DIR unset} -body {
     failed [run_post pa_post.tcl ""] SIGNOFF_DIR

@@ -173,6 +173,7 @@ proc run_deck {name deck stand_in} {
     set channel [open run.sp w]
     puts $channel "model deck measurement check"
     puts $channel ".param vdd = $::vdd"
+    puts $channel ".param vrail = $::vdd"
     puts $channel ".param vpa = $::vpa"
     puts $channel ".param vcode = $::vcode"
     puts $channel $stand_in

@@ -2,8 +2,10 @@
 # pa_deck.test  Stress measurements of the pa deck's control block
 # ----------------------------------------------------------------------
 # The control block of bench/pa.sp runs in ngspice around a stand-in
-# core whose drain, well and bank nodes are known waveforms, so every
-# figure it writes to the meta files has a known answer.
+# core whose drain, well, bank and gate-drive nodes are known waveforms,
+# and a stand-in threshold device whose drain current reaches 2 uA at a
+# known gate voltage, so every figure it writes to the meta files has a
+# known answer.
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -40,8 +42,16 @@ proc pulse {name base level time} {
 # dips: sa0..sa3 lowest values; peaks: g0..g3 highest values; crests:
 # sb0..sb3 highest values; extra: node and level pairs that replace a
 # flat node with a pulse at 90 ns; omit: a bank node left out
+# The stand-in threshold device: its drain current is 2 uA x
+# exp((vg - 0.7 V) / 50 mV), so the switch threshold reads 0.7 V
+set vth_device "bvth vth_drain 0 i = 2e-6*exp((v(vth_gate) - 0.7)/0.05)"
+
+# The gate-drive chain sits flat at clk 0, n1 1.8, n2 0, drive 1.8 and
+# gate 0 V on a 1.8 V rail with the bleed's midpoint at 0.9 V, so every
+# |Vds|, |Vgs| and |Vgd| is at most 1.8 V until extra pulses a node
 proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} {extra {}}} {
-    set flat [dict create xin 0 xout 0 xmid 0 pwell 0 bn 0 vlo 1.1 vhi 2.8 gate 0 reservoir 4.4]
+    set flat [dict create xin 0 xout 0 xmid 0 pwell 0 bn 0 vlo 1.1 vhi 2.8 gate 0 reservoir 4.4 \
+        clk 0 n1 1.8 n2 0 drive 1.8 vchain 1.8 bleed 0.9]
     set lines {}
     lappend lines "pa deck measurement check" ".param code = 0" ".param vcode = 3.3"
     lappend lines "vpa_supply vpa 0 1.5" "rpa vpa 0 15" "vdrv_supply vdrv 0 1.8" "rdrv vdrv 0 90"
@@ -50,6 +60,8 @@ proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} 
         lappend lines "vcode$bit codesrc$bit 0 0"
     }
     lappend lines "vclock clksrc 0 sin(0.9 0.9 915e6)" "vrf rfout 0 sin(0 2 915e6)"
+    lappend lines [stand_in_node clk $flat $extra]
+    lappend lines "vvth_drain vth_drain 0 0.1" "vvth_gate vth_gate 0 0" $::vth_device
 
     # running peak 5 V, a dip to -0.5 V, ring-down peak 7.7 V after the
     # clock stops at 110.3 ns
@@ -85,7 +97,23 @@ proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} 
             lappend lines [stand_in_node $node $flat $extra]
         }
     }
+    lappend lines ".ends" ".subckt fakefront"
+    foreach node {n1 n2} {
+        if {$node ne $omit} {
+            lappend lines [stand_in_node $node $flat $extra]
+        }
+    }
+    lappend lines ".ends" ".subckt fakerail"
+    if {$omit ne "bleed"} {
+        lappend lines [stand_in_node bleed $flat $extra]
+    }
     lappend lines ".ends" ".subckt alnico_swing" "xbank fakebank" "xclamp fakeclamp"
+    lappend lines "xfront fakefront" "xrail fakerail"
+    foreach node {drive vchain} {
+        if {$node ne $omit} {
+            lappend lines [stand_in_node $node $flat $extra]
+        }
+    }
     if {$omit ne "pwell"} {
         lappend lines [stand_in_node pwell $flat $extra]
     }
@@ -164,6 +192,22 @@ set log_mim_vhi  [cd_run mim_vhi  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 
 set log_mim_res  [cd_run mim_res  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {reservoir 7.9}]]
 set log_gate_low [cd_run gate_low [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate -2.2}]]
 set log_gate_high [cd_run gate_high [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate 1.9}]]
+
+set flat {3.3 3.3 3.3 3.3}
+set dips {0.5 0.6 0.7 0.8}
+set peaks {3.5 3.6 3.7 3.8}
+set log_drv_clk    [cd_run drv_clk    [stand_in $dips $peaks 3.3 "" $flat {clk 2.05}]]
+set log_drv_gate   [cd_run drv_gate   [stand_in $dips $peaks 3.3 "" $flat {gate -0.15}]]
+set log_drv_rail   [cd_run drv_rail   [stand_in $dips $peaks 3.3 "" $flat {vchain 2.1}]]
+set log_drv_bleed  [cd_run drv_bleed  [stand_in $dips $peaks 3.3 "" $flat {bleed 2.3}]]
+set log_drv_drive  [cd_run drv_drive  [stand_in $dips $peaks 3.3 "" $flat {drive 1.93}]]
+set log_drv_n1     [cd_run drv_n1     [stand_in $dips $peaks 3.3 "" $flat {n1 -0.12}]]
+set log_drv_n2     [cd_run drv_n2     [stand_in $dips $peaks 3.3 "" $flat {n2 1.86}]]
+set log_drv_nonode [cd_run drv_nonode [stand_in $dips $peaks 3.3 n2]]
+set vth_device "bvth vth_drain 0 i = 1e-9"
+set log_vth_never  [cd_run vth_never  [stand_in $dips $peaks]]
+set vth_device "bvth vth_drain 0 i = 2e-6*exp((v(vth_gate) - 1.234)/0.05)"
+set log_vth_other  [cd_run vth_other  [stand_in $dips $peaks]]
 
 # ----------------------------------------------------------------------
 # Tests
@@ -260,6 +304,56 @@ test deck-15 {class-E switch gate magnitude, either sign} -body {
     list [near [meta gate_low 8 switch_vgs_max] 2.2] [near [meta gate_high 8 switch_vgs_max] 1.9] \
         [near [meta rising 8 switch_vgs_max] 0]
 } -result {ok ok ok}
+
+test deck-16 {gate-drive chain at rest: every figure is the 1.8 V rail} -body {
+    list [near [meta rising 3 driver_vds_max] 1.8] [near [meta rising 3 driver_vgs_max] 1.8] \
+        [near [meta rising 3 driver_vgd_max] 1.8]
+} -result {ok ok ok}
+
+test deck-17 {clock above the rail counts in Vgs of the first nfet, from the clk node} -body {
+    list [near [meta drv_clk 5 driver_vds_max] 1.8] [near [meta drv_clk 5 driver_vgs_max] 2.05] \
+        [near [meta drv_clk 5 driver_vgd_max] 1.8]
+} -result {ok ok ok}
+
+test deck-18 {gate kicked below vss counts across the pullup and the pulldown} -body {
+    list [near [meta drv_gate 7 driver_vds_max] 1.95] [near [meta drv_gate 7 driver_vgs_max] 1.8] \
+        [near [meta drv_gate 7 driver_vgd_max] 1.95]
+} -result {ok ok ok}
+
+test deck-19 {pfets are taken against the chain's rail node} -body {
+    list [near [meta drv_rail 1 driver_vds_max] 2.1] [near [meta drv_rail 1 driver_vgs_max] 2.1] \
+        [near [meta drv_rail 1 driver_vgd_max] 1.8]
+} -result {ok ok ok}
+
+test deck-20 {bleed nfets of the rail count} -body {
+    list [near [meta drv_bleed 2 driver_vds_max] 2.3] [near [meta drv_bleed 2 driver_vgs_max] 2.3] \
+        [near [meta drv_bleed 2 driver_vgd_max] 1.8]
+} -result {ok ok ok}
+
+test deck-21 {drive above the rail counts in the third stage and in drv_last} -body {
+    list [near [meta drv_drive 9 driver_vds_max] 1.93] [near [meta drv_drive 9 driver_vgs_max] 1.93] \
+        [near [meta drv_drive 9 driver_vgd_max] 1.93]
+} -result {ok ok ok}
+
+test deck-22 {n1 below vss and n2 above the rail: Vds and Vgs of the stages they join} -body {
+    list [near [meta drv_n1 4 driver_vds_max] 1.92] [near [meta drv_n1 4 driver_vgs_max] 1.92] \
+        [near [meta drv_n1 4 driver_vgd_max] 1.8] \
+        [near [meta drv_n2 4 driver_vds_max] 1.86] [near [meta drv_n2 4 driver_vgs_max] 1.86]
+} -result {ok ok ok ok ok}
+
+test deck-23 {a missing chain node is an ngspice error} -body {
+    regexp {Error} $log_drv_nonode
+} -result 1
+
+test deck-24 {switch threshold from the deck's own sweep, at 2 uA} -body {
+    list [meta rising 0 switch_vth] [meta rising 15 switch_vth] \
+        [expr {abs([meta rising 0 switch_vth] - 0.7) < 1e-4}] \
+        [expr {abs([meta vth_other 6 switch_vth] - 1.234) < 1e-4}]
+} -match glob -result {0.7* 0.7* 1 1}
+
+test deck-25 {a device that never reaches 2 uA is an ngspice error} -body {
+    regexp {Error} $log_vth_never
+} -result 1
 
 file delete -force $scratch
 cleanupTests

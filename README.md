@@ -3,17 +3,19 @@
 alnico-swing is hard IP for the UHF RFID reader radio in SKY130: a
 915 MHz continuous class-E transmit power amplifier that delivers 13 dBm
 into 50 ohm and steps its carrier phase with a 4-bit code. A tapered
-chain of 1.8 V inverters drives a thick-oxide nfet_g5v0d10v5 switch whose
-own drain capacitance is the class-E shunt capacitor. The series load
+chain of 1.8 V inverters, on its own rail a little below the vdrv pin,
+drives a thick-oxide nfet_g5v0d10v5 switch whose own drain capacitance
+is the class-E shunt capacitor. The series load
 holds a fixed coil, a fixed MIM capacitor and a 4-bit binary-weighted
-MIM bank, so the code steps the series reactance X. The drain keeps
-switching at zero voltage over the range of X, and the output phase
+MIM bank, so the code steps the series reactance X. The drain switches
+near zero voltage over most of the range of X (at the lowest codes it
+is still 1 to 2.8 V when the switch turns on), and the output phase
 follows with little change of power or efficiency. A peak clamp on the
 drain catches the ring when the clock stops.
 
 ```
-                     vdrv                        VPA 1.2-1.8 V
-                      |                             |
+              vdrv --[drv_rail]-- vchain         VPA 1.2-1.8 V
+                                   |                |
  clk --[drv_front]--[drv_last]--gate--[pa_switch]  L_dc choke (Q 8)
                                          |          |
                                          +-- drain -+-- L_s (Q 40) -- xin
@@ -31,7 +33,7 @@ The table gives the worst value over the 16 codes at each corner, from
 `signoff sim signoff/alnico_swing.toml pa --corner CORNER` on the
 netlists of this tree: pa_switch, drv_last, xbank and drain_clamp are
 simulated as their extracted layouts (capacitance only, fingers
-merged), while drv_front is simulated as its schematic. Each corner runs
+merged), while drv_rail and drv_front are simulated as their schematics. Each corner runs
 at its own VPA and again at VPA 1.8 V; a figure is the worst of both
 runs, except the output power at code 8 and the supply power, which
 are taken at the corner's own VPA. The peak drain voltage counts the
@@ -39,22 +41,32 @@ clock stop in every run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power, code 8 (dBm) | at least 13 at tt | 15.46 | 12.10 | 15.58 | 18.01 |
-| Output power, least (dBm) | at least 8.5 | 14.65 | 11.47 | 14.98 | 17.10 |
-| Drain efficiency, least (%) | 40 at tt, 30 | 56.8 | 43.6 | 47.3 | 63.7 |
-| Phase span (deg) | at least 20 | 23.8 | 22.9 | 21.4 | 24.4 |
-| Largest phase step (deg) | at most 4 | 3.26 | 3.45 | 3.18 | 2.83 |
-| Smallest phase step (deg) | at least 0 | 0.71 | 0.62 | 0.59 | 0.80 |
-| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.39 | 5.50 | 5.89 | 6.81 |
-| Total supply power, code 8 (mW) | at most 100 at tt | 76.1 | | | |
-| Bank switch Vgs, least (V) | at least -5.5 | -4.61 | -3.88 | -3.96 | -5.08 |
-| Bank body below channel, least (V) | at least -5.5 | -4.79 | -4.01 | -4.10 | -5.27 |
-| Voltage across a MIM, largest (V) | at most 5.0 | 3.41 | 2.93 | 2.96 | 3.84 |
-| Bank junction reverse bias, least (V) | at least 0.3 | 0.61 | 0.64 | 0.62 | 0.69 |
-| Model against transistors, phase error, largest (deg) | at most 1.5 at tt | 0.31 | | | |
+| Output power, code 8 (dBm) | at least 13 at tt | 15.62 | 12.35 | 16.08 | 18.02 |
+| Output power, least (dBm) | at least 8.5 | 14.87 | 11.78 | 15.52 | 17.20 |
+| Drain efficiency, least (%) | 40 at tt, 30 | 57.1 | 44.9 | 49.1 | 62.5 |
+| Phase span (deg) | at least 20 | 21.3 | 20.0 | 22.0 | 21.5 |
+| Largest phase step (deg) | at most 4 | 2.52 | 2.81 | 2.56 | 2.23 |
+| Smallest phase step (deg) | at least 0 | 0.73 | 0.67 | 0.70 | 0.78 |
+| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.74 | 6.06 | 6.39 | 6.95 |
+| Total supply power, code 8 (mW) | at most 100 at tt | 84.0 | | | |
+| Bank switch Vgs, least (V) | at least -5.5 | -4.51 | -3.83 | -3.97 | -4.94 |
+| Bank body below channel, least (V) | at least -5.5 | -4.68 | -3.95 | -4.11 | -5.12 |
+| Voltage across a MIM, largest (V) | at most 5.0 | 3.38 | 2.92 | 2.96 | 3.79 |
+| Bank junction reverse bias, least (V) | at least 0.3 | 0.69 | 0.64 | 0.62 | 0.79 |
+| Gate drive, 1.8 V devices: largest \|Vds\|, \|Vgs\|, \|Vgd\| (V) | at most 1.98 | 1.824, 1.819, 1.838 | 1.713, 1.659, 1.671 | 1.871, 1.673, 1.673 | 1.951, 1.951, 1.960 |
+| Model against transistors, phase error, largest (deg) | at most 1.5 at tt | 0.43 | | | |
 
-The four rows above the last are the project's own device-range and
-bias rows. The last row compares the real-number model (model/) with the
+The five rows above the last are the project's own device-range and
+bias rows. The phase rows judge each corner at its own VPA, where the
+span is 22.6, 23.2, 22.0 and 21.5 degrees; the table's span is the
+worst of both runs, 20.0 degrees at ss_hot with VPA 1.8 V. The pa bench
+also prints, with no row, the drain voltage at the switch's turn-on
+(zvs_v, the highest of the last 20 turn-ons; 0.48 to 1.98 V at tt over
+the codes and both runs, highest at code 0, and up to 2.82 V at
+ff_cold), the second and third harmonics of rfout against its
+fundamental (h2_dbc -16.7 to -13.1 dBc, h3_dbc -28.1 to -26.4 dBc at
+tt) and the switch threshold that zvs_v uses (switch_vth_v, 0.78 V at
+tt). The last row compares the real-number model (model/) with the
 same pa deck at tt; the model bench (`signoff sim
 signoff/alnico_swing.toml model --corner tt`) runs the block benches
 that give its tables, the model and the whole circuit itself.
@@ -69,8 +81,9 @@ drawn by layout/draw.tcl with the kit's device generators.
 
 | Block | Devices | Function | Drawn |
 |---|---|---|---|
-| drv_front | nfet_01v8, pfet_01v8 | First three inverters of the tapered chain, from the 50 ohm clock | no |
-| drv_last | nfet_01v8, pfet_01v8 | Last inverter, drives the switch gate | yes |
+| drv_rail | res_generic_po, cap_mim_m3_1, nfet_01v8 | The chain's rail vchain: 5 ohm from vdrv, 102 pF, a bleed of two diode-connected nfets | no |
+| drv_front | nfet_01v8, pfet_01v8, res_generic_po | First three inverters of the tapered chain, from the 50 ohm clock, with a 2 kohm clock termination | no |
+| drv_last | nfet_01v8, pfet_01v8 | Last inverter, drives the switch gate and holds it when the drain falls | yes |
 | pa_switch | nfet_g5v0d10v5, 2800 um, L = 0.5 um | Class-E switch, its drain capacitance is the shunt element | yes |
 | xbank | cap_mim_m3_1, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po | C_fix, 4-bit bank with base strings, bias, v_hi and v_lo taps | yes |
 | drain_clamp | pd2nw_11v0 diode, cap_mim_m3_1, res_high_po | Catches the drain ring when the clock stops | yes |
