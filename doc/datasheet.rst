@@ -39,7 +39,7 @@ n-well 11 V diode leads from the drain to a 25.5 pF MIM reservoir, and a
 100 kohm bleed discharges it, both returned to vcode. While the carrier
 runs the reservoir rests near the running peak less a diode drop, so
 the clamp is idle. A real-number model of the core, built by Verilator
-from tables of block runs, gives the phase within 0.31 degrees of the
+from tables of block runs, gives the phase within 0.43 degrees of the
 transistors at tt (section 7).
 
 2. Pins
@@ -125,7 +125,7 @@ The clock must idle low. Three inversions in drv_front and one in
 drv_last then hold the switch off, and the choke carries no current,
 so the drain rests at VPA. The code pins are static while the carrier
 runs. A code step moves the bank's bias with time constants of 100 to
-300 ns, so the phase settles in 299 ns at tt (section 5).
+300 ns, so the phase settles in 268 ns at tt (section 5).
 
 3.2 Carrier stop and drain clamp
 --------------------------------
@@ -135,7 +135,7 @@ the ring of the choke and series-coil current. Bench stop runs the whole
 circuit at VPA 1.8 V twice at each corner: a step of the code from 15 to
 0 followed 100 ns later by a clock stop, and a VPA step from 1.2 to
 1.8 V followed by a stop. The table gives the peak drain voltage of each
-run, from the stop bench of the sign-off run of .ci/run (``signoff sim
+run, from the stop bench of a sign-off run of this tree (``signoff sim
 signoff/alnico_swing.toml stop --corner CORNER`` runs one corner) with
 the netlists of section 5, against the project's own 7.5 V row.
 
@@ -146,20 +146,20 @@ the netlists of section 5, against the project's own 7.5 V row.
      - Code 15 to 0, then stop
      - VPA step, then stop
    * - tt
-     - 6.24 V
-     - 6.18 V
+     - 6.63 V
+     - 6.35 V
    * - ss_hot
-     - 5.48 V
-     - 5.28 V
+     - 6.08 V
+     - 5.62 V
    * - ss_cold
-     - 5.85 V
-     - 5.69 V
+     - 6.35 V
+     - 6.03 V
    * - ff_cold
-     - 6.66 V
-     - 6.48 V
+     - 6.85 V
+     - 6.44 V
 
-In these runs the clamp's reservoir MIM holds at most 2.03 V, any bank
-MIM at most 3.88 V and the clamp diode at most 6.18 V in reverse.
+In these runs the clamp's reservoir MIM holds at most 2.38 V, any bank
+MIM at most 3.83 V and the clamp diode at most 6.37 V in reverse.
 
 3.3 Clock stuck high
 --------------------
@@ -167,10 +167,10 @@ MIM at most 3.88 V and the clamp diode at most 6.18 V in reverse.
 A clock that stays high holds the switch on, and the choke then carries
 the switch's saturation current from VPA. This state is outside the
 operating conditions. The table gives the VPA current at code 8 from
-bench stuck on the schematic netlists of the first whole circuit. Only
-tt was rerun with the drawn switch, driver and bank (``signoff sim
-signoff/alnico_swing.toml stuck --corner tt``), and gave the same
-279 mA; the other corners were not rerun.
+bench stuck (``signoff sim signoff/alnico_swing.toml stuck --corner
+CORNER``) on the extracted switch, driver and bank, with the gate at
+the chain's idle rail (1.773 V at tt, 1.610 V at ss_hot, 1.617 V at
+ss_cold and 1.908 V at ff_cold).
 
 .. list-table::
    :header-rows: 1
@@ -180,16 +180,16 @@ signoff/alnico_swing.toml stuck --corner tt``), and gave the same
      - Current
    * - tt
      - 1.5 V
-     - 279 mA
+     - 269 mA
    * - ss_hot
      - 1.2 V
-     - 166 mA
+     - 163 mA
    * - ss_cold
      - 1.8 V
-     - 210 mA
+     - 209 mA
    * - ff_cold
      - 1.8 V
-     - 428 mA
+     - 397 mA
 
 4. Off-core components
 ======================
@@ -220,10 +220,11 @@ section 5 hold for these values.
 ==============
 
 The table gives the worst value over the 16 codes at each corner of the
-specification, from the pa runs of the sign-off run of .ci/run on a
-clean clone (``signoff sim signoff/alnico_swing.toml pa --corner
-CORNER`` prints the same for one corner). pa_switch, drv_last, xbank and drain_clamp are simulated as
-their extracted layouts, and drv_front as its schematic (section 8). The
+specification, from the pa runs of ``signoff run
+signoff/alnico_swing.toml`` on this tree (``signoff sim signoff/alnico_swing.toml pa --corner
+CORNER`` prints the same for one corner). pa_switch, drv_last, xbank
+and drain_clamp are simulated as their extracted layouts, and drv_rail
+and drv_front as their schematics (section 8). The
 corners are tt (VPA 1.5 V, vdrv 1.8 V, vcode 3.3 V, 27 C), ss_hot
 (1.2 V, 1.62 V, 3.0 V, 105 C), ss_cold (1.8 V, 1.62 V, 3.0 V, -40 C) and
 ff_cold (1.8 V, 1.98 V, 3.6 V, -40 C). Each corner also runs at VPA
@@ -385,7 +386,9 @@ code over the window of the last 20 carrier cycles:
   -17.5 to -12.8 and -28.7 to -26.2 dBc over the four corners. The
   output network (the series coil and bank, then the match coil and
   shunt C_m) filters little at 2 and 3 f0, and no harmonic filter is
-  on the core. The phase after a code step from 7 to 8 takes 299 ns at tt to come
+  on the core.
+
+The phase after a code step from 7 to 8 takes 268 ns at tt to come
 within 2 degrees of its final value (``signoff sim
 signoff/alnico_swing.toml step --corner tt``), against the 40 ns
 stretch target, because the bank bias settles with time constants of
@@ -444,15 +447,15 @@ driver, bank and clamp.
      - model bench tables (bank_ports, harness)
    * - Peak drain voltage while running
      - 5.34 V
-     - 5.23 V
+     - 5.52 V
      - pa, extracted
    * - Output power
      - 16.0 dBm
-     - 15.46 dBm
+     - 15.62 dBm
      - pa, extracted
    * - Drain efficiency
      - 100 %
-     - 62.9 %
+     - 66.0 %
      - pa, extracted
 
 The switch's own drain capacitance is 1.6 times the classic shunt
@@ -542,11 +545,14 @@ and netlists, in its own run folder.
      -
 
 The model bench then runs the pa deck at the 16 codes and compares. The
-table gives both at tt, from the model bench of the sign-off run of
-.ci/run (pa deck and block runs on the extracted switch, driver, bank
-and clamp, drv_front as its schematic). The phase error is 0.05
-to 0.31 degrees, within the 1.5 degree row, and the amplitude is 0.1 to
-0.7 % above the transistors'. The whole model bench takes about
+table gives both at tt, from the model bench of a sign-off run of
+this tree (pa deck and block runs on the extracted switch, driver, bank
+and clamp, drv_rail and drv_front as schematics). The phase error is
+0.01 to 0.43 degrees, within the 1.5 degree row, and the amplitude is
+0.5 to 1.0 % above the transistors'. drv_last's tables are taken on the
+chain's rail at its mean over the drive run's cycle (1.721 V at tt),
+which bench/drive.sp reports and bench/model.tcl hands to
+bench/driver.sp. The whole model bench takes about
 2 min 40 s on two cores.
 
 .. list-table::
@@ -561,133 +567,133 @@ to 0.31 degrees, within the 1.5 degree row, and the amplitude is 0.1 to
      - Power, model (dBm)
      - Power, transistors (dBm)
    * - 0
-     - 26.566
-     - 26.515
-     - 0.051
-     - 2.2488
-     - 2.2458
-     - 17.039
-     - 17.027
+     - 20.647
+     - 21.006
+     - 0.359
+     - 2.1745
+     - 2.1640
+     - 16.747
+     - 16.705
    * - 1
-     - 23.329
-     - 23.253
-     - 0.076
-     - 2.2034
-     - 2.1977
-     - 16.862
-     - 16.839
+     - 18.067
+     - 18.486
+     - 0.419
+     - 2.1612
+     - 2.1492
+     - 16.694
+     - 16.645
    * - 2
-     - 20.383
-     - 20.273
-     - 0.110
-     - 2.1479
-     - 2.1415
-     - 16.640
-     - 16.614
+     - 15.597
+     - 16.031
+     - 0.435
+     - 2.1320
+     - 2.1189
+     - 16.576
+     - 16.522
    * - 3
-     - 17.994
-     - 17.846
-     - 0.147
-     - 2.0981
-     - 2.0903
-     - 16.436
-     - 16.404
+     - 13.568
+     - 13.979
+     - 0.411
+     - 2.1003
+     - 2.0860
+     - 16.446
+     - 16.386
    * - 4
-     - 15.608
-     - 15.427
-     - 0.181
-     - 2.0441
-     - 2.0353
-     - 16.210
-     - 16.173
+     - 11.465
+     - 11.818
+     - 0.352
+     - 2.0611
+     - 2.0452
+     - 16.282
+     - 16.215
    * - 5
-     - 13.696
-     - 13.486
-     - 0.210
-     - 1.9992
-     - 1.9898
-     - 16.017
-     - 15.976
+     - 9.766
+     - 10.067
+     - 0.301
+     - 2.0263
+     - 2.0096
+     - 16.134
+     - 16.062
    * - 6
-     - 11.846
-     - 11.612
-     - 0.234
-     - 1.9557
-     - 1.9452
-     - 15.826
-     - 15.779
+     - 8.066
+     - 8.307
+     - 0.242
+     - 1.9899
+     - 1.9719
+     - 15.977
+     - 15.898
    * - 7
-     - 10.385
-     - 10.132
-     - 0.254
-     - 1.9207
-     - 1.9097
-     - 15.669
-     - 15.619
+     - 6.715
+     - 6.916
+     - 0.201
+     - 1.9599
+     - 1.9413
+     - 15.845
+     - 15.762
    * - 8
-     - 8.961
-     - 8.694
-     - 0.267
-     - 1.8867
-     - 1.8758
-     - 15.514
-     - 15.463
+     - 5.351
+     - 5.506
+     - 0.155
+     - 1.9289
+     - 1.9104
+     - 15.706
+     - 15.622
    * - 9
-     - 7.606
-     - 7.325
-     - 0.281
-     - 1.8543
-     - 1.8429
-     - 15.364
-     - 15.310
+     - 4.068
+     - 4.184
+     - 0.116
+     - 1.8993
+     - 1.8804
+     - 15.572
+     - 15.485
    * - 10
-     - 6.455
-     - 6.165
-     - 0.290
-     - 1.8276
-     - 1.8155
-     - 15.237
-     - 15.180
+     - 2.955
+     - 3.036
+     - 0.080
+     - 1.8731
+     - 1.8547
+     - 15.451
+     - 15.366
    * - 11
-     - 5.378
-     - 5.081
-     - 0.297
-     - 1.8020
-     - 1.7898
-     - 15.115
-     - 15.056
+     - 1.923
+     - 1.971
+     - 0.048
+     - 1.8496
+     - 1.8306
+     - 15.341
+     - 15.252
    * - 12
-     - 4.402
-     - 4.103
-     - 0.299
-     - 1.7790
-     - 1.7671
-     - 15.003
-     - 14.945
+     - 0.968
+     - 0.985
+     - 0.017
+     - 1.8272
+     - 1.8086
+     - 15.236
+     - 15.147
    * - 13
-     - 3.472
-     - 3.170
-     - 0.302
-     - 1.7569
-     - 1.7454
-     - 14.895
-     - 14.838
+     - 0.065
+     - 0.056
+     - 0.009
+     - 1.8063
+     - 1.7878
+     - 15.136
+     - 15.046
    * - 14
-     - 2.633
-     - 2.330
-     - 0.303
-     - 1.7377
-     - 1.7262
-     - 14.800
-     - 14.742
+     - -0.761
+     - -0.795
+     - 0.034
+     - 1.7873
+     - 1.7690
+     - 15.044
+     - 14.954
    * - 15
-     - 1.876
-     - 1.570
-     - 0.306
-     - 1.7206
-     - 1.7089
-     - 14.714
-     - 14.654
+     - -1.504
+     - -1.556
+     - 0.053
+     - 1.7702
+     - 1.7521
+     - 14.960
+     - 14.871
 
 .. image:: plots/model.png
 
@@ -705,16 +711,24 @@ with the results below.
      - Amplitude, model against transistors
    * - ss_hot
      - 1.2 V
-     - 0.03 to 0.44
-     - -0.2 to +0.5 %
+     - 0.02 to 1.20
+     - +0.7 to +1.3 %
    * - ss_cold
      - 1.8 V
-     - 0.35 to 0.79
-     - -0.9 to 0.0 %
+     - 0.14 to 2.48
+     - -0.1 to +1.2 %
    * - ff_cold
      - 1.8 V
      - 0.00 to 0.09
-     - -0.1 to +0.4 %
+     - 0.0 to +0.6 %
+
+Before the driver rail (doc/design_notes.rst, section 1.18) the errors
+were 0.03 to 0.44 degrees at ss_hot and 0.35 to 0.79 at ss_cold. With
+it they grew at the low codes (largest at code 0 at both corners), so
+the model no longer holds 1.5 degrees at ss_cold. The model takes
+drv_last's tables at the rail's mean over a cycle and does not follow
+the rail's ripple through the cycle; whether that is the cause was not
+run down.
 
 An ideal switch and a loss-free choke at a loaded Q of 100 give back
 0.5768 VDD^2/R and a 3.562 VDD peak within 0.1 % and 0.4 %, and a
@@ -731,7 +745,8 @@ capacitance-only extractions with the fingers of each transistor merged
 well capacitors, which the junction cards of spice/bank_wells.spice
 replace (doc/design_notes.rst, section 1.13), and the clamp's diode
 takes the series resistance of the kit's per-device card (section
-1.17). drv_front is not drawn. At the corner crossing ff_cold_low_code
+1.17). drv_front and drv_rail are not drawn; drv_rail's 102 pF of MIM
+and its 5 ohm resistor are schematic devices only. At the corner crossing ff_cold_low_code
 (outside the specification's corners) the bank junction bias is 0.16 V
 at code 0, against 0.3 V, and the row is believed out of reach in this
 bias scheme (doc/design_notes.rst, section 3). The real-number model is

@@ -736,7 +736,17 @@ efficiency at ss_hot and ss_cold. The total supply power at tt and
 code 8 is 84.0 mW, 7.9 mW more, most of it the bleed's 9.7 mW; at
 ff_cold the bleed takes 34 mW. The model's largest phase error at tt is
 0.43 degrees (was 0.31), with drv_last's tables taken at the rail's
-mean (bench/driver.sp, vrail).
+mean (bench/driver.sp, vrail). Outside sign-off the model bench at the
+other corners gave 0.02 to 1.20 degrees at ss_hot (was 0.03 to 0.44),
+0.14 to 2.48 at ss_cold (was 0.35 to 0.79) and 0.00 to 0.09 at ff_cold,
+worst at code 0; the cause at ss_cold was not run down.
+
+The stop, step and bank benches and the faults were
+rerun in ``signoff run signoff/alnico_swing.toml`` (SIGNOFF PASS, 7 min
+16 s on eight cores shared with two other runs): the stop bench's peak
+drain voltage rose to 6.85 V at ff_cold (was 6.66 V), and the code step
+settles in 268 ns at tt (was 299 ns). drv_last's own sign-off
+(signoff/drv_last.toml) passes with gate_fall 97 ps at ss_hot.
 
 2. Simulation time
 ==================
@@ -772,7 +782,8 @@ once at each crossing of bench/crossings.toml (``signoff sim
 bench/crossings.toml BENCH --corner CORNER --samples 0``), on the
 netlists of the tree before the clamp was drawn (section 1.17):
 pa_switch, drv_last and xbank extracted, drv_front and drain_clamp as
-schematics; they were not rerun with the drawn clamp. The pa bench runs all 16
+schematics; they were not rerun with the drawn clamp, nor with the
+driver rail of section 1.18. The pa bench runs all 16
 codes, at the crossing's VPA and again at VPA 1.8 V; the table gives
 the worst of both runs, and vpeak at VPA 1.8 V. The make target exits
 non-zero, because ff_cold_low_code misses bank_junction_bias, and
