@@ -12,13 +12,16 @@
 * and through the ring-down after the clock stops.
 *
 * Two diode-connected nfets in series bleed the rail to vss, so that the
-* rail sits below the pin even with the chain idle: about 13 mA and
-* 0.06 V of drop at ff_cold (1.98 V, -40 C), 4 mA at tt and under 1 mA
-* at ss_cold, where the drop is not needed and would cost gate drive.
-* While the carrier runs the chain's own mean current (10 to 12 mA)
-* adds 0.05 to 0.06 V across the resistor. The MIM bank keeps the
-* ripple of each edge's charge (about 10 pC) small and the rail's time
-* constant (0.5 ns) short against a carrier cycle.
+* rail sits below the pin even with the chain idle: 17.4 mA and 0.072 V
+* of drop at ff_cold (1.98 V, -40 C), 5.4 mA at tt, 1.65 mA at ss_hot
+* and 0.53 mA at ss_cold, where the drop is not needed and would cost
+* gate drive (the rail alone, idle, operating point). A resistor bleed
+* would draw in proportion to vdrv and take the same drop at the slow
+* corners. While the carrier runs the chain's own mean current adds
+* 0.04 to 0.06 V across the resistor. The MIM bank holds the charge of
+* each edge (about 10 pC) with a ripple of tens of mV, and the rail's
+* time constant (0.5 ns) stays short against a carrier cycle.
+* doc/design_notes.rst, section 1.18, gives the runs.
 
 .subckt drv_rail vdrv vchain vss
 
@@ -30,7 +33,7 @@ xrs vdrv vchain sky130_fd_pr__res_generic_po w=48 l=5   $ 5 ohm, 0.1 squares of 
 * ----------------------------------------------------------------------
 * Bleed, two diode-connected nfets
 * ----------------------------------------------------------------------
-xbleed1 vchain vchain bleed vss   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=212 ps=212   $ fingers of 5 um, body on vss
+xbleed1 vchain vchain bleed vss   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=212 ps=212   $ fingers of 5 um, body on vss (no isolated well)
 xbleed2 bleed  bleed  vss   vss   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=212 ps=212   $ about 0.95 V across each at ff_cold
 
 * ----------------------------------------------------------------------
