@@ -14,7 +14,7 @@ GDS        := $(BLOCKS:%=build/gds/%.gds)
 MERGED     := $(BLOCKS:%=build/merged/%.spice)
 
 .PHONY: all check test signoff pa bank step stuck switch drive stop design layout \
-        extracted crossings plots layout-plots clean model
+        extracted crossings plots layout-plots clean model codestep duty vswr
 
 all: check
 
@@ -56,6 +56,55 @@ build/crossings/%.log: extracted
 	        --out build/crossings/$*.$$bench > $@.$$bench || status=1; \
 	done; \
 	cat $@.drive $@.switch $@.bank $@.pa > $@; \
+	exit $$status
+
+# ----------------------------------------------------------------------
+# Operating envelope, outside sign-off
+# ----------------------------------------------------------------------
+# codestep runs the code steps at the corners that CI leaves out. duty
+# runs the pa bench at both ends of the clock duty, and vswr the vswr
+# bench on the 2:1 circle (VSWR_GAMMA 0.2 gives 1.5:1). Each writes one
+# log under build/, and every run goes on when one fails.
+ENVELOPE_CORNERS := tt ss_hot ss_cold ff_cold
+DUTIES           := 0.45 0.55
+VSWR_CORNERS     := ff_cold ss_cold
+VSWR_GAMMA       ?= 0.333333333333
+VSWR_ANGLES      := 0 45 90 135 180 225 270 315
+comma            := ,
+space            := $(subst ,, )
+
+codestep: extracted
+	@mkdir -p build/codestep
+	status=0; \
+	for corner in tt ss_hot; do \
+	    signoff sim $(CONFIG) codestep --corner $$corner --out build/codestep/$$corner \
+	        > build/codestep/$$corner.log 2>&1 || status=1; \
+	    cat build/codestep/$$corner.log; \
+	done; \
+	exit $$status
+
+duty: extracted
+	@mkdir -p build/duty
+	status=0; \
+	for corner in $(ENVELOPE_CORNERS); do \
+	    for duty in $(DUTIES); do \
+	        signoff sim $(CONFIG) pa --corner $$corner --at duty=$$duty -j 2 \
+	            --out build/duty/$$corner-$$duty > build/duty/$$corner-$$duty.log 2>&1 || status=1; \
+	        tail -n 25 build/duty/$$corner-$$duty.log; \
+	    done; \
+	done; \
+	exit $$status
+
+vswr: extracted
+	@mkdir -p build/vswr
+	status=0; \
+	for corner in $(VSWR_CORNERS); do \
+	    signoff sim bench/vswr.toml vswr --corner $$corner --at gamma=$(VSWR_GAMMA) \
+	        --at theta=$(subst $(space),$(comma),$(VSWR_ANGLES)) -j 2 \
+	        --out build/vswr/$$corner > build/vswr/$$corner.log 2>&1 || status=1; \
+	    tail -n 3 build/vswr/$$corner.log; \
+	done; \
+	$(TCLSH) bench/vswr_table.tcl $(VSWR_CORNERS:%=build/vswr/%/spec/vswr) || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------

@@ -14,6 +14,7 @@
 .param period   = {1/f0}
 .param omega    = {2*3.14159265*f0}
 .param delay    = 1n
+.param duty     = 0.5
 .param lchoke   = 25n
 .param lseries  = 13.7n
 .param lmatch   = 4.17n
@@ -30,7 +31,8 @@ vcode_supply vcode 0 {vcode}
 * ----------------------------------------------------------------------
 * Clock, 50 ohm source with 100 ps edges, idles low
 * ----------------------------------------------------------------------
-vclock clksrc 0 pulse(0 {vdd} {delay} 100p 100p {period/2-100p} {period} {cycles})
+* duty is the high time at half swing over the period
+vclock clksrc 0 pulse(0 {vdd} {delay} 100p 100p {duty*period-100p} {period} {cycles})
 rclock clksrc clk 50
 
 * ----------------------------------------------------------------------
