@@ -63,12 +63,17 @@ build/crossings/%.log: extracted
 # ----------------------------------------------------------------------
 # codestep runs the code steps at the corners that CI leaves out. duty
 # runs the pa bench at both ends of the clock duty, and vswr the vswr
-# bench on the 2:1 circle (VSWR_GAMMA 0.2 gives 1.5:1). Each writes one
-# log under build/, and every run goes on when one fails.
+# bench on the 2:1 circle (VSWR_GAMMA=0.2 VSWR_OUT=build/vswr_1.5 gives
+# 1.5:1). Each writes its logs under build/, and every run goes on when
+# one fails. signoff runs no post script after an ngspice error, so a
+# load whose code 0 stopped would lose its other codes as well; the
+# vswr post script is run on such a folder, and still reports the code
+# that stopped as failed.
 ENVELOPE_CORNERS := tt ss_hot ss_cold ff_cold
 DUTIES           := 0.45 0.55
 VSWR_CORNERS     := ff_cold ss_cold
 VSWR_GAMMA       ?= 0.333333333333
+VSWR_OUT         ?= build/vswr
 VSWR_ANGLES      := 0 45 90 135 180 225 270 315
 comma            := ,
 space            := $(subst ,, )
@@ -96,15 +101,18 @@ duty: extracted
 	exit $$status
 
 vswr: extracted
-	@mkdir -p build/vswr
+	@mkdir -p $(VSWR_OUT)
 	status=0; \
 	for corner in $(VSWR_CORNERS); do \
 	    signoff sim bench/vswr.toml vswr --corner $$corner --at gamma=$(VSWR_GAMMA) \
 	        --at theta=$(subst $(space),$(comma),$(VSWR_ANGLES)) -j 2 \
-	        --out build/vswr/$$corner > build/vswr/$$corner.log 2>&1 || status=1; \
-	    tail -n 3 build/vswr/$$corner.log; \
+	        --out $(VSWR_OUT)/$$corner > $(VSWR_OUT)/$$corner.log 2>&1 || status=1; \
+	    tail -n 3 $(VSWR_OUT)/$$corner.log; \
+	    for run in $(VSWR_OUT)/$$corner/spec/vswr/*/; do \
+	        test -e $$run/post.log || SIGNOFF_DIR=$$run $(TCLSH) bench/vswr_post.tcl > $$run/post.log 2>&1; \
+	    done; \
 	done; \
-	$(TCLSH) bench/vswr_table.tcl $(VSWR_CORNERS:%=build/vswr/%/spec/vswr) || status=1; \
+	$(TCLSH) bench/vswr_table.tcl $(VSWR_CORNERS:%=$(VSWR_OUT)/%/spec/vswr) || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------

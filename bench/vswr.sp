@@ -63,27 +63,47 @@ set nodes = ( clksrc drain vpa vcode xin xout rfout xcore.gate xcore.pwell xcore
 + xcore.xbank.sb0 xcore.xbank.sb1 xcore.xbank.sb2 xcore.xbank.sb3
 + xcore.xbank.g0 xcore.xbank.g1 xcore.xbank.g2 xcore.xbank.g3 )
 
+* A capacitive load can stop a run with a timestep too small, so a run
+* that ends early is run again with gear integration, and then with a
+* 2 ps maximum step as well.
 foreach code 0 8 15
-  alterparam code = $code
-  alterparam vpa = 1.8
-  reset
-  alter rload = 1e12
-  save $nodes vswr_load#branch
-  tran 10p $&t_end 0 5p
+  let attempt  = 0
+  let finished = 0
+  while (attempt lt 3) & (finished lt 0.5)
+    alterparam code = $code
+    alterparam vpa = 1.8
+    reset
+    alter rload = 1e12
+    let max_step = 5e-12
+    if attempt gt 0.5
+      option method=gear
+      echo "vswr code $code run again with gear integration"
+    end
+    if attempt gt 1.5
+      let max_step = 2e-12
+      echo "vswr code $code run again with a 2 ps maximum step"
+    end
+    save $nodes vswr_load#branch
+    tran 10p $&t_end 0 $&max_step
+    let t_last = 0
+    let t_last = vecmax(time)
+    if t_last ge (t_end - 1e-12)
+      let finished = 1
+    else
+      echo "Error: vswr code $code ended at $&t_last s, before $&t_end s"
+      destroy all
+      let attempt = attempt + 1
+    end
+  end
+  option method=trap
 
   * ----------------------------------------------------------------------
   * Checks
   * ----------------------------------------------------------------------
-  * A run that stopped early, a missing node, a VPA other than 1.8 V or
-  * a 50 ohm resistor still in place gives the status failed, and the
-  * post script reports the point as failed.
-  let ok = 1
-  let t_last = 0
-  let t_last = vecmax(time)
-  if t_last lt (t_end - 1e-12)
-    echo "Error: vswr code $code ended at $&t_last s, before $&t_end s"
-    let ok = 0
-  end
+  * A run that stopped early in every attempt, a missing node, a VPA
+  * other than 1.8 V or a 50 ohm resistor still in place gives the status
+  * failed, and the post script reports the point as failed.
+  let ok = finished
   foreach node $nodes
     let found = 0
     let found = length(v($node))
@@ -197,6 +217,7 @@ foreach code 0 8 15
 
     echo "status done"              > vswr_{$code}.meta
     echo "code $code"              >> vswr_{$code}.meta
+    echo "attempts $&attempt"      >> vswr_{$code}.meta
     echo "f0 915e6"                >> vswr_{$code}.meta
     print r_load                   >> vswr_{$code}.meta
     print l_load                   >> vswr_{$code}.meta
@@ -215,7 +236,6 @@ foreach code 0 8 15
   else
     echo "status failed"            > vswr_{$code}.meta
     echo "code $code"              >> vswr_{$code}.meta
-    echo "t_last $&t_last"         >> vswr_{$code}.meta
   end
   destroy all
 end

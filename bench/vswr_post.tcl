@@ -94,7 +94,7 @@ proc vswr::main {} {
     set run [measure::signoff_dir]
     set failed {}
     puts "vswr bench, codes $codes, run folder $run"
-    puts [format "%4s %8s %8s %9s %9s %7s %7s %7s %7s %7s %7s %7s %7s %7s" \
+    puts [format "%4s %8s %8s %9s %9s %8s %8s %8s %8s %8s %8s %8s %8s %8s" \
         code R_ohm X_ohm pout_dBm phase_deg vpeak junct vgs_lo vgs_hi vbs mim sw_vgs cl_mim cl_dio]
     set lines {}
     foreach code $codes {
@@ -111,7 +111,7 @@ proc vswr::main {} {
         foreach name $figures {
             lappend values [dict get $result $name]
         }
-        puts [format "%4d %8.3f %8.3f %9.3f %9.3f %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f" \
+        puts [format "%4d %8.3f %8.3f %9.3f %9.3f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f" \
             $code {*}$values]
         foreach name {pout_dbm phase_deg} {
             lappend lines "${name}_code$code" [dict get $result $name]

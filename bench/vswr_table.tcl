@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 # Reads the run folders that `signoff sim bench/vswr.toml vswr --at
 # gamma=G --at theta=...` leaves, one a load. A load whose run log has
-# no line for a code counts as a failed point, and the script then
+# (post.log) no line for a code counts as a failed point, and the script then
 # exits non-zero after printing the whole table.
 
 namespace eval vswr_table {
@@ -22,7 +22,7 @@ proc vswr_table::read_points {folder} {
     if {![regexp {^(.+)_gamma_([^_]+)_theta_([^_]+)$} $name -> corner gamma theta]} {
         error "$folder is not a run folder of a vswr sweep"
     }
-    set log_path [file join $folder run.log]
+    set log_path [file join $folder post.log]
     set text ""
     if {[file exists $log_path]} {
         set channel [open $log_path]

@@ -585,6 +585,171 @@ stop bench from 6.72 to 6.66 V, while the bank's Vgs (-5.08 V), body
 (-5.27 V) and MIM (3.84 V) did not move by more than 0.01 V. The
 model's largest phase error at tt fell from 0.33 to 0.31 degrees.
 
+1.20 Bank margins through a code step
+-------------------------------------
+
+The pa bench starts every code from its own operating point, so it
+judges the bank only with the code held. The codestep bench
+(bench/code_step.sp) steps the code pins from 15 to 0 and from 0 to 15
+at 300 ns with the carrier on at VPA 1.8 V, runs each step for 1.7 us
+and computes the pa bench's bank figures over the whole run. It also
+prints each figure over the last 100 ns (the held level of the new
+code) and its largest change between the last two 100 ns windows
+(settle_drift), and a run in which any figure still grows worse by more
+than 20 mV between those windows gives no figure. settle_drift was at
+most 26 mV (ss_hot, 0 to 15, the junction recovering towards its held
+level), against 0.4 V or more of movement after each step. The table
+gives each run of
+``signoff sim signoff/alnico_swing.toml codestep --corner CORNER``
+(ff_cold and ss_cold) and of ``make codestep`` (tt and ss_hot), with the
+bank, switch, driver and clamp extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Junction, least (V)
+     - Body, least (V)
+     - Vgs, least (V)
+     - Vgs, largest (V)
+     - MIM, largest (V)
+     - Junction, last 100 ns (V)
+   * - ff_cold
+     - 15 to 0
+     - -0.15
+     - -5.27
+     - -5.10
+     - 2.50
+     - 3.62
+     - 0.67
+   * - ff_cold
+     - 0 to 15
+     - 0.29
+     - -5.28
+     - -5.09
+     - 2.48
+     - 3.86
+     - 0.99
+   * - ss_cold
+     - 15 to 0
+     - -0.13
+     - -4.08
+     - -3.97
+     - 2.10
+     - 3.04
+     - 0.67
+   * - ss_cold
+     - 0 to 15
+     - 0.33
+     - -4.11
+     - -3.97
+     - 2.05
+     - 2.98
+     - 0.83
+   * - tt
+     - 15 to 0
+     - -0.18
+     - -4.78
+     - -4.62
+     - 2.30
+     - 3.39
+     - 0.58
+   * - tt
+     - 0 to 15
+     - 0.29
+     - -4.80
+     - -4.62
+     - 2.26
+     - 3.43
+     - 0.92
+   * - ss_hot
+     - 15 to 0
+     - -0.05
+     - -3.97
+     - -3.88
+     - 2.10
+     - 2.96
+     - 0.77
+   * - ss_hot
+     - 0 to 15
+     - 0.49
+     - -4.02
+     - -3.89
+     - 2.03
+     - 2.97
+     - 0.87
+
+The step from 15 to 0 forward-biases a bank junction at every corner,
+and the step from 0 to 15 misses the 0.3 V by 7 mV at ff_cold and tt,
+so step_junction_bias is missed. The body, Vgs and MIM rows hold, within
+0.02 V of the pa bench's figures with the code held. At ff_cold the worst junction is the
+top bit's Cb-side channel (sb3) against the p-well, -0.15 V from 150
+to 175 ns after the step, and the lower bits follow in order of weight
+(sb2 -0.03 V, sb1 0.05 V). The gates fall with their 125 ns time
+constant and an off-going switch opens when its gate falls below the
+channel plus a threshold, about 70 ns after the step, while its channel
+still sits near v_lo (1.2 to 1.9 V). Its source and drain then follow
+the bank's growing RF share, 8.6 V peak at xin, with no off level under
+them. The level node itself is slow too: the level inverter's 2 um pfet
+holds lev3 near 2.4 V, not v_hi (3.0 V), against the 16.5 kohm of the
+two level resistors, so the channel rises with both the 140 ns level
+time constant and a weak pull-up. The step from 0 to 15 has the
+opposite order: the levels fall towards v_lo while the gates are still
+below their threshold, and the junction dips to 0.29 V in the first
+50 ns at ff_cold.
+
+The two steps need opposite orders. At turn-off the level must reach
+the off level before the gate leaves the on level, and at turn-on the
+gate must be on before the level leaves the off level, so both the gate
+and the level must rise fast and fall slowly. Time constants alone
+cannot give that. Three mends were run on scaled copies of the merged
+extraction of the bank (``signoff sim`` of a scratch codestep deck of
+750 ns a run, one scratch configuration each); none is taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias
+     - 15 to 0, ff_cold
+     - 0 to 15, ff_cold
+     - ss_cold
+   * - This tree (codestep bench, 1.7 us a step)
+     - -0.15 V
+     - 0.29 V
+     - -0.13 V and 0.33 V
+   * - Level resistors divided by 4
+     - -0.11 V
+     - 0.04 V
+     - -0.12 V and 0.08 V
+   * - The same, level inverters 8 times wider (pfet 16 um, nfet 8 um)
+     - 0.32 V
+     - 0.05 V
+     - not run
+   * - Level resistors divided by 4, level inverter with a 16 um pfet and a
+       weak long nfet, gate driven through a new inverter pair with a weak
+       long nfet (0.5 x 1.7 to 13.6 um and 0.5 x 5 to 20 um by bit)
+     - 0.65 V
+     - 0.34 V
+     - 0.48 V for 0 to 15; 15 to 0 gave no figure
+
+The first mend shows that the level inverter, not the resistors, sets
+the level's pace. With a strong inverter the turn-off holds and the
+turn-on fails, as expected from the order above. The third mend gives
+each bit a fast rise and a slow fall on both its gate and its level,
+and meets the row both ways at ff_cold, with body -5.26 V, Vgs -5.07 V
+and MIM 4.03 V. At ss_cold its weak gate pull-down left the top bit's
+gate at 1.87 V mean 350 to 450 ns after the step, so the run's gate
+check gave no figure. The weak devices need sizing across the corners,
+and a bit then takes about 0.5 to 1 us to settle, longer than the
+settle stretch row already misses. The level resistors divided by 4 also quadruple the
+carrier loss of the off bits' level resistors, about 1 to 2 mW (by
+hand), which the efficiency rows must be checked against. The mend adds
+four transistors a bit and changes the level inverters, so the bank
+must be drawn again before it is taken. The row stays missed with the
+figure of this tree and is listed in signoff/pending
+(alnico_swing:spec:step_junction_bias).
+
 2. Simulation time
 ==================
 
@@ -798,3 +963,267 @@ drive, switch and bank of the same runs).
      - 1.84 / 1.60 / 1.51
      - -62.9 to -35.8
      - 61.1
+
+4. Clock duty and load mismatch
+===============================
+
+The corners hold the specification's ranges of process, supply and
+temperature, with a clock of exactly 50 % duty and a 50 ohm load. The
+runs below take the pa bench to a clock duty of 45 and 55 % and the
+whole core to loads on a reflection circle. They run outside sign-off,
+on the netlists of this tree (bank, switch, last driver and clamp
+extracted, drv_front as its schematic).
+
+4.1 Clock duty
+--------------
+
+The clock of bench/harness.spice takes a parameter duty, its high time
+at half swing over the period, 0.5 by default. ``make duty`` runs
+``signoff sim signoff/alnico_swing.toml pa --corner CORNER --at
+duty=DUTY`` at 45 and 55 % at the four corners, each at the corner's
+own VPA and at VPA 1.8 V. The 47 and 53 % runs add ``--at vpa=1.8``,
+which is the corner's own VPA at ss_cold and ff_cold. The tables give
+the worst of both runs, the output power at code 8 at the corner's own
+VPA and the drain peak at VPA 1.8 V, as in the README's results table.
+Power is in dBm, efficiency and duty in %, phase in deg and voltages
+in V.
+
+=======  ====  ===========  ==========  =========  =====  ============  ==========  ==========
+Corner   Duty  Pout code 8  Pout least  Eff least   Span  Step largest  Step least  Drain peak
+=======  ====  ===========  ==========  =========  =====  ============  ==========  ==========
+tt         45        15.15       14.46       52.8   20.5          2.58        0.65        6.23
+tt         55        15.60       14.75       58.8   26.3          3.90        0.74        6.47
+ss_hot     45        11.62       11.10       40.4   20.3          2.88        0.58        5.37
+ss_hot     55        12.39       11.72       45.6   24.9          3.98        0.65        5.59
+ss_cold    45        15.11       14.61       43.6   19.7          2.75        0.56        5.70
+ss_cold    47        15.34       14.79       45.3   20.4          2.94        0.57        5.79
+ss_cold    55        15.82       15.20       49.3   22.4          3.49        0.60        5.99
+ff_cold    45        17.65       16.93       58.4   19.8          2.10        0.72        6.62
+ff_cold    47        17.84       17.03       60.9   21.7          2.37        0.76        6.71
+ff_cold    53        18.09       17.13       65.5   26.7          3.32        0.83        6.87
+ff_cold    55        18.12       17.15       66.2   28.1          3.64        0.84        6.89
+=======  ====  ===========  ==========  =========  =====  ============  ==========  ==========
+
+The device ranges of the same runs follow.
+
+=======  ====  ========  =======  =======  ========  =====  ====  ==========  =========  =====
+Corner   Duty  Junction  Off Vgs  Vgs low  Vgs high   Body   MIM  Switch Vgs  Clamp MIM  Diode
+=======  ====  ========  =======  =======  ========  =====  ====  ==========  =========  =====
+tt         45      0.71    -0.97    -4.38      2.37  -4.53  3.33        1.83       1.93   5.45
+tt         55      0.51    -0.71    -4.76      2.39  -4.95  3.46        1.83       2.09   5.97
+ss_hot     45      0.66    -1.12    -3.71      2.15  -3.83  2.88        1.64       1.55   4.32
+ss_hot     55      0.62    -0.90    -4.00      2.17  -4.15  2.99        1.65       1.70   4.79
+ss_cold    45      0.65    -1.01    -3.79      2.15  -3.92  2.90        1.63       1.66   4.60
+ss_cold    47      0.64    -0.95    -3.87      2.15  -4.00  2.93        1.63       1.73   4.78
+ss_cold    55      0.61    -0.79    -4.07      2.17  -4.22  3.04        1.65       1.88   5.19
+ff_cold    45      0.83    -1.09    -4.76      2.56  -4.92  3.72        2.01       1.97   5.90
+ff_cold    47      0.82    -0.99    -4.90      2.57  -5.07  3.78        2.01       2.02   6.08
+ff_cold    53      0.59    -0.78    -5.22      2.58  -5.43  3.90        2.01       2.14   6.37
+ff_cold    55      0.55    -0.74    -5.31      2.59  -5.51  3.94        2.01       2.16   6.41
+=======  ====  ========  =======  =======  ========  =====  ====  ==========  =========  =====
+
+The phase span is lost at 45 % at ss_cold (19.65 deg) and ff_cold
+(19.79 deg), and the bank body range at 55 % at ff_cold (-5.51 V
+against -5.5 V). Every other row of the specification and of the
+project holds at 45 and 55 % at every corner, except the stretch row
+of 55 % efficiency at tt (54.3 % at 45 %). The switch conducts for the
+clock's high time, so the phase of every code moves by about 8 deg per
+5 % of duty, and the span and the largest step grow with the duty: the
+largest step reaches 3.98 deg at ss_hot and 55 %, against the 4 deg
+row. The off bank switches' swing grows
+with the duty too, which takes the body from -5.27 V at 50 % to
+-5.51 V at 55 % at ff_cold.
+
+A wider span would need a wider bank with the largest step still under
+4 deg, while the step already reaches 3.98 deg at 55 %, and the body
+row binds at the same end. The mend was therefore sought in the drive,
+which is not changed here, and one proposal was run on a scratch copy
+of the harness: the clock is filtered by a 3.5 pF shunt capacitor on
+its 50 ohm source, coupled through 2 pF into a 1.8 V inverter biased
+at its own threshold by a 50 kohm feedback resistor, and followed by
+one more inverter in front of drv_front. The inverter slices the
+clock's fundamental at its mean, so its high time stays near half a
+period whatever the clock's duty. With it the span at ss_cold and
+45 % rose from 19.65 to 22.6 deg (``signoff sim`` of a scratch
+configuration with the pa deck on that harness, ``--at duty=0.45 --at
+vpa=1.8``), but the front end as
+sized also lengthens the switch's on-time at every duty: at ff_cold and
+55 % the output rose to 20.3 dBm, the drain peaked at 9.98 V, the body
+read -6.60 V and the junction -0.04 V, and at ss_cold the junction fell
+to 0.28 V. The slicer's own output duty must be trimmed to the chain's
+present on-time, and a self-biased stage rests at half the rail when
+the clock stops, which holds the switch half on, so it also needs a
+path that holds the drive low without a clock. It is recorded as a
+proposal for the drive chain and not built.
+
+The duty range that holds was found from the runs at 47 and 53 %.
+Every row holds at 47 and 55 % at ss_cold, at 47 and 53 % at ff_cold,
+and at 45 and 55 % at tt and ss_hot, and each figure moves steadily
+with the duty between them. The clock must hold a
+duty of 47 to 53 %, and signoff/pending lists the 45 to 55 % goal as
+not met.
+
+4.2 Load mismatch
+-----------------
+
+bench/vswr.sp runs the whole core at codes 0, 8 and 15, each from its
+own operating point for 100 carrier cycles and a clock stop as in the
+pa bench, at VPA 1.8 V, into one load. The load is the reflection
+gamma at the angle theta against 50 ohm, made at 915 MHz by a
+resistor, a coil and a capacitor in series in place of the harness's
+50 ohm resistor, which is left open. A positive reactance takes a coil
+and a 10 nF capacitor, a negative one a capacitor and a 10 pH coil.
+The output power is the fundamental of the load current in the load's
+resistance, and the phase is that of rfout against the clock's
+fundamental. A run that stops early is run again with gear
+integration, and then with a 2 ps maximum step as well. ``make vswr``
+runs ``signoff sim bench/vswr.toml vswr --corner CORNER --at
+gamma=0.333333333333 --at theta=0,45,...,315`` at ff_cold and ss_cold,
+and bench/vswr_table.tcl prints the table below from the run folders.
+The script names a device outside the kit's range, or a drain above
+10 V, in its last column. In the tables R and X are in ohm, power in
+dBm, angle and phase in deg and voltages in V.
+
+=======  ====  =====  =====  =====  ======  =====  =====  ========  =======  ========  =====  ====  ======  =========  =====
+Corner   Code  Angle      R      X    Pout  Phase  Drain  Junction  Vgs low  Vgs high   Body   MIM  Switch  Clamp MIM  Diode
+=======  ====  =====  =====  =====  ======  =====  =====  ========  =======  ========  =====  ====  ======  =========  =====
+ff_cold     0      0  100.0    0.0   18.78   49.1   5.74      0.08    -4.95     -0.98  -5.15  4.16    2.01       1.01   5.08
+ff_cold     0     45   69.5   36.8   18.09   59.1   5.02      0.81    -4.40     -1.60  -4.53  3.58    2.01       0.32   4.25
+ff_cold     0     90   40.0   30.0   17.88   75.5   5.52      1.60    -4.32     -1.66  -4.41  3.68    2.01       0.84   4.86
+ff_cold     0    135   28.1   14.9   18.49   85.2   7.01      0.99    -4.79     -1.10  -4.88  3.94    2.01       2.30   6.54
+ff_cold     0    180   25.0    0.0   19.34   69.3   8.06      0.21    -5.50     -0.38  -5.66  4.17    2.01       3.34   7.67
+ff_cold     0    225   28.1  -14.9   20.08   50.4   8.72     -0.41    -6.10      0.16  -6.36  4.39    2.01       3.97   8.33
+ff_cold     0    270                failed
+ff_cold     0    315                failed
+ff_cold     8      0  100.0    0.0   19.14   37.8   6.26      0.50    -4.29      2.51  -4.38  4.46    2.01       1.54   5.60
+ff_cold     8     45   69.5   36.8   17.78   47.6   5.21      0.84    -3.93      2.48  -3.97  3.51    2.01       0.51   3.99
+ff_cold     8     90   40.0   30.0   16.48   60.1   5.65      0.97    -3.72      2.46  -3.77  3.41    2.01       1.04   4.56
+ff_cold     8    135   28.1   14.9   15.95   65.5   6.70      1.04    -3.73      2.44  -3.77  3.48    2.01       2.07   5.72
+ff_cold     8    180   25.0    0.0   15.98   46.0   7.25      0.96    -3.92      2.46  -3.96  3.48    2.01       2.61   6.87
+ff_cold     8    225   28.1  -14.9   16.70   25.1   7.79      0.88    -4.17      2.48  -4.22  3.52    2.01       3.11   7.55
+ff_cold     8    270   40.0  -30.0   18.08   21.5   8.18      0.76    -4.45      2.50  -4.53  3.55    2.01       3.44   7.77
+ff_cold     8    315   69.5  -36.8   19.52   29.9   7.90      0.26    -4.63      2.52  -4.73  4.57    2.01       3.17   7.50
+ff_cold    15      0  100.0    0.0   18.82   32.2   6.47      0.77     2.23      2.57  -1.62  4.34    2.01       1.75   5.59
+ff_cold    15     45   69.5   36.8   17.46   42.6   5.26      0.89     2.26      2.52  -1.55  3.41    2.01       0.66   4.17
+ff_cold    15     90   40.0   30.0   15.86   53.9   5.61      1.00     2.29      2.48  -1.46  3.00    2.01       1.00   4.53
+ff_cold    15    135   28.1   14.9   14.96   58.0   6.46      1.05     2.30      2.46  -1.44  3.00    2.01       1.84   5.41
+ff_cold    15    180   25.0    0.0   14.73   37.6   6.90      1.02     2.32      2.48  -1.39  3.00    2.01       2.27   6.46
+ff_cold    15    225   28.1  -14.9   15.38   16.9   7.43      0.96     2.32      2.50  -1.39  3.00    2.01       2.80   7.20
+ff_cold    15    270   40.0  -30.0   16.71   12.6   7.74      0.88     2.29      2.53  -1.47  3.09    2.01       3.09   7.55
+ff_cold    15    315   69.5  -36.8   18.53   21.5   7.83      0.73     2.25      2.57  -1.57  4.07    2.01       3.08   7.36
+ss_cold     0      0  100.0    0.0   16.12  -20.5   5.26      0.38    -4.04     -0.83  -4.20  3.19    1.63       1.13   4.41
+ss_cold     0     45   69.5   36.8   15.87  -12.7   4.55      0.81    -3.62     -1.25  -3.74  2.88    1.63       0.44   3.30
+ss_cold     0     90   40.0   30.0   15.49    0.7   4.68      1.35    -3.53     -1.45  -3.62  2.87    1.63       0.60   3.43
+ss_cold     0    135   28.1   14.9   15.81   11.9   5.71      1.06    -3.67     -1.15  -3.79  3.00    1.64       1.68   4.65
+ss_cold     0    180   25.0    0.0   16.24   -2.3   6.58      0.55    -4.12     -0.68  -4.22  3.11    1.64       2.45   6.12
+ss_cold     0    225   28.1  -14.9   16.46  -21.1   6.91      0.17    -4.46     -0.36  -4.63  3.33    1.64       2.77   6.54
+ss_cold     0    270   40.0  -30.0   16.31  -26.5   6.67      0.09    -4.53     -0.31  -4.73  3.40    1.64       2.53   6.29
+ss_cold     0    315   69.5  -36.8   16.16  -25.0   6.07      0.26    -4.37     -0.49  -4.56  3.29    1.63       1.93   5.62
+ss_cold     8      0  100.0    0.0   16.52  -34.0   5.87      0.54    -3.44      2.10  -3.53  3.33    1.64       1.73   4.80
+ss_cold     8     45   69.5   36.8   15.70  -24.9   4.82      0.63    -3.25      2.08  -3.29  2.80    1.64       0.71   3.51
+ss_cold     8     90   40.0   30.0   14.47  -14.2   4.65      0.74    -3.08      2.06  -3.12  2.76    1.64       0.65   3.52
+ss_cold     8    135   28.1   14.9   13.95   -5.1   5.52      0.80    -3.08      2.04  -3.10  2.77    1.64       1.49   4.37
+ss_cold     8    180   25.0    0.0   14.06  -20.0   6.26      0.77    -3.21      2.06  -3.25  2.78    1.64       2.22   5.56
+ss_cold     8    225   28.1  -14.9   14.61  -40.4   6.78      0.70    -3.42      2.07  -3.48  2.80    1.65       2.74   6.45
+ss_cold     8    270   40.0  -30.0   15.42  -46.8   7.04      0.62    -3.52      2.09  -3.59  2.91    1.65       2.91   6.66
+ss_cold     8    315   69.5  -36.8   16.39  -42.1   6.82      0.54    -3.58      2.10  -3.67  3.14    1.64       2.67   6.26
+ss_cold    15      0  100.0    0.0   16.29  -39.1   5.98      0.60     1.86      2.15  -1.37  3.23    1.64       1.85   4.76
+ss_cold    15     45   69.5   36.8   15.48  -29.5   4.78      0.68     1.87      2.12  -1.34  2.72    1.64       0.77   3.62
+ss_cold    15     90   40.0   30.0   14.05  -19.7   4.61      0.78     1.90      2.09  -1.26  2.50    1.64       0.61   3.50
+ss_cold    15    135   28.1   14.9   13.24  -11.6   5.36      0.82     1.91      2.07  -1.23  2.50    1.64       1.33   4.22
+ss_cold    15    180   25.0    0.0   13.18  -26.2   6.05      0.82     1.92      2.08  -1.20  2.50    1.64       2.01   5.24
+ss_cold    15    225   28.1  -14.9   13.74  -46.1   6.63      0.77     1.92      2.10  -1.20  2.59    1.65       2.59   6.25
+ss_cold    15    270   40.0  -30.0   14.61  -52.7   6.85      0.70     1.90      2.12  -1.27  2.82    1.65       2.82   6.59
+ss_cold    15    315   69.5  -36.8   15.86  -48.1   6.84      0.62     1.88      2.15  -1.32  2.95    1.64       2.71   6.34
+=======  ====  =====  =====  =====  ======  =====  =====  ========  =======  ========  =====  ====  ======  =========  =====
+
+At ff_cold the capacitive loads (270 and 315 deg) stopped at code 0
+with a timestep too small at 22.6 and 41.1 ns, at the node code0, with
+trapezoidal integration, with gear and with gear and a 2 ps maximum
+step (reltol 1e-4 in every run). They are failed points. The load next
+to them (225 deg) already forward-biases a junction (-0.41 V) and takes
+an off switch to Vgs -6.10 V and body -6.36 V, and the kit notes place
+the stiffness at forward-biased well junctions. The drain stays below
+10 V at every point that ran (8.72 V at most, ff_cold, code 0,
+225 deg), and the clamp's diode and MIM stay inside their ranges.
+
+Every miss but one is at code 0, where every bit is off and the bank
+carries its largest voltage. At ff_cold the junction row is missed at
+100 ohm (0.08 V), and the junction row, the Vgs range and the body
+range together at 25 ohm (0.21 V, -5.5003 V and -5.66 V) and at
+225 deg (-0.41 V, -6.10 V and -6.36 V), where the load current rises;
+code 8 misses the junction row at 315 deg (0.26 V). At ss_cold only the
+junction row is missed, at code 0 and 225 to 315 deg (0.09 V at
+270 deg). At ff_cold 2:1 misses the body range by up to 0.86 V and the
+junction row by up to 0.71 V at once, so no off level can hold both.
+Three runs followed, each recorded.
+
+The first two state the reflection that holds, with the same make
+target at a smaller reflection (``make vswr VSWR_GAMMA=0.2
+VSWR_OUT=build/vswr_1.5`` and ``make vswr VSWR_GAMMA=0.0909090909
+VSWR_OUT=build/vswr_1.2``). The tables give code 0; codes 8 and 15
+hold every range on both circles at both corners.
+
+The table for VSWR 1.5:1 follows.
+
+=======  ====  =====  =====  =====  =====  =====  =====  ========  =======  ========  =====  ====  ======  =========  =====
+Corner   Code  Angle      R      X   Pout  Phase  Drain  Junction  Vgs low  Vgs high   Body   MIM  Switch  Clamp MIM  Diode
+=======  ====  =====  =====  =====  =====  =====  =====  ========  =======  ========  =====  ====  ======  =========  =====
+ff_cold     0      0   75.0    0.0  19.10   53.4   5.84      0.39    -4.97     -0.99  -5.16  3.85    2.01       1.12   5.27
+ff_cold     0     45   63.4   18.7  18.68   60.6   5.43      0.90    -4.63     -1.35  -4.79  3.66    2.01       0.72   4.77
+ff_cold     0     90   46.2   19.2  18.59   69.9   5.82      1.27    -4.59     -1.38  -4.72  3.72    2.01       1.11   5.20
+ff_cold     0    135   36.3   10.7  18.93   73.7   6.67      0.93    -4.87     -1.05  -5.00  3.87    2.01       1.95   6.20
+ff_cold     0    180   33.3    0.0  19.50   66.3   7.40      0.43    -5.31     -0.60  -5.48  4.03    2.01       2.68   6.99
+ff_cold     0    225   36.3  -10.7  19.92   56.0   7.77      0.06    -5.65     -0.28  -5.88  4.12    2.01       3.04   7.37
+ff_cold     0    270   46.2  -19.2  19.94   50.5   7.50      0.01    -5.68     -0.27  -5.93  4.08    2.01       2.76   7.09
+ff_cold     0    315   63.4  -18.7  19.59   50.0   6.71      0.09    -5.39     -0.56  -5.62  3.99    2.01       1.97   6.27
+ss_cold     0      0   75.0    0.0  16.42  -17.3   5.38      0.61    -3.98     -0.87  -4.14  2.99    1.63       1.25   4.57
+ss_cold     0     45   63.4   18.7  16.21  -11.3   4.99      0.91    -3.73     -1.12  -3.86  2.85    1.63       0.88   3.89
+ss_cold     0     90   46.2   19.2  16.05   -3.3   5.11      1.11    -3.62     -1.23  -3.72  2.89    1.63       0.99   3.88
+ss_cold     0    135   36.3   10.7  16.19    0.8   5.67      0.95    -3.75     -1.07  -3.85  2.97    1.63       1.55   4.56
+ss_cold     0    180   33.3    0.0  16.48   -5.9   6.20      0.64    -4.03     -0.78  -4.15  3.04    1.64       2.07   5.61
+ss_cold     0    225   36.3  -10.7  16.64  -15.9   6.45      0.39    -4.25     -0.57  -4.41  3.17    1.64       2.31   6.03
+ss_cold     0    270   46.2  -19.2  16.62  -20.7   6.32      0.32    -4.31     -0.52  -4.49  3.23    1.64       2.19   5.90
+ss_cold     0    315   63.4  -18.7  16.53  -20.5   5.91      0.44    -4.21     -0.64  -4.38  3.16    1.63       1.78   5.41
+=======  ====  =====  =====  =====  =====  =====  =====  ========  =======  ========  =====  ====  ======  =========  =====
+
+The table for VSWR 1.2:1 follows.
+
+=======  ====  =====  =====  =====  =====  =====  =====  ========  =======  ========  =====  ====  ======  =========  =====
+Corner   Code  Angle      R      X   Pout  Phase  Drain  Junction  Vgs low  Vgs high   Body   MIM  Switch  Clamp MIM  Diode
+=======  ====  =====  =====  =====  =====  =====  =====  ========  =======  ========  =====  ====  ======  =========  =====
+ff_cold     0      0   60.0    0.0  19.29   57.1   6.16      0.61    -5.01     -0.95  -5.20  3.77    2.01       1.44   5.68
+ff_cold     0     45   56.4    7.3  19.09   60.8   5.98      0.87    -4.86     -1.10  -5.03  3.75    2.01       1.27   5.49
+ff_cold     0     90   49.2    9.0  19.06   64.7   6.14      0.96    -4.84     -1.11  -5.00  3.78    2.01       1.43   5.67
+ff_cold     0    135   43.6    5.7  19.22   65.8   6.51      0.82    -4.97     -0.97  -5.13  3.85    2.01       1.80   6.07
+ff_cold     0    180   41.7    0.0  19.48   63.1   6.88      0.59    -5.17     -0.76  -5.36  3.92    2.01       2.16   6.46
+ff_cold     0    225   43.6   -5.7  19.67   58.8   7.05      0.41    -5.32     -0.61  -5.53  3.96    2.01       2.32   6.63
+ff_cold     0    270   49.2   -9.0  19.69   55.8   6.92      0.39    -5.34     -0.60  -5.55  3.93    2.01       2.19   6.49
+ff_cold     0    315   56.4   -7.3  19.53   55.2   6.55      0.46    -5.21     -0.74  -5.42  3.85    2.01       1.82   6.11
+ss_cold     0      0   60.0    0.0  16.54  -14.3   5.54      0.71    -3.96     -0.88  -4.11  2.96    1.63       1.41   4.77
+ss_cold     0     45   56.4    7.3  16.43  -11.1   5.38      0.84    -3.85     -0.99  -3.98  2.91    1.63       1.26   4.47
+ss_cold     0     90   49.2    9.0  16.38   -7.7   5.43      0.89    -3.80     -1.03  -3.93  2.92    1.63       1.31   4.46
+ss_cold     0    135   43.6    5.7  16.44   -6.6   5.67      0.83    -3.86     -0.97  -3.98  2.95    1.63       1.54   4.80
+ss_cold     0    180   41.7    0.0  16.57   -9.1   5.92      0.69    -3.98     -0.84  -4.12  2.99    1.64       1.79   5.24
+ss_cold     0    225   43.6   -5.7  16.65  -13.1   6.05      0.57    -4.09     -0.73  -4.24  3.05    1.64       1.92   5.50
+ss_cold     0    270   49.2   -9.0  16.66  -15.8   5.99      0.53    -4.12     -0.71  -4.28  3.08    1.64       1.87   5.47
+ss_cold     0    315   56.4   -7.3  16.62  -16.1   5.79      0.59    -4.08     -0.76  -4.23  3.05    1.63       1.67   5.18
+=======  ====  =====  =====  =====  =====  =====  =====  ========  =======  ========  =====  ====  ======  =========  =====
+
+At 1.5:1 ss_cold holds every range, while ff_cold still misses the
+junction row and the body range together at 225 to 315 deg, and the
+Vgs range at 225 and 270 deg. At 1.2:1 ff_cold
+misses only the body range, -5.53 V at 225 deg and -5.55 V at 270 deg,
+with the junction at 0.39 V or more. The third run moved the off level
+on a scaled copy of the merged extraction (the upper divider resistor
+xrtop 13 % longer, v_hi 2.95 V in place of 2.99 V at ff_cold), with
+``signoff sim`` of a scratch copy of the vswr deck at ff_cold, 1.2:1,
+225 and 270 deg: the body read -5.48 and -5.50 V (missed by 1 mV) and
+the junction 0.37 and 0.34 V. A slightly lower off level would hold
+1.2:1 at ff_cold, but it spends junction margin that the code step
+(section 1.20) and the crossing ff_cold_low_code (section 3) already
+miss, so it is not taken. A 2:1 rating needs less RF across each off
+device, two stacked switches per bit being the known cure, which is a
+new bank. The core holds its device ranges at 1.5:1 at ss_cold and
+only below 1.2:1 at ff_cold, and signoff/pending lists the 2:1 goal as
+not met.

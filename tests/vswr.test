@@ -176,7 +176,7 @@ proc make_sweep {} {
                 [table_line 15 10.4 0.2 -5.2]]] {
         set dir [file join $parent ff_cold_gamma_0.333333333333_theta_$theta]
         file mkdir $dir
-        write_text [file join $dir run.log] "vswr bench\n[join $lines \n]\n"
+        write_text [file join $dir post.log] "vswr bench\n[join $lines \n]\n"
     }
     return $parent
 }
