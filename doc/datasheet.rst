@@ -115,8 +115,14 @@ section 5 sit at their ends.
      - -40 to 105 C
    * - Clock
      - 915 MHz, 0 to vdrv, 50 ohm source, 100 ps edges, idles low
+   * - Clock duty
+     - 46 to 55 % (section 3.6)
+   * - Load
+     - 50 ohm; device ranges hold to VSWR 1.5:1 at ss_cold only (section 3.7)
+   * - Supply order
+     - vcode SUPPLY_ORDER_SHORT (section 3.5)
    * - Code pins
-     - static, 0 or vcode
+     - static, 0 or vcode; steps under carrier as in section 3.4
 
 3.1 Clock and code
 ------------------
@@ -190,6 +196,83 @@ ss_cold and 1.908 V at ff_cold).
    * - ff_cold
      - 1.8 V
      - 397 mA
+
+3.4 Code steps under carrier
+----------------------------
+
+The code may change while the carrier runs, but the bank's junctions
+are then not held reverse-biased. Bench codestep steps the code from
+15 to 0 and from 0 to 15 at 300 ns, carrier on, VPA 1.8 V at every
+corner, and runs 1.7 us after each step until the bias has settled.
+After the step to 0 the off-going bits open while their source and
+drain still sit near v_lo, and a junction is briefly forward-biased.
+The table gives the worst over each run (``signoff sim
+signoff/alnico_swing.toml codestep --corner CORNER`` on this tree,
+extracted blocks); the body, Vgs and MIM figures stay in range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Junction, 15 to 0 (V)
+     - Junction, 0 to 15 (V)
+     - Body, least (V)
+     - Vgs, least (V)
+     - MIM, largest (V)
+   * - ss_cold
+     - -0.13
+     - 0.34
+     - -4.11
+     - -3.97
+     - 3.05
+   * - ff_cold
+     - -0.09
+     - 0.35
+     - -5.16
+     - -4.99
+     - 3.82
+
+The project's own row step_junction_bias (at least 0.3 V) is therefore
+missed and listed in signoff/pending; a sequenced bias that met it on a
+scratch copy is not built (doc/design_notes.rst, section 1.20). ``make
+codestep`` runs tt and ss_hot, recorded on the earlier core in the same
+section.
+
+3.5 Supply order
+----------------
+
+SUPPLY_SECTION
+
+3.6 Clock duty
+--------------
+
+The switch conducts for the clock's high time, so the clock's duty
+moves every code's phase and changes the span. ``make duty`` runs the
+pa bench at 45 and 55 % at the four corners, and ff_cold was run at 46
+and 47 % as well (this tree, extracted blocks). Every row of the
+specification and every device range holds from 46 to 55 %. At 45 %
+the phase span at ff_cold is 19.39 degrees, below the 20 degree row,
+while tt, ss_hot and ss_cold keep 20.9, 22.1 and 20.9 degrees. The
+largest phase step grows with the duty, to 3.86 degrees at ss_hot and
+55 %. The figures of every run are in doc/design_notes.rst, section
+4.3.
+
+3.7 Load mismatch
+-----------------
+
+``make vswr`` runs codes 0, 8 and 15 at ff_cold and ss_cold, VPA 1.8 V,
+with eight loads on the VSWR 2:1 circle (series elements at 915 MHz) in
+place of the 50 ohm load. The drain stays at or under 8.46 V at every
+point, against 10 V, but at code 0 the bank leaves its ranges: at
+ff_cold the junction falls to -0.31 V, an off switch's Vgs to -5.98 V
+and its body to -6.22 V (28 - j15 ohm), and at ss_cold the junction
+falls to 0.10 V. On the earlier core, runs on the 1.5:1 circle held
+every range at ss_cold, and ff_cold missed the body range even at
+1.2:1 (-5.55 V). The core is therefore rated for a 50 ohm load, with
+device ranges held to 1.5:1 at ss_cold only; 2:1 needs less RF across
+each off bank switch (two stacked switches a bit), which is not built.
+The table of every point is in doc/design_notes.rst, sections 4.2 and
+4.3.
 
 4. Off-core components
 ======================

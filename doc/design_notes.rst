@@ -1392,3 +1392,196 @@ device, two stacked switches per bit being the known cure, which is a
 new bank. The core holds its device ranges at 1.5:1 at ss_cold and
 only below 1.2:1 at ff_cold, and signoff/pending lists the 2:1 goal as
 not met.
+
+
+4.3 Duty and load mismatch on the final core
+--------------------------------------------
+
+The runs of sections 4.1 and 4.2 were made before the driver rail
+(section 1.18) and the restacked switch straps (section 5.1). Both
+targets were run again on this tree: ``make duty`` at 45 and 55 % with
+ff_cold added at 46 and 47 %, and ``make vswr`` at 2:1. The larger
+drain capacitance widens the span at every corner, so ss_cold now
+holds at 45 %, but the wide pulldown of drv_last narrows it at
+ff_cold, which now binds. The table gives the rows that move with the
+duty (pa bench, extracted blocks, drv_front and drv_rail as
+schematics).
+
+=========  =====  ===========  ==========  ========  ========  ============  =======
+Corner     Duty   Pout least   Eff least   Span      Step max  Junction      Body
+=========  =====  ===========  ==========  ========  ========  ============  =======
+tt         45 %   14.42 dBm    55.1 %      20.88     2.22      0.78 V        -4.18 V
+tt         55 %   14.74 dBm    63.0 %      28.66     3.66      0.75 V        -4.58 V
+ss_hot     45 %   11.24 dBm    47.6 %      22.10     2.54      0.76 V        -3.45 V
+ss_hot     55 %   11.79 dBm    55.1 %      29.04     3.86      0.73 V        -3.70 V
+ss_cold    45 %   14.87 dBm    45.8 %      20.91     2.34      0.65 V        -3.89 V
+ss_cold    55 %   15.38 dBm    53.0 %      27.32     3.57      0.61 V        -4.23 V
+ff_cold    45 %   16.75 dBm    57.9 %      19.39     1.94      0.85 V        -4.80 V
+ff_cold    46 %   16.82 dBm    59.3 %      20.34     2.05      0.84 V        -4.87 V
+ff_cold    47 %   16.87 dBm    60.7 %      21.31     2.17      0.83 V        -4.95 V
+ff_cold    55 %   17.05 dBm    67.2 %      28.28     3.40      0.61 V        -5.41 V
+=========  =====  ===========  ==========  ========  ========  ============  =======
+
+Every row of the specification and every device range holds from 46
+to 55 %; at 45 % the span at ff_cold is 19.39 degrees. The gate-drive
+rows read at most 1.966 V (ff_cold, 55 %).
+
+At 2:1 every one of the 48 points ran (no timestep failure), with the
+drain at 8.46 V at most. The misses are at code 0: at ff_cold at 0 deg
+(junction 0.25 V) and 180 to 315 deg (junction down to -0.31 V, off
+switch Vgs -5.98 V, body -6.22 V at 225 deg), and at ss_cold at 225
+and 270 deg (junction 0.10 and 0.14 V). The smaller circles were not
+run again.
+
+
+5. Wiring resistance and current density
+========================================
+
+The capacitance-only extraction carries none of the wiring's
+resistance, so it was estimated by hand from the drawn geometry of
+layout/draw.tcl and the sheet and contact resistances of the kit's
+Magic extraction rules (sky130A.tech, extract section), listed below.
+
+=========================  ==================
+Layer or cut               Resistance
+=========================  ==================
+local interconnect         12.8 ohm/sq
+metal1, metal2             0.125 ohm/sq
+metal3, metal4             0.047 ohm/sq
+metal5                     0.029 ohm/sq
+diffusion contact (MV n+)  185 ohm a cut
+mcon                       9.3 ohm a cut
+via1                       4.5 ohm a cut
+via2, via3                 3.41 ohm a cut
+via4                       0.38 ohm a cut
+=========================  ==================
+
+The estimates enter the block benches of the switch and the bank only.
+layout/wire.tcl puts a resistor named Rwire_estimate_N in series with
+the drain and the source of each transistor on a named net of the
+merged extraction, with the values of the Makefile (WIRE_pa_switch,
+WIRE_xbank), and signoff/pa_switch.toml and signoff/xbank.toml simulate
+that netlist (build/wired). The whole-circuit benches keep the merged
+capacitance-only extraction.
+
+5.1 Switch
+----------
+
+Current density (section 5.3) made the switch's wiring drawn again. It
+is now eight rows of 35 fingers, each row's drain and source strap is
+3 um of metal2 to metal5 stacked (metal5 2.2 um wide), and the drain
+and source buses are 24 um of metal3 to metal5. The estimate for each
+terminal is given below; a strap carries a current that grows along
+the row, so its share is a third of its length.
+
+=======================================  ===========
+Part, one terminal                       Estimate
+=======================================  ===========
+straps, eight in parallel                0.008 ohm
+bus, fed at its middle                   0.004 ohm
+finger strips (metal1 0.23 um), 144      0.009 ohm
+diffusion contacts, 28 a strip           0.046 ohm
+mcon and via1 a strip                    0.007 ohm
+Total                                    0.074 ohm
+=======================================  ===========
+
+With 0.074 ohm in the drain and in the source, switch_ron reads 2.41
+ohm at ss_hot (``signoff sim signoff/pa_switch.toml switch --corner
+ss_hot``, extracted layout with the estimate), against 2.26 ohm without
+it and the 3.0 ohm row. The earlier layout (four rows of 70 fingers, 2
+um straps of metal2 and metal3, 5 um metal3 buses) came to about 0.2
+ohm a terminal by the same reckoning.
+
+The new wiring adds to the drain capacitance: 1.777 pF at 1.5 V against
+1.613 pF before (bench switch at tt, extracted layout). A 2 um strap
+with the same stack gave 1.738 pF but only 10.6 mA a row, and buses of
+metal4 and metal5 alone, 30 um wide, gave 1.786 pF. The larger shunt
+capacitance widens the phase span (pa at ss_cold: 22.95 degrees
+against 21.4 before, at tt 27.1 against 23.8, both with the earlier
+driver) and leaves the efficiency rows met.
+
+5.2 Bank
+--------
+
+Each bank unit reaches its switch on two 1 um tracks, the source side
+on metal3 east of its MIM column and the drain side on metal4 west of
+it, from the unit's MIM pair down past the bit buses to its switch in
+the grid below. The tracks are long because the switch grid is
+mirrored below the MIM grid, so the top MIM row pairs with the lowest
+switch row. The table gives the track from the MIM tap to the middle
+of the switch for each MIM row r (0 at the top), at 0.047 ohm/sq.
+
+=====  ===============  ===============  ========  ========
+Row    Source (metal3)  Drain (metal4)   Source    Drain
+=====  ===============  ===============  ========  ========
+0      337 um           316 um           15.8 ohm  14.8 ohm
+1      258 um           237 um           12.1 ohm  11.1 ohm
+2      179 um           158 um           8.4 ohm   7.4 ohm
+3      100 um           79 um            4.7 ohm   3.7 ohm
+=====  ===============  ===============  ========  ========
+
+The units of every bit sit on the rows evenly, so the mean for a unit
+of bits 1 to 3 is 10.25 ohm on the source side and 9.25 ohm on the
+drain side, and the one unit of bit 0 (row 1) has 12.1 and 11.1 ohm.
+That is about 20 ohm in series with a 10 ohm switch. The bank bench
+then reads bank_q 24.5 at ss_cold (``signoff sim signoff/xbank.toml
+bank --corner ss_cold --samples 0``, extracted layout with the
+estimate) against 50.1 without it, and the row (at least 50) is
+missed at every code above 0. Three mends were tried on scaled copies
+of the merged extraction, with the same bench and corner:
+
+1. As drawn: 24.5.
+2. Tracks widened to fill the column gaps (1.9 um) and doubled on
+   metal3 and metal4, about a quarter of the resistance: 39.2.
+3. Each switch beside its MIM pair, 1 ohm of track a unit: 48.0.
+
+Even 1 ohm misses the row, because the switch's own 10 ohm at ss_cold
+already holds the bank at 50.1. The row needs the switches placed at
+their MIM pairs (one deep n-well under the MIM array) and a lower
+on-resistance of the unit, which costs off-to-on capacitance ratio and
+so phase span. That is a new bank, not built, and bank_q stands in
+signoff/pending.
+
+Magic's own resistance extraction of the bank (a scratch copy of
+signoff/xbank.toml with parasitics "rc", ss_cold) reads a least Q of
+10.4 at code 15 and 25.6 at code 0, where no unit conducts. It counts
+the wells twice (its linear well capacitors beside the well cards), so
+it is not the row's figure, but it shows loss beyond the unit tracks
+as well. The whole-circuit benches do not see this loss, so their
+efficiency is high by the bank's share; that was not measured.
+
+5.3 Current density
+-------------------
+
+The PDK on this machine has no electromigration table. The limits
+used are the open_pdks maintainers' published estimates for the
+aluminium metals, scaled from other processes by thickness: 0.65 mA/um
+for metal1 and metal2, 1.5 mA/um for metal3 and metal4 and 2.3 mA/um
+for metal5. No temperature is given with them, and they are taken as
+the limits at 105 C. No limit for a via is available, so vias are not
+judged. The currents come from a scratch run of the whole circuit at
+ff_cold, VPA 1.8 V, codes 0, 8 and 15, over the pa bench's window: the
+switch's drain current is at most 76 mA mean and 108 mA RMS (code 0),
+172 mA peak, and the clamp diode carries 2.7 mA RMS while the carrier
+runs. RMS is held against the limits, which errs on the safe side for
+the switch's one-way current.
+
+==================================  ========================  ========  ========  ==========
+Part                                Width and layers          Limit     RMS       Status
+==================================  ========================  ========  ========  ==========
+Switch strap, one row, as before    2 um metal2 and metal3    4.3 mA    27 mA     widened
+Switch strap, one row, now          3 um metal2 to metal5     16.0 mA   13.5 mA   met
+Switch bus (drain and vss pins),    5 um metal3               7.5 mA    108 mA    widened
+as before
+Switch bus, now                     24 um metal3 to metal5    127 mA    108 mA    met
+Switch finger strip                 0.23 um metal1            0.15 mA   0.75 mA   not met
+Clamp drain sheet                   20 um metal3              30 mA     2.7 mA    met
+Clamp cathode ring and spine        2.3 um metal2, two sides  3.0 mA    2.7 mA    met
+==================================  ========================  ========  ========  ==========
+
+The finger strips are the metal1 that the kit's device generator draws
+over each drain and source strip. They carry the current of their two
+fingers, 0.75 mA RMS on the mean, to the strap, and miss the metal1
+estimate five times over; a wider strip adds drain capacitance and
+needs the generator's strip widened, which is not done. signoff/pending
+lists it.

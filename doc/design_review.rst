@@ -224,3 +224,98 @@ named as in section 1.
        The reservoir MIM stays at or under 2.15 V at VPA 1.8 V (pa at
        each corner, extracted bank) and its dissipation under 0.1 mW.
      - pa at VPA 1.8 V: clamp_mim, clamp_diode; stop at every corner.
+
+2. Third round: the landed core
+===============================
+
+The landed core was read again with its netlists, benches and
+sign-off configurations, and cases outside the corners were run on
+scratch copies of its benches. The table gives each finding with the
+row or run that now covers it. Figures are from the runs named in the
+datasheet and the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F17
+     - Bank margins are judged only with the code held; a step from 15
+       to 0 under carrier took the junction to 0.33 V at ff_cold.
+     - serious
+     - The codestep bench (bench/code_step.sp) steps 15 to 0 and 0 to
+       15 under carrier at VPA 1.8 V and holds the pa bench's bank
+       figures. The junction row is missed after the 15 to 0 step,
+       because the off-going bits open while their source and drain
+       still sit near v_lo; three mends are recorded
+       (doc/design_notes.rst, section 1.20), a sequenced bias is the
+       one that met the row on a scratch copy, and it is not built.
+     - codestep at ff_cold and ss_cold: step_junction_bias (listed in
+       signoff/pending), step_body, step_vgs_low, step_mim; make
+       codestep at tt and ss_hot.
+   * - F18
+     - With vcode low while VPA and the clock run, the clamp's
+       reservoir MIM exceeds 5.0 V and the bank junctions conduct.
+     - serious
+     - SUPPLY_FIX
+     - supply at ff_cold and ss_cold: supply_mim, supply_body; make
+       target at tt and ss_hot.
+   * - F19
+     - At ff_cold the switch's c_gd kicks the gate beyond both rails
+       and the 1.8 V devices of the drive see up to 2.12 V.
+     - serious
+     - The chain runs on its own rail, drv_rail (5 ohm from vdrv, 102
+       pF of MIM and a diode bleed), so that at ff_cold it sits below
+       the pin; drv_last's pulldown and pullup are 450 um and
+       drv_front is resized, with a clock termination
+       (doc/design_notes.rst, section 1.18). gate_fall is 97 ps at
+       ss_hot.
+     - pa at every corner: driver_vds, driver_vgs, driver_vgd.
+   * - F20
+     - A 45 % clock duty took the phase span below 20 degrees at
+       ss_cold.
+     - serious
+     - No mend was taken; the datasheet states the duty range that
+       holds, from the runs of make duty (doc/design_notes.rst,
+       section 4.1).
+     - make duty (recorded, outside CI); clock_duty_45_55 in
+       signoff/pending.
+   * - F21
+     - A VSWR 2:1 load takes an off bank switch's body beyond 5.5 V
+       at ff_cold and the junction to 0.08 V.
+     - serious
+     - No mend was taken: a moved off level holds 1.2:1 at ff_cold only
+       by spending junction margin, and 2:1 needs two stacked switches
+       a bit. The datasheet states the VSWR that holds
+       (doc/design_notes.rst, section 4.2).
+     - make vswr (recorded, outside CI); vswr_2to1 in signoff/pending.
+   * - F22
+     - The zero-voltage switching claim has no figure.
+     - minor
+     - The pa bench prints zvs_v for each code against the run's own
+       switch threshold, and the README and datasheet state the claim
+       from it: the drain is not at zero at turn-on at the low codes.
+     - pa at every corner: zvs_v (printed).
+   * - F23
+     - bank_q holds by 0.3 % on an extraction without wiring
+       resistance.
+     - minor
+     - The wiring resistance was estimated by hand and enters the
+       switch and bank benches (layout/wire.tcl). switch_ron holds at
+       2.41 ohm; bank_q falls to 24.5, because each unit's tracks add
+       about 20 ohm, and three mends on scaled copies miss as well
+       (doc/design_notes.rst, section 5.2). The switch's straps and
+       buses were widened for current density (section 5.3).
+     - signoff run of signoff/pa_switch.toml (switch_ron) and
+       signoff/xbank.toml (bank_q, listed in signoff/pending).
+   * - F24
+     - Harmonics at the output are not stated.
+     - minor
+     - The pa bench prints h2_dbc and h3_dbc for each code, and the
+       datasheet gives the off-core attenuation that a -30 dBm spurious
+       limit needs.
+     - pa at every corner: h2_dbc, h3_dbc (printed).
