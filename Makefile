@@ -13,8 +13,8 @@ LAYERS     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 GDS        := $(BLOCKS:%=build/gds/%.gds)
 MERGED     := $(BLOCKS:%=build/merged/%.spice)
 
-.PHONY: all check test signoff pa bank step stuck switch drive stop design layout \
-        extracted crossings plots layout-plots clean model
+.PHONY: all check test signoff pa bank step stuck switch drive stop supply supply-corners design \
+        layout extracted crossings plots layout-plots clean model
 
 all: check
 
@@ -37,8 +37,21 @@ signoff: layout extracted
 # ----------------------------------------------------------------------
 # One bench at one corner, while designing
 # ----------------------------------------------------------------------
-pa bank step stuck switch drive stop: extracted
+pa bank step stuck switch drive stop supply: extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------
+# Supply bench at the corners that sign-off leaves out
+# ----------------------------------------------------------------------
+# Sign-off runs the supply bench at ff_cold and ss_cold alone.
+SUPPLY_CORNERS := tt ss_hot
+
+supply-corners: extracted
+	status=0; \
+	for corner in $(SUPPLY_CORNERS); do \
+	    signoff sim $(CONFIG) supply --corner $$corner --out build/supply/$$corner || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------
 # Corner crossings, outside sign-off (make -j5 crossings)

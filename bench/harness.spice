@@ -23,9 +23,17 @@
 * ----------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------
-vpa_supply   vpa   0 {vpa}
-vdrv_supply  vdrv  0 {vdd}
-vcode_supply vcode 0 {vcode}
+* The code rail reaches the vcode pin through its line, a short unless
+* a deck sets rcode_line and lcode_line. The line's resistance is a
+* current-controlled source, because a resistor cannot be zero.
+.param rcode_line = 0
+.param lcode_line = 0
+
+vpa_supply   vpa          0            {vpa}
+vdrv_supply  vdrv         0            {vdd}
+vcode_supply vcode_source 0            {vcode}
+hcode_line   vcode_line   vcode_source vcode_supply {rcode_line}
+lcode_line   vcode_line   vcode        {lcode_line}
 
 * ----------------------------------------------------------------------
 * Clock, 50 ohm source with 100 ps edges, idles low

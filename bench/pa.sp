@@ -124,9 +124,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let mimmax = vmim
     end
   end
-  let vmim = vecmax(abs(v(xcore.xclamp.reservoir) - v(vcode)))
-  if vmim > mimmax
-    let mimmax = vmim
+  * clamp reservoir, its two groups in series to vss
+  let clamp_mim = vecmax(abs(v(xcore.xclamp.reservoir) - v(xcore.xclamp.middle)))
+  let vmim = vecmax(abs(v(xcore.xclamp.middle)))
+  if vmim > clamp_mim
+    let clamp_mim = vmim
+  end
+  if clamp_mim > mimmax
+    let mimmax = clamp_mim
   end
 
   * class-E switch gate against its grounded source
@@ -139,7 +144,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let reservoir   = v(xcore.xclamp.reservoir)
   let run_peak    = vecmax(v(drain) * before)
   let clamp_rest  = vecmax(reservoir * last_cycle)
-  let clamp_mim   = vecmax(abs(reservoir - v(vcode)))
   let clamp_diode = vecmax(reservoir - v(drain))
 
   let vpeak = vecmax(v(drain))

@@ -46,7 +46,7 @@ let run_code[1]   = 0
 let run_vpa[1]    = 1.2
 let run_cycles[1] = 366
 
-set nodes = ( drain vpa vcode xin xout rfout xcore.xclamp.reservoir xcore.xbank.xmid
+set nodes = ( drain vpa vcode xin xout rfout xcore.xclamp.reservoir xcore.xclamp.middle xcore.xbank.xmid
 + xcore.pwell xcore.xbank.bn xcore.xbank.vlo xcore.xbank.vhi xcore.xbank.sa0 xcore.xbank.sa1 xcore.xbank.sa2 xcore.xbank.sa3
 + xcore.xbank.sb0 xcore.xbank.sb1 xcore.xbank.sb2 xcore.xbank.sb3 )
 
@@ -114,8 +114,10 @@ while run lt 2
     let reservoir_v = vecmax(reservoir)
     let diode_v     = vecmax(reservoir - v(drain))
 
-    * clamp reservoir, then every MIM of the bank and the match
-    let clamp_mim_v = vecmax(abs(reservoir - v(vcode)))
+    * clamp reservoir's two groups, then every MIM of the bank and the match
+    let clamp_mim_v = vecmax(abs(reservoir - v(xcore.xclamp.middle)))
+    let across      = vecmax(abs(v(xcore.xclamp.middle)))
+    let clamp_mim_v = (across gt clamp_mim_v) ? across : clamp_mim_v
     let bank_mim_v  = vecmax(abs(v(xout) - v(xcore.xbank.xmid)))
     let across      = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.pwell)))
     let bank_mim_v  = (across gt bank_mim_v) ? across : bank_mim_v

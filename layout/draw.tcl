@@ -918,14 +918,16 @@ proc draw::draw_xbank {} {
 # ----------------------------------------------------------------------
 # drain_clamp
 # ----------------------------------------------------------------------
-# The 10 x 20 um diode sits west of the reservoir, 14 MIM units of
-# 30 um in two rows of seven, with the bleed below them. The drain
-# enters on a metal3 sheet over the whole anode, stacked down to it,
-# because the clamp carries the ring current. The cathode's n-well
-# ring goes up to a metal2 ring and east to a metal5 spine that feeds
-# the reservoir stripes over the top plates. The bottom plates form
-# one metal3 sheet on vcode. The diode's outer p-tap ring and the
-# bleed's ring are tied to vss on metal1.
+# The 10 x 20 um diode sits west of the reservoir, 56 MIM units of 30 um
+# in eight rows of seven, with the bleed and the midpoint divider below
+# them. The drain enters on a metal3 sheet over the whole anode, stacked
+# down to it, because the clamp carries the ring current. The cathode's
+# n-well ring goes up to a metal2 ring and east to a metal5 spine that
+# feeds the upper four rows' stripes over their top plates. Those rows'
+# bottom plates form the middle sheet, which an east metal5 bar takes to
+# the lower four rows' stripes. The lower rows' bottom plates form the
+# vss sheet. The diode's outer p-tap ring and the resistors' rings are
+# tied to vss on metal1.
 
 # Rectangular ring of one layer around cx cy, its centre line hx and
 # hy from the centre, width wide
@@ -947,8 +949,10 @@ proc draw::draw_drain_clamp {} {
     set diode_l    20.0
     set unit       30.0
     set columns    7
-    set rows       2
+    set rows       8
+    set lower_rows 4
     set bleed_l    88.9
+    set divider_l  250.0
 
     # ------------------------------------------------------------------
     # Diode
@@ -994,6 +998,8 @@ proc draw::draw_drain_clamp {} {
     # ------------------------------------------------------------------
     # Reservoir
     # ------------------------------------------------------------------
+    # Rows below lower_rows hold the group from the middle to vss, the
+    # rows above it the group from the reservoir to the middle.
     set plate_w [expr {$unit + 1.86}]
     set plate_h [expr {$unit + 0.4}]
     set array_x0 [expr {$spine_x1 + 2.0}]
@@ -1008,6 +1014,9 @@ proc draw::draw_drain_clamp {} {
     set top_row [expr {$rows - 1}]
     set array_x1 [expr {$col_x($last) + $plate_w}]
     set array_y1 [expr {$row_y($top_row) + $plate_h}]
+    set middle_y0 $row_y($lower_rows)
+    set bar_x0 [expr {$array_x1 + 2.0}]
+    set bar_x1 [expr {$bar_x0 + 3.2}]
 
     for {set i 0} {$i < $rows} {incr i} {
         set y $row_y($i)
@@ -1018,53 +1027,93 @@ proc draw::draw_drain_clamp {} {
             if {$j > 0} {
                 rect metal3 [expr {$x - 1.44}] $y [expr {$x + 0.1}] [expr {$y + $plate_h}]
             }
-            if {$i > 0} {
+            if {$i > 0 && $i != $lower_rows} {
                 rect metal3 $x [expr {$y - 1.4}] [expr {$x + $plate_w}] [expr {$y + 0.1}]
             }
         }
-        rect metal5 $spine_x0 [expr {$y + 0.8}] [expr {$col_x($last) + $unit}] [expr {$y + $plate_h - 0.8}]
+        if {$i < $lower_rows} {
+            rect metal5 $col_x(0) [expr {$y + 0.8}] $bar_x1 [expr {$y + $plate_h - 0.8}]
+        } else {
+            rect metal5 $spine_x0 [expr {$y + 0.8}] [expr {$col_x($last) + $unit}] [expr {$y + $plate_h - 0.8}]
+        }
     }
 
-    # vcode on the bottom plates' east edge
-    rect metal3 [expr {$array_x1 - 0.1}] $array_y0 [expr {$array_x1 + 4.0}] $array_y1
-    pin vcode metal3 $array_x1 $array_y0 [expr {$array_x1 + 4.0}] $array_y1
+    # middle sheet east to the bar, the bar down to the lower stripes
+    rect metal3 [expr {$array_x1 - 0.1}] $middle_y0 $bar_x1 $array_y1
+    bank_via 3 5 [expr {$bar_x0 + 0.4}] [expr {$middle_y0 + 1.0}] \
+        [expr {$bar_x1 - 0.4}] [expr {$middle_y0 + $plate_h - 1.0}]
+    rect metal5 $bar_x0 [expr {$row_y(0) + 0.8}] $bar_x1 [expr {$middle_y0 + $plate_h - 0.8}]
+    pin middle metal5 $bar_x0 [expr {$row_y(0) + 0.8}] $bar_x1 [expr {$row_y(0) + 4.8}]
 
     # ------------------------------------------------------------------
-    # Bleed
+    # Divider and bleed
     # ------------------------------------------------------------------
-    set bleed [bank_resistor bleed 0p35 $bleed_l [expr {$array_x0 + 2.0}] [expr {$array_y0 - 3.0}]]
-    lassign [dict get $bleed ends] reservoir_x vcode_x
+    # West to east: the divider's upper half, its lower half, the bleed.
+    set top [expr {$array_y0 - 3.0}]
+    set upper [bank_resistor divider_top 0p35 $divider_l [expr {$array_x0 + 2.0}] $top]
+    set lower [bank_resistor divider_bottom 0p35 $divider_l [expr {[dict get $upper right] + 2.0}] $top]
+    set bleed [bank_resistor bleed 0p35 $bleed_l [expr {[dict get $lower right] + 2.0}] $top]
     set end_y [expr {$array_y0 - 4.3}]
+    set route_y [expr {$end_y + 1.8}]
 
-    # one end up to the spine's stripe, the other into the bottom plates
-    bank_stack 1 5 $reservoir_x $end_y
-    rect metal3 [expr {$reservoir_x - 0.35}] [expr {$end_y - 0.35}] \
-        [expr {$reservoir_x + 0.35}] [expr {$end_y + 0.35}]
-    rect metal5 [expr {$reservoir_x - 0.8}] [expr {$end_y - 0.75}] \
-        [expr {$reservoir_x + 0.8}] [expr {$array_y0 + 2.0}]
-    bank_stack 1 3 $vcode_x $end_y
-    rect metal3 [expr {$vcode_x - 0.3}] [expr {$end_y - 0.3}] \
-        [expr {$vcode_x + 0.3}] [expr {$array_y0 + 0.5}]
+    # reservoir ends on a metal4 route west to the spine. Where metal3
+    # is only a step of a stack, a 0.7 um pad meets its least area.
+    lassign [dict get $upper ends] upper_reservoir upper_middle
+    lassign [dict get $lower ends] lower_middle lower_vss
+    lassign [dict get $bleed ends] bleed_reservoir bleed_vcode
+    foreach x [list $upper_reservoir $bleed_reservoir $upper_middle $lower_middle] {
+        rect metal3 [expr {$x - 0.35}] [expr {$end_y - 0.35}] [expr {$x + 0.35}] [expr {$end_y + 0.35}]
+    }
+    foreach x [list $upper_reservoir $bleed_reservoir] {
+        bank_stack 1 4 $x $end_y
+        rect metal4 [expr {$x - 0.5}] [expr {$end_y - 0.6}] [expr {$x + 0.5}] [expr {$route_y + 0.5}]
+    }
+    rect metal4 [expr {$spine_x0 + 0.2}] [expr {$route_y - 0.5}] [expr {$bleed_reservoir + 0.5}] [expr {$route_y + 0.5}]
+    bank_stack 4 5 [expr {($spine_x0 + $spine_x1) / 2.0}] $route_y
 
-    # spine from the bleed's stripe to the top row
-    rect metal5 $spine_x0 [expr {$row_y(0) + 0.8}] $spine_x1 [expr {$array_y1 - 0.8}]
+    # middle ends up to the lowest stripe
+    foreach x [list $upper_middle $lower_middle] {
+        bank_stack 1 5 $x $end_y
+        rect metal5 [expr {$x - 0.8}] [expr {$end_y - 0.75}] \
+            [expr {$x + 0.8}] [expr {$array_y0 + 2.0}]
+    }
+
+    # vss end into the vss sheet
+    bank_stack 1 3 $lower_vss $end_y
+    rect metal3 [expr {$lower_vss - 0.3}] [expr {$end_y - 0.3}] \
+        [expr {$lower_vss + 0.3}] [expr {$array_y0 + 0.5}]
+
+    # vcode end east to its pin on metal2
+    bank_stack 1 2 $bleed_vcode $end_y
+    rect metal2 [expr {$bleed_vcode - 0.3}] [expr {$end_y - 0.3}] [expr {$bar_x1 + 4.0}] [expr {$end_y + 0.3}]
+    pin vcode metal2 $bar_x1 [expr {$end_y - 0.3}] [expr {$bar_x1 + 4.0}] [expr {$end_y + 0.3}]
+
+    # spine from the route to the top row
+    rect metal5 $spine_x0 [expr {$route_y - 0.75}] $spine_x1 [expr {$array_y1 - 0.8}]
     pin reservoir metal5 $spine_x0 [expr {$cy - 2.0}] $spine_x1 [expr {$cy + 2.0}]
 
     # ------------------------------------------------------------------
     # vss
     # ------------------------------------------------------------------
-    set bleed_bottom [dict get $bleed bottom]
-    set bleed_left [dict get $bleed left]
-    set bleed_right [dict get $bleed right]
-    rect mcon [expr {$bleed_left + 0.6}] [expr {$bleed_bottom - 0.085}] \
-        [expr {$bleed_right - 0.6}] [expr {$bleed_bottom + 0.085}]
-    rect metal1 [expr {$bleed_left + 0.3}] [expr {$bleed_bottom - 0.145}] \
-        [expr {$bleed_right - 0.3}] [expr {$bleed_bottom + 0.145}]
-    set bus_y1 [expr {$bleed_bottom - 2.0}]
+    # Each resistor's ring is tied at its bottom side to the bus, and the
+    # vss sheet comes down to the bus on metal3 at the west edge.
+    set bus_y1 [expr {[dict get $upper bottom] - 2.0}]
     set bus_y0 [expr {$bus_y1 - 2.0}]
-    rect metal1 [expr {$bleed_left + 0.3}] $bus_y0 [expr {$bleed_left + 1.3}] [expr {$bleed_bottom + 0.145}]
+    foreach part [list $upper $lower $bleed] {
+        set left [dict get $part left]
+        set right [dict get $part right]
+        set bottom [dict get $part bottom]
+        rect mcon [expr {$left + 0.6}] [expr {$bottom - 0.085}] \
+            [expr {$right - 0.6}] [expr {$bottom + 0.085}]
+        rect metal1 [expr {$left + 0.3}] [expr {$bottom - 0.145}] \
+            [expr {$right - 0.3}] [expr {$bottom + 0.145}]
+        rect metal1 [expr {$left + 0.3}] $bus_y0 [expr {$left + 1.3}] [expr {$bottom + 0.145}]
+    }
     rect metal1 [expr {$cx - 1.0}] $bus_y0 [expr {$cx + 1.0}] [expr {$cy - $guard_y + 0.145}]
-    rect metal1 [expr {$cx - $tap_x - 8.0}] $bus_y0 [expr {$bleed_left + 1.3}] $bus_y1
+    rect metal1 [expr {$cx - $tap_x - 8.0}] $bus_y0 [expr {[dict get $bleed left] + 1.3}] $bus_y1
+    bank_stack 1 3 [expr {$array_x0 + 0.5}] [expr {($bus_y0 + $bus_y1) / 2.0}]
+    rect metal3 [expr {$array_x0 + 0.2}] [expr {($bus_y0 + $bus_y1) / 2.0}] \
+        [expr {$array_x0 + 0.8}] [expr {$array_y0 + 0.5}]
     pin vss metal1 [expr {$cx - $tap_x - 8.0}] $bus_y0 [expr {$cx - $tap_x - 4.0}] $bus_y1
 }
 

@@ -41,7 +41,7 @@ proc pulse {name base level time} {
 # sb0..sb3 highest values; extra: node and level pairs that replace a
 # flat node with a pulse at 90 ns; omit: a bank node left out
 proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} {extra {}}} {
-    set flat [dict create xin 0 xout 0 xmid 0 pwell 0 bn 0 vlo 1.1 vhi 2.8 gate 0 reservoir 4.4]
+    set flat [dict create xin 0 xout 0 xmid 0 pwell 0 bn 0 vlo 1.1 vhi 2.8 gate 0 reservoir 4.4 middle 2.2]
     set lines {}
     lappend lines "pa deck measurement check" ".param code = 0" ".param vcode = 3.3"
     lappend lines "vpa_supply vpa 0 1.5" "rpa vpa 0 15" "vdrv_supply vdrv 0 1.8" "rdrv vdrv 0 90"
@@ -60,13 +60,15 @@ proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} 
     }
 
     # reservoir rests at 4.4 V with a bump to 4.8 V before the last cycle
-    # and rises to 5 V after the stop, unless extra gives it a pulse
+    # and rises to 5 V after the stop, unless extra gives it a pulse; the
+    # middle of its two MIM groups rests at 2.2 V
     lappend lines ".subckt fakeclamp"
     if {[dict exists $extra reservoir]} {
         lappend lines [stand_in_node reservoir $flat $extra]
     } else {
         lappend lines "vreservoir reservoir 0 pwl(0 3.3 20n 4.4 59.9n 4.4 60n 4.8 60.1n 4.4 112n 4.4 113n 5)"
     }
+    lappend lines [stand_in_node middle $flat $extra]
     lappend lines ".ends"
     lappend lines "xcore alnico_swing" ".subckt fakebank"
     foreach bit {0 1 2 3} {
@@ -161,7 +163,8 @@ set log_mim_base_in [cd_run mim_base_in [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7
 set log_mim_base_out [cd_run mim_base_out [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {bn 4.4 pwell 4.4 xmid 4.4 xout 4.4}]]
 set log_inner [cd_run inner [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 bn]]
 set log_mim_vhi  [cd_run mim_vhi  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {vhi 4.9}]]
-set log_mim_res  [cd_run mim_res  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {reservoir 7.9}]]
+set log_mim_res  [cd_run mim_res  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {reservoir 6.8}]]
+set log_mim_mid  [cd_run mim_mid  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {middle 4.65}]]
 set log_gate_low [cd_run gate_low [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate -2.2}]]
 set log_gate_high [cd_run gate_high [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate 1.9}]]
 
@@ -190,8 +193,12 @@ test deck-3c {reservoir rest over the last cycle before the stop} -body {
     near [meta rising 4 clamp_rest] 4.4
 } -result ok
 
-test deck-3d {reservoir MIM against vcode and diode reverse voltage over the run} -body {
-    list [near [meta rising 9 clamp_mim] 1.7] [near [meta rising 9 clamp_diode] 4.9]
+test deck-3d {reservoir's upper MIM group and diode reverse voltage over the run} -body {
+    list [near [meta rising 9 clamp_mim] 2.8] [near [meta rising 9 clamp_diode] 4.9]
+} -result {ok ok}
+
+test deck-3e {reservoir's lower MIM group, from the middle to vss} -body {
+    list [near [meta mim_mid 3 clamp_mim] 4.65] [near [meta mim_mid 3 mim_max] 4.65]
 } -result {ok ok}
 
 test deck-4 {least junction bias, lowest bit first and last} -body {

@@ -76,6 +76,9 @@ proc stand_in {args} {
 
     lappend lines ".subckt fakeclamp"
     lappend lines "vreservoir reservoir 0 pwl(0 3.3 50n {rest} {t_stop+2.5n} {rest} {t_stop+3n} {top})"
+    if {$omit ne "middle"} {
+        lappend lines "vmiddle middle 0 {code_from > 7 ? 2.0 : 3.6}"
+    }
     lappend lines ".ends"
 
     lappend lines ".subckt fakebank"
@@ -143,6 +146,7 @@ set level     [run_deck level [stand_in bank vhi]]
 set low_vpa   [run_deck low_vpa [stand_in vpa_gain 0.9]]
 set flat      [run_deck flat [stand_in swing 0.2]]
 set missing   [run_deck missing [stand_in omit sb1]]
+set no_middle [run_deck no_middle [stand_in omit middle]]
 
 # ----------------------------------------------------------------------
 # Tests
@@ -167,8 +171,8 @@ test stop-deck-4 {diode reverse voltage, from the dip or from the reservoir peak
     near [figures $clean diode_v] {6.0 4.3}
 } -result ok
 
-test stop-deck-5 {reservoir MIM against vcode} -body {
-    near [figures $clean clamp_mim_v] {2.4 1.0}
+test stop-deck-5 {reservoir MIM groups: the upper one, then the lower one} -body {
+    near [figures $clean clamp_mim_v] {3.7 3.6}
 } -result ok
 
 test stop-deck-6 {worst bank MIM: input side, Cb of the last bit, Ca of a middle bit, C_fix} -body {
@@ -192,6 +196,11 @@ test stop-deck-8 {a drain without carrier swing is an error and gives no figure}
 test stop-deck-9 {a missing bank node is an error and gives no figure} -body {
     list [regexp {Error: stop run 1 has no node xcore.xbank.sb1} $missing] \
         [figures $missing vpeak_v] [figures $missing bank_mim_v]
+} -result {1 {} {}}
+
+test stop-deck-10 {a missing middle of the reservoir is an error and gives no figure} -body {
+    list [regexp {Error: stop run 0 has no node xcore.xclamp.middle} $no_middle] \
+        [figures $no_middle clamp_mim_v] [figures $no_middle vpeak_v]
 } -result {1 {} {}}
 
 file delete -force $scratch
