@@ -14,8 +14,8 @@ GDS        := $(BLOCKS:%=build/gds/%.gds)
 MERGED     := $(BLOCKS:%=build/merged/%.spice)
 WIRED      := build/wired/pa_switch.spice build/wired/xbank.spice
 
-.PHONY: all check test signoff pa bank step stuck switch drive stop design layout \
-        extracted crossings plots layout-plots clean model codestep duty vswr
+.PHONY: all check test signoff pa bank step stuck switch drive stop supply supply-corners design \
+        layout extracted crossings plots layout-plots clean model codestep duty vswr
 
 all: check
 
@@ -38,8 +38,21 @@ signoff: layout extracted
 # ----------------------------------------------------------------------
 # One bench at one corner, while designing
 # ----------------------------------------------------------------------
-pa bank step stuck switch drive stop: extracted
+pa bank step stuck switch drive stop supply: extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------
+# Supply bench at the corners that sign-off leaves out
+# ----------------------------------------------------------------------
+# Sign-off runs the supply bench at ff_cold and ss_cold alone.
+SUPPLY_CORNERS := tt ss_hot
+
+supply-corners: extracted
+	status=0; \
+	for corner in $(SUPPLY_CORNERS); do \
+	    signoff sim $(CONFIG) supply --corner $$corner --out build/supply/$$corner || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------
 # Corner crossings, outside sign-off (make -j5 crossings)
