@@ -585,6 +585,298 @@ stop bench from 6.72 to 6.66 V, while the bank's Vgs (-5.08 V), body
 (-5.27 V) and MIM (3.84 V) did not move by more than 0.01 V. The
 model's largest phase error at tt fell from 0.33 to 0.31 degrees.
 
+1.19 Supply order and the code rail
+-----------------------------------
+
+The clamp's reservoir and the bank's deep n-well, v_hi and v_lo all
+took their level from vcode, so a code rail that comes up after the
+carrier, or drops first, left the reservoir near the running peak with
+its MIM to a low vcode. Scratch runs of the landed core with an ideal
+code rail at 0 V read 5.3 V across the reservoir MIM at tt and 5.75 V at
+ff_cold, against 5.0 V. The supply bench (bench/supply.sp) now holds
+this case. It runs the whole circuit at VPA 1.8 V and code 0 with the
+clock on for 2 us, while vcode is held at 0, 0.5 and 1.5 V and then at
+the corner's value, 500 ns at each level with 20 ns ramps. The rail
+reaches the vcode pin through 2 ohm and 2 nH (rcode_line and
+lcode_line of bench/harness.spice, which are zero in every other
+bench). Each figure is printed once a level and counts the ramp into
+it. The code pins stay low.
+
+On the landed clamp (extraction, the reservoir MIM taken against vcode
+in a scratch copy of the deck) the reservoir MIM reached 4.99 V at
+ff_cold and 4.96 V at tt with vcode at 0 and 0.5 V, after only 500 ns
+at each level, and the reservoir's RF return put 7.9 to 9.5 mA peaks
+into the vcode pin at every level and 89 mA at key-up (ff_cold).
+
+Runs at vcode 0 stopped with a timestep too small in the first carrier
+cycles at ff_cold and ss_cold (1.4 to 2.1 ns), naming vclock#branch,
+vcode or xout. The following changes were run on 60 ns probes of the
+supply deck at ff_cold with the clamp's schematic, and none finished:
+gear integration, itl4 = 100, rshunt = 1e10, gmin = 1e-10, 2 pF on the
+vcode pin, a series resistance on both well cards (stopped at 11.5 ns)
+and tphp = 0 on both well cards (stopped at 1.44 ns). The probe ran
+through without the well cards, and with tlevc = 0 on them, and every
+stop came where the deep n-well stood fc times php (0.267 and 0.324 V)
+below vss. ngspice continues a sidewall's depletion charge above that
+point with the bottom junction's coefficient, which holds pb and mj, so
+the charge steps there. spice/bank_wells.spice therefore raises php and
+tphp until the two coefficients agree at every temperature (by 3.4 %
+on the p-well card and 9.7 % on the substrate card), which leaves the
+sidewall capacitance within 3 % at the bank's bias, and the deck keeps
+gear integration for the forward-biased junctions.
+
+The reservoir now returns to vss through two groups of 28 MIM units of
+30 um in series, 25.5 pF in all as before, each carrying half of the
+reservoir level. A divider of two 250 kohm resistors holds their
+midpoint at half the reservoir, and the bleed still returns to vcode.
+The clamp is drawn again with the units in eight rows of seven, the
+upper four rows from the reservoir to the middle and the lower four
+from the middle to vss, the divider and the bleed below them. Its area
+grew from 24 250 to 77 357 um^2. Its own sign-off
+(``signoff run signoff/drain_clamp.toml``) passes, with 0.117 pF at the
+drain at tt, 0.127 pF at ss_hot and 0.106 pF at ff_cold. The bank was
+not changed: with vcode low its junctions conduct on the RF troughs,
+but the current is set by the MIM coupling and the bias resistors, and
+the vcode pin carries at most 0.47 mA while vcode is at 0 V.
+
+The table gives the supply bench on the extracted netlists after the
+mend, level by level (``signoff sim signoff/alnico_swing.toml supply
+--corner CORNER``, and ``make supply-corners`` for tt and ss_hot). The
+sink current flows from the vcode pin into the rail, as a mean over
+the last 100 ns of the level and as the largest magnitude over the
+level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcode (V)
+     - MIM (V)
+     - Body (V)
+     - Vgs least (V)
+     - Junction (V)
+     - Diode (V)
+     - Sink mean (mA)
+     - Sink peak (mA)
+   * - tt
+     - 0.0
+     - 3.49
+     - -3.28
+     - -2.66
+     - -0.73
+     - 4.67
+     - 0.090
+     - 0.43
+   * -
+     - 0.5
+     - 3.41
+     - -3.00
+     - -2.29
+     - -0.56
+     - 4.60
+     - 0.008
+     - 0.23
+   * -
+     - 1.5
+     - 3.46
+     - -3.46
+     - -2.93
+     - -0.58
+     - 4.70
+     - -0.132
+     - 0.37
+   * -
+     - 3.3
+     - 3.46
+     - -4.19
+     - -4.33
+     - -0.58
+     - 4.74
+     - -0.383
+     - 0.81
+   * - ss_hot
+     - 0.0
+     - 3.20
+     - -2.86
+     - -2.30
+     - -0.59
+     - 4.09
+     - 0.070
+     - 0.25
+   * -
+     - 0.5
+     - 3.20
+     - -2.84
+     - -2.17
+     - -0.40
+     - 4.02
+     - 0.001
+     - 0.16
+   * -
+     - 1.5
+     - 3.17
+     - -2.97
+     - -2.47
+     - -0.38
+     - 3.99
+     - -0.122
+     - 0.35
+   * -
+     - 3.0
+     - 3.05
+     - -3.39
+     - -3.51
+     - -0.34
+     - 3.99
+     - -0.304
+     - 0.65
+   * - ss_cold
+     - 0.0
+     - 3.15
+     - -2.74
+     - -2.34
+     - -0.83
+     - 4.72
+     - 0.066
+     - 0.19
+   * -
+     - 0.5
+     - 3.15
+     - -2.74
+     - -2.31
+     - -0.70
+     - 4.70
+     - 0.001
+     - 0.18
+   * -
+     - 1.5
+     - 3.14
+     - -2.81
+     - -2.47
+     - -0.70
+     - 4.73
+     - -0.125
+     - 0.37
+   * -
+     - 3.0
+     - 3.07
+     - -3.32
+     - -3.62
+     - -0.69
+     - 4.73
+     - -0.325
+     - 0.68
+   * - ff_cold
+     - 0.0
+     - 3.36
+     - -2.77
+     - -2.33
+     - -0.84
+     - 4.77
+     - 0.102
+     - 0.47
+   * -
+     - 0.5
+     - 3.26
+     - -2.61
+     - -2.13
+     - -0.69
+     - 4.77
+     - 0.010
+     - 0.29
+   * -
+     - 1.5
+     - 3.42
+     - -3.14
+     - -2.80
+     - -0.71
+     - 4.79
+     - -0.157
+     - 0.40
+   * -
+     - 3.6
+     - 3.50
+     - -4.56
+     - -4.89
+     - -0.73
+     - 4.92
+     - -0.493
+     - 1.00
+
+Every MIM stays below 3.5 V and every bank switch inside the kit's
+range at every level, so the device ranges no longer depend on the
+order of the supplies. The highest Vgs of a bank switch is 0.86 V (tt),
+and the reservoir rests at 4.4 V (ss_hot) to 5.1 V (ff_cold). The
+junction column is forward bias at every level, because the least
+value of a level counts the ramp into it and the deep n-well follows
+vcode through 100 kohm against about 9 pF of well junction, a time
+constant near 1 us by hand, which is longer than a level. With vcode
+at its corner value and settled, the pa bench reads the junction
+margins (0.61 to 0.68 V least at VPA 1.8 V). With vcode at 0 V the pin
+sinks a mean of 0.07 to 0.10 mA (the bleed, about the reservoir level
+over 89 kohm, and the wells' forward current). At the corner's value it
+sources 0.30 to 0.49 mA into the v_hi and v_lo divider. The largest
+pin current, 0.65 to 1.00 mA, comes on the ramp to the corner's value.
+
+After the mend the rows of the pa bench are met at ff_cold, ss_cold
+and tt, and those of the stop bench at ff_cold and ss_cold, on the
+extracted netlists (``signoff sim signoff/alnico_swing.toml pa
+--corner CORNER``, and ``stop``). The figures moved by 0.01 V or less
+from those of section 1.17, and efficiency by less than 0.1 point. The
+pa and stop benches now take the reservoir's MIM voltage as the larger
+of the two groups' voltages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_cold
+   * - Drain efficiency, least (%)
+     - 56.8
+     - 47.2
+     - 63.7
+   * - Phase span (deg)
+     - 23.8
+     - 21.4
+     - 24.4
+   * - Largest phase step (deg)
+     - 3.26
+     - 3.19
+     - 2.83
+   * - Peak drain voltage at VPA 1.8 V (V)
+     - 6.38
+     - 5.89
+     - 6.80
+   * - Reservoir MIM, pa at VPA 1.8 V (V)
+     - 2.67
+     - 2.40
+     - 2.85
+   * - Clamp diode reverse, pa at VPA 1.8 V (V)
+     - 5.80
+     - 4.98
+     - 6.25
+   * - Stop: peak drain voltage (V)
+     -
+     - 5.83
+     - 6.65
+   * - Stop: reservoir MIM (V)
+     -
+     - 2.40
+     - 2.82
+   * - Stop: largest bank MIM (V)
+     -
+     - 2.99
+     - 3.88
+   * - Stop: clamp diode reverse (V)
+     -
+     - 4.95
+     - 6.14
+
+The supply bench takes 2 min 45 s to 3 min at ff_cold and ss_cold, and
+about 3 min at tt and ss_hot.
+
 2. Simulation time
 ==================
 

@@ -18,13 +18,15 @@
 * branch on the well node, which leaves about 2 mS of false conductance
 * in the AC solution and several ohms of false bank loss.
 *
-* The sidewall takes the bottom's grading, potential and potential
-* coefficient (mjsw, php, tphp). ngspice's diode continues the sidewall
-* charge above fc times php with the bottom's coefficient, so with the
-* kit's own sidewall values the charge jumps where a forward-biased
-* junction crosses that point, and a run with vcode near 0 at -40 C
-* stopped there with a timestep too small. The perimeter is a small part
-* of each junction.
+* ngspice's diode continues the sidewall charge above fc times php
+* with the bottom's coefficient (pb and mj), so with the kit's sidewall
+* potential the charge jumps where a forward-biased junction crosses
+* that point, and a run with vcode near 0 at -40 C stopped there with a
+* timestep too small. php and tphp are therefore raised until the two
+* coefficients agree at every temperature, by 3.4 % on the p-well card
+* and 9.7 % on the substrate card (php = pb k_b / k_sw, with k = (1 -
+* 0.5^(1 - m)) / (1 - m) for fc 0.5). The sidewall capacitance moves by
+* under 3 % at the bank's reverse bias.
 
 .subckt bank_wells pwell dnwell vss
 
@@ -42,12 +44,12 @@ dnw vss   dnwell ps2dn area=22929 pj=605.8   $ deep n-well and ring 148.4 x 154.
 + mj    = 0.33982
 + pb    = 0.58758
 + cjsw  = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
-+ mjsw  = 0.33982
-+ php   = 0.58758
++ mjsw  = 0.23357
++ php   = 0.6078
 + cta   = 0.0016157
 + ctp   = 0.0008
 + tpb   = 0.0025003
-+ tphp  = 0.0025003
++ tphp  = 0.0025864
 + js    = 1.4693e-017
 + jsw   = 7.41e-018
 + n     = 1.0791
@@ -87,12 +89,12 @@ dnw vss   dnwell ps2dn area=22929 pj=605.8   $ deep n-well and ring 148.4 x 154.
 + mj    = 0.49
 + pb    = 0.5348
 + cjsw  = {8.1664e-010*1e-6*sw_func_dnw_sub_cj}
-+ mjsw  = 0.49
-+ php   = 0.5348
++ mjsw  = 0.20024
++ php   = 0.58684
 + cta   = 0.0016157
 + ctp   = 0.0008
 + tpb   = 0.0025003
-+ tphp  = 0.0025003
++ tphp  = 0.0027436
 + js    = 6.1049e-017
 + jsw   = 8.1115e-016
 + n     = 1.0791
