@@ -824,7 +824,12 @@ extracted netlists (``signoff sim signoff/alnico_swing.toml pa
 --corner CORNER``, and ``stop``). The figures moved by 0.01 V or less
 from those of section 1.17, and efficiency by less than 0.1 point. The
 pa and stop benches now take the reservoir's MIM voltage as the larger
-of the two groups' voltages.
+of the two groups' voltages. The model's bleed is still one resistor
+to vcode, fitted by bench/switch_clamp.sp from the reservoir's whole
+current, which now includes the divider's. At the resting level the two
+agree within a few microamps, so the model's reservoir level moves by
+a few millivolts, but the model bench was not run again with the
+series reservoir.
 
 .. list-table::
    :header-rows: 1
