@@ -10,7 +10,7 @@ the UHF RFID reader radio in SKY130. A chain of four 1.8 V inverters,
 on its own rail 0.07 to 0.11 V below the vdrv pin while the carrier
 runs (drv_rail), drives a
 2800 um nfet_g5v0d10v5 switch, whose off-state drain
-capacitance (1.61 pF at 1.5 V and 1.51 pF at 5 V, bench switch at tt,
+capacitance (1.78 pF at 1.5 V and 1.67 pF at 5 V, bench switch at tt,
 extracted layout) is the class-E shunt capacitor. The series load holds
 a 13.7 nH coil (off the core), a 4-bit binary-weighted MIM bank and a
 20 pF MIM capacitor C_fix. The code steps the series reactance by
@@ -35,11 +35,14 @@ keeps the junctions reverse-biased and the body within 5.5 V of the
 channel at both ends of the code rail.
 
 A peak clamp holds the drain when the clock stops. A 200 um^2 p+ to
-n-well 11 V diode leads from the drain to a 25.5 pF MIM reservoir, and a
-100 kohm bleed discharges it, both returned to vcode. While the carrier
+n-well 11 V diode leads from the drain to a 25.5 pF MIM reservoir, two
+groups of 28 units of 30 um in series to vss with their midpoint held
+at half the reservoir by a 2 x 250 kohm divider, and a 100 kohm bleed to
+vcode discharges it. No MIM of the reservoir then depends on vcode for
+its range (section 3.5). While the carrier
 runs the reservoir rests near the running peak less a diode drop, so
 the clamp is idle. A real-number model of the core, built by Verilator
-from tables of block runs, gives the phase within 0.43 degrees of the
+from tables of block runs, gives the phase within 0.57 degrees of the
 transistors at tt (section 7).
 
 2. Pins
@@ -120,7 +123,7 @@ section 5 sit at their ends.
    * - Load
      - 50 ohm; device ranges hold to VSWR 1.5:1 at ss_cold only (section 3.7)
    * - Supply order
-     - vcode SUPPLY_ORDER_SHORT (section 3.5)
+     - any order for the device ranges; vcode in range before the clock starts for the figures (section 3.5)
    * - Code pins
      - static, 0 or vcode; steps under carrier as in section 3.4
 
@@ -131,7 +134,7 @@ The clock must idle low. Three inversions in drv_front and one in
 drv_last then hold the switch off, and the choke carries no current,
 so the drain rests at VPA. The code pins are static while the carrier
 runs. A code step moves the bank's bias with time constants of 100 to
-300 ns, so the phase settles in 268 ns at tt (section 5).
+300 ns, so the phase settles in 281 ns at tt (section 5).
 
 3.2 Carrier stop and drain clamp
 --------------------------------
@@ -141,7 +144,7 @@ the ring of the choke and series-coil current. Bench stop runs the whole
 circuit at VPA 1.8 V twice at each corner: a step of the code from 15 to
 0 followed 100 ns later by a clock stop, and a VPA step from 1.2 to
 1.8 V followed by a stop. The table gives the peak drain voltage of each
-run, from the stop bench of a sign-off run of this tree (``signoff sim
+run, from the stop bench of the clean-clone sign-off run of this tree (``signoff sim
 signoff/alnico_swing.toml stop --corner CORNER`` runs one corner) with
 the netlists of section 5, against the project's own 7.5 V row.
 
@@ -152,20 +155,21 @@ the netlists of section 5, against the project's own 7.5 V row.
      - Code 15 to 0, then stop
      - VPA step, then stop
    * - tt
-     - 6.63 V
-     - 6.35 V
+     - 6.21 V
+     - 6.14 V
    * - ss_hot
-     - 6.08 V
-     - 5.62 V
+     - 5.73 V
+     - 5.43 V
    * - ss_cold
-     - 6.35 V
-     - 6.03 V
+     - 5.94 V
+     - 5.80 V
    * - ff_cold
-     - 6.85 V
-     - 6.44 V
+     - 6.43 V
+     - 6.25 V
 
-In these runs the clamp's reservoir MIM holds at most 2.38 V, any bank
-MIM at most 3.83 V and the clamp diode at most 6.37 V in reverse.
+In these runs the clamp's reservoir MIM holds at most 2.70 V (either
+of its two groups), any bank MIM at most 3.84 V and the clamp diode at
+most 5.92 V in reverse.
 
 3.3 Clock stuck high
 --------------------
@@ -206,9 +210,8 @@ are then not held reverse-biased. Bench codestep steps the code from
 corner, and runs 1.7 us after each step until the bias has settled.
 After the step to 0 the off-going bits open while their source and
 drain still sit near v_lo, and a junction is briefly forward-biased.
-The table gives the worst over each run (``signoff sim
-signoff/alnico_swing.toml codestep --corner CORNER`` on this tree,
-extracted blocks); the body, Vgs and MIM figures stay in range.
+The table gives the worst over each run (codestep in the clean-clone
+sign-off run of this tree, extracted blocks); the body, Vgs and MIM figures stay in range.
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +229,8 @@ extracted blocks); the body, Vgs and MIM figures stay in range.
      - -3.97
      - 3.05
    * - ff_cold
-     - -0.09
-     - 0.35
+     - -0.10
+     - 0.34
      - -5.16
      - -4.99
      - 3.82
@@ -241,7 +244,65 @@ section.
 3.5 Supply order
 ----------------
 
-SUPPLY_SECTION
+The device ranges hold in any order of the supplies. With VPA at
+1.8 V and the clock running, bench supply holds vcode at 0, 0.5 and
+1.5 V and then at the corner's value, 500 ns each with 20 ns ramps, fed
+through 2 ohm and 2 nH, at code 0. The table gives the worst over the
+four levels (``signoff sim signoff/alnico_swing.toml supply --corner
+CORNER``, extracted blocks; ff_cold and ss_cold from the sign-off run
+of this tree, tt and ss_hot from the ``make supply-corners`` run of
+doc/design_notes.rst section 1.19).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MIM, largest (V)
+     - Body, least (V)
+     - Vgs, least (V)
+     - Junction, least (V)
+     - Clamp diode (V)
+   * - tt
+     - 3.49
+     - -4.19
+     - -4.33
+     - -0.73
+     - 4.74
+   * - ss_hot
+     - 3.20
+     - -3.39
+     - -3.51
+     - -0.59
+     - 4.09
+   * - ss_cold
+     - 3.17
+     - -3.33
+     - -3.62
+     - -0.83
+     - 5.08
+   * - ff_cold
+     - 3.39
+     - -4.43
+     - -4.78
+     - -0.84
+     - 4.78
+
+Every MIM and bank device stays in its range, rows supply_mim,
+supply_body, supply_vgs_low and supply_clamp_diode at ff_cold and
+ss_cold. With vcode below its range the bank's junctions are forward
+by up to 0.84 V, so the figures of section 5 need vcode in range and
+settled before the clock starts, and until it stops. The deep n-well
+settles through its 100 kohm against about 9 pF of well junction, a
+time constant near 1 us by hand estimate, so vcode should be in range
+5 us before the clock starts; that time was not measured. At power-down
+the clock stops first; if vcode falls first, the junctions conduct but
+no device leaves its range. A falling vcode under carrier was not run.
+
+The vcode pin sinks 0.07 to 0.10 mA on the mean with vcode at 0 (the
+bleed and the wells' forward current), 0.19 to 0.47 mA at peak. In
+range it sources 0.30 to 0.49 mA into the v_hi and v_lo divider, and
+up to 1.0 mA while it ramps to its value. The reservoir returns its RF
+current to vss, not to vcode (supply bench at the four corners).
 
 3.6 Clock duty
 --------------
@@ -304,7 +365,8 @@ section 5 hold for these values.
 
 The table gives the worst value over the 16 codes at each corner of the
 specification, from the pa runs of ``signoff run
-signoff/alnico_swing.toml`` on this tree (``signoff sim signoff/alnico_swing.toml pa --corner
+signoff/alnico_swing.toml`` in the clean-clone run of .ci/run on this
+tree (commit 0e38855) (``signoff sim signoff/alnico_swing.toml pa --corner
 CORNER`` prints the same for one corner). pa_switch, drv_last, xbank
 and drain_clamp are simulated as their extracted layouts, and drv_rail
 and drv_front as their schematics (section 8). The
@@ -328,100 +390,100 @@ included.
      - Run
    * - Output power, code 8 (dBm)
      - at least 13 at tt
-     - 15.62
-     - 12.35
-     - 16.08
-     - 18.02
+     - 15.45
+     - 12.21
+     - 15.85
+     - 17.86
      - pa, extracted
    * - Output power, least over codes (dBm)
      - at least 8.5
-     - 14.87
-     - 11.78
-     - 15.52
-     - 17.20
+     - 14.64
+     - 11.58
+     - 15.24
+     - 16.98
      - pa, extracted
    * - Drain efficiency, least over codes (%)
      - 40 at tt, 30
-     - 57.1
-     - 44.9
-     - 49.1
-     - 62.5
+     - 58.7
+     - 46.6
+     - 50.5
+     - 63.9
      - pa, extracted
    * - Phase span (deg)
      - at least 20
-     - 21.3
-     - 20.0
-     - 22.0
-     - 21.5
+     - 24.0
+     - 22.8
+     - 24.7
+     - 24.2
      - pa, extracted
    * - Smallest phase step (deg)
      - at least 0
-     - 0.73
-     - 0.67
-     - 0.70
-     - 0.78
+     - 0.80
+     - 0.75
+     - 0.77
+     - 0.85
      - pa, extracted
    * - Largest phase step (deg)
      - at most 4
-     - 2.52
-     - 2.81
-     - 2.56
-     - 2.23
+     - 2.90
+     - 3.13
+     - 2.96
+     - 2.59
      - pa, extracted
    * - Peak drain voltage at VPA 1.8 V (V)
      - at most 7.5
-     - 6.74
+     - 6.41
+     - 5.74
      - 6.06
-     - 6.39
-     - 6.95
+     - 6.60
      - pa, extracted
    * - Least bank junction reverse bias (V)
      - at least 0.3
-     - 0.69
+     - 0.68
      - 0.64
      - 0.62
-     - 0.79
+     - 0.77
      - pa, extracted
    * - Highest off bank switch Vgs (V)
      - at most 0.4
-     - -0.87
-     - -1.03
-     - -0.87
-     - -0.96
+     - -0.86
+     - -1.02
+     - -0.88
+     - -0.94
      - pa, extracted
    * - Bank switch Vgs or Vgd, least (V)
      - at least -5.5
-     - -4.51
-     - -3.83
+     - -4.54
+     - -3.84
      - -3.97
-     - -4.94
+     - -4.97
      - pa, extracted
    * - Bank body below source or drain, least (V)
      - at least -5.5
-     - -4.68
-     - -3.95
+     - -4.71
+     - -3.97
      - -4.11
-     - -5.12
+     - -5.15
      - pa, extracted
    * - Voltage across any MIM, largest (V)
      - at most 5.0
      - 3.38
      - 2.92
      - 2.96
-     - 3.79
+     - 3.80
      - pa, extracted
    * - Clamp diode reverse voltage at VPA 1.8 V (V)
      - at most 11
-     - 6.08
-     - 5.24
-     - 5.56
-     - 6.34
+     - 5.79
+     - 4.83
+     - 5.19
+     - 6.04
      - pa, extracted
    * - Gate drive 1.8 V devices, largest abs(Vds) (V)
      - at most 1.98
-     - 1.824
-     - 1.713
-     - 1.871
+     - 1.840
+     - 1.731
+     - 1.883
      - 1.951
      - pa, extracted
    * - Gate drive 1.8 V devices, largest abs(Vgs) (V)
@@ -433,22 +495,21 @@ included.
      - pa, extracted
    * - Gate drive 1.8 V devices, largest abs(Vgd) (V)
      - at most 1.98
-     - 1.838
-     - 1.671
+     - 1.834
+     - 1.663
      - 1.673
      - 1.960
      - pa, extracted
 
-The total supply power at tt and code 8 is 84.0 mW, against the 100 mW
-limit; 9.7 mW of it is drv_rail's bleed. The last eight rows are the
-project's own bias and device-range rows. The three gate-drive rows
-take every nfet_01v8 and pfet_01v8 of drv_front, drv_last and
+The total supply power at tt and code 8 is 81.3 mW, against the 100 mW
+limit, of which drv_rail's bleed takes about 10 mW. The last eight rows
+are the project's own bias and device-range rows. The three gate-drive
+rows take every nfet_01v8 and pfet_01v8 of drv_front, drv_last and
 drv_rail's bleed over the whole run, key-up and ring-down included,
 each terminal from its node and each pfet against the chain's rail as
 it moves (doc/design_notes.rst, section 1.18). The phase rows judge
-each corner at its own VPA, where the span is 22.6, 23.2, 22.0 and
-21.5 degrees; the table's 20.0 degrees at ss_hot is its run at VPA
-1.8 V.
+each corner at its own VPA, where the span is 25.2, 25.9, 24.7 and
+24.2 degrees; the table gives the worst of both runs.
 
 The pa bench also prints three figures that no row judges, each per
 code over the window of the last 20 carrier cycles:
@@ -459,19 +520,60 @@ code over the window of the last 20 carrier cycles:
   of the switch's device (10 um, L 0.5 um, drain at 0.1 V, not
   connected to the core) is swept by a dc analysis before the
   transients, and the threshold is its gate voltage at 100 nA x W/L
-  (switch_vth_v: 0.78 V at tt, 0.73 V at ss_hot, 0.93 V at ss_cold and
-  0.82 V at ff_cold). zvs_v is 0.48 to 1.98 V at tt, 0.51 to 1.54 V at
-  ss_hot, 0.73 to 1.64 V at ss_cold and 0.58 to 2.82 V at ff_cold,
-  over the codes and both runs, highest at code 0: the low codes turn
-  on before the drain has rung down to zero.
+  (switch_vth_v: 0.78 V at tt, 0.73 V at ss_hot, 0.93 V at
+  ss_cold and 0.82 V at ff_cold).
 - h2_dbc and h3_dbc, the second and third harmonics of rfout against
-  its fundamental: -16.7 to -13.1 and -28.1 to -26.4 dBc at tt, and
-  -17.5 to -12.8 and -28.7 to -26.2 dBc over the four corners. The
-  output network (the series coil and bank, then the match coil and
-  shunt C_m) filters little at 2 and 3 f0, and no harmonic filter is
-  on the core.
+  its fundamental.
 
-The phase after a code step from 7 to 8 takes 268 ns at tt to come
+The table gives their range over the codes and both runs of each
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - zvs_v (V)
+     - 0.58 to 1.83
+     - 0.58 to 1.46
+     - 0.75 to 1.55
+     - 0.68 to 2.60
+   * - h2_dbc (dBc)
+     - -17.3 to -14.0
+     - -16.6 to -14.1
+     - -15.2 to -13.6
+     - -18.2 to -13.9
+   * - h3_dbc (dBc)
+     - -29.8 to -27.5
+     - -30.3 to -28.0
+     - -29.8 to -28.0
+     - -29.1 to -27.3
+
+The switch therefore turns on at zero voltage only near the middle and
+top of the code range: zvs_v is highest at the lowest codes, where the
+drain has not rung down to zero when the gate rises, and the core is
+better described as switching near zero voltage. The output network
+filters little at 2 and 3 f0 and no harmonic filter is on the core.
+The highest output power of the core is 19.03 dBm (ff_cold), and the
+highest harmonic powers at rfout over every corner and code are
++3.2 dBm at 2 f0 and -8.3 dBm at 3 f0, so a -30 dBm spurious limit
+needs at least 33.2 dB of off-core attenuation at 2 f0 and 21.7 dB at
+3 f0.
+
+The switch and bank figures of their own sign-off include a hand
+estimate of the wiring resistance, which the capacitance-only
+extraction leaves out (doc/design_notes.rst, section 5): 0.074 ohm in
+the switch's drain and in its source, for switch_ron 2.41 ohm at
+ss_hot, and about 20 ohm on each bank unit's tracks, for bank_q 24.3 at
+ss_cold against the project's own 50. The bank's row is therefore
+missed and listed in signoff/pending. The whole-circuit figures of
+this section do not include that estimate, so their efficiency is
+high by the bank's share of the loss, which was not measured.
+
+The phase after a code step from 7 to 8 takes 281 ns at tt to come
 within 2 degrees of its final value (``signoff sim
 signoff/alnico_swing.toml step --corner tt``), against the 40 ns
 stretch target, because the bank bias settles with time constants of
@@ -522,8 +624,8 @@ driver, bank and clamp.
      - model bench tables (bank_ports, harness)
    * - Shunt capacitance at the drain
      - 0.98 pF
-     - 1.73 pF (switch 1.61 pF, clamp 0.12 pF)
-     - model bench tables (switch_clamp)
+     - 1.90 pF (switch 1.78 pF, clamp 0.12 pF)
+     - switch at tt at 1.5 V (extracted), clamp_cdrain at tt
    * - Excess reactance X at the drain
      - 37.6 ohm
      - 29.6 ohm
@@ -628,11 +730,11 @@ and netlists, in its own run folder.
      -
 
 The model bench then runs the pa deck at the 16 codes and compares. The
-table gives both at tt, from the model bench of a sign-off run of
-this tree (pa deck and block runs on the extracted switch, driver, bank
+table gives both at tt, from the model bench of the clean-clone sign-off
+run of this tree (pa deck and block runs on the extracted switch, driver, bank
 and clamp, drv_rail and drv_front as schematics). The phase error is
-0.01 to 0.43 degrees, within the 1.5 degree row, and the amplitude is
-0.5 to 1.0 % above the transistors'. drv_last's tables are taken on the
+0.07 to 0.57 degrees, within the 1.5 degree row, and the amplitude is
+0.5 to 0.7 % above the transistors'. drv_last's tables are taken on the
 chain's rail at its mean over the drive run's cycle (1.721 V at tt),
 which bench/drive.sp reports and bench/model.tcl hands to
 bench/driver.sp. The whole model bench takes about
@@ -650,133 +752,133 @@ bench/driver.sp. The whole model bench takes about
      - Power, model (dBm)
      - Power, transistors (dBm)
    * - 0
-     - 20.647
-     - 21.006
-     - 0.359
-     - 2.1745
-     - 2.1640
-     - 16.747
-     - 16.705
+     - 17.554
+     - 18.073
+     - 0.518
+     - 2.1851
+     - 2.1753
+     - 16.790
+     - 16.750
    * - 1
-     - 18.067
-     - 18.486
-     - 0.419
-     - 2.1612
-     - 2.1492
-     - 16.694
-     - 16.645
+     - 14.607
+     - 15.175
+     - 0.568
+     - 2.1607
+     - 2.1497
+     - 16.692
+     - 16.648
    * - 2
-     - 15.597
-     - 16.031
-     - 0.435
-     - 2.1320
-     - 2.1189
-     - 16.576
-     - 16.522
+     - 11.803
+     - 12.376
+     - 0.573
+     - 2.1209
+     - 2.1096
+     - 16.530
+     - 16.484
    * - 3
-     - 13.568
-     - 13.979
-     - 0.411
-     - 2.1003
-     - 2.0860
-     - 16.446
-     - 16.386
+     - 9.486
+     - 10.040
+     - 0.554
+     - 2.0799
+     - 2.0690
+     - 16.361
+     - 16.315
    * - 4
-     - 11.465
-     - 11.818
-     - 0.352
-     - 2.0611
-     - 2.0452
-     - 16.282
-     - 16.215
+     - 7.108
+     - 7.607
+     - 0.499
+     - 2.0324
+     - 2.0214
+     - 16.160
+     - 16.113
    * - 5
-     - 9.766
-     - 10.067
-     - 0.301
-     - 2.0263
-     - 2.0096
-     - 16.134
-     - 16.062
+     - 5.193
+     - 5.637
+     - 0.445
+     - 1.9927
+     - 1.9807
+     - 15.989
+     - 15.936
    * - 6
-     - 8.066
-     - 8.307
-     - 0.242
-     - 1.9899
-     - 1.9719
-     - 15.977
-     - 15.898
+     - 3.293
+     - 3.679
+     - 0.386
+     - 1.9510
+     - 1.9390
+     - 15.805
+     - 15.752
    * - 7
-     - 6.715
-     - 6.916
-     - 0.201
-     - 1.9599
-     - 1.9413
-     - 15.845
-     - 15.762
+     - 1.794
+     - 2.130
+     - 0.336
+     - 1.9182
+     - 1.9056
+     - 15.658
+     - 15.601
    * - 8
-     - 5.351
-     - 5.506
-     - 0.155
-     - 1.9289
-     - 1.9104
-     - 15.706
-     - 15.622
+     - 0.290
+     - 0.579
+     - 0.289
+     - 1.8845
+     - 1.8724
+     - 15.504
+     - 15.448
    * - 9
-     - 4.068
-     - 4.184
-     - 0.116
-     - 1.8993
-     - 1.8804
-     - 15.572
-     - 15.485
+     - -1.126
+     - -0.883
+     - 0.243
+     - 1.8528
+     - 1.8405
+     - 15.357
+     - 15.299
    * - 10
-     - 2.955
-     - 3.036
-     - 0.080
-     - 1.8731
-     - 1.8547
-     - 15.451
-     - 15.366
+     - -2.349
+     - -2.142
+     - 0.207
+     - 1.8256
+     - 1.8134
+     - 15.228
+     - 15.170
    * - 11
-     - 1.923
-     - 1.971
-     - 0.048
-     - 1.8496
-     - 1.8306
-     - 15.341
-     - 15.252
+     - -3.487
+     - -3.312
+     - 0.175
+     - 1.8005
+     - 1.7880
+     - 15.108
+     - 15.047
    * - 12
-     - 0.968
-     - 0.985
-     - 0.017
-     - 1.8272
-     - 1.8086
-     - 15.236
-     - 15.147
+     - -4.534
+     - -4.387
+     - 0.147
+     - 1.7771
+     - 1.7652
+     - 14.994
+     - 14.936
    * - 13
-     - 0.065
-     - 0.056
-     - 0.009
-     - 1.8063
-     - 1.7878
-     - 15.136
-     - 15.046
+     - -5.520
+     - -5.401
+     - 0.119
+     - 1.7558
+     - 1.7435
+     - 14.889
+     - 14.829
    * - 14
-     - -0.761
-     - -0.795
-     - 0.034
-     - 1.7873
-     - 1.7690
-     - 15.044
-     - 14.954
+     - -6.423
+     - -6.328
+     - 0.095
+     - 1.7359
+     - 1.7242
+     - 14.791
+     - 14.732
    * - 15
-     - -1.504
-     - -1.556
-     - 0.053
-     - 1.7702
-     - 1.7521
-     - 14.960
-     - 14.871
+     - -7.231
+     - -7.158
+     - 0.073
+     - 1.7186
+     - 1.7068
+     - 14.703
+     - 14.644
 
 .. image:: plots/model.png
 
@@ -834,7 +936,17 @@ and its 5 ohm resistor are schematic devices only. At the corner crossing ff_col
 at code 0, against 0.3 V, and the row is believed out of reach in this
 bias scheme (doc/design_notes.rst, section 3). The real-number model is
 compared with the transistors at tt alone, where the specification sets
-its row. The open items are listed in signoff/pending.
+its row. The capacitance-only extraction has no wiring resistance: the
+switch's and the bank's own sign-off add a hand estimate of it
+(doc/design_notes.rst, section 5), and the whole-circuit figures do
+not. The bank misses its own Q row with that estimate, and the
+switch's finger strips exceed the estimated metal1 current limit; the
+straps, buses and clamp feed meet it. The PDK carries no
+electromigration table, so the published estimates of the open_pdks
+maintainers are used and no via is judged. The envelope benches of
+section 3 (codestep and supply at ff_cold and ss_cold in CI; duty and
+VSWR in make targets) are judged as stated there. The open items are
+listed in signoff/pending.
 
 .. image:: plots/pa_switch.png
 .. image:: plots/drv_last.png

@@ -1213,6 +1213,25 @@ figure of this tree and is listed in signoff/pending
 2. Simulation time
 ==================
 
+With the operating envelope (the codestep and supply benches at
+ff_cold and ss_cold), the driver rail and the restacked switch, the
+whole CI script (.ci/run on a clean clone with an empty HOME, eight
+cores) took 955 s on commit 934ed64 and 993 s on commit 0e38855, both
+green, with SIGNOFF PASS on pa_switch, drv_last and drain_clamp and
+SIGNOFF OPEN on alnico_swing (step_junction_bias) and xbank (bank_q),
+each open item listed in signoff/pending. The models configuration's
+spec check took 542 s of the second run. From the run logs of that
+run, with eight simulations side by side on eight cores, one
+whole-circuit transient advances at about 0.08 to 0.10 s of wall time
+a simulated nanosecond: the pa bench at tt (16 codes of 127 ns, 2.0 us)
+took 161 s and at ff_cold 200 s, codestep at ff_cold (two runs of
+2.0 us) 358 s, and supply at ff_cold (2.1 us) 175 s. Each corner's run
+of codestep and supply is one simulation, so they add two simulations
+of 4.0 and 2.1 us at each of their two corners. At that rate the amp,
+ask and model runs of the amplitude slices (about 22 us at the corners
+that architecture section 7 schedules) add about 30 CPU-minutes, which
+keeps CI near 20 minutes on eight cores.
+
 With the drawn switch, driver and bank, the clamp, the stop bench, the
 model bench and the second bank fault, the whole CI script (.ci/run on
 a clean clone with an empty HOME, eight cores) took 509 s and ended

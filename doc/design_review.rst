@@ -261,7 +261,15 @@ datasheet and the design notes.
      - With vcode low while VPA and the clock run, the clamp's
        reservoir MIM exceeds 5.0 V and the bank junctions conduct.
      - serious
-     - SUPPLY_FIX
+     - The reservoir is two MIM groups in series to vss with a
+       2 x 250 kohm divider at their midpoint, its bleed still to vcode,
+       so no reservoir MIM depends on vcode. The bank's junctions
+       still conduct with vcode low, with their current bounded by the
+       MIM coupling and the bias resistors. The well cards' sidewall
+       potentials were raised by 3.4 and 9.7 % so that ngspice's
+       junction charge is continuous, and the runs at vcode near 0 then
+       finish (doc/design_notes.rst, section 1.19). The datasheet gives
+       the supply order and the vcode pin's current.
      - supply at ff_cold and ss_cold: supply_mim, supply_body; make
        target at tt and ss_hot.
    * - F19

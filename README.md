@@ -9,7 +9,7 @@ is the class-E shunt capacitor. The series load
 holds a fixed coil, a fixed MIM capacitor and a 4-bit binary-weighted
 MIM bank, so the code steps the series reactance X. The drain switches
 near zero voltage over most of the range of X (at the lowest codes it
-is still 1 to 2.8 V when the switch turns on), and the output phase
+is still 1.4 to 2.6 V when the switch turns on, zvs_v), and the output phase
 follows with little change of power or efficiency. A peak clamp on the
 drain catches the ring when the clock stops.
 
@@ -30,8 +30,8 @@ drain catches the ring when the clock stops.
 ## 1. Results
 
 The table gives the worst value over the 16 codes at each corner, from
-`signoff sim signoff/alnico_swing.toml pa --corner CORNER` on the
-netlists of this tree: pa_switch, drv_last, xbank and drain_clamp are
+the pa runs of the clean-clone sign-off run of this tree (`signoff sim
+signoff/alnico_swing.toml pa --corner CORNER` prints one corner): pa_switch, drv_last, xbank and drain_clamp are
 simulated as their extracted layouts (capacitance only, fingers
 merged), while drv_rail and drv_front are simulated as their schematics. Each corner runs
 at its own VPA and again at VPA 1.8 V; a figure is the worst of both
@@ -41,32 +41,41 @@ clock stop in every run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power, code 8 (dBm) | at least 13 at tt | 15.62 | 12.35 | 16.08 | 18.02 |
-| Output power, least (dBm) | at least 8.5 | 14.87 | 11.78 | 15.52 | 17.20 |
-| Drain efficiency, least (%) | 40 at tt, 30 | 57.1 | 44.9 | 49.1 | 62.5 |
-| Phase span (deg) | at least 20 | 21.3 | 20.0 | 22.0 | 21.5 |
-| Largest phase step (deg) | at most 4 | 2.52 | 2.81 | 2.56 | 2.23 |
-| Smallest phase step (deg) | at least 0 | 0.73 | 0.67 | 0.70 | 0.78 |
-| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.74 | 6.06 | 6.39 | 6.95 |
-| Total supply power, code 8 (mW) | at most 100 at tt | 84.0 | | | |
-| Bank switch Vgs, least (V) | at least -5.5 | -4.51 | -3.83 | -3.97 | -4.94 |
-| Bank body below channel, least (V) | at least -5.5 | -4.68 | -3.95 | -4.11 | -5.12 |
-| Voltage across a MIM, largest (V) | at most 5.0 | 3.38 | 2.92 | 2.96 | 3.79 |
-| Bank junction reverse bias, least (V) | at least 0.3 | 0.69 | 0.64 | 0.62 | 0.79 |
-| Gate drive, 1.8 V devices: largest \|Vds\|, \|Vgs\|, \|Vgd\| (V) | at most 1.98 | 1.824, 1.819, 1.838 | 1.713, 1.659, 1.671 | 1.871, 1.673, 1.673 | 1.951, 1.951, 1.960 |
-| Model against transistors, phase error, largest (deg) | at most 1.5 at tt | 0.43 | | | |
+| Output power, code 8 (dBm) | at least 13 at tt | 15.45 | 12.21 | 15.85 | 17.86 |
+| Output power, least (dBm) | at least 8.5 | 14.64 | 11.58 | 15.24 | 16.98 |
+| Drain efficiency, least (%) | 40 at tt, 30 | 58.7 | 46.6 | 50.5 | 63.9 |
+| Phase span (deg) | at least 20 | 24.0 | 22.8 | 24.7 | 24.2 |
+| Largest phase step (deg) | at most 4 | 2.90 | 3.13 | 2.96 | 2.59 |
+| Smallest phase step (deg) | at least 0 | 0.80 | 0.75 | 0.77 | 0.85 |
+| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.41 | 5.74 | 6.06 | 6.60 |
+| Total supply power, code 8 (mW) | at most 100 at tt | 81.3 | | | |
+| Bank switch Vgs, least (V) | at least -5.5 | -4.54 | -3.84 | -3.97 | -4.97 |
+| Bank body below channel, least (V) | at least -5.5 | -4.71 | -3.97 | -4.11 | -5.15 |
+| Voltage across a MIM, largest (V) | at most 5.0 | 3.38 | 2.92 | 2.96 | 3.80 |
+| Bank junction reverse bias, least (V) | at least 0.3 | 0.68 | 0.64 | 0.62 | 0.77 |
+| Gate drive, 1.8 V devices: largest \|Vds\|, \|Vgs\|, \|Vgd\| (V) | at most 1.98 | 1.840, 1.819, 1.834 | 1.731, 1.659, 1.663 | 1.883, 1.673, 1.673 | 1.951, 1.951, 1.960 |
+| Model against transistors, phase error, largest (deg) | at most 1.5 at tt | 0.57 | | | |
 
 The five rows above the last are the project's own device-range and
 bias rows. The phase rows judge each corner at its own VPA, where the
-span is 22.6, 23.2, 22.0 and 21.5 degrees; the table's span is the
-worst of both runs, 20.0 degrees at ss_hot with VPA 1.8 V. The pa bench
-also prints, with no row, the drain voltage at the switch's turn-on
-(zvs_v, the highest of the last 20 turn-ons; 0.48 to 1.98 V at tt over
-the codes and both runs, highest at code 0, and up to 2.82 V at
-ff_cold), the second and third harmonics of rfout against its
-fundamental (h2_dbc -16.7 to -13.1 dBc, h3_dbc -28.1 to -26.4 dBc at
-tt) and the switch threshold that zvs_v uses (switch_vth_v, 0.78 V at
-tt). The last row compares the real-number model (model/) with the
+span is 25.2, 25.9, 24.7 and 24.2 degrees; the table gives the worst of
+both runs. The pa bench also prints, with no row, the drain voltage at
+the switch's turn-on (zvs_v, against the run's own switch threshold:
+0.58 to 1.83 V at tt over the codes and both runs, highest at code 0,
+and up to 2.60 V at ff_cold) and the second and third harmonics of
+rfout (h2_dbc -18.2 to -13.6 dBc, h3_dbc -30.3 to -27.3 dBc over the
+corners). A -30 dBm spurious limit needs an off-core filter of at least
+33 dB at 2 f0 and 22 dB at 3 f0.
+
+The operating envelope beyond the corners is set out in the datasheet
+(section 3): the device ranges hold in any supply order, the figures
+hold for a clock duty of 46 to 55 %, and the load is rated at 50 ohm.
+A code step under carrier briefly forward-biases a bank junction, a
+VSWR 2:1 load takes the bank out of its ranges at code 0, and the bank
+misses its own Q row once the hand estimate of its track resistance is
+added; signoff/pending lists these with their records.
+
+The last row compares the real-number model (model/) with the
 same pa deck at tt; the model bench (`signoff sim
 signoff/alnico_swing.toml model --corner tt`) runs the block benches
 that give its tables, the model and the whole circuit itself.
@@ -114,7 +123,10 @@ runs):
 writes their extracted netlists with merged fingers, and `make
 layout-plots` redraws their pictures in doc/plots. `make stop`, `make
 switch`, `make drive`, `make bank`, `make step` and `make stuck` run
-one bench at `CORNER` (default tt). `make -j5 crossings` runs the
+one bench at `CORNER` (default tt). `make codestep`, `make supply-corners`, `make duty` and `make vswr`
+run the envelope benches outside CI (code steps and supply order at tt
+and ss_hot, the clock duty at 45 and 55 %, and loads on the VSWR 2:1
+circle). `make -j5 crossings` runs the
 block benches and the pa bench at the corner crossings of
 bench/crossings.toml. `make design` prints the ideal class-E design set
 of design/classe.tcl, `make model` builds the real-number model into
