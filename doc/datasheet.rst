@@ -178,7 +178,7 @@ A clock that stays high holds the switch on, and the choke then carries
 the switch's saturation current from VPA. This state is outside the
 operating conditions. The table gives the VPA current at code 8 from
 bench stuck (``signoff sim signoff/alnico_swing.toml stuck --corner
-CORNER``) on the extracted switch, driver and bank, with the gate at
+CORNER`` on commit 1d82d90) on the extracted switch, driver and bank, with the gate at
 the chain's idle rail (1.773 V at tt, 1.610 V at ss_hot, 1.617 V at
 ss_cold and 1.908 V at ff_cold).
 
@@ -299,8 +299,8 @@ the clock stops first; if vcode falls first, the junctions conduct but
 no device leaves its range. A falling vcode under carrier was not run.
 
 The vcode pin sinks 0.07 to 0.10 mA on the mean with vcode at 0 (the
-bleed and the wells' forward current), 0.19 to 0.47 mA at peak. In
-range it sources 0.30 to 0.49 mA into the v_hi and v_lo divider, and
+bleed and the wells' forward current), 0.18 to 0.47 mA at peak. In
+range it sources 0.30 to 0.50 mA into the v_hi and v_lo divider, and
 up to 1.0 mA while it ramps to its value. The reservoir returns its RF
 current to vss, not to vcode (supply bench at the four corners).
 
@@ -310,7 +310,9 @@ current to vss, not to vcode (supply bench at the four corners).
 The switch conducts for the clock's high time, so the clock's duty
 moves every code's phase and changes the span. ``make duty`` runs the
 pa bench at 45 and 55 % at the four corners, and ff_cold was run at 46
-and 47 % as well (this tree, extracted blocks). Every row of the
+and 47 % as well (extracted blocks, on commit d585a7f with the switch
+of 02aec0a, before the series reservoir of the clamp, which moved the
+pa figures by under 0.01 V; doc/design_notes.rst, section 4.3). Every row of the
 specification and every device range holds from 46 to 55 %. At 45 %
 the phase span at ff_cold is 19.39 degrees, below the 20 degree row,
 while tt, ss_hot and ss_cold keep 20.9, 22.1 and 20.9 degrees. The
@@ -323,7 +325,8 @@ largest phase step grows with the duty, to 3.86 degrees at ss_hot and
 
 ``make vswr`` runs codes 0, 8 and 15 at ff_cold and ss_cold, VPA 1.8 V,
 with eight loads on the VSWR 2:1 circle (series elements at 915 MHz) in
-place of the 50 ohm load. The drain stays at or under 8.46 V at every
+place of the 50 ohm load (run on the same netlists as the duty runs of
+section 3.6). The drain stays at or under 8.46 V at every
 point, against 10 V, but at code 0 the bank leaves its ranges: at
 ff_cold the junction falls to -0.31 V, an off switch's Vgs to -5.98 V
 and its body to -6.22 V (28 - j15 ohm), and at ss_cold the junction
@@ -567,7 +570,7 @@ The switch and bank figures of their own sign-off include a hand
 estimate of the wiring resistance, which the capacitance-only
 extraction leaves out (doc/design_notes.rst, section 5): 0.074 ohm in
 the switch's drain and in its source, for switch_ron 2.41 ohm at
-ss_hot, and about 20 ohm on each bank unit's tracks, for bank_q 24.3 at
+ss_hot, and about 20 ohm on each bank unit's tracks, for bank_q 24.5 at
 ss_cold against the project's own 50. The bank's row is therefore
 missed and listed in signoff/pending. The whole-circuit figures of
 this section do not include that estimate, so their efficiency is
@@ -885,7 +888,9 @@ bench/driver.sp. The whole model bench takes about
 The specification compares the model at tt alone. The same bench was
 also run once at the other corners, outside sign-off (``signoff sim
 signoff/alnico_swing.toml model --corner CORNER``, each at its own VPA),
-with the results below.
+with the results below. Those runs were made with the driver rail but
+before the switch's straps were restacked and the clamp's reservoir
+was put in series to vss, and were not repeated on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -932,8 +937,9 @@ replace (doc/design_notes.rst, section 1.13), and the clamp's diode
 takes the series resistance of the kit's per-device card (section
 1.17). drv_front and drv_rail are not drawn; drv_rail's 102 pF of MIM
 and its 5 ohm resistor are schematic devices only. At the corner crossing ff_cold_low_code
-(outside the specification's corners) the bank junction bias is 0.16 V
-at code 0, against 0.3 V, and the row is believed out of reach in this
+(outside the specification's corners) the bank junction bias was 0.16 V
+at code 0 before the driver rail, the restacked switch and the series
+reservoir (not rerun since), against 0.3 V, and the row is believed out of reach in this
 bias scheme (doc/design_notes.rst, section 3). The real-number model is
 compared with the transistors at tt alone, where the specification sets
 its row. The capacitance-only extraction has no wiring resistance: the

@@ -1216,16 +1216,16 @@ figure of this tree and is listed in signoff/pending
 With the operating envelope (the codestep and supply benches at
 ff_cold and ss_cold), the driver rail and the restacked switch, the
 whole CI script (.ci/run on a clean clone with an empty HOME, eight
-cores) took 955 s on commit 934ed64 and 993 s on commit 0e38855, both
-green, with SIGNOFF PASS on pa_switch, drv_last and drain_clamp and
+cores) took 955 s on commit 934ed64, 993 s on commit 0e38855 and
+1179 s on commit 1d82d90, every run green, with SIGNOFF PASS on pa_switch, drv_last and drain_clamp and
 SIGNOFF OPEN on alnico_swing (step_junction_bias) and xbank (bank_q),
 each open item listed in signoff/pending. The models configuration's
 spec check took 542 s of the second run. From the run logs of that
 run, with eight simulations side by side on eight cores, one
 whole-circuit transient advances at about 0.08 to 0.10 s of wall time
 a simulated nanosecond: the pa bench at tt (16 codes of 127 ns, 2.0 us)
-took 161 s and at ff_cold 200 s, codestep at ff_cold (two runs of
-2.0 us) 358 s, and supply at ff_cold (2.1 us) 175 s. Each corner's run
+took 158 s and at ff_cold 196 s, codestep at ff_cold (two runs of
+2.0 us) 363 s, and supply at ff_cold (2.1 us) 176 s. Each corner's run
 of codestep and supply is one simulation, so they add two simulations
 of 4.0 and 2.1 us at each of their two corners. At that rate the amp,
 ask and model runs of the amplitude slices (about 22 us at the corners
@@ -1715,8 +1715,11 @@ not met.
 
 The runs of sections 4.1 and 4.2 were made before the driver rail
 (section 1.18) and the restacked switch straps (section 5.1). Both
-targets were run again on this tree: ``make duty`` at 45 and 55 % with
-ff_cold added at 46 and 47 %, and ``make vswr`` at 2:1. The larger
+targets were run again with both in place (commit d585a7f with the
+switch of 02aec0a, before the series reservoir and the last change of
+the well cards): the pa bench at 45 and 55 % at the four corners with
+the commands of ``make duty``, ff_cold added at 46 and 47 %, and
+``make vswr`` at 2:1. The larger
 drain capacitance widens the span at every corner, so ss_cold now
 holds at 45 %, but the wide pulldown of drv_last narrows it at
 ff_cold, which now binds. The table gives the rows that move with the
@@ -1842,8 +1845,9 @@ drain side, and the one unit of bit 0 (row 1) has 12.1 and 11.1 ohm.
 That is about 20 ohm in series with a 10 ohm switch. The bank bench
 then reads bank_q 24.5 at ss_cold (``signoff sim signoff/xbank.toml
 bank --corner ss_cold --samples 0``, extracted layout with the
-estimate) against 50.1 without it, and the row (at least 50) is
-missed at every code above 0. Three mends were tried on scaled copies
+estimate, before the last change of the well cards; 24.5 in the
+sign-off run of commit 0e38855 as well) against 50.1 without it, and
+the row (at least 50) is missed from code 4 up. Three mends were tried on scaled copies
 of the merged extraction, with the same bench and corner:
 
 1. As drawn: 24.5.
@@ -1876,7 +1880,9 @@ for metal1 and metal2, 1.5 mA/um for metal3 and metal4 and 2.3 mA/um
 for metal5. No temperature is given with them, and they are taken as
 the limits at 105 C. No limit for a via is available, so vias are not
 judged. The currents come from a scratch run of the whole circuit at
-ff_cold, VPA 1.8 V, codes 0, 8 and 15, over the pa bench's window: the
+ff_cold, VPA 1.8 V, codes 0, 8 and 15, over the pa bench's window, on
+the core as it stood before this section's switch, the driver rail and
+the series reservoir (extracted blocks, drv_front schematic): the
 switch's drain current is at most 76 mA mean and 108 mA RMS (code 0),
 172 mA peak, and the clamp diode carries 2.7 mA RMS while the carrier
 runs. RMS is held against the limits, which errs on the safe side for
