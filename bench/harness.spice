@@ -52,10 +52,30 @@ rcode2 codesrc2 code2 1k
 rcode3 codesrc3 code3 1k
 
 * ----------------------------------------------------------------------
+* Amplitude pins, vdrv-domain logic, 1 kohm drive
+* ----------------------------------------------------------------------
+* amp is the amplitude code, 15 (the whole switch) unless a deck sets
+* it. The sources are piecewise linear, so that a deck can alter them
+* into a sequence of codes.
+.param amp   = 15
+.param abit0 = {amp - 2*floor(amp/2)}
+.param abit1 = {floor(amp/2) - 2*floor(amp/4)}
+.param abit2 = {floor(amp/4) - 2*floor(amp/8)}
+.param abit3 = {floor(amp/8) - 2*floor(amp/16)}
+vamp0 ampsrc0 0 pwl(0 {vdd*abit0} 1 {vdd*abit0})
+vamp1 ampsrc1 0 pwl(0 {vdd*abit1} 1 {vdd*abit1})
+vamp2 ampsrc2 0 pwl(0 {vdd*abit2} 1 {vdd*abit2})
+vamp3 ampsrc3 0 pwl(0 {vdd*abit3} 1 {vdd*abit3})
+ramp0 ampsrc0 amp0 1k
+ramp1 ampsrc1 amp1 1k
+ramp2 ampsrc2 amp2 1k
+ramp3 ampsrc3 amp3 1k
+
+* ----------------------------------------------------------------------
 * Core
 * ----------------------------------------------------------------------
-xcore clk code0 code1 code2 code3 drain xin xout rfout vdrv vcode 0
-+ alnico_swing
+xcore clk code0 code1 code2 code3 amp0 amp1 amp2 amp3 drain xin xout rfout
++ vdrv vcode 0 alnico_swing
 
 * ----------------------------------------------------------------------
 * Off-core coils and load

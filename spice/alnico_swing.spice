@@ -6,8 +6,8 @@
 * bench includes bank_wells.spice beside this file.
 
 
-.subckt alnico_swing clk code0 code1 code2 code3 drain xin xout rfout
-+ vdrv vcode vss
+.subckt alnico_swing clk code0 code1 code2 code3 amp0 amp1 amp2 amp3
++ drain xin xout rfout vdrv vcode vss
 
 * ----------------------------------------------------------------------
 * Gate drive
@@ -15,12 +15,12 @@
 * The chain's 1.8 V devices sit on vchain, below the vdrv pin (drv_rail)
 xrail  vdrv vchain vss drv_rail
 xfront clk drive vchain vss drv_front
-xlast  drive gate vchain vss drv_last
+xlast  drive amp0 amp1 amp2 amp3 gate0 gate1 gate2 gate3 vchain vss drv_last
 
 * ----------------------------------------------------------------------
-* Switch
+* Switch, four amplitude slices
 * ----------------------------------------------------------------------
-xswitch drain gate vss pa_switch
+xswitch drain gate0 gate1 gate2 gate3 vss pa_switch
 
 * ----------------------------------------------------------------------
 * Drain clamp

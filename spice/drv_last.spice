@@ -1,12 +1,104 @@
 * ----------------------------------------------------------------------
-* drv_last.spice  Last inverter of the gate-drive chain
+* drv_last.spice  Last gate-drive stage, one gated leg a slice
 * ----------------------------------------------------------------------
-* Fingers of 5 um, drain strips 0.29 um wide and shared between fingers.
-* Both devices sit on vchain of drv_rail, a little below the vdrv pin.
+* Each leg is a NOR of the drive (in, low while the switch conducts)
+* and its slice's disable (off), so an enabled slice's gate follows the
+* inverse of in and a disabled slice's gate is held low. off comes from
+* a latch clocked by in itself, transparent only while in is high and
+* the switch is off, so a slice starts and stops on whole cycles.
+* Every device sits on vchain of drv_rail, a little below the vdrv pin.
+* Leg fingers are 5 um, with drain strips 0.29 um wide and shared.
 
-.subckt drv_last in gate vdrv vss
+.subckt drv_last in amp0 amp1 amp2 amp3 gate0 gate1 gate2 gate3 vdrv vss
 
-xpulldown gate in vss  vss  sky130_fd_pr__nfet_01v8 w=450 l=0.15 nf=90 ad=67.5 as=69.6 pd=972 ps=1002   $ three rows of 30, holds the gate within 0.04 V of vss at ff_cold when the drain falls
-xpullup   gate in vdrv vdrv sky130_fd_pr__pfet_01v8 w=450 l=0.15 nf=90 ad=67.5 as=69.6 pd=972 ps=1002   $ three rows of 30, turns the switch on early enough after the wider nfet
+* ----------------------------------------------------------------------
+* Latch clock
+* ----------------------------------------------------------------------
+xclkn     inb    in     vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ second phase of the latches' clock
+xclkp     inb    in     vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet for equal edges
+
+* ----------------------------------------------------------------------
+* Slice 0
+* ----------------------------------------------------------------------
+* latch, transparent while in is high
+xtin0n    held0  in     amp0   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin0p    held0  inb    amp0   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xinv0n    heldb0 held0  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv0p    heldb0 held0  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xfbi0n    en0    heldb0 vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfbi0p    en0    heldb0 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtfb0n    held0  inb    en0    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while in is low
+xtfb0p    held0  in     en0    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* disable, into the leg
+xoff0n    off0   en0    vss    vss   sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
+xoff0p    off0   en0    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18   $ 2.2 times the nfet
+* leg
+xpull0    gate0  in     vss    vss   sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=3.75 as=3.88 pd=54.0 ps=55.8   $ 5.6 % of the 450 um pulldown, in proportion to the slice
+xhold0    gate0  off0   vss    vss   sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=3.75 as=3.88 pd=54.0 ps=55.8   $ holds a disabled gate when the other slices pull the drain down
+xpen0     mid0   off0   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.5 as=10.85 pd=151.2 ps=156.1   $ static, twice the switching pfet so the pair pulls up as 450 um alone
+xpush0    gate0  in     mid0   vdrv  sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=7 ad=5.25 as=5.42 pd=75.6 ps=78.0   $ 1.33 times the pulldown, in series with the enable pfet
+
+* ----------------------------------------------------------------------
+* Slice 1
+* ----------------------------------------------------------------------
+* latch, transparent while in is high
+xtin1n    held1  in     amp1   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin1p    held1  inb    amp1   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xinv1n    heldb1 held1  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1p    heldb1 held1  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xfbi1n    en1    heldb1 vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfbi1p    en1    heldb1 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtfb1n    held1  inb    en1    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while in is low
+xtfb1p    held1  in     en1    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* disable, into the leg
+xoff1n    off1   en1    vss    vss   sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
+xoff1p    off1   en1    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78   $ 2.2 times the nfet
+* leg
+xpull1    gate1  in     vss    vss   sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.5 as=7.75 pd=108.0 ps=111.5   $ 11.1 % of the 450 um pulldown, in proportion to the slice
+xhold1    gate1  off1   vss    vss   sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.5 as=7.75 pd=108.0 ps=111.5   $ holds a disabled gate when the other slices pull the drain down
+xpen1     mid1   off1   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28 ad=21.0 as=21.7 pd=302.4 ps=312.2   $ static, twice the switching pfet so the pair pulls up as 450 um alone
+xpush1    gate1  in     mid1   vdrv  sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.5 as=10.85 pd=151.2 ps=156.1   $ 1.33 times the pulldown, in series with the enable pfet
+
+* ----------------------------------------------------------------------
+* Slice 2
+* ----------------------------------------------------------------------
+* latch, transparent while in is high
+xtin2n    held2  in     amp2   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin2p    held2  inb    amp2   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xinv2n    heldb2 held2  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2p    heldb2 held2  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xfbi2n    en2    heldb2 vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfbi2p    en2    heldb2 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtfb2n    held2  inb    en2    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while in is low
+xtfb2p    held2  in     en2    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* disable, into the leg
+xoff2n    off2   en2    vss    vss   sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
+xoff2p    off2   en2    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=13.2 l=0.15 ad=3.828 as=3.828 pd=26.98 ps=26.98   $ 2.2 times the nfet
+* leg
+xpull2    gate2  in     vss    vss   sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=19.5 as=20.15 pd=280.8 ps=289.9   $ 28.9 % of the 450 um pulldown, in proportion to the slice
+xhold2    gate2  off2   vss    vss   sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=19.5 as=20.15 pd=280.8 ps=289.9   $ holds a disabled gate when the other slices pull the drain down
+xpen2     mid2   off2   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=340 l=0.15 nf=68 ad=51.0 as=52.7 pd=734.4 ps=758.2   $ static, twice the switching pfet so the pair pulls up as 450 um alone
+xpush2    gate2  in     mid2   vdrv  sky130_fd_pr__pfet_01v8 w=170 l=0.15 nf=34 ad=25.5 as=26.35 pd=367.2 ps=379.1   $ 1.33 times the pulldown, in series with the enable pfet
+
+* ----------------------------------------------------------------------
+* Slice 3
+* ----------------------------------------------------------------------
+* latch, transparent while in is high
+xtin3n    held3  in     amp3   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin3p    held3  inb    amp3   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xinv3n    heldb3 held3  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv3p    heldb3 held3  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xfbi3n    en3    heldb3 vss    vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfbi3p    en3    heldb3 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xtfb3n    held3  inb    en3    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while in is low
+xtfb3p    held3  in     en3    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* disable, into the leg
+xoff3n    off3   en3    vss    vss   sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
+xoff3p    off3   en3    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 ad=7.656 as=7.656 pd=53.38 ps=53.38   $ 2.2 times the nfet
+* leg
+xpull3    gate3  in     vss    vss   sky130_fd_pr__nfet_01v8 w=245 l=0.15 nf=49 ad=36.75 as=37.98 pd=529.2 ps=546.4   $ 54.4 % of the 450 um pulldown, in proportion to the slice
+xhold3    gate3  off3   vss    vss   sky130_fd_pr__nfet_01v8 w=245 l=0.15 nf=49 ad=36.75 as=37.98 pd=529.2 ps=546.4   $ holds a disabled gate when the other slices pull the drain down
+xpen3     mid3   off3   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=650 l=0.15 nf=130 ad=97.5 as=100.75 pd=1404.0 ps=1449.5   $ static, twice the switching pfet so the pair pulls up as 450 um alone
+xpush3    gate3  in     mid3   vdrv  sky130_fd_pr__pfet_01v8 w=325 l=0.15 nf=65 ad=48.75 as=50.38 pd=702.0 ps=724.8   $ 1.33 times the pulldown, in series with the enable pfet
 
 .ends drv_last
