@@ -79,7 +79,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let drv_in3  = v(xcore.xfront.n2)
   let drv_out3 = v(xcore.drive)
   let drv_in4  = v(xcore.drive)
-  let drv_out4 = v(xcore.gate)
+  let drv_out4 = v(xcore.gate3)
   let drv_rail = v(xcore.vchain)
   let drv_bleed = v(xcore.xrail.bleed)
   let drvvds = vecmax(abs(drv_rail - drv_bleed))
@@ -121,7 +121,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let idrv  = -i(vdrv_supply)
   let icode = -(i(vcode_supply) + i(vcode0) + i(vcode1) + i(vcode2) + i(vcode3))
   let vdrain = v(drain)
-  let vgate = v(xcore.gate)
+  let vgate = v(xcore.gate3)
   set wr_singlescale
   set wr_vecnames
   wrdata pa_{$code}.dat clk rfout ipa idrv icode vdrain vgate
@@ -211,7 +211,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 
   * class-E switch gate against its grounded source
-  let swvgs = vecmax(abs(v(xcore.gate)))
+  let swvgs = 0
+  foreach slice 0 1 2 3
+    let j = vecmax(abs(v(xcore.gate{$slice})))
+    if j > swvgs
+      let swvgs = j
+    end
+  end
 
   * drain clamp, running peak before the clock stop and reservoir level
   * over the last cycle before it

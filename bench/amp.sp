@@ -1,0 +1,279 @@
+alnico-swing amp bench, whole core at the 16 amplitude codes
+* ----------------------------------------------------------------------
+* amp.sp  Whole core at every amplitude code, phase code 8
+* ----------------------------------------------------------------------
+* Phase code 8 throughout. Every amplitude code starts from its own
+* operating point with the clock low, so the bank bias has settled
+* before the carrier starts. The clock stops low after 100 cycles and
+* the run goes on through the ring-down, which counts in the peak drain
+* voltage. bench/amp_post.tcl reads the files.
+
+.include bench/harness.spice
+
+* ----------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------
+.param code     = 8
+.param cycles   = 100
+.param bit0     = {code - 2*floor(code/2)}
+.param bit1     = {floor(code/2) - 2*floor(code/4)}
+.param bit2     = {floor(code/4) - 2*floor(code/8)}
+.param bit3     = {floor(code/8) - 2*floor(code/16)}
+
+* ----------------------------------------------------------------------
+* Code pins, static, from vcode-domain logic
+* ----------------------------------------------------------------------
+vcode0 codesrc0 0 {vcode*bit0}
+vcode1 codesrc1 0 {vcode*bit1}
+vcode2 codesrc2 0 {vcode*bit2}
+vcode3 codesrc3 0 {vcode*bit3}
+
+* ----------------------------------------------------------------------
+* Threshold of the class-E switch
+* ----------------------------------------------------------------------
+* A separate one-finger copy of the switch's device (10 um, L 0.5 um),
+* drain at 0.1 V, not connected to the core. The control block sweeps
+* its gate before the transients. The switch's threshold is the gate
+* voltage at a constant drain current of 100 nA x W/L = 2 uA, at this
+* run's corner and temperature. The switch turns on when its gate rises
+* through it, and pa_post.tcl takes the drain voltage at that instant
+* (zvs_v).
+vvth_drain vth_drain 0 0.1
+vvth_gate  vth_gate  0 0
+xvth vth_drain vth_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
+
+.control
+* print keeps twelve digits, echo only six
+set numdgt = 12
+let window_cycles = 20
+let t_stop  = 1e-9 + 100/915e6
+let t_start = t_stop - window_cycles/915e6
+let t_end   = t_stop + 16/915e6
+
+* threshold of the switch, gate voltage at 2 uA of drain current. Each
+* sweep point solves the whole core again, so the sweep takes 10 mV
+* steps and the crossing is read on the logarithm of the current, which
+* is nearly straight between them. A sweep that never reaches 2 uA
+* leaves no vector, and the set below fails.
+dc vvth_gate 0 2.5 10m
+let vth_log = log10(abs(i(vvth_drain)) + 1e-18)
+meas dc vth_at find v(vth_gate) when vth_log=-5.698970004336
+set switch_vth = "$&vth_at"
+destroy all
+
+foreach amp 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam amp = $amp
+  reset
+  tran 10p $&t_end 0 5p
+
+  * 1.8 V devices of the gate-drive chain, over the whole run, before
+  * the clk vector below replaces the clk node: the three inverters of
+  * drv_front (clk, n1, n2, drive), drv_last (drive, gate) and the two
+  * diode-connected bleed nfets of drv_rail (vchain, bleed). Every nfet
+  * sits on vss, the core's ground pin tied to the deck's ground, and
+  * every pfet on vchain, the chain's rail as the run sees it. The nfet
+  * and pfet of a stage share gate and drain, so both have its Vgd.
+  let drv_in1  = v(clk)
+  let drv_out1 = v(xcore.xfront.n1)
+  let drv_in2  = v(xcore.xfront.n1)
+  let drv_out2 = v(xcore.xfront.n2)
+  let drv_in3  = v(xcore.xfront.n2)
+  let drv_out3 = v(xcore.drive)
+  let drv_in4  = v(xcore.drive)
+  let drv_out4 = v(xcore.gate3)
+  let drv_rail = v(xcore.vchain)
+  let drv_bleed = v(xcore.xrail.bleed)
+  let drvvds = vecmax(abs(drv_rail - drv_bleed))
+  let drvvgs = drvvds
+  let drvvgd = 0
+  let j = vecmax(abs(drv_bleed))
+  if j > drvvds
+    let drvvds = j
+    let drvvgs = j
+  end
+  foreach stage 1 2 3 4
+    let vin  = drv_in{$stage}
+    let vout = drv_out{$stage}
+    let j = vecmax(abs(vout))
+    if j > drvvds
+      let drvvds = j
+    end
+    let j = vecmax(abs(drv_rail - vout))
+    if j > drvvds
+      let drvvds = j
+    end
+    let j = vecmax(abs(vin))
+    if j > drvvgs
+      let drvvgs = j
+    end
+    let j = vecmax(abs(drv_rail - vin))
+    if j > drvvgs
+      let drvvgs = j
+    end
+    let j = vecmax(abs(vin - vout))
+    if j > drvvgd
+      let drvvgd = j
+    end
+  end
+
+  * waveforms for the post script
+  let clk   = v(clksrc)
+  let ipa   = -i(vpa_supply)
+  let idrv  = -i(vdrv_supply)
+  let icode = -(i(vcode_supply) + i(vcode0) + i(vcode1) + i(vcode2) + i(vcode3))
+  let vdrain = v(drain)
+  let vgate = v(xcore.gate3)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata amp_{$amp}.dat clk rfout ipa idrv icode vdrain vgate
+
+  * bank junctions, reverse bias, and body below source and drain
+  let jmin = vecmin(v(xcore.dnwell) - v(xcore.pwell))
+  let j = vecmin(v(xcore.dnwell))
+  if j < jmin
+    let jmin = j
+  end
+  let vbsmin = 1e3
+  foreach node sa0 sb0 sa1 sb1 sa2 sb2 sa3 sb3
+    let j = vecmin(v(xcore.xbank.$node) - v(xcore.pwell))
+    if j < jmin
+      let jmin = j
+    end
+    let j = vecmin(v(xcore.pwell) - v(xcore.xbank.$node))
+    if j < vbsmin
+      let vbsmin = j
+    end
+  end
+
+  * bank switches, gate against each channel end, on and off
+  let c = 8
+  let offvgs = -1e3
+  let offcount = 0
+  let vgsmin = 1e3
+  let vgsmax = -1e3
+  foreach bit 0 1 2 3
+    let weight = 2^$bit
+    let on = floor(c/weight) - 2*floor(c/(2*weight))
+    foreach end sa sb
+      let vgs = v(xcore.xbank.g{$bit}) - v(xcore.xbank.{$end}{$bit})
+      if vecmin(vgs) < vgsmin
+        let vgsmin = vecmin(vgs)
+      end
+      if vecmax(vgs) > vgsmax
+        let vgsmax = vecmax(vgs)
+      end
+      if (on < 0.5) & (vecmax(vgs) > offvgs)
+        let offvgs = vecmax(vgs)
+      end
+    end
+    if on < 0.5
+      let offcount = offcount + 1
+    end
+  end
+
+  * every MIM of the core, across its plates
+  let mimmax = vecmax(abs(v(xout) - v(xcore.xbank.xmid)))
+  let vmim = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.pwell)))
+  if vmim > mimmax
+    let mimmax = vmim
+  end
+  let vmim = vecmax(abs(v(xcore.pwell) - v(xcore.xbank.bn)))
+  if vmim > mimmax
+    let mimmax = vmim
+  end
+  let vmim = vecmax(abs(v(xin) - v(xcore.xbank.bn)))
+  if vmim > mimmax
+    let mimmax = vmim
+  end
+  foreach bit 0 1 2 3
+    let vmim = vecmax(abs(v(xcore.xbank.xmid) - v(xcore.xbank.sa{$bit})))
+    if vmim > mimmax
+      let mimmax = vmim
+    end
+    let vmim = vecmax(abs(v(xcore.xbank.sb{$bit}) - v(xin)))
+    if vmim > mimmax
+      let mimmax = vmim
+    end
+  end
+  foreach node rfout xcore.xbank.vlo xcore.xbank.vhi
+    let vmim = vecmax(abs(v($node)))
+    if vmim > mimmax
+      let mimmax = vmim
+    end
+  end
+  * clamp reservoir, its two groups in series to vss
+  let clamp_mim = vecmax(abs(v(xcore.xclamp.reservoir) - v(xcore.xclamp.middle)))
+  let vmim = vecmax(abs(v(xcore.xclamp.middle)))
+  if vmim > clamp_mim
+    let clamp_mim = vmim
+  end
+  if clamp_mim > mimmax
+    let mimmax = clamp_mim
+  end
+
+  * class-E switch gate against its grounded source
+  let swvgs = 0
+  foreach slice 0 1 2 3
+    let j = vecmax(abs(v(xcore.gate{$slice})))
+    if j > swvgs
+      let swvgs = j
+    end
+  end
+
+  * drain clamp, running peak before the clock stop and reservoir level
+  * over the last cycle before it
+  let before      = time le t_stop
+  let last_cycle  = before * (time gt (t_stop - 1/915e6))
+  let reservoir   = v(xcore.xclamp.reservoir)
+  let run_peak    = vecmax(v(drain) * before)
+  let clamp_rest  = vecmax(reservoir * last_cycle)
+  let clamp_diode = vecmax(reservoir - v(drain))
+
+  let vpeak = vecmax(v(drain))
+  let junction_min = jmin
+  let offvgs_max = offvgs
+  let vpa_value   = @vpa_supply[dc]
+  let vdd_value   = @vdrv_supply[dc]
+  let vcode_value = @vcode_supply[dc]
+  echo "code $&c"                 > amp_{$amp}.meta
+  echo "amp $amp"                 >> amp_{$amp}.meta
+  echo "f0 915e6"                 >> amp_{$amp}.meta
+  echo "rload 50"                 >> amp_{$amp}.meta
+  echo "vpa $&vpa_value"          >> amp_{$amp}.meta
+  echo "vdd $&vdd_value"          >> amp_{$amp}.meta
+  echo "vcode $&vcode_value"      >> amp_{$amp}.meta
+  echo "switch_vth $switch_vth"   >> amp_{$amp}.meta
+  print t_start                   >> amp_{$amp}.meta
+  print t_stop                    >> amp_{$amp}.meta
+  print vpeak                     >> amp_{$amp}.meta
+  print run_peak                  >> amp_{$amp}.meta
+  print clamp_rest                >> amp_{$amp}.meta
+  print clamp_mim                 >> amp_{$amp}.meta
+  print clamp_diode               >> amp_{$amp}.meta
+  print junction_min              >> amp_{$amp}.meta
+  let bank_vgs_min = vgsmin
+  let bank_vgs_max = vgsmax
+  let bank_vbs_min = vbsmin
+  let mim_max = mimmax
+  let switch_vgs_max = swvgs
+  print bank_vgs_min              >> amp_{$amp}.meta
+  print bank_vgs_max              >> amp_{$amp}.meta
+  print bank_vbs_min              >> amp_{$amp}.meta
+  print mim_max                   >> amp_{$amp}.meta
+  print switch_vgs_max            >> amp_{$amp}.meta
+  let driver_vds_max = drvvds
+  let driver_vgs_max = drvvgs
+  let driver_vgd_max = drvvgd
+  print driver_vds_max            >> amp_{$amp}.meta
+  print driver_vgs_max            >> amp_{$amp}.meta
+  print driver_vgd_max            >> amp_{$amp}.meta
+  if offcount > 0.5
+    print offvgs_max              >> amp_{$amp}.meta
+  else
+    echo "offvgs_max none"        >> amp_{$amp}.meta
+  end
+  destroy all
+end
+.endc
+
+.end
