@@ -30,13 +30,13 @@ xfbi0p    en0    heldb0 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.6
 xtfb0n    held0  inb    en0    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while in is low
 xtfb0p    held0  in     en0    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * disable, into the leg
-xoff0n    off0   en0    vss    vss   sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
-xoff0p    off0   en0    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18   $ 2.2 times the nfet
+xoff0n    off0   en0    vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
+xoff0p    off0   en0    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * leg
-xpull0    gate0  in     vss    vss   sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=3.75 as=3.88 pd=54.0 ps=55.8   $ 5.6 % of the 450 um pulldown, in proportion to the slice
-xhold0    gate0  off0   vss    vss   sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=3.75 as=3.88 pd=54.0 ps=55.8   $ holds a disabled gate when the other slices pull the drain down
-xpen0     mid0   off0   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.5 as=10.85 pd=151.2 ps=156.1   $ static, twice the switching pfet so the pair pulls up as 450 um alone
-xpush0    gate0  in     mid0   vdrv  sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=7 ad=5.25 as=5.42 pd=75.6 ps=78.0   $ 1.33 times the pulldown, in series with the enable pfet
+xpull0    gate0  in     vss    vss   sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.25 as=2.33 pd=32.4 ps=33.5   $ 3.3 % of the 450 um pulldown, in proportion to the slice
+xhold0    gate0  off0   vss    vss   sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.25 as=2.33 pd=32.4 ps=33.5   $ holds a disabled gate when the other slices pull the drain down
+xpen0     mid0   off0   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.0 as=6.2 pd=86.4 ps=89.2   $ static, twice the switching pfet so the pair pulls up as 450 um alone
+xpush0    gate0  in     mid0   vdrv  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.0 as=3.1 pd=43.2 ps=44.6   $ 1.33 times the pulldown, in series with the enable pfet
 
 * ----------------------------------------------------------------------
 * Slice 1
@@ -51,13 +51,13 @@ xfbi1p    en1    heldb1 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.6
 xtfb1n    held1  inb    en1    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while in is low
 xtfb1p    held1  in     en1    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * disable, into the leg
-xoff1n    off1   en1    vss    vss   sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
-xoff1p    off1   en1    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78   $ 2.2 times the nfet
+xoff1n    off1   en1    vss    vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
+xoff1p    off1   en1    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18   $ 2.2 times the nfet
 * leg
-xpull1    gate1  in     vss    vss   sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.5 as=7.75 pd=108.0 ps=111.5   $ 11.1 % of the 450 um pulldown, in proportion to the slice
-xhold1    gate1  off1   vss    vss   sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.5 as=7.75 pd=108.0 ps=111.5   $ holds a disabled gate when the other slices pull the drain down
-xpen1     mid1   off1   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28 ad=21.0 as=21.7 pd=302.4 ps=312.2   $ static, twice the switching pfet so the pair pulls up as 450 um alone
-xpush1    gate1  in     mid1   vdrv  sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.5 as=10.85 pd=151.2 ps=156.1   $ 1.33 times the pulldown, in series with the enable pfet
+xpull1    gate1  in     vss    vss   sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=13 ad=9.75 as=10.07 pd=140.4 ps=144.9   $ 14.4 % of the 450 um pulldown, in proportion to the slice
+xhold1    gate1  off1   vss    vss   sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=13 ad=9.75 as=10.07 pd=140.4 ps=144.9   $ holds a disabled gate when the other slices pull the drain down
+xpen1     mid1   off1   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=170 l=0.15 nf=34 ad=25.5 as=26.35 pd=367.2 ps=379.1   $ static, twice the switching pfet so the pair pulls up as 450 um alone
+xpush1    gate1  in     mid1   vdrv  sky130_fd_pr__pfet_01v8 w=85 l=0.15 nf=17 ad=12.75 as=13.18 pd=183.6 ps=189.6   $ 1.33 times the pulldown, in series with the enable pfet
 
 * ----------------------------------------------------------------------
 * Slice 2
@@ -75,8 +75,8 @@ xtfb2p    held2  in     en2    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.6
 xoff2n    off2   en2    vss    vss   sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
 xoff2p    off2   en2    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=13.2 l=0.15 ad=3.828 as=3.828 pd=26.98 ps=26.98   $ 2.2 times the nfet
 * leg
-xpull2    gate2  in     vss    vss   sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=19.5 as=20.15 pd=280.8 ps=289.9   $ 28.9 % of the 450 um pulldown, in proportion to the slice
-xhold2    gate2  off2   vss    vss   sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=19.5 as=20.15 pd=280.8 ps=289.9   $ holds a disabled gate when the other slices pull the drain down
+xpull2    gate2  in     vss    vss   sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=25 ad=18.75 as=19.38 pd=270.0 ps=278.8   $ 27.8 % of the 450 um pulldown, in proportion to the slice
+xhold2    gate2  off2   vss    vss   sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=25 ad=18.75 as=19.38 pd=270.0 ps=278.8   $ holds a disabled gate when the other slices pull the drain down
 xpen2     mid2   off2   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=340 l=0.15 nf=68 ad=51.0 as=52.7 pd=734.4 ps=758.2   $ static, twice the switching pfet so the pair pulls up as 450 um alone
 xpush2    gate2  in     mid2   vdrv  sky130_fd_pr__pfet_01v8 w=170 l=0.15 nf=34 ad=25.5 as=26.35 pd=367.2 ps=379.1   $ 1.33 times the pulldown, in series with the enable pfet
 
