@@ -13,7 +13,7 @@ alnico-swing switch bench, on-resistance and off-state drain capacitance
 * ----------------------------------------------------------------------
 vdrain drain 0 dc 0.05 ac 1
 vgate  gate  0 dc {vdd}
-xswitch drain gate 0 pa_switch
+xswitch drain gate gate gate gate 0 pa_switch
 
 * ----------------------------------------------------------------------
 * Drain clamp

@@ -159,8 +159,7 @@ proc draw::strap_out {array kind bus} {
 # 280 fingers of 10 um in eight rows of 35. Two rows share a ring, so
 # that no diffusion lies 15 um or more from a tap. The drain leaves to
 # the east and the source and rings to the west, on straps that never
-# cross the other terminal. Gate bars reach buses on both sides, so
-# that no bar is fed from one end.
+# cross the other terminal.
 #
 # Each strap carries its row's share of the switch current out to its
 # bus, up to 13.5 mA RMS at ff_cold, so it is metal2 to metal5 stacked,
@@ -169,6 +168,27 @@ proc draw::strap_out {array kind bus} {
 # inside each strap to keep its spacing to the next row's strap. The
 # straps stay shorter than half the finger because the drain's wiring
 # capacitance adds to the class-E shunt capacitance.
+#
+# The fingers form four amplitude slices. Every row holds the same
+# pattern, west to east, so that each slice sees the same drain and
+# source wiring in every row. Slice 3 sits at both ends of the row and
+# is fed through the outer gate bars. Slices 0 to 2 are fed through the
+# bar between the two rows of a ring, on two metal2 tracks that run out
+# over the other fingers' pads: slices 2 and 1 to the west, slices 0
+# and 2 to the east. The kit's generator leaves each finger's poly
+# contacts apart, so a bar is cut into one piece a run of equal slices.
+
+namespace eval draw {
+    variable switch_pattern [concat \
+        [lrepeat 9 3] [lrepeat 5 2] [lrepeat 5 1] 0 [lrepeat 5 2] [lrepeat 10 3]]
+
+    # gate buses beside the array, from the ring outward, and the
+    # x of each bus's near edge from the ring
+    variable switch_buses {
+        w {1 {1.3 0.6} 2 {2.2 0.6} 3 {3.1 1.2}}
+        e {0 {1.3 0.6} 2 {2.2 0.6} 3 {3.1 1.2}}
+    }
+}
 
 proc draw::switch_strap_stack {array kind bus} {
     set x0 [dict get $array strip_x0]
@@ -192,6 +212,154 @@ proc draw::switch_bus {x0 y0 x1 y1} {
     rect via4 [expr {$x0 + 0.6}] [expr {$y0 + 0.6}] [expr {$x1 - 0.6}] [expr {$y1 - 0.6}]
 }
 
+# Centre of finger index (0 at the west end of a row)
+proc draw::finger_x {array index} {
+    set pitch [pitch sky130_fd_pr__nfet_g5v0d10v5 0.5]
+    return [expr {[dict get $array strip_x0] + ($index + 0.5) * $pitch}]
+}
+
+# Runs of equal slices along the row, as {slice first last}
+proc draw::slice_runs {} {
+    variable switch_pattern
+    set runs {}
+    set first 0
+    for {set i 1} {$i <= [llength $switch_pattern]} {incr i} {
+        set slice [lindex $switch_pattern $first]
+        if {$i == [llength $switch_pattern] || [lindex $switch_pattern $i] != $slice} {
+            lappend runs [list $slice $first [expr {$i - 1}]]
+            set first $i
+        }
+    }
+    return $runs
+}
+
+# x span of a gate bus: side w or e, for a slice
+proc draw::slice_bus {array side slice} {
+    variable switch_buses
+    lassign [dict get $switch_buses $side $slice] gap width
+    if {$side eq "w"} {
+        set edge [expr {[dict get $array left] - $gap}]
+        return [list [expr {$edge - $width}] $edge]
+    }
+    set edge [expr {[dict get $array right] + $gap}]
+    return [list $edge [expr {$edge + $width}]]
+}
+
+# Metal1 over each run's pads in one bar
+proc draw::bar_pieces {array bar} {
+    lassign $bar b0 b1
+    foreach run [slice_runs] {
+        lassign $run slice first last
+        rect metal1 [expr {[finger_x $array $first] - 0.25}] $b0 \
+            [expr {[finger_x $array $last] + 0.25}] $b1
+    }
+}
+
+# Outer bars: slice 3's end runs out to its buses on metal1
+proc draw::slice_outer_feed {array} {
+    set bars [dict get $array bars]
+    set runs [slice_runs]
+    lassign [lindex $runs 0] slice west_first west_last
+    lassign [lindex $runs end] slice east_first east_last
+    lassign [slice_bus $array w 3] west_x0 west_x1
+    lassign [slice_bus $array e 3] east_x0 east_x1
+    foreach bar [list [lindex $bars 0] [lindex $bars end]] {
+        lassign $bar b0 b1
+        bar_pieces $array $bar
+        rect metal1 $west_x0 $b0 [expr {[finger_x $array $west_last] + 0.25}] $b1
+        rect metal1 [expr {[finger_x $array $east_first] - 0.25}] $b0 $east_x1 $b1
+        set middle [expr {($b0 + $b1) / 2.0}]
+        foreach {x0 x1} [list $west_x0 $west_x1 $east_x0 $east_x1] {
+            rect via1 [expr {$x0 + 0.1}] [expr {$middle - 0.15}] [expr {$x1 - 0.1}] [expr {$middle + 0.15}]
+        }
+    }
+}
+
+# One metal2 track in the middle bar from a run out to its bus. The
+# track joins the nearest bus on metal2 and passes under a nearer bus on
+# metal1.
+proc draw::slice_track {array side slice run_first run_last y0 y1} {
+    variable switch_buses
+    for {set i $run_first} {$i <= $run_last} {incr i} {
+        set x [finger_x $array $i]
+        rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+    }
+    lassign [slice_bus $array $side $slice] bus_x0 bus_x1
+    set nearest [lindex [dict get $switch_buses $side] 0]
+    if {$side eq "w"} {
+        set inner [expr {[finger_x $array $run_last] + 0.2}]
+        set ring [dict get $array left]
+    } else {
+        set inner [expr {[finger_x $array $run_first] - 0.2}]
+        set ring [dict get $array right]
+    }
+    if {$slice == $nearest} {
+        rect metal2 [expr {min($inner, $bus_x0)}] $y0 [expr {max($inner, $bus_x1)}] $y1
+        return
+    }
+    set sign [expr {$side eq "w" ? -1 : 1}]
+    set hop [expr {$ring + $sign * 0.55}]
+    rect metal2 [expr {min($inner, $hop - 0.2)}] $y0 [expr {max($inner, $hop + 0.2)}] $y1
+    rect via1 [expr {$hop - 0.13}] $y0 [expr {$hop + 0.13}] $y1
+    rect metal1 [expr {min($hop - 0.2, $bus_x0)}] $y0 [expr {max($hop + 0.2, $bus_x1)}] $y1
+    set middle [expr {($bus_x0 + $bus_x1) / 2.0}]
+    rect via1 [expr {$middle - 0.13}] $y0 [expr {$middle + 0.13}] $y1
+}
+
+# Middle bar: every run's pads, and the tracks of slices 0 to 2
+proc draw::slice_inner_feed {array} {
+    set bar [lindex [dict get $array bars] 1]
+    lassign $bar b0 b1
+    bar_pieces $array $bar
+    set low  [list [expr {$b0 + 0.03}] [expr {$b0 + 0.29}]]
+    set high [list [expr {$b1 - 0.29}] [expr {$b1 - 0.03}]]
+    set west_done 0
+    foreach run [slice_runs] {
+        lassign $run slice first last
+        if {$slice == 3} {
+            continue
+        }
+        if {$slice == 2} {
+            set side [expr {$west_done ? "e" : "w"}]
+            set west_done 1
+            lassign $low y0 y1
+        } else {
+            set side [expr {$slice == 1 ? "w" : "e"}]
+            lassign $high y0 y1
+        }
+        slice_track $array $side $slice $first $last $y0 $y1
+    }
+}
+
+# Vertical gate buses on both sides, with the two sides of slices 2
+# and 3 tied on metal1 above the array
+proc draw::slice_buses {arrays bottom top} {
+    variable switch_buses
+    set first [lindex $arrays 0]
+    set tie 0.3
+    foreach slice {3 2} {
+        lassign [slice_bus $first w $slice] west_x0 west_x1
+        lassign [slice_bus $first e $slice] east_x0 east_x1
+        set y0 [expr {$top + $tie}]
+        set y1 [expr {$y0 + ($slice == 3 ? 0.6 : 0.5)}]
+        rect metal1 $west_x0 $y0 $east_x1 $y1
+        foreach {x0 x1} [list $west_x0 $west_x1 $east_x0 $east_x1] {
+            rect via1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+        }
+        set tie [expr {$y1 - $top + 0.3}]
+    }
+    set bus_top [expr {$top + $tie}]
+    foreach side {w e} {
+        foreach {slice span} [dict get $switch_buses $side] {
+            lassign [slice_bus $first $side $slice] x0 x1
+            rect metal2 $x0 $bottom $x1 $bus_top
+            if {$side eq "w" || $slice == 0} {
+                pin gate$slice metal2 $x0 $bottom $x1 $bus_top
+            }
+        }
+    }
+}
+
 proc draw::draw_pa_switch {} {
     set bus_w 24.0
     set arrays {}
@@ -208,15 +376,15 @@ proc draw::draw_pa_switch {} {
     set right  [dict get $first right]
     set bottom [expr {[dict get $first bottom] - 0.4}]
     set top    [expr {[dict get $last top] + 0.4}]
-    set source_bus [expr {$left - 3.3}]
-    set drain_bus  [expr {$right + 3.3}]
+    set source_bus [expr {$left - 4.8}]
+    set drain_bus  [expr {$right + 4.8}]
 
     # gate
     foreach array $arrays {
-        gate_bus $array w [expr {$left - 2.8}] [expr {$left - 0.8}]
-        gate_bus $array e [expr {$right + 0.8}] [expr {$right + 2.8}]
+        slice_outer_feed $array
+        slice_inner_feed $array
     }
-    rect metal2 [expr {$right + 0.8}] $bottom [expr {$right + 2.8}] $top
+    slice_buses $arrays $bottom $top
 
     # source and rings, drain
     foreach array $arrays {
@@ -232,7 +400,6 @@ proc draw::draw_pa_switch {} {
     # ports
     pin vss   metal3 [expr {$source_bus - $bus_w}] $bottom $source_bus $top
     pin drain metal3 $drain_bus $bottom [expr {$drain_bus + $bus_w}] $top
-    pin gate  metal2 [expr {$left - 2.8}] $bottom [expr {$left - 0.8}] $top
 }
 
 # ----------------------------------------------------------------------
