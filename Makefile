@@ -14,8 +14,8 @@ GDS        := $(BLOCKS:%=build/gds/%.gds)
 MERGED     := $(BLOCKS:%=build/merged/%.spice)
 WIRED      := build/wired/pa_switch.spice build/wired/xbank.spice
 
-.PHONY: all check test signoff pa bank step stuck switch drive stop supply supply-corners design \
-        layout extracted crossings plots layout-plots clean model codestep duty vswr
+.PHONY: all check test signoff pa amp ask bank step stuck switch drive stop supply supply-corners \
+        ask-corners design layout extracted crossings plots layout-plots clean model codestep duty vswr
 
 all: check
 
@@ -38,7 +38,7 @@ signoff: layout extracted
 # ----------------------------------------------------------------------
 # One bench at one corner, while designing
 # ----------------------------------------------------------------------
-pa bank step stuck switch drive stop supply: extracted
+pa amp ask bank step stuck switch drive stop supply: extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------
@@ -51,6 +51,22 @@ supply-corners: extracted
 	status=0; \
 	for corner in $(SUPPLY_CORNERS); do \
 	    signoff sim $(CONFIG) supply --corner $$corner --out build/supply/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# ----------------------------------------------------------------------
+# Ask bench at the corners that sign-off leaves out
+# ----------------------------------------------------------------------
+# Sign-off runs the ask bench at ff_cold and ss_cold alone.
+ASK_CORNERS := tt ss_hot
+
+ask-corners: extracted
+	@mkdir -p build/ask
+	status=0; \
+	for corner in $(ASK_CORNERS); do \
+	    signoff sim $(CONFIG) ask --corner $$corner --out build/ask/$$corner \
+	        > build/ask/$$corner.log 2>&1 || status=1; \
+	    cat build/ask/$$corner.log; \
 	done; \
 	exit $$status
 

@@ -3,10 +3,12 @@ alnico-swing amp bench, whole core at the 16 amplitude codes
 * amp.sp  Whole core at every amplitude code, phase code 8
 * ----------------------------------------------------------------------
 * Phase code 8 throughout. Every amplitude code starts from its own
-* operating point with the clock low, so the bank bias has settled
-* before the carrier starts. The clock stops low after 100 cycles and
-* the run goes on through the ring-down, which counts in the peak drain
-* voltage. bench/amp_post.tcl reads the files.
+* operating point with the clock low, so the latches and the bank bias
+* have settled before the carrier starts. The clock stops low after 100
+* cycles and the run goes on through the ring-down, which counts in the
+* peak drain voltage. The files keep the pa bench's format, with the
+* gate of the largest enabled slice added (vgate_on), and
+* bench/amp_post.tcl reads them.
 
 .include bench/harness.spice
 
@@ -36,8 +38,8 @@ vcode3 codesrc3 0 {vcode*bit3}
 * its gate before the transients. The switch's threshold is the gate
 * voltage at a constant drain current of 100 nA x W/L = 2 uA, at this
 * run's corner and temperature. The switch turns on when its gate rises
-* through it, and pa_post.tcl takes the drain voltage at that instant
-* (zvs_v).
+* through it, and amp_post.tcl takes the drain voltage at that instant
+* on the largest enabled slice's gate (zvs_v).
 vvth_drain vth_drain 0 0.1
 vvth_gate  vth_gate  0 0
 xvth vth_drain vth_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
@@ -66,53 +68,121 @@ foreach amp 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   reset
   tran 10p $&t_end 0 5p
 
-  * 1.8 V devices of the gate-drive chain, over the whole run, before
-  * the clk vector below replaces the clk node: the three inverters of
-  * drv_front (clk, n1, n2, drive), drv_last (drive, gate) and the two
-  * diode-connected bleed nfets of drv_rail (vchain, bleed). Every nfet
-  * sits on vss, the core's ground pin tied to the deck's ground, and
-  * every pfet on vchain, the chain's rail as the run sees it. The nfet
-  * and pfet of a stage share gate and drain, so both have its Vgd.
-  let drv_in1  = v(clk)
-  let drv_out1 = v(xcore.xfront.n1)
-  let drv_in2  = v(xcore.xfront.n1)
-  let drv_out2 = v(xcore.xfront.n2)
-  let drv_in3  = v(xcore.xfront.n2)
-  let drv_out3 = v(xcore.drive)
-  let drv_in4  = v(xcore.drive)
-  let drv_out4 = v(xcore.gate3)
-  let drv_rail = v(xcore.vchain)
-  let drv_bleed = v(xcore.xrail.bleed)
-  let drvvds = vecmax(abs(drv_rail - drv_bleed))
-  let drvvgs = drvvds
-  let drvvgd = 0
-  let j = vecmax(abs(drv_bleed))
-  if j > drvvds
-    let drvvds = j
-    let drvvgs = j
-  end
-  foreach stage 1 2 3 4
-    let vin  = drv_in{$stage}
-    let vout = drv_out{$stage}
-    let j = vecmax(abs(vout))
-    if j > drvvds
-      let drvvds = j
+  * 1.8 V devices of the gate drive, every one as drain, gate, source
+  * and body, over the whole run and before the clk vector below
+  * replaces the clk node: drv_front's three inverters, the two
+  * diode-connected bleed nfets of drv_rail, and in drv_last the latch
+  * clock inverter and, for each slice, the latch (input and feedback
+  * pass gates, two inverters), the off buffer and the leg (pulldown,
+  * hold nfet, enable pfet to mid, switching pfet). nfets sit in vss,
+  * the core's ground tied to the deck's ground, and pfets in vchain, the
+  * chain's rail as the run sees it. The latch inputs are the amplitude
+  * pins, driven from the vdrv pin's domain above vchain.
+  let zero  = 0 * v(clk)
+  let rail  = v(xcore.vchain)
+  let clkin = v(clk)
+  let n1    = v(xcore.xfront.n1)
+  let n2    = v(xcore.xfront.n2)
+  let drive = v(xcore.drive)
+  let bleed = v(xcore.xrail.bleed)
+  let inb   = v(xcore.xlast.inb)
+  set drv_fixed = ( xfront.xn1    - n1    clkin zero  zero
++                   xfront.xp1    - n1    clkin rail  rail
++                   xfront.xn2    - n2    n1    zero  zero
++                   xfront.xp2    - n2    n1    rail  rail
++                   xfront.xn3    - drive n2    zero  zero
++                   xfront.xp3    - drive n2    rail  rail
++                   xrail.xbleed1 - rail  rail  bleed zero
++                   xrail.xbleed2 - bleed bleed zero  zero
++                   xlast.xclkn   - inb   drive zero  zero
++                   xlast.xclkp   - inb   drive rail  rail )
+  set drv_slice = ( xlast.xtin    n held  drive pin   zero
++                   xlast.xtin    p held  inb   pin   rail
++                   xlast.xinv    n heldb held  zero  zero
++                   xlast.xinv    p heldb held  rail  rail
++                   xlast.xfbi    n en    heldb zero  zero
++                   xlast.xfbi    p en    heldb rail  rail
++                   xlast.xtfb    n held  inb   en    zero
++                   xlast.xtfb    p held  drive en    rail
++                   xlast.xoff    n off   en    zero  zero
++                   xlast.xoff    p off   en    rail  rail
++                   xlast.xpull   - gate  drive zero  zero
++                   xlast.xhold   - gate  off   zero  zero
++                   xlast.xpen    - mid   off   rail  rail
++                   xlast.xpush   - gate  drive mid   rail )
+  let drvvds  = 0
+  let drvvgs  = 0
+  let drvvgd  = 0
+  let drvbody = 0
+  set drv_vds_at  = none
+  set drv_vgs_at  = none
+  set drv_vgd_at  = none
+  set drv_body_at = none
+  foreach part fixed 0 1 2 3
+    strcmp fixed_part $part fixed
+    if $fixed_part eq 0
+      set table = ( $drv_fixed )
+      set number = ""
+    else
+      let held  = v(xcore.xlast.held{$part})
+      let heldb = v(xcore.xlast.heldb{$part})
+      let en    = v(xcore.xlast.en{$part})
+      let off   = v(xcore.xlast.off{$part})
+      let mid   = v(xcore.xlast.mid{$part})
+      let gate  = v(xcore.gate{$part})
+      let pin   = v(amp{$part})
+      set table = ( $drv_slice )
+      set number = $part
     end
-    let j = vecmax(abs(drv_rail - vout))
-    if j > drvvds
-      let drvvds = j
-    end
-    let j = vecmax(abs(vin))
-    if j > drvvgs
-      let drvvgs = j
-    end
-    let j = vecmax(abs(drv_rail - vin))
-    if j > drvvgs
-      let drvvgs = j
-    end
-    let j = vecmax(abs(vin - vout))
-    if j > drvvgd
-      let drvvgd = j
+    let word  = 1
+    let words = $#table
+    while word lt words
+      set prefix = $table[$&word]
+      let word = word + 1
+      set suffix = $table[$&word]
+      let word = word + 1
+      set drain_node = $table[$&word]
+      let word = word + 1
+      set gate_node = $table[$&word]
+      let word = word + 1
+      set source_node = $table[$&word]
+      let word = word + 1
+      set body_node = $table[$&word]
+      let word = word + 1
+      strcmp plain $suffix -
+      if $plain eq 0
+        set device = {$prefix}{$number}
+      else
+        set device = {$prefix}{$number}{$suffix}
+      end
+      let vd = $drain_node
+      let vg = $gate_node
+      let vs = $source_node
+      let vb = $body_node
+      let j = vecmax(abs(vd - vs))
+      if j > drvvds
+        let drvvds = j
+        set drv_vds_at = $device
+      end
+      let j = vecmax(abs(vg - vs))
+      if j > drvvgs
+        let drvvgs = j
+        set drv_vgs_at = $device
+      end
+      let j = vecmax(abs(vg - vd))
+      if j > drvvgd
+        let drvvgd = j
+        set drv_vgd_at = $device
+      end
+      let j = vecmax(abs(vb - vd))
+      let k = vecmax(abs(vb - vs))
+      let j = (k gt j) ? k : j
+      let k = vecmax(abs(vb - vg))
+      let j = (k gt j) ? k : j
+      if j > drvbody
+        let drvbody = j
+        set drv_body_at = $device
+      end
     end
   end
 
@@ -123,9 +193,42 @@ foreach amp 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let icode = -(i(vcode_supply) + i(vcode0) + i(vcode1) + i(vcode2) + i(vcode3))
   let vdrain = v(drain)
   let vgate = v(xcore.gate3)
+
+  * gate of the largest enabled slice, for the turn-on figure; code 0
+  * enables none and writes slice 3's idle gate
+  set slice_on = none
+  let gate_slice = 3
+  foreach slice 0 1 2 3
+    if $amp ge 2^$slice
+      set slice_on = $slice
+      let gate_slice = $slice
+    end
+  end
+  let vgate_on = v(xcore.gate{$&gate_slice})
   set wr_singlescale
   set wr_vecnames
-  wrdata amp_{$amp}.dat clk rfout ipa idrv icode vdrain vgate
+  wrdata amp_{$amp}.dat clk rfout ipa idrv icode vdrain vgate vgate_on
+
+  * disabled slices' gates, which their hold nfets keep below the
+  * switch's threshold while the other slices pull the drain down
+  let off_gate_max = -1e3
+  let off_gate_min = 1e3
+  let off_slices = 0
+  foreach slice 0 1 2 3
+    let weight = 2^$slice
+    let enabled = floor($amp/weight) - 2*floor($amp/(2*weight))
+    if enabled < 0.5
+      let off_slices = off_slices + 1
+      let j = vecmax(v(xcore.gate{$slice}))
+      if j > off_gate_max
+        let off_gate_max = j
+      end
+      let j = vecmin(v(xcore.gate{$slice}))
+      if j < off_gate_min
+        let off_gate_min = j
+      end
+    end
+  end
 
   * bank junctions, reverse bias, and body below source and drain
   let jmin = vecmin(v(xcore.dnwell) - v(xcore.pwell))
@@ -267,6 +370,20 @@ foreach amp 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   print driver_vds_max            >> amp_{$amp}.meta
   print driver_vgs_max            >> amp_{$amp}.meta
   print driver_vgd_max            >> amp_{$amp}.meta
+  let driver_body_max = drvbody
+  print driver_body_max           >> amp_{$amp}.meta
+  echo "driver_vds_at $drv_vds_at"   >> amp_{$amp}.meta
+  echo "driver_vgs_at $drv_vgs_at"   >> amp_{$amp}.meta
+  echo "driver_vgd_at $drv_vgd_at"   >> amp_{$amp}.meta
+  echo "driver_body_at $drv_body_at" >> amp_{$amp}.meta
+  echo "slice_on $slice_on"         >> amp_{$amp}.meta
+  if off_slices > 0.5
+    print off_gate_max            >> amp_{$amp}.meta
+    print off_gate_min            >> amp_{$amp}.meta
+  else
+    echo "off_gate_max none"      >> amp_{$amp}.meta
+    echo "off_gate_min none"      >> amp_{$amp}.meta
+  end
   if offcount > 0.5
     print offvgs_max              >> amp_{$amp}.meta
   else

@@ -1,10 +1,13 @@
 alnico-swing stop bench, carrier stop after a code step and a VPA step
 * ----------------------------------------------------------------------
-* stop.sp  Clock stop after a code step and after a VPA step
+* stop.sp  Carrier stop after a code step and after a VPA step
 * ----------------------------------------------------------------------
-* VPA is 1.8 V at the clock stop in both runs, whatever the corner
-* gives. The stop comes 100 ns after the code step from 15 to 0, while
-* the drain clamp's reservoir still sits near the code 15 level.
+* VPA is 1.8 V at the stop in every run, whatever the corner gives. The
+* first run's clock stops 100 ns after the code step from 15 to 0, while
+* the drain clamp's reservoir still sits near the code 15 level. The
+* second stops the clock after a VPA step. The third repeats the first
+* with the clock running on, and the amplitude code steps from 15 to 0
+* instead, so the carrier stops through the latches of drv_last.
 
 .include bench/harness.spice
 
@@ -34,31 +37,52 @@ set numdgt = 12
 * ----------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------
-* Each run gives its code at the start, its VPA at the start and its
-* clock cycles. The clock stops low at 1 ns plus the cycles.
-let run_code   = vector(2)
-let run_vpa    = vector(2)
-let run_cycles = vector(2)
+* Each run gives its code at the start, its VPA at the start, its
+* carrier cycles and how the carrier stops. The clock stops low at 1 ns
+* plus the cycles, or runs on while the amplitude pins fall in the
+* middle of the clock's next high half.
+let run_code   = vector(3)
+let run_vpa    = vector(3)
+let run_cycles = vector(3)
+let run_amp    = vector(3)
 let run_code[0]   = 15
 let run_vpa[0]    = 1.8
 let run_cycles[0] = 457
 let run_code[1]   = 0
 let run_vpa[1]    = 1.2
 let run_cycles[1] = 366
+let run_code[2]   = 15
+let run_vpa[2]    = 1.8
+let run_cycles[2] = 457
+let run_amp[2]    = 1
 
 set nodes = ( drain vpa vcode xin xout rfout xcore.xclamp.reservoir xcore.xclamp.middle xcore.xbank.xmid
 + xcore.pwell xcore.xbank.bn xcore.xbank.vlo xcore.xbank.vhi xcore.xbank.sa0 xcore.xbank.sa1 xcore.xbank.sa2 xcore.xbank.sa3
-+ xcore.xbank.sb0 xcore.xbank.sb1 xcore.xbank.sb2 xcore.xbank.sb3 )
++ xcore.xbank.sb0 xcore.xbank.sb1 xcore.xbank.sb2 xcore.xbank.sb3
++ xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3 )
 
 let run = 0
-while run lt 2
-  let code_start  = run_code[run]
-  let vpa_start   = run_vpa[run]
-  let cycle_count = run_cycles[run]
+while run lt 3
+  let code_start   = run_code[run]
+  let vpa_start    = run_vpa[run]
+  let cycle_count  = run_cycles[run]
+  let amp_stop     = run_amp[run]
+  let clock_cycles = cycle_count + 20 * amp_stop
   alterparam code_from = $&code_start
   alterparam vpa = $&vpa_start
-  alterparam cycles = $&cycle_count
+  alterparam cycles = $&clock_cycles
   reset
+
+  * amplitude step of the third run, every pin from vdrv to 0
+  if amp_stop gt 0.5
+    let amp_high = @vdrv_supply[dc]
+    let t_amp = 1e-9 + (cycle_count + 0.25)/915e6 - 50e-12
+    let t_amp_end = t_amp + 100e-12
+    alter @vamp0[pwl] = [ 0 $&amp_high $&t_amp $&amp_high $&t_amp_end 0 ]
+    alter @vamp1[pwl] = [ 0 $&amp_high $&t_amp $&amp_high $&t_amp_end 0 ]
+    alter @vamp2[pwl] = [ 0 $&amp_high $&t_amp $&amp_high $&t_amp_end 0 ]
+    alter @vamp3[pwl] = [ 0 $&amp_high $&t_amp $&amp_high $&t_amp_end 0 ]
+  end
 
   * VPA ramp of the second run, 1.2 to 1.8 V in 10 ns from 300 ns
   if run gt 0
@@ -101,6 +125,21 @@ while run lt 2
   if swing lt 2
     echo "Error: stop run $&run has a drain swing of $&swing V before the stop, no carrier"
     let ok = 0
+  end
+
+  * every slice's gate must stay low from two cycles after the stop
+  if ok gt 0.5
+    let stopped = time gt (t_stop + 2/915e6)
+    let gate_late = 0
+    foreach slice 0 1 2 3
+      let j = vecmax(v(xcore.gate$slice) * stopped)
+      let gate_late = (j gt gate_late) ? j : gate_late
+    end
+    let gate_limit = 0.5 * @vdrv_supply[dc]
+    if gate_late gt gate_limit
+      echo "Error: stop run $&run has a switch gate at $&gate_late V after the stop"
+      let ok = 0
+    end
   end
 
   * ----------------------------------------------------------------------

@@ -29,8 +29,13 @@ tran 100p 60n
 let ipa = -i(vpa_supply)
 let stuck_ma = 0
 meas tran stuck_ma avg ipa from=50n to=60n
-let vgate = 0
-meas tran vgate avg v(xcore.gate) from=50n to=60n
+* every slice's gate, amplitude code 15
+let vgate = 1e3
+foreach slice 0 1 2 3
+  let level = 0
+  meas tran level avg v(xcore.gate$slice) from=50n to=60n
+  let vgate = (level lt vgate) ? level : vgate
+end
 if (vgate > 0.9*@vdrv_supply[dc]) & (stuck_ma > 0)
   let stuck_current_ma = 1000*stuck_ma
   print stuck_current_ma

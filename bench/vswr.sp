@@ -57,8 +57,9 @@ let t_stop  = 1e-9 + 100/915e6
 let t_start = t_stop - window_cycles/915e6
 let t_end   = t_stop + 16/915e6
 
-set nodes = ( clksrc drain vpa vcode xin xout rfout xcore.gate xcore.pwell xcore.dnwell
-+ xcore.xclamp.reservoir xcore.xbank.xmid xcore.xbank.bn xcore.xbank.vlo xcore.xbank.vhi
+set nodes = ( clksrc drain vpa vcode xin xout rfout xcore.pwell xcore.dnwell
++ xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3
++ xcore.xclamp.reservoir xcore.xclamp.middle xcore.xbank.xmid xcore.xbank.bn xcore.xbank.vlo xcore.xbank.vhi
 + xcore.xbank.sa0 xcore.xbank.sa1 xcore.xbank.sa2 xcore.xbank.sa3
 + xcore.xbank.sb0 xcore.xbank.sb1 xcore.xbank.sb2 xcore.xbank.sb3
 + xcore.xbank.g0 xcore.xbank.g1 xcore.xbank.g2 xcore.xbank.g3 )
@@ -195,9 +196,14 @@ foreach code 0 8 15
         let mimmax = vmim
       end
     end
-    let vmim = vecmax(abs(v(xcore.xclamp.reservoir) - v(vcode)))
-    if vmim > mimmax
-      let mimmax = vmim
+    * clamp reservoir, its two groups in series to vss
+    let clamp_mim = vecmax(abs(v(xcore.xclamp.reservoir) - v(xcore.xclamp.middle)))
+    let vmim = vecmax(abs(v(xcore.xclamp.middle)))
+    if vmim > clamp_mim
+      let clamp_mim = vmim
+    end
+    if clamp_mim > mimmax
+      let mimmax = clamp_mim
     end
 
     * switch gate, drain and drain clamp
@@ -208,8 +214,11 @@ foreach code 0 8 15
     let bank_vgs_max   = vgsmax
     let bank_vbs_min   = vbsmin
     let mim_max        = mimmax
-    let switch_vgs_max = vecmax(abs(v(xcore.gate)))
-    let clamp_mim      = vecmax(abs(reservoir - v(vcode)))
+    let switch_vgs_max = 0
+    foreach slice 0 1 2 3
+      let j = vecmax(abs(v(xcore.gate$slice)))
+      let switch_vgs_max = (j gt switch_vgs_max) ? j : switch_vgs_max
+    end
     let clamp_diode    = vecmax(reservoir - v(drain))
     let r_load = @rvswr[resistance]
     let l_load = @lvswr[inductance]

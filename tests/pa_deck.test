@@ -47,11 +47,21 @@ proc pulse {name base level time} {
 set vth_device "bvth vth_drain 0 i = 2e-6*exp((v(vth_gate) - 0.7)/0.05)"
 
 # The gate-drive chain sits flat at clk 0, n1 1.8, n2 0, drive 1.8 and
-# gate 0 V on a 1.8 V rail with the bleed's midpoint at 0.9 V, so every
-# |Vds|, |Vgs| and |Vgd| is at most 1.8 V until extra pulses a node
+# every gate 0 V on a 1.8 V rail with the bleed's midpoint at 0.9 V, and
+# each slice's latch holds amplitude code 15 (amp, held, en and mid at
+# 1.8 V, inb, heldb and off at 0), so every |Vds|, |Vgs|, |Vgd| and
+# body voltage is at most 1.8 V until extra pulses a node
+set latch_nodes {}
+foreach slice {0 1 2 3} {
+    foreach {node level} {held 1.8 heldb 0 en 1.8 off 0 mid 1.8} {
+        lappend latch_nodes $node$slice $level
+    }
+}
+
 proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} {extra {}}} {
-    set flat [dict create xin 0 xout 0 xmid 0 pwell 0 bn 0 vlo 1.1 vhi 2.8 gate 0 reservoir 4.4 middle 2.2 \
-        clk 0 n1 1.8 n2 0 drive 1.8 vchain 1.8 bleed 0.9]
+    set flat [dict create xin 0 xout 0 xmid 0 pwell 0 bn 0 vlo 1.1 vhi 2.8 reservoir 4.4 middle 2.2 \
+        clk 0 n1 1.8 n2 0 drive 1.8 vchain 1.8 bleed 0.9 inb 0 \
+        gate0 0 gate1 0 gate2 0 gate3 0 amp0 1.8 amp1 1.8 amp2 1.8 amp3 1.8 {*}$::latch_nodes]
     set lines {}
     lappend lines "pa deck measurement check" ".param code = 0" ".param vcode = 3.3"
     lappend lines "vpa_supply vpa 0 1.5" "rpa vpa 0 15" "vdrv_supply vdrv 0 1.8" "rdrv vdrv 0 90"
@@ -61,6 +71,9 @@ proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} 
     }
     lappend lines "vclock clksrc 0 sin(0.9 0.9 915e6)" "vrf rfout 0 sin(0 2 915e6)"
     lappend lines [stand_in_node clk $flat $extra]
+    foreach node {amp0 amp1 amp2 amp3} {
+        lappend lines [stand_in_node $node $flat $extra]
+    }
     lappend lines "vvth_drain vth_drain 0 0.1" "vvth_gate vth_gate 0 0" $::vth_device
 
     # running peak 5 V, a dip to -0.5 V, ring-down peak 7.7 V after the
@@ -109,8 +122,14 @@ proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} 
     if {$omit ne "bleed"} {
         lappend lines [stand_in_node bleed $flat $extra]
     }
+    lappend lines ".ends" ".subckt fakelast"
+    foreach node [concat inb [dict keys $::latch_nodes]] {
+        if {$node ne $omit} {
+            lappend lines [stand_in_node $node $flat $extra]
+        }
+    }
     lappend lines ".ends" ".subckt alnico_swing" "xbank fakebank" "xclamp fakeclamp"
-    lappend lines "xfront fakefront" "xrail fakerail"
+    lappend lines "xfront fakefront" "xrail fakerail" "xlast fakelast"
     foreach node {drive vchain} {
         if {$node ne $omit} {
             lappend lines [stand_in_node $node $flat $extra]
@@ -120,7 +139,9 @@ proc stand_in {dips peaks {dnwell_dip 3.3} {omit ""} {crests {3.3 3.3 3.3 3.3}} 
         lappend lines [stand_in_node pwell $flat $extra]
     }
     lappend lines [pulse dnwell 3.3 $dnwell_dip 80]
-    lappend lines [stand_in_node gate $flat $extra]
+    foreach node {gate0 gate1 gate2 gate3} {
+        lappend lines [stand_in_node $node $flat $extra]
+    }
     lappend lines ".ends"
     return "[join $lines \n]\n[control_block]\n.end\n"
 }
@@ -193,20 +214,26 @@ set log_inner [cd_run inner [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 bn
 set log_mim_vhi  [cd_run mim_vhi  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {vhi 4.9}]]
 set log_mim_res  [cd_run mim_res  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {reservoir 6.8}]]
 set log_mim_mid  [cd_run mim_mid  [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {middle 4.65}]]
-set log_gate_low [cd_run gate_low [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate -2.2}]]
-set log_gate_high [cd_run gate_high [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate 1.9}]]
+set log_gate_low [cd_run gate_low [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate2 -2.2}]]
+set log_gate_high [cd_run gate_high [stand_in {0.5 0.6 0.7 0.8} {3.5 3.6 3.7 3.8} 3.3 "" {3.3 3.3 3.3 3.3} {gate1 1.9}]]
 
 set flat {3.3 3.3 3.3 3.3}
 set dips {0.5 0.6 0.7 0.8}
 set peaks {3.5 3.6 3.7 3.8}
 set log_drv_clk    [cd_run drv_clk    [stand_in $dips $peaks 3.3 "" $flat {clk 2.05}]]
-set log_drv_gate   [cd_run drv_gate   [stand_in $dips $peaks 3.3 "" $flat {gate -0.15}]]
+set log_drv_gate   [cd_run drv_gate   [stand_in $dips $peaks 3.3 "" $flat {gate3 -0.15}]]
 set log_drv_rail   [cd_run drv_rail   [stand_in $dips $peaks 3.3 "" $flat {vchain 2.1}]]
 set log_drv_bleed  [cd_run drv_bleed  [stand_in $dips $peaks 3.3 "" $flat {bleed 2.3}]]
 set log_drv_drive  [cd_run drv_drive  [stand_in $dips $peaks 3.3 "" $flat {drive 1.93}]]
 set log_drv_n1     [cd_run drv_n1     [stand_in $dips $peaks 3.3 "" $flat {n1 -0.12}]]
 set log_drv_n2     [cd_run drv_n2     [stand_in $dips $peaks 3.3 "" $flat {n2 1.86}]]
 set log_drv_nonode [cd_run drv_nonode [stand_in $dips $peaks 3.3 n2]]
+set log_drv_held   [cd_run drv_held   [stand_in $dips $peaks 3.3 "" $flat {held2 2.05}]]
+set log_drv_mid    [cd_run drv_mid    [stand_in $dips $peaks 3.3 "" $flat {mid1 -0.2}]]
+set log_drv_off    [cd_run drv_off    [stand_in $dips $peaks 3.3 "" $flat {off3 2.0}]]
+set log_drv_amp    [cd_run drv_amp    [stand_in $dips $peaks 3.3 "" $flat {amp1 2.02}]]
+set log_drv_inb    [cd_run drv_inb    [stand_in $dips $peaks 3.3 "" $flat {inb -0.1}]]
+set log_drv_nolatch [cd_run drv_nolatch [stand_in $dips $peaks 3.3 en3]]
 set vth_device "bvth vth_drain 0 i = 1e-9"
 set log_vth_never  [cd_run vth_never  [stand_in $dips $peaks]]
 set vth_device "bvth vth_drain 0 i = 2e-6*exp((v(vth_gate) - 1.234)/0.05)"
@@ -350,6 +377,38 @@ test deck-22 {n1 below vss and n2 above the rail: Vds and Vgs of the stages they
 
 test deck-23 {a missing chain node is an ngspice error} -body {
     regexp {Error} $log_drv_nonode
+} -result 1
+
+test deck-23b {latch storage node above the rail: inverter nfet's Vgs and Vgd, input pass gate's Vgd and body} -body {
+    list [near [meta drv_held 6 driver_vds_max] 1.8] [near [meta drv_held 6 driver_vgs_max] 2.05] \
+        [near [meta drv_held 6 driver_vgd_max] 2.05] [near [meta drv_held 6 driver_body_max] 2.05] \
+        [meta drv_held 6 driver_vgs_at] [meta drv_held 6 driver_vgd_at] [meta drv_held 6 driver_body_at]
+} -result {ok ok ok ok xlast.xinv2n xlast.xtin2p xlast.xtin2n}
+
+test deck-23c {leg's series node below vss: enable pfet's Vds and body, switching pfet's Vgs} -body {
+    list [near [meta drv_mid 2 driver_vds_max] 2.0] [near [meta drv_mid 2 driver_vgs_max] 2.0] \
+        [near [meta drv_mid 2 driver_vgd_max] 1.8] [near [meta drv_mid 2 driver_body_max] 2.0] \
+        [meta drv_mid 2 driver_vds_at] [meta drv_mid 2 driver_vgs_at]
+} -result {ok ok ok ok xlast.xpen1 xlast.xpush1}
+
+test deck-23d {off node above the rail: buffer nfet's Vds, hold nfet's Vgs and Vgd} -body {
+    list [near [meta drv_off 11 driver_vds_max] 2.0] [near [meta drv_off 11 driver_vgs_max] 2.0] \
+        [near [meta drv_off 11 driver_vgd_max] 2.0] \
+        [meta drv_off 11 driver_vds_at] [meta drv_off 11 driver_vgs_at] [meta drv_off 11 driver_vgd_at]
+} -result {ok ok ok xlast.xoff3n xlast.xhold3 xlast.xhold3}
+
+test deck-23e {amplitude pin above the rail: input pfet's Vgs and input pass gate's Vgd and body} -body {
+    list [near [meta drv_amp 0 driver_vgs_max] 2.02] [near [meta drv_amp 0 driver_body_max] 2.02] \
+        [near [meta drv_amp 0 driver_vds_max] 1.8] [meta drv_amp 0 driver_vgs_at]
+} -result {ok ok ok xlast.xtin1p}
+
+test deck-23f {latch clock below vss: clock inverter's Vds and Vgd} -body {
+    list [near [meta drv_inb 13 driver_vds_max] 1.9] [near [meta drv_inb 13 driver_vgd_max] 1.9] \
+        [meta drv_inb 13 driver_vds_at] [meta drv_inb 13 driver_vgd_at]
+} -result {ok ok xlast.xclkp xlast.xclkn}
+
+test deck-23g {a missing latch node is an ngspice error} -body {
+    regexp {Error} $log_drv_nolatch
 } -result 1
 
 test deck-24 {switch threshold from the deck's own sweep, at 2 uA} -body {

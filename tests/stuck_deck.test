@@ -33,14 +33,19 @@ proc control_block {} {
     return [string range $text $start [expr {$end + 4}]]
 }
 
-# The PA supply feeds a resistor; the gate sits at a given level
-proc stand_in {resistance gate} {
+# The PA supply feeds a resistor; the four slices' gates sit at given
+# levels
+proc stand_in {resistance gates} {
+    set sources {}
+    foreach slice {0 1 2 3} level $gates {
+        lappend sources "vgate$slice gate$slice 0 $level"
+    }
     return [join [list \
         "stuck deck measurement check" \
         "vpa_supply vpa 0 1.5" "rload vpa 0 $resistance" \
         "vdrv_supply vdrv 0 1.8" "rdrv vdrv 0 1k" \
         "xcore alnico_swing" \
-        ".subckt alnico_swing" "vgate gate 0 $gate" ".ends" \
+        ".subckt alnico_swing" {*}$sources ".ends" \
         [control_block] ".end"] \n]
 }
 
@@ -74,9 +79,10 @@ proc near {value expected tolerance} {
     return "$value, expected $expected"
 }
 
-set five [run_deck five [stand_in 5 1.8]]
-set ten [run_deck ten [stand_in 10 1.8]]
-set low [run_deck low [stand_in 5 0.2]]
+set five [run_deck five [stand_in 5 {1.8 1.8 1.8 1.8}]]
+set ten [run_deck ten [stand_in 10 {1.8 1.8 1.8 1.8}]]
+set low [run_deck low [stand_in 5 {0.2 0.2 0.2 0.2}]]
+set one_low [run_deck one_low [stand_in 5 {1.8 1.8 0.2 1.8}]]
 
 test stuck-deck-1 {current in mA from the PA supply, two loads} -body {
     list [near [figure $five] 300.0 0.1] [near [figure $ten] 150.0 0.1]
@@ -84,6 +90,10 @@ test stuck-deck-1 {current in mA from the PA supply, two loads} -body {
 
 test stuck-deck-2 {a gate that is not high prints an error and no figure} -body {
     list [regexp {Error} $low] [figure $low]
+} -result {1 none}
+
+test stuck-deck-3 {one slice's gate low prints an error and no figure} -body {
+    list [regexp {Error} $one_low] [figure $one_low]
 } -result {1 none}
 
 file delete -force $scratch

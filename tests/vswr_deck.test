@@ -63,9 +63,10 @@ proc stand_in {args} {
             lappend lines "v$node $node 0 $level"
         }
     }
-    lappend lines ".ends" ".subckt fakeclamp" "vreservoir reservoir 0 4.0" ".ends"
+    lappend lines ".ends" ".subckt fakeclamp" "vreservoir reservoir 0 4.0" "vmiddle middle 0 2.2" ".ends"
     lappend lines ".subckt alnico_swing" "xbank fakebank" "xclamp fakeclamp"
-    lappend lines "vpwell pwell 0 0" "vdnwell dnwell 0 3.3" "vgate gate 0 1.8" ".ends"
+    lappend lines "vpwell pwell 0 0" "vdnwell dnwell 0 3.3"
+    lappend lines "vgate0 gate0 0 1.8" "vgate1 gate1 0 0" "vgate2 gate2 0 -1.9" "vgate3 gate3 0 1.8" ".ends"
     lappend lines "xcore alnico_swing"
     set body [deck_body]
     if {[dict get $options keep_load]} {
@@ -143,11 +144,11 @@ test vswr-deck-3 {load at 270 degrees is 40 - j30 ohm, from a series capacitor} 
         [near [dict get $point l_load] 1e-11 1e-15]
 } -result {ok ok ok}
 
-test vswr-deck-4 {drain peak and a flat bank's figures} -body {
+test vswr-deck-4 {drain peak, a flat bank's figures, the reservoir's lower group and every slice's gate} -body {
     set point [meta $inductive 15]
     list [near [dict get $point vpeak] 6.5 1e-9] [near [dict get $point junction_min] 3.0 1e-9] \
         [near [dict get $point bank_vbs_min] -3.0 1e-9] [near [dict get $point mim_max] 2.8 1e-9] \
-        [near [dict get $point clamp_mim] 0.7 1e-9] [near [dict get $point switch_vgs_max] 1.8 1e-9]
+        [near [dict get $point clamp_mim] 2.2 1e-9] [near [dict get $point switch_vgs_max] 1.9 1e-9]
 } -result {ok ok ok ok ok ok}
 
 test vswr-deck-5 {VPA other than 1.8 V fails every point} -body {
