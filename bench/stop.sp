@@ -48,9 +48,11 @@ let run_amp    = vector(3)
 let run_code[0]   = 15
 let run_vpa[0]    = 1.8
 let run_cycles[0] = 457
+let run_amp[0]    = 0
 let run_code[1]   = 0
 let run_vpa[1]    = 1.2
 let run_cycles[1] = 366
+let run_amp[1]    = 0
 let run_code[2]   = 15
 let run_vpa[2]    = 1.8
 let run_cycles[2] = 457
