@@ -1210,6 +1210,70 @@ must be drawn again before it is taken. The row stays missed with the
 figure of this tree and is listed in signoff/pending
 (alnico_swing:spec:step_junction_bias).
 
+1.21 Slice weights of the amplitude mode
+----------------------------------------
+
+The 280 fingers of the switch do not divide into fifteen equal units,
+and a new total would move the drain capacitance against the 1.4
+degrees of span margin at ss_cold, so the slices keep the total. Every
+row of 35 fingers holds the same share of each slice, which interleaves
+the slices without a special row. Four splits were run in a scratch
+deck at phase code 8: the merged extraction of the drawn switch cut
+into four devices (its drain to vss wiring capacitance kept whole, the
+gate capacitances shared in proportion), one inverter leg a slice with
+both devices 450 um times the slice's share of the fingers, each leg's
+input switched by an ideal switch to drive or to the rail, and the
+rest of the core extracted. The table gives the range (code 15 less
+code 1), the least step between successive codes and the output at
+code 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers of slices 0 to 3
+     - Range, ff_cold (dB)
+     - Range, ss_hot (dB)
+     - Least step, ff_cold (dB)
+     - Code 1, ff_cold
+   * - 19, 37, 75, 149
+     - 12.19
+     - 14.85
+     - 0.044
+     - 5.71 dBm, 17.8 %
+   * - 9, 38, 76, 152 (275 in all)
+     - 18.55
+     - 21.18
+     - 0.021
+     - -0.64 dBm, 8.6 %
+   * - 8, 40, 80, 152
+     - 19.52
+     - 22.16
+     - 0.018
+     - -1.63 dBm, 7.7 %
+   * - 16, 32, 80, 152
+     - 13.63
+     - 16.28
+     - 0.036
+     - 4.27 dBm, 15.1 %
+
+Every split was monotonic at both corners, with its least step between
+codes 14 and 15, where slice 0 is added to all the others. At code 0
+the output was more than 130 dB below code 15. The binary split near
+19, 37, 75 and 149 keeps only 0.19 dB of the 12 dB range row at
+ff_cold, and it cannot be placed in equal rows.
+
+The split of 16, 32, 80 and 152 fingers (two, four, ten and 19 a row)
+was built first, with the latched NOR legs of drv_last on their
+schematic. Its range at ff_cold fell to 12.04 dB (schematic of the
+whole core, scratch deck), because the legs' edges are slower than the
+ideal switches gave, and a smaller least slice delivers less. The
+slices are therefore 8, 40, 80 and 152 fingers (one, five, ten and 19
+a row), which gave 17.77 dB at ff_cold with the same legs, monotonic,
+with a least step of 0.032 dB from code 14 to 15. Slice 1 is five
+times slice 0, so the step from code 1 to code 2 is the largest, about
+12.6 dB at ff_cold. The power still rises with every code, because
+every slice has more fingers than all the smaller ones together.
+
 2. Simulation time
 ==================
 
