@@ -32,12 +32,17 @@ proc deck_body {} {
 # ----------------------------------------------------------------------
 # Stand-in switches
 # ----------------------------------------------------------------------
-# A gate-controlled switch of a given on-resistance beside a capacitor
+# A gate-controlled switch of a given on-resistance beside a capacitor,
+# in four slices that give it only with every gate driven
 proc gated {resistance capacitance} {
+    set slice [expr {4.0 * $resistance}]
     return [join [list \
-        ".subckt pa_switch drain gate vss" \
-        "sswitch drain vss gate vss gate_switch" \
-        ".model gate_switch sw vt=0.9 vh=0 ron=$resistance roff=1e12" \
+        ".subckt pa_switch drain gate0 gate1 gate2 gate3 vss" \
+        "sswitch0 drain vss gate0 vss gate_switch" \
+        "sswitch1 drain vss gate1 vss gate_switch" \
+        "sswitch2 drain vss gate2 vss gate_switch" \
+        "sswitch3 drain vss gate3 vss gate_switch" \
+        ".model gate_switch sw vt=0.9 vh=0 ron=$slice roff=1e12" \
         "cdrain drain vss $capacitance" \
         ".ends"] \n]
 }
@@ -45,7 +50,7 @@ proc gated {resistance capacitance} {
 # A switch that never turns off
 proc stuck_on {resistance} {
     return [join [list \
-        ".subckt pa_switch drain gate vss" \
+        ".subckt pa_switch drain gate0 gate1 gate2 gate3 vss" \
         "rdrain drain vss $resistance" \
         ".ends"] \n]
 }
@@ -53,7 +58,7 @@ proc stuck_on {resistance} {
 # A switch that never turns on
 proc open_switch {capacitance} {
     return [join [list \
-        ".subckt pa_switch drain gate vss" \
+        ".subckt pa_switch drain gate0 gate1 gate2 gate3 vss" \
         "cdrain drain vss $capacitance" \
         ".ends"] \n]
 }
