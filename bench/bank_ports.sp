@@ -25,7 +25,7 @@ vin    xin   0 dc {vpa} ac 0
 vout   xout  0 dc 0 ac 0
 vrf    rfout 0 dc 0 ac 0
 
-xcore clk code0 code1 code2 code3 drain xin xout rfout vdrv vcode 0
+xcore clk code0 code1 code2 code3 vdrv vdrv vdrv vdrv drain xin xout rfout vdrv vcode 0
 + alnico_swing
 
 .control

@@ -37,8 +37,8 @@ rclock clksrc clk 50
 * ----------------------------------------------------------------------
 xrail   vdrv  vchain 0 drv_rail
 xfront  clk   drive vchain 0 drv_front
-xlast   drive gate  vchain 0 drv_last
-xswitch drain gate  0 pa_switch
+xlast   drive vdrv vdrv vdrv vdrv gate0 gate1 gate2 gate vchain 0 drv_last
+xswitch drain gate0 gate1 gate2 gate 0 pa_switch
 
 * ----------------------------------------------------------------------
 * Drain load

@@ -18,7 +18,12 @@ alnico-swing last driver tables for the model
 vdrv_supply vdrv 0 {vrail}
 vinput  drive 0 dc 0 ac 0
 voutput gate  0 dc 0 ac 0
-xlast drive gate vdrv 0 drv_last
+xlast drive vdrv vdrv vdrv vdrv gate gate gate gate vdrv 0 drv_last
+
+* A slice's latch is transparent only while the input is high, and an
+* operating point with the input low leaves it metastable near half the
+* rail, so every latch is started holding its enable.
+.nodeset v(xlast.held0)={vrail} v(xlast.held1)={vrail} v(xlast.held2)={vrail} v(xlast.held3)={vrail}
 
 .control
 set num_threads = 1
@@ -31,6 +36,12 @@ let omega = 2*pi*915e6
 dc voutput -0.6 2.6 0.05 vinput -0.2 2.2 0.05
 let iout = i(voutput)
 wrdata driver_dc.dat v(drive) iout
+let rail = @vdrv_supply[dc]
+foreach slice 0 1 2 3
+  if vecmin(v(xlast.en{$slice})) lt 0.9*rail
+    echo "Error: driver sweep with slice $slice disabled"
+  end
+end
 destroy all
 
 * capacitances, input and output on a coarser grid

@@ -7,7 +7,10 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval model {
     variable root [pwd]
     variable codes 16
+    variable amplitudes 16
+    variable amp_code 8
     variable gate_points 1024
+    variable gate_pins {gate0 gate1 gate2 gate3}
 
     # integration of the model
     variable settings {
@@ -182,8 +185,19 @@ proc model::wave_table {folder f0 out} {
     variable gate_points
     set meta [measure::read_meta [file join $folder drive_gate.meta] {t_window}]
     set t_window [dict get $meta t_window]
-    set columns {v(clksrc) v(drive) v(gate)}
-    set table [measure::read_table [file join $folder drive_gate.dat] [linsert $columns 0 time]]
+    set path [file join $folder drive_gate.dat]
+
+    # slice 3's gate, under the name of its node in the deck
+    set names [regexp -all -inline {\S+} [lindex [split [measure::read_text $path] \n] 0]]
+    set gate [lsearch -inline -exact $names v(gate)]
+    if {$gate eq ""} {
+        set gate [lsearch -inline -exact $names v(gate3)]
+    }
+    if {$gate eq ""} {
+        error "$path has neither v(gate) nor v(gate3) (columns: $names)"
+    }
+    set columns [list v(clksrc) v(drive) $gate]
+    set table [measure::read_table $path [linsert $columns 0 time]]
     set time [dict get $table time]
     if {[lindex $time end] < $t_window + 1.0 / $f0} {
         error "drive run ends before one whole cycle after $t_window s"
@@ -357,8 +371,9 @@ proc model::drain_load {params bank_rows} {
     return $loads
 }
 
-# Off-core coils from the harness, bleed and C_m from the block runs
-proc model::params_table {harness r_bleed c_match vcode out} {
+# Off-core coils from the harness, bleed and C_m from the block runs,
+# fingers of each amplitude slice from the netlist
+proc model::params_table {harness r_bleed c_match vcode fingers out} {
     variable settings
     set text [measure::read_text $harness]
     set values [dict create]
@@ -395,6 +410,12 @@ proc model::params_table {harness r_bleed c_match vcode out} {
         c_match    $c_match \
         r_load     $r_load \
         r_bleed    $r_bleed]
+    if {[llength $fingers] != 4} {
+        error "switch has [llength $fingers] slices, not 4"
+    }
+    foreach count $fingers slice {0 1 2 3} {
+        lappend table fingers$slice $count
+    }
     set text ""
     foreach {name value} [concat $table $settings] {
         append text [format "%-12s %.10g\n" $name $value]
@@ -416,6 +437,131 @@ proc model::spice_number {text what} {
 }
 
 # ----------------------------------------------------------------------
+# Switch slices
+# ----------------------------------------------------------------------
+
+# Subcircuits of a SPICE text by lower-case name, each with its pins
+# and its element lines, continuations joined and comments left out
+proc model::subcircuits {text} {
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        regsub {\s[$;].*$} $line {} line
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set subcircuits [dict create]
+    set name ""
+    foreach line $lines {
+        regsub -all {\s*=\s*} $line {=} line
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq ".subckt"} {
+            set name [lindex $fields 1]
+            set pins [lsearch -all -inline -not -glob [lrange $fields 2 end] *=*]
+            dict set subcircuits $name [dict create pins $pins elements {}]
+        } elseif {[lindex $fields 0] eq ".ends"} {
+            set name ""
+        } elseif {$name ne ""} {
+            dict with subcircuits $name {
+                lappend elements $fields
+            }
+        }
+    }
+    return $subcircuits
+}
+
+# Adds the fingers of every switch device under a subcircuit to counts,
+# by the pin of pa_switch that its gate reaches; nets maps the
+# subcircuit's pins to the nets of pa_switch
+proc model::count_fingers {subcircuits name nets path countsName} {
+    upvar 1 $countsName counts
+    variable gate_pins
+    foreach fields [dict get $subcircuits $name elements] {
+        set element [lindex $fields 0]
+        if {[string index $element 0] ni {x m}} {
+            continue
+        }
+        set nodes [lsearch -all -inline -not -glob $fields *=*]
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 1 end-1]
+        set mapped {}
+        foreach node $nodes {
+            if {[dict exists $nets $node]} {
+                lappend mapped [dict get $nets $node]
+            } else {
+                lappend mapped $path$node
+            }
+        }
+
+        if {[dict exists $subcircuits $model]} {
+            set pins [dict get $subcircuits $model pins]
+            if {[llength $pins] != [llength $mapped]} {
+                error "$path$element joins [llength $mapped] nets to the [llength $pins] pins of $model"
+            }
+            set inner [dict create]
+            foreach pin $pins net $mapped {
+                dict set inner $pin $net
+            }
+            count_fingers $subcircuits $model $inner $path$element. counts
+        } elseif {[string match *nfet_g5v0d10v5* $model]} {
+            set gate [lindex $mapped 1]
+            if {$gate ni $gate_pins} {
+                error "pa_switch device $path$element has its gate on $gate, which is no gate pin"
+            }
+            set fingers 1
+            foreach setting [lsearch -all -inline -glob $fields *=*] {
+                lassign [split $setting =] key value
+                if {$key in {nf m}} {
+                    set value [spice_number $value "$path$element $key"]
+                    if {$value != round($value) || $value < 1} {
+                        error "pa_switch device $path$element has $key=$value"
+                    }
+                    set fingers [expr {$fingers * round($value)}]
+                }
+            }
+            dict incr counts $gate $fingers
+        }
+    }
+}
+
+# Fingers of amplitude slices 0 to 3 of pa_switch in the netlist that
+# signoff gives, schematic or merged extraction
+proc model::slice_fingers {netlist} {
+    variable gate_pins
+    set subcircuits [subcircuits [measure::read_text $netlist]]
+    if {![dict exists $subcircuits pa_switch]} {
+        error "$netlist defines no pa_switch"
+    }
+    set nets [dict create]
+    foreach pin [dict get $subcircuits pa_switch pins] {
+        dict set nets $pin $pin
+    }
+    set counts [dict create]
+    foreach pin $gate_pins {
+        if {![dict exists $nets $pin]} {
+            error "pa_switch in $netlist has no pin $pin"
+        }
+        dict set counts $pin 0
+    }
+    count_fingers $subcircuits pa_switch $nets "" counts
+    set fingers {}
+    foreach pin $gate_pins {
+        if {[dict get $counts $pin] == 0} {
+            error "pa_switch in $netlist has no switch finger on $pin"
+        }
+        lappend fingers [dict get $counts $pin]
+    }
+    return $fingers
+}
+
+# ----------------------------------------------------------------------
 # Model and whole circuit
 # ----------------------------------------------------------------------
 
@@ -426,10 +572,10 @@ proc model::build {folder} {
     }
 }
 
-# Rows of the model's code table by code: amplitude phase pout eff vpeak
-# vres cycles
-proc model::run_model_rows {binary tables vpa codes} {
-    if {[catch {exec $binary +tables=$tables +vpa=$vpa +codes=$codes 2>@1} output]} {
+# Rows of the model's table by swept code: amplitude phase pout eff
+# vpeak vres cycles
+proc model::model_rows {binary arguments keys} {
+    if {[catch {exec $binary {*}$arguments 2>@1} output]} {
         error "model run failed: $output"
     }
     set results [dict create]
@@ -443,10 +589,29 @@ proc model::run_model_rows {binary tables vpa codes} {
             dict set results [lindex $fields 0] $row
         }
     }
-    if {[dict size $results] != $codes} {
-        error "model gave [dict size $results] codes, not $codes:\n$output"
+    if {[lsort -integer [dict keys $results]] ne $keys} {
+        error "model gave codes [lsort -integer [dict keys $results]], not $keys:\n$output"
     }
     return $results
+}
+
+# Phase codes 0 to codes - 1 at the whole switch
+proc model::run_model_rows {binary tables vpa codes} {
+    set keys {}
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend keys $code
+    }
+    return [model_rows $binary [list +tables=$tables +vpa=$vpa +codes=$codes] $keys]
+}
+
+# Amplitude codes first to last at one phase code
+proc model::run_model_amplitudes {binary tables vpa code first last} {
+    set keys {}
+    for {set amplitude $first} {$amplitude <= $last} {incr amplitude} {
+        lappend keys $amplitude
+    }
+    return [model_rows $binary [list +tables=$tables +vpa=$vpa +code=$code \
+        +amplitude_first=$first +amplitude_last=$last] $keys]
 }
 
 proc model::run_model {binary tables vpa} {
@@ -479,6 +644,52 @@ proc model::pa_results {output} {
     return $results
 }
 
+# Output power in dBm and phase against the clock of amplitude codes 1
+# to 15 of the amp deck, over each code's window
+proc model::amp_results {folder} {
+    variable amplitudes
+    variable amp_code
+    set results [dict create]
+    for {set amplitude 1} {$amplitude < $amplitudes} {incr amplitude} {
+        set meta_path [file join $folder amp_$amplitude.meta]
+        set data_path [file join $folder amp_$amplitude.dat]
+        set keys {code amp f0 rload t_start t_stop}
+        set meta [measure::read_meta $meta_path $keys]
+        foreach key $keys {
+            set $key [dict get $meta $key]
+        }
+        if {$amp != $amplitude} {
+            error "$meta_path gives amplitude code [format %g $amp]"
+        }
+        if {$code != $amp_code} {
+            error "$meta_path gives phase code [format %g $code], not $amp_code"
+        }
+        if {$f0 <= 0 || $rload <= 0 || $t_stop <= $t_start} {
+            error "$meta_path gives f0 $f0, rload $rload and a window from $t_start to $t_stop s"
+        }
+
+        set table [measure::read_table $data_path {time clk rfout}]
+        set time [dict get $table time]
+        set clk [dict get $table clk]
+        if {[catch {
+            lassign [measure::fundamental $time [dict get $table rfout] $f0 $t_start $t_stop] \
+                rf_magnitude rf_phase
+            lassign [measure::fundamental $time $clk $f0 $t_start $t_stop] \
+                clk_magnitude clk_phase
+        } message]} {
+            error "$data_path: $message"
+        }
+        set clk_swing [expr {[tcl::mathfunc::max {*}$clk] - [tcl::mathfunc::min {*}$clk]}]
+        if {$clk_swing <= 0 || $clk_magnitude < 0.1 * $clk_swing} {
+            error "$data_path: clk has no fundamental at $f0 Hz in the window"
+        }
+        dict set results $amplitude [list \
+            [measure::dbm [expr {$rf_magnitude ** 2 / (2.0 * $rload)}]] \
+            [measure::wrap_deg [expr {$rf_phase - $clk_phase}]]]
+    }
+    return $results
+}
+
 proc model::run_pa {folder} {
     variable root
     set post [list tclsh [file join $root bench pa_post.tcl]]
@@ -495,6 +706,8 @@ proc model::run_pa {folder} {
 proc model::main {} {
     variable root
     variable codes
+    variable amplitudes
+    variable amp_code
 
     set dir [measure::signoff_dir]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VPA SIGNOFF_VCODE} {
@@ -507,6 +720,7 @@ proc model::main {} {
     set vpa [measure::number $::env(SIGNOFF_VPA) SIGNOFF_VPA]
     set vcode [measure::number $::env(SIGNOFF_VCODE) SIGNOFF_VCODE]
     set cells [netlist_cells $netlist]
+    set fingers [slice_fingers $netlist]
     set harness [file join $root bench harness.spice]
 
     # whole circuit beside the block runs
@@ -531,6 +745,13 @@ proc model::main {} {
     run_deck [file join $root bench driver.sp] $driver $header $netlist $cells [list vrail $rail]
     set switch_log [run_deck [file join $root bench switch_clamp.sp] $switch $header $netlist $cells]
     run_deck [file join $root bench bank_ports.sp] $bank $header $netlist $cells
+
+    # The amp deck starts once the block runs are done, so that no more
+    # than two decks run at once.
+    set amp_folder [file join $dir amp]
+    write_deck [file join $root bench amp.sp] $amp_folder $header $netlist $cells
+    set amp_run [start_deck $amp_folder]
+
     if {![regexp -line {^r_bleed_ohm\s*=\s*(\S+)} $switch_log -> r_bleed]} {
         error "switch and clamp run printed no r_bleed_ohm"
     }
@@ -540,7 +761,7 @@ proc model::main {} {
     # tables
     set tables [file join $dir tables]
     file mkdir $tables
-    params_table $harness $r_bleed $c_match $vcode [file join $tables params.txt]
+    params_table $harness $r_bleed $c_match $vcode $fingers [file join $tables params.txt]
     set f0 [dict get [measure::read_meta [file join $tables params.txt] {f0}] f0]
     wave_table $drive $f0 [file join $tables wave.txt]
     grid_table [read_rows [file join $switch switch_dc.dat] 3] 1 0 {2} {vg vd} \
@@ -557,11 +778,15 @@ proc model::main {} {
     # model
     set model_folder [file join $dir model]
     build $model_folder
-    set model [run_model [file join $model_folder Vmodel_main] $tables $vpa]
+    set binary [file join $model_folder Vmodel_main]
+    set model [run_model $binary $tables $vpa]
+    set model_amp [run_model_amplitudes $binary $tables $vpa $amp_code 1 [expr {$amplitudes - 1}]]
 
     # whole circuit
     finish_deck $pa_run $pa_folder
     set pa [run_pa $pa_folder]
+    finish_deck $amp_run $amp_folder
+    set amp [amp_results $amp_folder]
 
     # comparison
     set params [measure::read_meta [file join $tables params.txt] \
@@ -585,6 +810,25 @@ proc model::main {} {
         lappend figures phase_error_deg $error
         lappend figures amplitude_error_pct [expr {100.0 * ($amplitude / $pa_amplitude - 1.0)}]
     }
+
+    # amplitude codes; code 0 has no carrier and is judged by the amp bench
+    puts "model bench, amplitude codes at phase code $amp_code, fingers of slices 0 to 3: $fingers"
+    puts [format "%4s %10s %9s %9s %11s %9s %9s %9s" amp pout_model pout_amp error_dB \
+        phase_model phase_amp error_deg eff_model]
+    set power_error 0.0
+    set phase_error 0.0
+    for {set amplitude 1} {$amplitude < $amplitudes} {incr amplitude} {
+        lassign [dict get $model_amp $amplitude] amplitude_v phase pout eff
+        lassign [dict get $amp $amplitude] amp_pout amp_phase
+        set error_db [expr {$pout - $amp_pout}]
+        set error_deg [measure::wrap_deg [expr {$phase - $amp_phase}]]
+        puts [format "%4d %10.3f %9.3f %9.3f %11.3f %9.3f %9.3f %9.2f" $amplitude $pout $amp_pout \
+            $error_db $phase $amp_phase $error_deg $eff]
+        set power_error [expr {max($power_error, abs($error_db))}]
+        set phase_error [expr {max($phase_error, abs($error_deg))}]
+    }
+    lappend figures amp_pout_error_db $power_error amp_phase_error_deg $phase_error
+
     foreach {name value} $figures {
         puts "$name = [measure::format_number $value]"
     }

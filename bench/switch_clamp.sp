@@ -21,7 +21,7 @@ alnico-swing switch and drain clamp tables for the model
 * ----------------------------------------------------------------------
 vdrain drain 0 dc 0 ac 0
 vgate  gate  0 dc 0 ac 0
-xswitch drain gate 0 pa_switch
+xswitch drain gate gate gate gate 0 pa_switch
 
 * ----------------------------------------------------------------------
 * Drain clamp, reservoir held

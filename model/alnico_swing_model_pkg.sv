@@ -13,6 +13,8 @@ package alnico_swing_model_pkg;
   localparam int DRIVER_MAX  = 8192;
   localparam int CLAMP_MAX   = 1024;
   localparam int CODES       = 16;
+  localparam int AMPLITUDES  = 16;
+  localparam int SLICES      = 4;
   localparam int BANK_FIELDS = 6;
 
   // Tables behind the write port
@@ -46,6 +48,10 @@ package alnico_swing_model_pkg;
     P_TOLERANCE,       // state change a cycle at convergence, V (A over 10 ohm)
     P_RES_START,       // reservoir start above vcode, V
     P_CLAMP,           // 1 with the drain clamp, 0 without
+    P_FINGERS0,        // switch fingers of amplitude slices 0 to 3
+    P_FINGERS1,
+    P_FINGERS2,
+    P_FINGERS3,
     P_WAVE_POINTS,     // drive samples over one cycle
     P_VG_MIN, P_VG_STEP, P_VG_POINTS,          // switch current grid
     P_VD_MIN, P_VD_STEP, P_VD_POINTS,
@@ -73,7 +79,8 @@ package alnico_swing_model_pkg;
     RUN_NOT_CONVERGED,
     RUN_OFF_TABLE,
     RUN_NOT_FINITE,
-    RUN_NO_CAPACITANCE
+    RUN_NO_CAPACITANCE,
+    RUN_NO_SLICE
   } outcome_t;
 
   // ------------------------------------------------------------------

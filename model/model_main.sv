@@ -2,6 +2,7 @@
 // model_main.sv  Table loader and code sweep around the model
 // ----------------------------------------------------------------------
 // Run: Vmodel_main +tables=DIR +vpa=1.5 [+codes=16] [+dump=FILE +dump_code=8]
+//      Vmodel_main +tables=DIR +vpa=1.5 +code=8 [+amplitude_first=1] [+amplitude_last=15]
 
 module model_main;
   import alnico_swing_model_pkg::*;
@@ -15,6 +16,7 @@ module model_main;
   logic     start = 1'b0;
   real      vpa = 0.0;
   int       code = 0;
+  int       amplitude = AMPLITUDES - 1;
   logic     done;
   outcome_t outcome;
   real      amplitude_v, phase_deg, pout_w, psupply_w, vpeak_v, vres_v;
@@ -155,6 +157,9 @@ module model_main;
         if (number != 0.0 && number != 1.0) fail($sformatf("clamp %g is neither 0 nor 1", number));
       P_RES_START:
         if (number < 0.0) fail($sformatf("res_start %g is negative", number));
+      P_FINGERS0, P_FINGERS1, P_FINGERS2, P_FINGERS3:
+        if (number < 1.0 || number != $floor(number))
+          fail($sformatf("%s %g is not a whole number above 0", name, number));
       default:
         if (!(number > 0.0)) fail($sformatf("%s %g is not positive", name, number));
     endcase
@@ -168,10 +173,12 @@ module model_main;
     int    index;
     param_t required [$] = '{P_F0, P_VCODE, P_L_CHOKE, P_R_CHOKE_Q, P_R_CHOKE, P_L_SERIES,
                              P_R_SERIES, P_L_MATCH, P_R_MATCH, P_C_MATCH, P_R_LOAD, P_R_BLEED,
-                             P_STEPS, P_CYCLES, P_TOLERANCE, P_RES_START, P_CLAMP};
+                             P_STEPS, P_CYCLES, P_TOLERANCE, P_RES_START, P_CLAMP,
+                             P_FINGERS0, P_FINGERS1, P_FINGERS2, P_FINGERS3};
     string names [$] = '{"f0", "vcode", "l_choke", "r_choke_q", "r_choke", "l_series",
                          "r_series", "l_match", "r_match", "c_match", "r_load", "r_bleed",
-                         "steps", "cycles", "tolerance", "res_start", "clamp"};
+                         "steps", "cycles", "tolerance", "res_start", "clamp",
+                         "fingers0", "fingers1", "fingers2", "fingers3"};
     for (int n = 0; n < P_COUNT; n++) seen[n] = 1'b0;
     open_table(path, file);
     forever begin
@@ -314,10 +321,14 @@ module model_main;
   // ------------------------------------------------------------------
   // Code sweep
   // ------------------------------------------------------------------
+  // Phase codes 0 to codes - 1 at the whole switch, or with +code the
+  // amplitude codes first to last at that phase code; each row starts
+  // with the swept code
   initial begin
     string tables;
     real   f0;
-    int    codes, failures, dump_code;
+    int    codes, failures, dump_code, fixed_code, first, last;
+    logic  amplitude_sweep;
     string dump_path;
 
     if (!$value$plusargs("tables=%s", tables)) begin
@@ -334,6 +345,22 @@ module model_main;
     if (codes < 1 || codes > CODES) begin
       $display("Error: +codes=%0d is not 1 to %0d", codes, CODES);
       $fatal(1, "bad code count");
+    end
+    amplitude_sweep = $value$plusargs("code=%d", fixed_code);
+    if (!$value$plusargs("amplitude_first=%d", first)) first = 1;
+    if (!$value$plusargs("amplitude_last=%d", last)) last = AMPLITUDES - 1;
+    if (amplitude_sweep && (fixed_code < 0 || fixed_code >= CODES)) begin
+      $display("Error: +code=%0d is not 0 to %0d", fixed_code, CODES - 1);
+      $fatal(1, "bad phase code");
+    end
+    if (amplitude_sweep && (first < 0 || last >= AMPLITUDES || first > last)) begin
+      $display("Error: amplitude codes %0d to %0d are not within 0 to %0d", first, last,
+               AMPLITUDES - 1);
+      $fatal(1, "bad amplitude codes");
+    end
+    if (!amplitude_sweep) begin
+      first = 0;
+      last  = codes - 1;
     end
 
     repeat (2) @(negedge clock);
@@ -354,12 +381,13 @@ module model_main;
     read_bank({tables, "/bank.txt"});
 
     failures = 0;
-    $display("%4s %12s %11s %10s %9s %9s %9s %7s", "code", "amplitude_V", "phase_deg",
-             "pout_dBm", "eff_pct", "vpeak_V", "vres_V", "cycles");
-    for (int k = 0; k < codes; k++) begin
+    $display("%4s %12s %11s %10s %9s %9s %9s %7s", amplitude_sweep ? "amp " : "code",
+             "amplitude_V", "phase_deg", "pout_dBm", "eff_pct", "vpeak_V", "vres_V", "cycles");
+    for (int k = first; k <= last; k++) begin
       @(negedge clock);
-      code  = k;
-      start = 1'b1;
+      code      = amplitude_sweep ? fixed_code : k;
+      amplitude = amplitude_sweep ? k : AMPLITUDES - 1;
+      start     = 1'b1;
       @(negedge clock);
       start = 1'b0;
       @(posedge done);
@@ -371,7 +399,10 @@ module model_main;
         if (dump_path != "" && k == dump_code) dump(dump_path);
       end else begin
         failures++;
-        $display("Error: code %0d: %s after %0d cycles", k, outcome.name(), cycles);
+        if (amplitude_sweep)
+          $display("Error: amplitude code %0d: %s after %0d cycles", k, outcome.name(), cycles);
+        else
+          $display("Error: code %0d: %s after %0d cycles", k, outcome.name(), cycles);
       end
     end
     if (failures > 0) $fatal(1, "%0d codes failed", failures);

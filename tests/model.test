@@ -281,16 +281,17 @@ test model-20 {SPICE values take their scale suffix} -body {
 test model-21 {the harness gives the coils, their losses and the load} -body {
     set folder [file join $scratch harness]
     file mkdir $folder
-    model::params_table [file join $root bench harness.spice] 1e5 0.8e-12 3.3 \
+    model::params_table [file join $root bench harness.spice] 1e5 0.8e-12 3.3 {8 40 80 152} \
         [file join $folder params.txt]
     set params [measure::read_meta [file join $folder params.txt] \
-        {l_choke r_choke_q r_choke l_series r_series r_load}]
+        {l_choke r_choke_q r_choke l_series r_series r_load fingers0 fingers3}]
     set omega [expr {2.0 * acos(-1.0) * 915e6}]
     list [within [dict get $params l_choke] 25e-9 1e-9] \
         [within [dict get $params r_choke_q] [expr {8 * $omega * 25e-9}] 1e-6] \
         [within [dict get $params r_series] [expr {$omega * 13.7e-9 / 40}] 1e-6] \
-        [dict get $params r_choke] [dict get $params r_load]
-} -result {ok ok ok 1.0 50.0}
+        [dict get $params r_choke] [dict get $params r_load] \
+        [dict get $params fingers0] [dict get $params fingers3]
+} -result {ok ok ok 1.0 50.0 8.0 152.0}
 
 test model-22 {a deck is written with leaf cells left to the netlist} -body {
     set folder [file join $scratch deck]
@@ -312,6 +313,187 @@ test model-23 {drain load of a plain series network} -body {
     list [within $r 53.2 1e-4] \
         [within $x [expr {$omega * 17.87e-9 - 1.0 / ($omega * 5e-12)}] 1e-4]
 } -result {ok ok}
+
+# ----------------------------------------------------------------------
+# Amplitude slices
+# ----------------------------------------------------------------------
+# Amplitude code 6 enables slices 1 and 2, 120 of the 280 fingers. The
+# whole switch with its current and capacitance tables replaced by the
+# on share at the gate plus the off share at 0 V must run alike.
+set share_on  [expr {120.0 / 280.0}]
+set share_off [expr {160.0 / 280.0}]
+set c_rise    0.2e-12
+set sliced_settings [list l_choke 1e-6 ron 5.0 r_off 2000.0 c_rise $c_rise]
+lassign [ideal sliced {*}$sliced_settings] sliced
+lassign [ideal whole l_choke 1e-6 r_off 2000.0 \
+    ron [expr {1.0 / ($share_on / 5.0 + $share_off / 2000.0)}] \
+    c_extra [expr {$share_off * $c_rise / 3.0}] c_rise [expr {$share_on * $c_rise}]] whole
+set sliced_row [dict get [model::run_model_amplitudes $binary $sliced 1.0 0 6 6] 6]
+set whole_row [dict get [run $whole 1.0] 0]
+
+test model-24 {a sliced switch runs as its on share plus its off share at gate low} -body {
+    list [expr {abs([lindex $sliced_row 2] - [lindex $whole_row 2]) < 1e-6}] \
+        [expr {abs([lindex $sliced_row 1] - [lindex $whole_row 1]) < 1e-6}] \
+        [expr {abs([lindex $sliced_row 4] - [lindex $whole_row 4]) < 1e-6}]
+} -result {1 1 1}
+
+lassign [ideal ladder l_choke 1e-6 ron 2.0 ql 10 tolerance 1e-4] ladder
+set ladder_rows [model::run_model_amplitudes $binary $ladder 1.0 0 1 15]
+
+test model-25 {power rises with the fingers that conduct} -body {
+    set order [lsort -integer -command {apply {{a b} {
+        set fingers {8 40 80 152}
+        set count_a 0
+        set count_b 0
+        foreach slice {0 1 2 3} count $fingers {
+            incr count_a [expr {($a >> $slice & 1) * $count}]
+            incr count_b [expr {($b >> $slice & 1) * $count}]
+        }
+        expr {$count_a - $count_b}
+    }}} [dict keys $ladder_rows]]
+    set powers [lmap amplitude $order {lindex [dict get $ladder_rows $amplitude] 2}]
+    set rises {}
+    foreach lower [lrange $powers 0 end-1] higher [lrange $powers 1 end] {
+        lappend rises [expr {$higher > $lower}]
+    }
+    list [lsort -unique $rises] [expr {[lindex $powers end] - [lindex $powers 0] > 5.0}]
+} -result {1 1}
+
+test model-26 {amplitude code 15 is the whole switch of the phase sweep} -body {
+    set row [dict get [run $ladder 1.0] 0]
+    expr {abs([lindex $row 2] - [lindex [dict get $ladder_rows 15] 2]) < 1e-9
+          && abs([lindex $row 1] - [lindex [dict get $ladder_rows 15] 1]) < 1e-9}
+} -result 1
+
+test model-27 {amplitude code 0 has no slice to run} -body {
+    lassign [ideal silent l_choke 1e-6] folder
+    catch {exec $::binary +tables=$folder +vpa=1.0 +code=8 +amplitude_first=0 +amplitude_last=0 2>@1} output
+    regexp -line {^Error: amplitude code 0: RUN_NO_SLICE} $output
+} -result 1
+
+test model-28 {a missing slice's fingers fail} -body {
+    broken fingers params.txt {text {
+        regsub -line {^fingers2 .*$} $text {} text
+        set text
+    }}
+} -match glob -result {*parameter fingers2 missing*}
+
+test model-29 {a fraction of a finger fails} -body {
+    broken fraction params.txt {text {
+        regsub -line {^fingers1 .*$} $text {fingers1 40.5} text
+        set text
+    }}
+} -match glob -result {*fingers1 40.5 is not a whole number above 0*}
+
+# ----------------------------------------------------------------------
+# Slices of the netlist and the amp deck's files
+# ----------------------------------------------------------------------
+test model-30 {fingers of each slice from the schematic} -body {
+    model::slice_fingers [file join $root spice pa_switch.spice]
+} -result {8 40 80 152}
+
+test model-31 {fingers of each slice from a merged extraction, nested and continued} -body {
+    write_file [file join $scratch merged.spice] [join {
+        "* merged extraction"
+        ".subckt pa_row d g0 g3 s"
+        "X0 d g0 s s sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1"
+        "X1 d g3 s s sky130_fd_pr__nfet_g5v0d10v5 w=190 l=0.5"
+        "+ nf=19 ad=1 as=1 pd=1 ps=1"
+        ".ends"
+        ".SUBCKT pa_switch DRAIN GATE0 GATE1 GATE2 GATE3 VSS"
+        "X0 DRAIN GATE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=1 as=1 pd=1 ps=1"
+        "X1 DRAIN GATE2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w = 800 l = 0.5 nf = 80 $ note"
+        "X2 GATE2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1"
+        "C0 DRAIN VSS 1.2e-12"
+        "xrow0 DRAIN GATE0 GATE3 VSS pa_row"
+        "xrow1 DRAIN GATE0 GATE3 VSS pa_row"
+        ".ENDS"
+    } \n]
+    model::slice_fingers [file join $scratch merged.spice]
+} -result {2 40 80 38}
+
+test model-32 {a switch finger whose gate is no gate pin fails} -body {
+    write_file [file join $scratch inner.spice] [join {
+        ".subckt pa_switch drain gate0 gate1 gate2 gate3 vss"
+        "x0 drain gate0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1"
+        "x1 drain gate1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1"
+        "x2 drain gate2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1"
+        "x3 drain a_12_40# vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1"
+        ".ends"
+    } \n]
+    catch {model::slice_fingers [file join $scratch inner.spice]} message
+    set message
+} -match glob -result {*x3 has its gate on a_12_40#, which is no gate pin*}
+
+test model-33 {a gate pin with no switch finger fails} -body {
+    write_file [file join $scratch empty.spice] [join {
+        ".subckt pa_switch drain gate0 gate1 gate2 gate3 vss"
+        "x0 drain gate0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1"
+        "x1 drain gate1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1"
+        "x3 drain gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1"
+        ".ends"
+    } \n]
+    catch {model::slice_fingers [file join $scratch empty.spice]} message
+    set message
+} -match glob -result {*no switch finger on gate2*}
+
+# amp deck files of a carrier of known amplitude and phase at each code
+proc amp_files {folder {phase_code 8}} {
+    file mkdir $folder
+    set f0 915e6
+    set pi [expr {acos(-1.0)}]
+    for {set amplitude 1} {$amplitude < 16} {incr amplitude} {
+        set peak [expr {0.1 * $amplitude}]
+        set shift [expr {2.0 * $amplitude}]
+        set text "time clk rfout ipa idrv icode vdrain vgate\n"
+        for {set j 0} {$j <= 400} {incr j} {
+            set t [expr {$j / (100.0 * $f0)}]
+            set angle [expr {2.0 * $pi * $f0 * $t}]
+            append text [format "%.10e %.6f %.6f 0.1 0.01 0 1.5 0\n" $t \
+                [expr {0.9 + 0.9 * cos($angle)}] \
+                [expr {$peak * cos($angle + $shift * $pi / 180.0)}]]
+        }
+        write_file [file join $folder amp_$amplitude.dat] $text
+        write_file [file join $folder amp_$amplitude.meta] [join [list \
+            "code $phase_code" "amp $amplitude" "f0 915e6" "rload 50" \
+            "t_start = 0" [format "t_stop = %.12e" [expr {4.0 / $f0}]]] \n]
+    }
+}
+
+test model-34 {power and phase of every amplitude code from the amp deck's files} -body {
+    amp_files [file join $scratch amp]
+    set results [model::amp_results [file join $scratch amp]]
+    set verdicts {}
+    foreach amplitude {1 7 15} {
+        lassign [dict get $results $amplitude] power phase
+        set watts [expr {(0.1 * $amplitude) ** 2 / 100.0}]
+        lappend verdicts [within [expr {1e-3 * 10.0 ** ($power / 10.0)}] $watts 1e-3] \
+            [expr {abs($phase - 2.0 * $amplitude) < 0.01}]
+    }
+    list [lsort -integer [dict keys $results]] $verdicts
+} -result {{1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {ok 1 ok 1 ok 1}}
+
+test model-35 {an amp file at another phase code fails} -body {
+    amp_files [file join $scratch amp_code] 7
+    catch {model::amp_results [file join $scratch amp_code]} message
+    set message
+} -match glob -result {*amp_1.meta gives phase code 7, not 8*}
+
+test model-36 {the drive wave takes slice 3's gate under either name} -body {
+    set folder [file join $scratch drive_gate3]
+    file mkdir $folder
+    set f0 915e6
+    set text "time v(clksrc) v(drive) v(gate3)\n"
+    for {set j 0} {$j <= 200} {incr j} {
+        set t [expr {$j / (100.0 * $f0)}]
+        append text [format "%.10e 1.8 0.0 %.4f\n" $t [expr {$j / 200.0}]]
+    }
+    write_file [file join $folder drive_gate.dat] $text
+    write_file [file join $folder drive_gate.meta] "t_window = 0\nrail_v = 1.72\n"
+    model::wave_table $folder $f0 [file join $folder wave.txt]
+    set lines [split [string trim [measure::read_text [file join $folder wave.txt]]] \n]
+    list [lindex $lines 0] [format %.3f [lindex [lindex $lines 513] 3]]
+} -result {{points 1024} 0.250}
 
 file delete -force $scratch
 cleanupTests

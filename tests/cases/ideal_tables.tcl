@@ -2,12 +2,14 @@
 # ideal_tables.tcl  Model tables of an ideal class-E stage
 # ----------------------------------------------------------------------
 # Usage: tclsh ideal_tables.tcl FOLDER ?NAME VALUE ...?
-# Writes the model's tables for an ideal switch of ron ohm, driven
-# through r_drive ohm into c_gate, a constant shunt capacitor and a
-# loss-free choke, at the classic design
+# Writes the model's tables for an ideal switch of ron ohm (r_off ohm
+# with its gate low, open at 0), driven through r_drive ohm into c_gate,
+# a shunt capacitor and a loss-free choke, at the classic design
 # set: shunt C 0.1836/(wR) and series reactance 1.1525 R above the
 # resonance of the series coil, for R the real part of the load with C_m.
-# Bank code k adds step_ohm*(k-center) to the series reactance.
+# The shunt C grows by c_extra, and by c_rise from the bottom to the top
+# of the gate grid. Bank code k adds step_ohm*(k-center) to the series
+# reactance. fingers gives the switch fingers of amplitude slices 0 to 3.
 
 set settings [dict create \
     r_load     50.0 \
@@ -15,6 +17,10 @@ set settings [dict create \
     ql         100.0 \
     f0         915e6 \
     ron        0.1 \
+    r_off      0 \
+    c_extra    0 \
+    c_rise     0 \
+    fingers    {8 40 80 152} \
     steps      8192 \
     cycles     3000 \
     tolerance  1e-5 \
@@ -69,7 +75,9 @@ foreach {name value} [list \
         l_series $l_series r_series 0 l_match 1e-9 r_match 0 \
         c_match $c_match r_load $r_load r_bleed 1e5 \
         steps $steps cycles $cycles tolerance $tolerance \
-        res_start 1.0 clamp 0] {
+        res_start 1.0 clamp 0 \
+        fingers0 [lindex $fingers 0] fingers1 [lindex $fingers 1] \
+        fingers2 [lindex $fingers 2] fingers3 [lindex $fingers 3]] {
     append text [format "%-12s %.10g\n" $name $value]
 }
 write_file [file join $folder params.txt] $text
@@ -105,24 +113,31 @@ foreach vin {-0.5 1} {
 write_file [file join $folder driver_caps.txt] $text
 
 # ----------------------------------------------------------------------
-# Switch, ron above 0.5 V of gate, open below
+# Switch, ron above 0.5 V of gate, r_off below
 # ----------------------------------------------------------------------
 set text "grid vg -0.5 0.1 16\ngrid vd -2 0.1 121\n"
 for {set a 0} {$a < 16} {incr a} {
     set vg [expr {-0.5 + 0.1 * $a}]
     for {set b 0} {$b < 121} {incr b} {
         set vd [expr {-2.0 + 0.1 * $b}]
-        set current [expr {$vg > 0.5 ? $vd / $ron : 0.0}]
+        if {$vg > 0.5} {
+            set current [expr {$vd / $ron}]
+        } elseif {$r_off > 0} {
+            set current [expr {$vd / $r_off}]
+        } else {
+            set current 0.0
+        }
         append text [format "%.3f %.3f %.10g\n" $vg $vd $current]
     }
 }
 write_file [file join $folder switch.txt] $text
 
-# constant shunt C at the drain, c_gate at the gate, no coupling
+# shunt C at the drain, c_gate at the gate, no coupling
 set text "grid vg -0.5 1.5 2\ngrid vd -2 12 2\n"
-foreach vg {-0.5 1} {
+foreach vg {-0.5 1} rise [list 0.0 $c_rise] {
     foreach vd {-2 10} {
-        append text [format "%.3f %.3f %.10g 0 %.10g 0\n" $vg $vd $c_shunt $c_gate]
+        append text [format "%.3f %.3f %.10g 0 %.10g 0\n" $vg $vd \
+            [expr {$c_shunt + $c_extra + $rise}] $c_gate]
     }
 }
 write_file [file join $folder switch_caps.txt] $text
