@@ -38,7 +38,8 @@ let iout = i(voutput)
 wrdata driver_dc.dat v(drive) iout
 let rail = @vdrv_supply[dc]
 foreach slice 0 1 2 3
-  if vecmin(v(xlast.en{$slice})) lt 0.9*rail
+  let enable = vecmin(v(xlast.en{$slice}))
+  if enable lt 0.9*rail
     echo "Error: driver sweep with slice $slice disabled"
   end
 end

@@ -76,8 +76,51 @@ proc model::inline {path cells depth} {
     return $text
 }
 
-# params: more .param lines for the deck, as name and value pairs
-proc model::write_deck {deck folder header netlist cells {params {}}} {
+# Line index and fields of the one instance of a cell in deck text
+proc model::instance {lines cell width} {
+    set found [lsearch -all -regexp -nocase $lines "^\\s*x\\S*\\s.*\\s$cell\\s*\$"]
+    if {[llength $found] != 1} {
+        error "deck holds [llength $found] $cell instances on a line of their own, not 1"
+    }
+    set index [lindex $found 0]
+    set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+    if {[llength $fields] != $width + 2} {
+        error "$cell instance \"[lindex $lines $index]\" does not join $width nets"
+    }
+    return [list $index $fields]
+}
+
+# Deck text with the amplitude pins of drv_last's disabled slices on
+# vss; enables holds 1 or 0 for slices 0 to 3. The deck measures slice
+# 3's gate, so while slice 3 is disabled its gate net trades places with
+# that of the highest enabled slice, on drv_last and pa_switch alike.
+proc model::enable_slices {text enables} {
+    set lines [split $text \n]
+    lassign [instance $lines drv_last 11] driver driver_fields
+    lassign [instance $lines pa_switch 6] switch switch_fields
+    set highest [lsearch -exact -all $enables 1]
+    if {[llength $highest] == 0} {
+        error "no slice is enabled"
+    }
+    set highest [lindex $highest end]
+    foreach enable $enables slice {0 1 2 3} {
+        if {!$enable} {
+            lset driver_fields [expr {2 + $slice}] 0
+        }
+    }
+    foreach {fields offset} {driver_fields 6 switch_fields 2} {
+        set measured [lindex [set $fields] [expr {$offset + 3}]]
+        lset $fields [expr {$offset + 3}] [lindex [set $fields] [expr {$offset + $highest}]]
+        lset $fields [expr {$offset + $highest}] $measured
+    }
+    set lines [lreplace $lines $driver $driver [join $driver_fields]]
+    set lines [lreplace $lines $switch $switch [join $switch_fields]]
+    return [join $lines \n]
+}
+
+# params: more .param lines for the deck, as name and value pairs;
+# enables: drv_last's slices at an amplitude code, every one if empty
+proc model::write_deck {deck folder header netlist cells {params {}} {enables {}}} {
     set title [lindex [split [measure::read_text $deck] \n] 0]
     file mkdir $folder
     set channel [open [file join $folder run.sp] w]
@@ -87,7 +130,11 @@ proc model::write_deck {deck folder header netlist cells {params {}}} {
     foreach {name value} $params {
         puts $channel ".param $name = $value"
     }
-    puts -nonewline $channel [inline $deck $cells 0]
+    set text [inline $deck $cells 0]
+    if {[llength $enables] > 0} {
+        set text [enable_slices $text $enables]
+    }
+    puts -nonewline $channel $text
     close $channel
 
     variable spiceinit
@@ -123,8 +170,8 @@ proc model::finish_deck {channel folder} {
     return $log
 }
 
-proc model::run_deck {deck folder header netlist cells {params {}}} {
-    write_deck $deck $folder $header $netlist $cells $params
+proc model::run_deck {deck folder header netlist cells {params {}} {enables {}}} {
+    write_deck $deck $folder $header $netlist $cells $params $enables
     return [finish_deck [start_deck $folder] $folder]
 }
 
@@ -252,6 +299,27 @@ proc model::grid_table {rows outer inner values names what out} {
     write_text $out $text
 }
 
+# Rows of two sweeps on one grid, the values columns drawn weight of the
+# way from the first to the second
+proc model::blend_rows {first second grid values weight} {
+    if {[llength $first] != [llength $second]} {
+        error "sweeps to blend hold [llength $first] and [llength $second] points"
+    }
+    set rows {}
+    foreach a $first b $second {
+        foreach column $grid {
+            if {abs([lindex $a $column] - [lindex $b $column]) > 1e-9} {
+                error "sweeps to blend differ in their grid at ([join $a {, }]) and ([join $b {, }])"
+            }
+        }
+        foreach column $values {
+            lset a $column [expr {[lindex $a $column] + $weight * ([lindex $b $column] - [lindex $a $column])}]
+        }
+        lappend rows $a
+    }
+    return $rows
+}
+
 # Clamp diode current and capacitance against drain less reservoir
 proc model::clamp_table {folder out} {
     set current_rows [read_rows [file join $folder clamp_dc.dat] 3]
@@ -372,8 +440,9 @@ proc model::drain_load {params bank_rows} {
 }
 
 # Off-core coils from the harness, bleed and C_m from the block runs,
-# fingers of each amplitude slice from the netlist
-proc model::params_table {harness r_bleed c_match vcode fingers out} {
+# switch fingers and driver leg widths of each amplitude slice from the
+# netlist
+proc model::params_table {harness r_bleed c_match vcode fingers legs out} {
     variable settings
     set text [measure::read_text $harness]
     set values [dict create]
@@ -410,11 +479,11 @@ proc model::params_table {harness r_bleed c_match vcode fingers out} {
         c_match    $c_match \
         r_load     $r_load \
         r_bleed    $r_bleed]
-    if {[llength $fingers] != 4} {
-        error "switch has [llength $fingers] slices, not 4"
+    if {[llength $fingers] != 4 || [llength $legs] != 4} {
+        error "switch and driver have [llength $fingers] and [llength $legs] slices, not 4"
     }
-    foreach count $fingers slice {0 1 2 3} {
-        lappend table fingers$slice $count
+    foreach count $fingers width $legs slice {0 1 2 3} {
+        lappend table fingers$slice $count leg$slice $width
     }
     set text ""
     foreach {name value} [concat $table $settings] {
@@ -477,12 +546,11 @@ proc model::subcircuits {text} {
     return $subcircuits
 }
 
-# Adds the fingers of every switch device under a subcircuit to counts,
-# by the pin of pa_switch that its gate reaches; nets maps the
-# subcircuit's pins to the nets of pa_switch
-proc model::count_fingers {subcircuits name nets path countsName} {
-    upvar 1 $countsName counts
-    variable gate_pins
+# Devices under a subcircuit, each as its element path, model, nets and
+# settings; nets maps the subcircuit's pins to the nets of the top one,
+# and inner nets take the path of their instance
+proc model::flatten {subcircuits name nets path} {
+    set devices {}
     foreach fields [dict get $subcircuits $name elements] {
         set element [lindex $fields 0]
         if {[string index $element 0] ni {x m}} {
@@ -490,14 +558,18 @@ proc model::count_fingers {subcircuits name nets path countsName} {
         }
         set nodes [lsearch -all -inline -not -glob $fields *=*]
         set model [lindex $nodes end]
-        set nodes [lrange $nodes 1 end-1]
         set mapped {}
-        foreach node $nodes {
+        foreach node [lrange $nodes 1 end-1] {
             if {[dict exists $nets $node]} {
                 lappend mapped [dict get $nets $node]
             } else {
                 lappend mapped $path$node
             }
+        }
+        set settings [dict create]
+        foreach setting [lsearch -all -inline -glob $fields *=*] {
+            lassign [split $setting =] key value
+            dict set settings $key $value
         }
 
         if {[dict exists $subcircuits $model]} {
@@ -509,48 +581,63 @@ proc model::count_fingers {subcircuits name nets path countsName} {
             foreach pin $pins net $mapped {
                 dict set inner $pin $net
             }
-            count_fingers $subcircuits $model $inner $path$element. counts
-        } elseif {[string match *nfet_g5v0d10v5* $model]} {
-            set gate [lindex $mapped 1]
-            if {$gate ni $gate_pins} {
-                error "pa_switch device $path$element has its gate on $gate, which is no gate pin"
-            }
-            set fingers 1
-            foreach setting [lsearch -all -inline -glob $fields *=*] {
-                lassign [split $setting =] key value
-                if {$key in {nf m}} {
-                    set value [spice_number $value "$path$element $key"]
-                    if {$value != round($value) || $value < 1} {
-                        error "pa_switch device $path$element has $key=$value"
-                    }
-                    set fingers [expr {$fingers * round($value)}]
-                }
-            }
-            dict incr counts $gate $fingers
+            lappend devices {*}[flatten $subcircuits $model $inner $path$element.]
+        } else {
+            lappend devices [list $path$element $model $mapped $settings]
         }
     }
+    return $devices
+}
+
+# Devices of a cell of the netlist, its pins named as in its .subckt line
+proc model::cell_devices {netlist cell} {
+    set subcircuits [subcircuits [measure::read_text $netlist]]
+    if {![dict exists $subcircuits $cell]} {
+        error "$netlist defines no $cell"
+    }
+    set nets [dict create]
+    foreach pin [dict get $subcircuits $cell pins] {
+        dict set nets $pin $pin
+    }
+    return [list [dict keys $nets] [flatten $subcircuits $cell $nets ""]]
+}
+
+# A whole number setting of a device, 1 when it is not given
+proc model::count_of {settings key element} {
+    if {![dict exists $settings $key]} {
+        return 1
+    }
+    set value [spice_number [dict get $settings $key] "$element $key"]
+    if {$value != round($value) || $value < 1} {
+        error "$element has $key=[dict get $settings $key]"
+    }
+    return [expr {round($value)}]
 }
 
 # Fingers of amplitude slices 0 to 3 of pa_switch in the netlist that
-# signoff gives, schematic or merged extraction
+# signoff gives, schematic or merged extraction, by the gate pin that
+# each switch device reaches
 proc model::slice_fingers {netlist} {
     variable gate_pins
-    set subcircuits [subcircuits [measure::read_text $netlist]]
-    if {![dict exists $subcircuits pa_switch]} {
-        error "$netlist defines no pa_switch"
-    }
-    set nets [dict create]
-    foreach pin [dict get $subcircuits pa_switch pins] {
-        dict set nets $pin $pin
-    }
+    lassign [cell_devices $netlist pa_switch] pins devices
     set counts [dict create]
     foreach pin $gate_pins {
-        if {![dict exists $nets $pin]} {
+        if {$pin ni $pins} {
             error "pa_switch in $netlist has no pin $pin"
         }
         dict set counts $pin 0
     }
-    count_fingers $subcircuits pa_switch $nets "" counts
+    foreach device $devices {
+        lassign $device element model nets settings
+        if {![string match *nfet_g5v0d10v5* $model]} {
+            continue
+        }
+        set gate [lindex $nets 1]
+        if {$gate ni $gate_pins} {
+            error "pa_switch device $element has its gate on $gate, which is no gate pin"
+        }
+        dict incr counts $gate [expr {[count_of $settings nf $element] * [count_of $settings m $element]}]
+    }
     set fingers {}
     foreach pin $gate_pins {
         if {[dict get $counts $pin] == 0} {
@@ -559,6 +646,43 @@ proc model::slice_fingers {netlist} {
         lappend fingers [dict get $counts $pin]
     }
     return $fingers
+}
+
+# Width in um of the transistors whose drain or source is on each gate
+# pin of drv_last, the pull-up, pull-down and hold of slices 0 to 3
+proc model::leg_widths {netlist} {
+    variable gate_pins
+    lassign [cell_devices $netlist drv_last] pins devices
+    set widths [dict create]
+    foreach pin $gate_pins {
+        if {$pin ni $pins} {
+            error "drv_last in $netlist has no pin $pin"
+        }
+        dict set widths $pin 0.0
+    }
+    foreach device $devices {
+        lassign $device element model nets settings
+        if {![string match *fet* $model]} {
+            continue
+        }
+        if {![dict exists $settings w]} {
+            error "drv_last device $element gives no width"
+        }
+        set width [expr {[spice_number [dict get $settings w] "$element w"] * [count_of $settings m $element]}]
+        foreach pin [lsort -unique [list [lindex $nets 0] [lindex $nets 2]]] {
+            if {$pin in $gate_pins} {
+                dict set widths $pin [expr {[dict get $widths $pin] + $width}]
+            }
+        }
+    }
+    set legs {}
+    foreach pin $gate_pins {
+        if {[dict get $widths $pin] <= 0} {
+            error "drv_last in $netlist has no transistor on $pin"
+        }
+        lappend legs [dict get $widths $pin]
+    }
+    return $legs
 }
 
 # ----------------------------------------------------------------------
@@ -721,6 +845,7 @@ proc model::main {} {
     set vcode [measure::number $::env(SIGNOFF_VCODE) SIGNOFF_VCODE]
     set cells [netlist_cells $netlist]
     set fingers [slice_fingers $netlist]
+    set legs [leg_widths $netlist]
     set harness [file join $root bench harness.spice]
 
     # whole circuit beside the block runs
@@ -746,6 +871,24 @@ proc model::main {} {
     set switch_log [run_deck [file join $root bench switch_clamp.sp] $switch $header $netlist $cells]
     run_deck [file join $root bench bank_ports.sp] $bank $header $netlist $cells
 
+    # The legs of disabled slices neither load drv_front's output with
+    # their gate swing nor draw from the chain's rail, so the drive runs
+    # again at each amplitude code below 15. The rail rises as legs are
+    # disabled, and drv_last's tables at each code's rail are drawn in
+    # a straight line between runs at the lowest and the highest rail.
+    set rails [dict create [expr {$amplitudes - 1}] $rail]
+    for {set amplitude 1} {$amplitude < $amplitudes - 1} {incr amplitude} {
+        set enables [lmap slice {0 1 2 3} {expr {$amplitude >> $slice & 1}}]
+        set folder [file join $dir drive_$amplitude]
+        run_deck [file join $root bench drive.sp] $folder $header $netlist $cells {} $enables
+        dict set rails $amplitude \
+            [dict get [measure::read_meta [file join $folder drive_gate.meta] {rail_v}] rail_v]
+    }
+    set rail_high [tcl::mathfunc::max {*}[dict values $rails]]
+    set driver_high [file join $dir driver_high]
+    run_deck [file join $root bench driver.sp] $driver_high $header $netlist $cells \
+        [list vrail $rail_high]
+
     # The amp deck starts once the block runs are done, so that no more
     # than two decks run at once.
     set amp_folder [file join $dir amp]
@@ -761,17 +904,34 @@ proc model::main {} {
     # tables
     set tables [file join $dir tables]
     file mkdir $tables
-    params_table $harness $r_bleed $c_match $vcode $fingers [file join $tables params.txt]
+    params_table $harness $r_bleed $c_match $vcode $fingers $legs [file join $tables params.txt]
     set f0 [dict get [measure::read_meta [file join $tables params.txt] {f0}] f0]
     wave_table $drive $f0 [file join $tables wave.txt]
+    file copy -force [file join $tables wave.txt] [file join $tables wave_[expr {$amplitudes - 1}].txt]
+    for {set amplitude 1} {$amplitude < $amplitudes - 1} {incr amplitude} {
+        wave_table [file join $dir drive_$amplitude] $f0 [file join $tables wave_$amplitude.txt]
+    }
     grid_table [read_rows [file join $switch switch_dc.dat] 3] 1 0 {2} {vg vd} \
         "switch sweep" [file join $tables switch.txt]
     grid_table [read_rows [file join $switch switch_caps.dat] 6] 0 1 {2 3 4 5} {vg vd} \
         "switch capacitance sweep" [file join $tables switch_caps.txt]
-    grid_table [read_rows [file join $driver driver_dc.dat] 3] 1 0 {2} {vin vout} \
-        "driver sweep" [file join $tables driver.txt]
-    grid_table [read_rows [file join $driver driver_caps.dat] 4] 0 1 {2 3} {vin vout} \
-        "driver capacitance sweep" [file join $tables driver_caps.txt]
+    set driver_rows [read_rows [file join $driver driver_dc.dat] 3]
+    set driver_caps [read_rows [file join $driver driver_caps.dat] 4]
+    grid_table $driver_rows 1 0 {2} {vin vout} "driver sweep" [file join $tables driver.txt]
+    grid_table $driver_caps 0 1 {2 3} {vin vout} "driver capacitance sweep" \
+        [file join $tables driver_caps.txt]
+    set high_rows [read_rows [file join $driver_high driver_dc.dat] 3]
+    set high_caps [read_rows [file join $driver_high driver_caps.dat] 4]
+    dict for {amplitude level} $rails {
+        set weight 0.0
+        if {$rail_high > $rail} {
+            set weight [expr {($level - $rail) / ($rail_high - $rail)}]
+        }
+        grid_table [blend_rows $driver_rows $high_rows {0 1} {2} $weight] 1 0 {2} {vin vout} \
+            "driver sweep" [file join $tables driver_$amplitude.txt]
+        grid_table [blend_rows $driver_caps $high_caps {0 1} {2 3} $weight] 0 1 {2 3} {vin vout} \
+            "driver capacitance sweep" [file join $tables driver_caps_$amplitude.txt]
+    }
     clamp_table $switch [file join $tables clamp.txt]
     bank_table $bank $f0 [file join $tables bank.txt]
 
@@ -812,7 +972,7 @@ proc model::main {} {
     }
 
     # amplitude codes; code 0 has no carrier and is judged by the amp bench
-    puts "model bench, amplitude codes at phase code $amp_code, fingers of slices 0 to 3: $fingers"
+    puts "model bench, amplitude codes at phase code $amp_code, slices 0 to 3 of $fingers fingers and legs of $legs um"
     puts [format "%4s %10s %9s %9s %11s %9s %9s %9s" amp pout_model pout_amp error_dB \
         phase_model phase_amp error_deg eff_model]
     set power_error 0.0

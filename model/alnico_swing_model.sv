@@ -150,7 +150,7 @@ module alnico_swing_model
   // State equations
   // ------------------------------------------------------------------
   real  r_bank, c_bank, r_well, c_well, r_fix, c_fix, vres;
-  real  share_on, share_off;
+  real  share_on, share_off, share_driver;
   logic no_capacitance;
 
   function automatic state_t slope_of(input state_t x, input real t, inout logic off_grid);
@@ -165,13 +165,13 @@ module alnico_swing_model
     // legs of the enabled slices, from their input waveform into the gate
     drive_at(t, v_drive, drive_slope);
     locate2(v_drive, x[V_GATE], P_VI_MIN, P_VO_MIN, a, n, u, w, off_grid);
-    i_driver = share_on * blend(driver_i[a], driver_i[a + 1], driver_i[a + n],
-                                driver_i[a + n + 1], u, w);
+    i_driver = share_driver * blend(driver_i[a], driver_i[a + 1], driver_i[a + n],
+                                    driver_i[a + n + 1], u, w);
     locate2(v_drive, x[V_GATE], P_CVI_MIN, P_CVO_MIN, a, n, u, w, off_grid);
-    c_out    = share_on * blend(driver_out[a], driver_out[a + 1], driver_out[a + n],
-                                driver_out[a + n + 1], u, w);
-    c_in     = share_on * blend(driver_in[a], driver_in[a + 1], driver_in[a + n],
-                                driver_in[a + n + 1], u, w);
+    c_out    = share_driver * blend(driver_out[a], driver_out[a + 1], driver_out[a + n],
+                                    driver_out[a + n + 1], u, w);
+    c_in     = share_driver * blend(driver_in[a], driver_in[a + 1], driver_in[a + n],
+                                    driver_in[a + n + 1], u, w);
 
     // enabled slices, conduction and charge
     locate2(x[V_GATE], x[V_DRAIN], P_VG_MIN, P_VD_MIN, a, n, u, w, off_grid);
@@ -262,7 +262,7 @@ module alnico_swing_model
   int     step;
   real    out_cos, out_sin, feed_sum, clamp_sum, slope_sum, drain_peak;
   real    clk_cos, clk_sin;
-  real    fingers_on, fingers_all;
+  real    fingers_on, fingers_all, legs_on, legs_all;
   logic   running;
 
   // Start of a cycle: its first state and empty sums
@@ -291,15 +291,23 @@ module alnico_swing_model
         clk_sin += wave_clk[j] * $sin(2.0 * PI * real'(j) / param[P_WAVE_POINTS]);
       end
 
-      // share of the whole switch's fingers in the enabled slices
+      // shares of the whole switch and of the whole driver in the
+      // enabled slices
       fingers_on  = 0.0;
       fingers_all = 0.0;
+      legs_on     = 0.0;
+      legs_all    = 0.0;
       for (int k = 0; k < SLICES; k++) begin
         fingers_all += param[P_FINGERS0 + k];
-        if (((amplitude >> k) & 1) == 1) fingers_on += param[P_FINGERS0 + k];
+        legs_all    += param[P_LEG0 + k];
+        if (((amplitude >> k) & 1) == 1) begin
+          fingers_on += param[P_FINGERS0 + k];
+          legs_on    += param[P_LEG0 + k];
+        end
       end
-      share_on  = fingers_on / fingers_all;
-      share_off = (fingers_all - fingers_on) / fingers_all;
+      share_on     = fingers_on / fingers_all;
+      share_off    = (fingers_all - fingers_on) / fingers_all;
+      share_driver = legs_on / legs_all;
 
       r_bank = bank[code * BANK_FIELDS + B_R_BANK];
       c_bank = bank[code * BANK_FIELDS + B_C_BANK];
@@ -338,14 +346,10 @@ module alnico_swing_model
 
       off_grid = 1'b0;
       no_capacitance = 1'b0;
-      if (share_on > 0.0) x = rk4_step(x, t, h, off_grid);
+      x = rk4_step(x, t, h, off_grid);
       step = step + 1;
 
-      if (share_on <= 0.0) begin
-        running <= 1'b0;
-        done    <= 1'b1;
-        outcome <= RUN_NO_SLICE;
-      end else if (off_grid) begin
+      if (off_grid) begin
         running <= 1'b0;
         done    <= 1'b1;
         outcome <= RUN_OFF_TABLE;

@@ -52,6 +52,10 @@ package alnico_swing_model_pkg;
     P_FINGERS1,
     P_FINGERS2,
     P_FINGERS3,
+    P_LEG0,            // drv_last leg widths of slices 0 to 3, um
+    P_LEG1,
+    P_LEG2,
+    P_LEG3,
     P_WAVE_POINTS,     // drive samples over one cycle
     P_VG_MIN, P_VG_STEP, P_VG_POINTS,          // switch current grid
     P_VD_MIN, P_VD_STEP, P_VD_POINTS,
@@ -79,8 +83,7 @@ package alnico_swing_model_pkg;
     RUN_NOT_CONVERGED,
     RUN_OFF_TABLE,
     RUN_NOT_FINITE,
-    RUN_NO_CAPACITANCE,
-    RUN_NO_SLICE
+    RUN_NO_CAPACITANCE
   } outcome_t;
 
   // ------------------------------------------------------------------

@@ -3,6 +3,9 @@
 // ----------------------------------------------------------------------
 // Run: Vmodel_main +tables=DIR +vpa=1.5 [+codes=16] [+dump=FILE +dump_code=8]
 //      Vmodel_main +tables=DIR +vpa=1.5 +code=8 [+amplitude_first=1] [+amplitude_last=15]
+// An amplitude code K takes its drive and drv_last's tables from wave_K.txt,
+// driver_K.txt and driver_caps_K.txt, the phase codes from wave.txt, driver.txt
+// and driver_caps.txt.
 
 module model_main;
   import alnico_swing_model_pkg::*;
@@ -174,11 +177,13 @@ module model_main;
     param_t required [$] = '{P_F0, P_VCODE, P_L_CHOKE, P_R_CHOKE_Q, P_R_CHOKE, P_L_SERIES,
                              P_R_SERIES, P_L_MATCH, P_R_MATCH, P_C_MATCH, P_R_LOAD, P_R_BLEED,
                              P_STEPS, P_CYCLES, P_TOLERANCE, P_RES_START, P_CLAMP,
-                             P_FINGERS0, P_FINGERS1, P_FINGERS2, P_FINGERS3};
+                             P_FINGERS0, P_FINGERS1, P_FINGERS2, P_FINGERS3,
+                             P_LEG0, P_LEG1, P_LEG2, P_LEG3};
     string names [$] = '{"f0", "vcode", "l_choke", "r_choke_q", "r_choke", "l_series",
                          "r_series", "l_match", "r_match", "c_match", "r_load", "r_bleed",
                          "steps", "cycles", "tolerance", "res_start", "clamp",
-                         "fingers0", "fingers1", "fingers2", "fingers3"};
+                         "fingers0", "fingers1", "fingers2", "fingers3",
+                         "leg0", "leg1", "leg2", "leg3"};
     for (int n = 0; n < P_COUNT; n++) seen[n] = 1'b0;
     open_table(path, file);
     forever begin
@@ -353,8 +358,8 @@ module model_main;
       $display("Error: +code=%0d is not 0 to %0d", fixed_code, CODES - 1);
       $fatal(1, "bad phase code");
     end
-    if (amplitude_sweep && (first < 0 || last >= AMPLITUDES || first > last)) begin
-      $display("Error: amplitude codes %0d to %0d are not within 0 to %0d", first, last,
+    if (amplitude_sweep && (first < 1 || last >= AMPLITUDES || first > last)) begin
+      $display("Error: amplitude codes %0d to %0d are not within 1 to %0d", first, last,
                AMPLITUDES - 1);
       $fatal(1, "bad amplitude codes");
     end
@@ -384,6 +389,13 @@ module model_main;
     $display("%4s %12s %11s %10s %9s %9s %9s %7s", amplitude_sweep ? "amp " : "code",
              "amplitude_V", "phase_deg", "pout_dBm", "eff_pct", "vpeak_V", "vres_V", "cycles");
     for (int k = first; k <= last; k++) begin
+      if (amplitude_sweep) begin
+        read_wave($sformatf("%s/wave_%0d.txt", tables, k), f0);
+        read_grid2($sformatf("%s/driver_%0d.txt", tables, k), "vin", "vout", P_VI_MIN, P_VO_MIN,
+                   1, TABLE_DRIVER, DRIVER_MAX);
+        read_grid2($sformatf("%s/driver_caps_%0d.txt", tables, k), "vin", "vout", P_CVI_MIN,
+                   P_CVO_MIN, 2, TABLE_DRIVER_CAP, CAP_MAX);
+      end
       @(negedge clock);
       code      = amplitude_sweep ? fixed_code : k;
       amplitude = amplitude_sweep ? k : AMPLITUDES - 1;

@@ -50,28 +50,35 @@ proc stand_in {last {rail {"vshort vdrv vchain 0"}}} {
         "bthreshold out vss v = v(vdrv)*0.5*(1 + tanh($::steepness*(v(clk) - 0.5*v(vdrv))))" \
         ".ends" \
         $last \
-        ".subckt pa_switch drain gate vss" \
-        "sswitch drain vss gate vss gate_switch" \
+        ".subckt pa_switch drain gate0 gate1 gate2 gate3 vss" \
+        "sswitch drain vss gate3 vss gate_switch" \
         ".model gate_switch sw vt=0.9 vh=0 ron=1.5 roff=1e12" \
         "cdrain drain vss 1.5p" \
         ".ends"] \n]
 }
 
-# RC of tau into the gate: 50 % at tau ln 2, 10 to 90 % in tau ln 9.
-# tau stays under a tenth of the carrier period, so each edge settles.
+# RC of tau into slice 3's gate: 50 % at tau ln 2, 10 to 90 % in tau
+# ln 9. tau stays under a tenth of the carrier period, so each edge
+# settles. The other slices' gates rest on vss.
 proc rc_last {resistance capacitance} {
     return [join [list \
-        ".subckt drv_last in gate vdrv vss" \
-        "rdrive in gate $resistance" \
-        "cgate gate vss $capacitance" \
+        ".subckt drv_last in amp0 amp1 amp2 amp3 gate0 gate1 gate2 gate3 vdrv vss" \
+        "rdrive in gate3 $resistance" \
+        "cgate gate3 vss $capacitance" \
+        "rgate0 gate0 vss 1k" \
+        "rgate1 gate1 vss 1k" \
+        "rgate2 gate2 vss 1k" \
         ".ends"] \n]
 }
 
 # A last stage whose output never leaves ground
 proc dead_last {} {
     return [join [list \
-        ".subckt drv_last in gate vdrv vss" \
-        "rdrive gate vss 1" \
+        ".subckt drv_last in amp0 amp1 amp2 amp3 gate0 gate1 gate2 gate3 vdrv vss" \
+        "rdrive gate3 vss 1" \
+        "rgate0 gate0 vss 1k" \
+        "rgate1 gate1 vss 1k" \
+        "rgate2 gate2 vss 1k" \
         ".ends"] \n]
 }
 

@@ -282,16 +282,16 @@ test model-21 {the harness gives the coils, their losses and the load} -body {
     set folder [file join $scratch harness]
     file mkdir $folder
     model::params_table [file join $root bench harness.spice] 1e5 0.8e-12 3.3 {8 40 80 152} \
-        [file join $folder params.txt]
+        {50 215 420 815} [file join $folder params.txt]
     set params [measure::read_meta [file join $folder params.txt] \
-        {l_choke r_choke_q r_choke l_series r_series r_load fingers0 fingers3}]
+        {l_choke r_choke_q r_choke l_series r_series r_load fingers0 fingers3 leg1}]
     set omega [expr {2.0 * acos(-1.0) * 915e6}]
     list [within [dict get $params l_choke] 25e-9 1e-9] \
         [within [dict get $params r_choke_q] [expr {8 * $omega * 25e-9}] 1e-6] \
         [within [dict get $params r_series] [expr {$omega * 13.7e-9 / 40}] 1e-6] \
         [dict get $params r_choke] [dict get $params r_load] \
-        [dict get $params fingers0] [dict get $params fingers3]
-} -result {ok ok ok 1.0 50.0 8.0 152.0}
+        [dict get $params fingers0] [dict get $params fingers3] [dict get $params leg1]
+} -result {ok ok ok 1.0 50.0 8.0 152.0 215.0}
 
 test model-22 {a deck is written with leaf cells left to the netlist} -body {
     set folder [file join $scratch deck]
@@ -317,21 +317,23 @@ test model-23 {drain load of a plain series network} -body {
 # ----------------------------------------------------------------------
 # Amplitude slices
 # ----------------------------------------------------------------------
-# Amplitude code 6 enables slices 1 and 2, 120 of the 280 fingers. The
-# whole switch with its current and capacitance tables replaced by the
-# on share at the gate plus the off share at 0 V must run alike.
-set share_on  [expr {120.0 / 280.0}]
-set share_off [expr {160.0 / 280.0}]
-set c_rise    0.2e-12
-set sliced_settings [list l_choke 1e-6 ron 5.0 r_off 2000.0 c_rise $c_rise]
-lassign [ideal sliced {*}$sliced_settings] sliced
+# Amplitude code 6 enables slices 1 and 2, 120 of the 280 fingers and
+# 635 of the 1500 um of driver legs. The whole switch with its current
+# and capacitance tables replaced by the on share at the gate plus the
+# off share at 0 V, and its driver by the legs' share, must run alike.
+set share_on     [expr {120.0 / 280.0}]
+set share_off    [expr {160.0 / 280.0}]
+set share_driver [expr {635.0 / 1500.0}]
+set c_rise       0.2e-12
+lassign [ideal sliced l_choke 1e-6 ron 5.0 r_off 2000.0 c_rise $c_rise legs {50 215 420 815}] sliced
 lassign [ideal whole l_choke 1e-6 r_off 2000.0 \
     ron [expr {1.0 / ($share_on / 5.0 + $share_off / 2000.0)}] \
-    c_extra [expr {$share_off * $c_rise / 3.0}] c_rise [expr {$share_on * $c_rise}]] whole
+    c_extra [expr {$share_off * $c_rise / 3.0}] c_rise [expr {$share_on * $c_rise}] \
+    r_drive [expr {1.0 / $share_driver}] c_gate [expr {$share_on * 1e-12}]] whole
 set sliced_row [dict get [model::run_model_amplitudes $binary $sliced 1.0 0 6 6] 6]
 set whole_row [dict get [run $whole 1.0] 0]
 
-test model-24 {a sliced switch runs as its on share plus its off share at gate low} -body {
+test model-24 {a sliced switch runs as its on share plus its off share at gate low, its legs as their share} -body {
     list [expr {abs([lindex $sliced_row 2] - [lindex $whole_row 2]) < 1e-6}] \
         [expr {abs([lindex $sliced_row 1] - [lindex $whole_row 1]) < 1e-6}] \
         [expr {abs([lindex $sliced_row 4] - [lindex $whole_row 4]) < 1e-6}]
@@ -365,10 +367,10 @@ test model-26 {amplitude code 15 is the whole switch of the phase sweep} -body {
           && abs([lindex $row 1] - [lindex [dict get $ladder_rows 15] 1]) < 1e-9}
 } -result 1
 
-test model-27 {amplitude code 0 has no slice to run} -body {
+test model-27 {amplitude code 0 has no carrier to run} -body {
     lassign [ideal silent l_choke 1e-6] folder
     catch {exec $::binary +tables=$folder +vpa=1.0 +code=8 +amplitude_first=0 +amplitude_last=0 2>@1} output
-    regexp -line {^Error: amplitude code 0: RUN_NO_SLICE} $output
+    regexp -line {^Error: amplitude codes 0 to 0 are not within 1 to 15} $output
 } -result 1
 
 test model-28 {a missing slice's fingers fail} -body {
@@ -494,6 +496,34 @@ test model-36 {the drive wave takes slice 3's gate under either name} -body {
     set lines [split [string trim [measure::read_text [file join $folder wave.txt]]] \n]
     list [lindex $lines 0] [format %.3f [lindex [lindex $lines 513] 3]]
 } -result {{points 1024} 0.250}
+
+test model-39 {leg widths of each slice from the schematic's drv_last} -body {
+    model::leg_widths [file join $root spice drv_last.spice]
+} -result {50.0 215.0 420.0 815.0}
+
+test model-40 {driver tables drawn between two rails} -body {
+    set low {{0 0 1.0 2.0} {0 1 3.0 4.0}}
+    set high {{0 0 2.0 4.0} {0 1 5.0 4.0}}
+    list [model::blend_rows $low $high {0 1} {2 3} 0.25] \
+        [catch {model::blend_rows $low {{0 0 1 1} {0 2 1 1}} {0 1} {2 3} 0.5}]
+} -result {{{0 0 1.25 2.5} {0 1 3.5 4.0}} 1}
+
+test model-37 {the drive deck at an amplitude code, slice 3's gate net on the highest enabled slice} -body {
+    set text [model::inline [file join $root bench drive.sp] {drv_rail drv_front drv_last pa_switch} 0]
+    set result {}
+    foreach enables {{0 1 1 0} {0 0 0 1}} {
+        set lines [split [model::enable_slices $text $enables] \n]
+        lappend result [lrange [regexp -all -inline {\S+} [lsearch -inline -regexp $lines {^x\S*\s.*drv_last}]] 2 9] \
+            [lrange [regexp -all -inline {\S+} [lsearch -inline -regexp $lines {^x\S*\s.*pa_switch}]] 2 5]
+    }
+    set result
+} -result {{0 vdrv vdrv 0 gate0 gate1 gate gate2} {gate0 gate1 gate gate2} {0 0 0 vdrv gate0 gate1 gate2 gate} {gate0 gate1 gate2 gate}}
+
+test model-38 {a deck without one drv_last instance cannot take an amplitude code} -body {
+    set text [model::inline [file join $root bench switch_clamp.sp] {pa_switch drain_clamp} 0]
+    catch {model::enable_slices $text {1 0 0 0}} message
+    set message
+} -match glob -result {*0 drv_last instances*}
 
 file delete -force $scratch
 cleanupTests

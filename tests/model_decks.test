@@ -44,7 +44,8 @@ set input_cap_grid  {-0.2 2.2  0.1}
 # ----------------------------------------------------------------------
 # Stand-in values
 # ----------------------------------------------------------------------
-# switch: i = conductance * v(drain) * (v(gate) + gate_offset)
+# switch: i = conductance * v(drain) * (v(gate) + gate_offset), the deck
+# tying its four gates together
 set conductance  0.02
 set gate_offset  0.5
 set c_ds         1.3e-12
@@ -78,11 +79,11 @@ set c_match      0.8e-12
 proc switch_stand_in {} {
     global conductance gate_offset c_ds c_gd c_gs
     return [join [list \
-        ".subckt pa_switch drain gate vss" \
-        "bchannel drain vss i = $conductance*v(drain)*(v(gate) + $gate_offset)" \
+        ".subckt pa_switch drain gate0 gate1 gate2 gate3 vss" \
+        "bchannel drain vss i = $conductance*v(drain)*(v(gate0) + $gate_offset)" \
         "cds drain vss $c_ds" \
-        "cgd drain gate $c_gd" \
-        "cgs gate vss $c_gs" \
+        "cgd drain gate0 $c_gd" \
+        "cgs gate0 vss $c_gs" \
         ".ends"] \n]
 }
 
@@ -90,8 +91,8 @@ proc switch_stand_in {} {
 # operating point
 proc tied_switch {} {
     return [join [list \
-        ".subckt pa_switch drain gate vss" \
-        "vtie drain gate 0" \
+        ".subckt pa_switch drain gate0 gate1 gate2 gate3 vss" \
+        "vtie drain gate3 0" \
         ".ends"] \n]
 }
 
@@ -106,21 +107,41 @@ proc clamp_stand_in {} {
         ".ends"] \n]
 }
 
-proc driver_stand_in {} {
+# Each slice's latch node held0 to held3 and enable en0 to en3 follow
+# its amplitude pin, or the enable sits on vss where the slice is named
+# in disabled
+proc driver_stand_in {{disabled {}}} {
     global gm r_out c_load c_miller
-    return [join [list \
-        ".subckt drv_last in gate vdrv vss" \
-        "gdrive vss gate in vss $gm" \
-        "rout gate vss $r_out" \
-        "cload gate vss $c_load" \
-        "cmiller in gate $c_miller" \
-        ".ends"] \n]
+    set lines [list \
+        ".subckt drv_last in amp0 amp1 amp2 amp3 gate0 gate1 gate2 gate3 vdrv vss" \
+        "gdrive vss gate0 in vss $gm" \
+        "rout gate0 vss $r_out" \
+        "cload gate0 vss $c_load" \
+        "cmiller in gate0 $c_miller"]
+    foreach slice {0 1 2 3} {
+        lappend lines "rheld$slice held$slice amp$slice 1k"
+        if {$slice in $disabled} {
+            lappend lines "ren$slice en$slice vss 1k"
+        } else {
+            lappend lines "ren$slice en$slice amp$slice 1k"
+        }
+    }
+    lappend lines ".ends"
+    return [join $lines \n]
 }
 
 proc tied_driver {} {
     return [join [list \
-        ".subckt drv_last in gate vdrv vss" \
-        "vtie in gate 0" \
+        ".subckt drv_last in amp0 amp1 amp2 amp3 gate0 gate1 gate2 gate3 vdrv vss" \
+        "vtie in gate0 0" \
+        "rheld0 held0 amp0 1k" \
+        "rheld1 held1 amp1 1k" \
+        "rheld2 held2 amp2 1k" \
+        "rheld3 held3 amp3 1k" \
+        "ren0 en0 amp0 1k" \
+        "ren1 en1 amp1 1k" \
+        "ren2 en2 amp2 1k" \
+        "ren3 en3 amp3 1k" \
         ".ends"] \n]
 }
 
@@ -130,7 +151,7 @@ proc tied_driver {} {
 proc core_stand_in {{tie ""}} {
     global input_arm output_arm shunt_arm units r_rest c_match
     set lines [list \
-        ".subckt alnico_swing clk code0 code1 code2 code3 drain xin xout rfout" \
+        ".subckt alnico_swing clk code0 code1 code2 code3 amp0 amp1 amp2 amp3 drain xin xout rfout" \
         "+ vdrv vcode vss" \
         "rinput  xin     input  [lindex $input_arm 0]" \
         "cinput  input   mid    [lindex $input_arm 1]" \
@@ -346,6 +367,7 @@ set switch_log [run_deck switch switch_clamp.sp "[switch_stand_in]\n[clamp_stand
 set tied_switch_log [run_deck tied_switch switch_clamp.sp "[tied_switch]\n[clamp_stand_in]"]
 set driver_log [run_deck driver driver.sp [driver_stand_in]]
 set tied_driver_log [run_deck tied_driver driver.sp [tied_driver]]
+set disabled_log [run_deck disabled driver.sp [driver_stand_in 2]]
 set bank_log [run_deck bank bank_ports.sp [core_stand_in]]
 set tied_bank_log [run_deck tied_bank bank_ports.sp [core_stand_in "vtie xin xout 0"]]
 
@@ -449,6 +471,12 @@ test model-decks-14 {a driver with no operating point fails every AC point and w
     list [error_lines $tied_driver_log {driver AC run failed at input }] \
         [llength [rows tied_driver driver_caps.dat]]
 } -result [list [expr {[points $output_cap_grid] * [points $input_cap_grid]}] 0]
+
+test model-decks-19 {a driver sweep with a slice disabled prints an error for it alone} -body {
+    list [error_lines $disabled_log {driver sweep with slice 2 disabled}] \
+        [error_lines $disabled_log {driver sweep with slice}] \
+        [error_lines $driver_log {driver sweep with slice}]
+} -result {1 1 0}
 
 test model-decks-15 {bank admittance matrix against the T network, every code} -body {
     set result {}

@@ -9,7 +9,8 @@
 # resonance of the series coil, for R the real part of the load with C_m.
 # The shunt C grows by c_extra, and by c_rise from the bottom to the top
 # of the gate grid. Bank code k adds step_ohm*(k-center) to the series
-# reactance. fingers gives the switch fingers of amplitude slices 0 to 3.
+# reactance. fingers gives the switch fingers of amplitude slices 0 to 3
+# and legs the widths of their driver legs.
 
 set settings [dict create \
     r_load     50.0 \
@@ -21,6 +22,7 @@ set settings [dict create \
     c_extra    0 \
     c_rise     0 \
     fingers    {8 40 80 152} \
+    legs       {8 40 80 152} \
     steps      8192 \
     cycles     3000 \
     tolerance  1e-5 \
@@ -77,7 +79,8 @@ foreach {name value} [list \
         steps $steps cycles $cycles tolerance $tolerance \
         res_start 1.0 clamp 0 \
         fingers0 [lindex $fingers 0] fingers1 [lindex $fingers 1] \
-        fingers2 [lindex $fingers 2] fingers3 [lindex $fingers 3]] {
+        fingers2 [lindex $fingers 2] fingers3 [lindex $fingers 3] \
+        leg0 [lindex $legs 0] leg1 [lindex $legs 1] leg2 [lindex $legs 2] leg3 [lindex $legs 3]] {
     append text [format "%-12s %.10g\n" $name $value]
 }
 write_file [file join $folder params.txt] $text
@@ -92,6 +95,9 @@ for {set j 0} {$j < $points} {incr j} {
     append text [format "%.10e %.3f %.3f %.3f\n" [expr {$j / ($f0 * $points)}] $level $level $level]
 }
 write_file [file join $folder wave.txt] $text
+for {set amplitude 1} {$amplitude < 16} {incr amplitude} {
+    write_file [file join $folder wave_$amplitude.txt] $text
+}
 
 # ----------------------------------------------------------------------
 # Driver, a follower of r_drive ohm into c_gate
@@ -103,6 +109,9 @@ foreach vin {-0.5 0 0.5 1} {
     }
 }
 write_file [file join $folder driver.txt] $text
+for {set amplitude 1} {$amplitude < 16} {incr amplitude} {
+    write_file [file join $folder driver_$amplitude.txt] $text
+}
 
 set text "grid vin -0.5 1.5 2\ngrid vout -0.5 1.5 2\n"
 foreach vin {-0.5 1} {
@@ -111,6 +120,9 @@ foreach vin {-0.5 1} {
     }
 }
 write_file [file join $folder driver_caps.txt] $text
+for {set amplitude 1} {$amplitude < 16} {incr amplitude} {
+    write_file [file join $folder driver_caps_$amplitude.txt] $text
+}
 
 # ----------------------------------------------------------------------
 # Switch, ron above 0.5 V of gate, r_off below
