@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------
 
 CONFIG     := signoff/alnico_swing.toml
-BLOCKS     := pa_switch drv_last xbank drain_clamp
+BLOCKS     := pa_switch xbank drain_clamp
+UNDRAWN    := drv_last
 CORNER     ?= tt
 TCLSH      ?= tclsh
 MAGIC      ?= magic
@@ -30,7 +31,7 @@ test:
 # Every configuration runs even when one fails, so that CI reports all
 signoff: layout extracted
 	status=0; \
-	for config in $(CONFIG) $(BLOCKS:%=signoff/%.toml); do \
+	for config in $(CONFIG) $(BLOCKS:%=signoff/%.toml) $(UNDRAWN:%=signoff/%.toml); do \
 	    signoff run $$config || status=1; \
 	done; \
 	exit $$status

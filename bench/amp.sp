@@ -76,8 +76,9 @@ foreach amp 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * pass gates, two inverters), the off buffer and the leg (pulldown,
   * hold nfet, enable pfet to mid, switching pfet). nfets sit in vss,
   * the core's ground tied to the deck's ground, and pfets in vchain, the
-  * chain's rail as the run sees it. The latch inputs are the amplitude
-  * pins, driven from the vdrv pin's domain above vchain.
+  * chain's rail as the run sees it. Each amplitude pin enters through a
+  * thick-oxide inverter, which is not a 1.8 V device, then a 1.8 V
+  * buffer onto vchain, listed here.
   let zero  = 0 * v(clk)
   let rail  = v(xcore.vchain)
   let clkin = v(clk)
@@ -96,8 +97,10 @@ foreach amp 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 +                   xrail.xbleed2 - bleed bleed zero  zero
 +                   xlast.xclkn   - inb   drive zero  zero
 +                   xlast.xclkp   - inb   drive rail  rail )
-  set drv_slice = ( xlast.xtin    n held  drive pin   zero
-+                   xlast.xtin    p held  inb   pin   rail
+  set drv_slice = ( xlast.xbuf    n ampin ampb  zero  zero
++                   xlast.xbuf    p ampin ampb  rail  rail
++                   xlast.xtin    n held  drive ampin zero
++                   xlast.xtin    p held  inb   ampin rail
 +                   xlast.xinv    n heldb held  zero  zero
 +                   xlast.xinv    p heldb held  rail  rail
 +                   xlast.xfbi    n en    heldb zero  zero
@@ -130,7 +133,8 @@ foreach amp 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let off   = v(xcore.xlast.off{$part})
       let mid   = v(xcore.xlast.mid{$part})
       let gate  = v(xcore.gate{$part})
-      let pin   = v(amp{$part})
+      let ampb  = v(xcore.xlast.ampb{$part})
+      let ampin = v(xcore.xlast.ampin{$part})
       set table = ( $drv_slice )
       set number = $part
     end

@@ -1274,6 +1274,65 @@ times slice 0, so the step from code 1 to code 2 is the largest, about
 12.6 dB at ff_cold. The power still rises with every code, because
 every slice has more fingers than all the smaller ones together.
 
+1.22 The slice legs and their latches
+-------------------------------------
+
+Each leg of drv_last is a NOR of the drive and its slice's disable
+(off). Its pulldown and its switching pfet are sized in proportion to
+the slice, and a hold nfet on off keeps a disabled gate at vss through
+the whole cycle. off comes from a latch that is transparent only while
+the drive is high and the switch off, so a code change cannot start in
+the middle of a pulse. The first cut of these legs failed in two ways,
+both found with the amp and ask benches at ff_cold on the schematic of
+drv_last and the extraction of the switch, bank and clamp.
+
+The latch took its input straight from the amplitude pin, whose high
+level is the vdrv pin, 1.98 V at ff_cold and above the chain's rail. Its
+storage node reached 2.07 V, so the latch inverter's nfet saw 2.07 V of
+Vgs at every amplitude code, including 15, and driver_vgs and
+driver_vgd failed in the pa bench too. Each pin now enters through an
+inverter of thick-oxide devices on vchain, followed by a 1.8 V buffer,
+so no 1.8 V device sees the pin. The storage node then still rose to
+2.017 V, lifted by the nfet pass gate's clock edge 30 to 50 ps before
+the complementary edge arrives from the latch clock inverter (scratch
+run of 30 cycles at ff_cold). A 32 fF MIM on the storage node holds it
+to 1.913 V, and a second one on the thick-oxide inverter's output keeps
+the pin's edge from lifting the buffer's gate. With both, pa and amp at
+ff_cold meet every driver row (worst 1.966 V, amp).
+
+A code change that reaches a latch just before it closes still has to
+pass the latch inverters and the off buffer after the switch has turned
+on. In the ask bench at ff_cold, a change 120 ps before the drive falls
+cut slice 1's gate pulse to 110 ps against the usual 547 ps on the
+first cut. With the thick-oxide inputs and the MIMs, the shortest pulse
+is 73 ps, on slice 0, and its partly driven gate is lifted to 2.08 V by
+the drain, across the leg's pulldown, so ask_driver_vds and
+ask_driver_vgd miss at ff_cold (ss_cold meets them). The known cures
+are a second latch in series, transparent while the switch is on, so
+that a change takes effect at the start of the off half-cycle, or a
+latch window that ends at the clock's rising edge, one chain delay
+before the drive falls. Neither is built, and the ask driver rows are
+listed in signoff/pending with the figures of the sign-off run.
+
+1.23 Model of the amplitude mode
+--------------------------------
+
+The model scales the switch's current and capacitance tables by the
+fingers that conduct and holds the rest at gate low. Scaled that way
+alone, its phase was 10.45 degrees from the transistors over amplitude
+codes 1 to 15 at tt (schematic), and the error grew with the fingers
+that were off. The transistors' gate rose 6 ps and fell 14 ps earlier at
+code 8 than at code 15, because the disabled legs no longer load the
+drive and the chain's rail rises from 1.724 V at code 15 to 1.761 V at
+code 1. The model bench therefore runs the drive bench at each
+amplitude code, and takes the driver's tables at each code's rail,
+scaled by the enabled legs' share of the legs' width. With that the
+phase is within 0.44 degrees and the power within 0.14 dB (model bench
+at tt, schematic, before the thick-oxide inputs). In the driver deck's
+DC sweeps the latches first sat metastable near 0.84 V with the input
+low, which put a glitch in the driver's table and took model_phase to
+6.62 degrees; the deck now holds each latch enabled with a nodeset.
+
 2. Simulation time
 ==================
 

@@ -327,3 +327,62 @@ datasheet and the design notes.
        datasheet gives the off-core attenuation that a -30 dBm spurious
        limit needs.
      - pa at every corner: h2_dbc, h3_dbc (printed).
+
+3. Fourth round: the amplitude slices
+=====================================
+
+The plan of the amplitude slices was read with findings 25 to 29 of the
+fourth round in mind, and each was taken into the built design. The
+table gives each finding with the row or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F25
+     - In back-off the on slices pull the drain down at 30 to 50 V/ns,
+       and a disabled slice's gate, held by a leg sized in proportion,
+       is kicked below vss.
+     - serious
+     - Each leg of drv_last is a NOR of the drive and its slice's
+       disable, with a hold nfet on the disable that holds a disabled
+       gate all the time, beside the pulldown that switches.
+     - amp at every corner: amp_driver_vds, amp_driver_vgs,
+       amp_driver_vgd; ask at ff_cold and ss_cold: ask_driver_*.
+   * - F26
+     - A latch opened by clk changes a slice while its pulse is on.
+     - serious
+     - Each latch is clocked by drv_last's own input, the node that it
+       gates, and is transparent only while that input holds the switch
+       off. A change that arrives just before the latch closes still
+       reaches the leg after the pulse has started (see section 8.3 of
+       the datasheet and doc/design_notes.rst, section 1.22).
+     - ask at ff_cold and ss_cold: the shortest gate pulse
+       (pulse_min_ps, printed) and the ask rows.
+   * - F27
+     - 280 fingers do not divide into fifteenths, and the trial
+       overstated the range at ff_cold.
+     - serious
+     - The slices keep the 280 fingers as 8, 40, 80 and 152, one, five,
+       ten and 19 in every row, chosen from trials with proportional
+       legs at ff_cold and ss_hot (doc/design_notes.rst, section 1.21).
+     - amp at every corner: amp_range, amp_monotonic.
+   * - F28
+     - The model rows included amplitude code 0, where there is no
+       carrier.
+     - serious
+     - model_amp_db and model_amp_phase are taken over amplitude codes 1
+       to 15 at phase code 8; code 0 is judged by amp_off.
+     - model at tt: model_amp_db, model_amp_phase; amp: amp_off.
+   * - F29
+     - The new benches would take CI to 25 to 30 minutes.
+     - serious
+     - ask runs in CI at ff_cold and ss_cold only, with tt and ss_hot in
+       make ask-corners; the schedule was recomputed from the measured
+       time per simulated nanosecond (doc/design_notes.rst, section 2).
+     - .ci/run time, recorded in doc/design_notes.rst, section 2.

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# draw.tcl  Drawn cores of the switch, driver, bank and clamp
+# draw.tcl  Drawn cores of the switch, bank and clamp
 # ----------------------------------------------------------------------
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl [CELL ...]
@@ -110,22 +110,6 @@ proc draw::mos_array {device name x y w l nf rows {strap 0}} {
     }
     dict set array bars $bars
     return $array
-}
-
-# Gate bars out to a metal2 bus beside the ring (side w or e)
-proc draw::gate_bus {array side x0 x1} {
-    set bars [dict get $array bars]
-    set bar_x0 [expr {min($x0, [dict get $array strip_x0])}]
-    set bar_x1 [expr {max($x1, [dict get $array strip_x1])}]
-    foreach bar $bars {
-        lassign $bar b0 b1
-        rect metal1 $bar_x0 $b0 $bar_x1 $b1
-        set middle [expr {($b0 + $b1) / 2.0}]
-        rect via1 $x0 [expr {$middle - 0.15}] $x1 [expr {$middle + 0.15}]
-    }
-    set first [lindex $bars 0 0]
-    set last  [lindex $bars end 1]
-    rect metal2 $x0 [expr {$first - 0.1}] $x1 [expr {$last + 0.1}]
 }
 
 # Ring contacts of the top and bottom sides, x0 to x1, up to metal3 and
@@ -400,49 +384,6 @@ proc draw::draw_pa_switch {} {
     # ports
     pin vss   metal3 [expr {$source_bus - $bus_w}] $bottom $source_bus $top
     pin drain metal3 $drain_bus $bottom [expr {$drain_bus + $bus_w}] $top
-}
-
-# ----------------------------------------------------------------------
-# drv_last
-# ----------------------------------------------------------------------
-# The nfet and the pfet are each three rows of 30 fingers of 5 um, the
-# pfet above the nfet. The nfet is as wide as the pfet for its hold of
-# the switch gate when the drain falls, not for the edge. Supplies leave
-# to the west beside the input bus and the output to the east on a 4 um
-# bus for the switch gate's charging current.
-
-proc draw::draw_drv_last {} {
-    set nfet [mos_array sky130_fd_pr__nfet_01v8 pulldown 0 0 5 0.15 30 3]
-    set margin [expr {[dict get $nfet strip_x0] - [dict get $nfet left]}]
-    set pfet_x [expr {[dict get $nfet cx] - 30 * [pitch sky130_fd_pr__pfet_01v8 0.15] / 2.0 - $margin}]
-    set pfet [mos_array sky130_fd_pr__pfet_01v8 pullup $pfet_x \
-        [expr {[dict get $nfet top] + 3.0}] 5 0.15 30 3]
-    set cx     [dict get $nfet cx]
-    set left   [expr {min([dict get $nfet left], [dict get $pfet left])}]
-    set right  [expr {max([dict get $nfet right], [dict get $pfet right])}]
-    set bottom [expr {[dict get $nfet bottom] - 0.4}]
-    set top    [expr {[dict get $pfet top] + 0.4}]
-
-    # input
-    foreach array [list $nfet $pfet] {
-        gate_bus $array w [expr {$left - 2.6}] [expr {$left - 0.8}]
-    }
-    pin in metal2 [expr {$left - 2.6}] $bottom [expr {$left - 0.8}] $top
-
-    # supplies and rings
-    set bus [expr {$left - 3.1}]
-    foreach array [list $nfet $pfet] name {vss vdrv} {
-        ring_tie $array [expr {[dict get $array left] + 0.6}] [expr {$cx - 1.0}] $bus
-        strap_out $array source_straps $bus
-        pin $name metal3 [expr {$bus - 4.0}] [expr {[dict get $array bottom] - 0.4}] \
-            $bus [expr {[dict get $array top] + 0.4}]
-    }
-
-    # output
-    foreach array [list $nfet $pfet] {
-        strap_out $array drain_straps [expr {$right + 0.6}]
-    }
-    pin gate metal3 [expr {$right + 0.6}] $bottom [expr {$right + 4.6}] $top
 }
 
 # ----------------------------------------------------------------------

@@ -20,9 +20,16 @@ xclkp     inb    in     vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.6
 * ----------------------------------------------------------------------
 * Slice 0
 * ----------------------------------------------------------------------
+* input, from the vdrv pin onto vchain
+xinb0n    ampb0  amp0   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb0p    ampb0  amp0   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ static, only the switching threshold matters
+xslow0    ampb0  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so the pin's edge through the input's Cgd lifts ampb by little above the rail
+xbuf0n    ampin0 ampb0  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
+xbuf0p    ampin0 ampb0  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * latch, transparent while in is high
-xtin0n    held0  in     amp0   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin0p    held0  inb    amp0   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtin0n    held0  in     ampin0 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin0p    held0  inb    ampin0 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xkeep0    held0  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
 xinv0n    heldb0 held0  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv0p    heldb0 held0  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xfbi0n    en0    heldb0 vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,9 +48,16 @@ xpush0    gate0  in     mid0   vdrv  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad
 * ----------------------------------------------------------------------
 * Slice 1
 * ----------------------------------------------------------------------
+* input, from the vdrv pin onto vchain
+xinb1n    ampb1  amp1   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb1p    ampb1  amp1   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ static, only the switching threshold matters
+xslow1    ampb1  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so the pin's edge through the input's Cgd lifts ampb by little above the rail
+xbuf1n    ampin1 ampb1  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
+xbuf1p    ampin1 ampb1  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * latch, transparent while in is high
-xtin1n    held1  in     amp1   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin1p    held1  inb    amp1   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtin1n    held1  in     ampin1 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin1p    held1  inb    ampin1 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xkeep1    held1  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
 xinv1n    heldb1 held1  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv1p    heldb1 held1  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xfbi1n    en1    heldb1 vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,9 +76,16 @@ xpush1    gate1  in     mid1   vdrv  sky130_fd_pr__pfet_01v8 w=85 l=0.15 nf=17 a
 * ----------------------------------------------------------------------
 * Slice 2
 * ----------------------------------------------------------------------
+* input, from the vdrv pin onto vchain
+xinb2n    ampb2  amp2   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb2p    ampb2  amp2   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ static, only the switching threshold matters
+xslow2    ampb2  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so the pin's edge through the input's Cgd lifts ampb by little above the rail
+xbuf2n    ampin2 ampb2  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
+xbuf2p    ampin2 ampb2  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * latch, transparent while in is high
-xtin2n    held2  in     amp2   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin2p    held2  inb    amp2   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtin2n    held2  in     ampin2 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin2p    held2  inb    ampin2 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xkeep2    held2  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
 xinv2n    heldb2 held2  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv2p    heldb2 held2  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xfbi2n    en2    heldb2 vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -83,9 +104,16 @@ xpush2    gate2  in     mid2   vdrv  sky130_fd_pr__pfet_01v8 w=170 l=0.15 nf=34 
 * ----------------------------------------------------------------------
 * Slice 3
 * ----------------------------------------------------------------------
+* input, from the vdrv pin onto vchain
+xinb3n    ampb3  amp3   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb3p    ampb3  amp3   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ static, only the switching threshold matters
+xslow3    ampb3  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so the pin's edge through the input's Cgd lifts ampb by little above the rail
+xbuf3n    ampin3 ampb3  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
+xbuf3p    ampin3 ampb3  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * latch, transparent while in is high
-xtin3n    held3  in     amp3   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin3p    held3  inb    amp3   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtin3n    held3  in     ampin3 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin3p    held3  inb    ampin3 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xkeep3    held3  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
 xinv3n    heldb3 held3  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv3p    heldb3 held3  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xfbi3n    en3    heldb3 vss    vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -48,12 +48,12 @@ set vth_device "bvth vth_drain 0 i = 2e-6*exp((v(vth_gate) - 0.7)/0.05)"
 
 # The gate-drive chain sits flat at clk 0, n1 1.8, n2 0, drive 1.8 and
 # every gate 0 V on a 1.8 V rail with the bleed's midpoint at 0.9 V, and
-# each slice's latch holds amplitude code 15 (amp, held, en and mid at
-# 1.8 V, inb, heldb and off at 0), so every |Vds|, |Vgs|, |Vgd| and
+# each slice's latch holds amplitude code 15 (amp, ampin, held, en and
+# mid at 1.8 V, ampb, inb, heldb and off at 0), so every |Vds|, |Vgs|, |Vgd| and
 # body voltage is at most 1.8 V until extra pulses a node
 set latch_nodes {}
 foreach slice {0 1 2 3} {
-    foreach {node level} {held 1.8 heldb 0 en 1.8 off 0 mid 1.8} {
+    foreach {node level} {ampb 0 ampin 1.8 held 1.8 heldb 0 en 1.8 off 0 mid 1.8} {
         lappend latch_nodes $node$slice $level
     }
 }
@@ -232,6 +232,7 @@ set log_drv_held   [cd_run drv_held   [stand_in $dips $peaks 3.3 "" $flat {held2
 set log_drv_mid    [cd_run drv_mid    [stand_in $dips $peaks 3.3 "" $flat {mid1 -0.2}]]
 set log_drv_off    [cd_run drv_off    [stand_in $dips $peaks 3.3 "" $flat {off3 2.0}]]
 set log_drv_amp    [cd_run drv_amp    [stand_in $dips $peaks 3.3 "" $flat {amp1 2.02}]]
+set log_drv_ampin  [cd_run drv_ampin  [stand_in $dips $peaks 3.3 "" $flat {ampin1 2.02}]]
 set log_drv_inb    [cd_run drv_inb    [stand_in $dips $peaks 3.3 "" $flat {inb -0.1}]]
 set log_drv_nolatch [cd_run drv_nolatch [stand_in $dips $peaks 3.3 en3]]
 set vth_device "bvth vth_drain 0 i = 1e-9"
@@ -397,10 +398,16 @@ test deck-23d {off node above the rail: buffer nfet's Vds, hold nfet's Vgs and V
         [meta drv_off 11 driver_vds_at] [meta drv_off 11 driver_vgs_at] [meta drv_off 11 driver_vgd_at]
 } -result {ok ok ok xlast.xoff3n xlast.xhold3 xlast.xhold3}
 
-test deck-23e {amplitude pin above the rail: input pfet's Vgs and input pass gate's Vgd and body} -body {
-    list [near [meta drv_amp 0 driver_vgs_max] 2.02] [near [meta drv_amp 0 driver_body_max] 2.02] \
-        [near [meta drv_amp 0 driver_vds_max] 1.8] [meta drv_amp 0 driver_vgs_at]
-} -result {ok ok ok xlast.xtin1p}
+test deck-23e {amplitude pin above the rail reaches only the thick-oxide input} -body {
+    list [near [meta drv_amp 0 driver_vgs_max] 1.8] [near [meta drv_amp 0 driver_body_max] 1.8] \
+        [near [meta drv_amp 0 driver_vds_max] 1.8]
+} -result {ok ok ok}
+
+test deck-23f {buffered amplitude input above the rail: input pass gate's Vgs, buffer's Vds and body} -body {
+    list [near [meta drv_ampin 0 driver_vgs_max] 2.02] [near [meta drv_ampin 0 driver_body_max] 2.02] \
+        [near [meta drv_ampin 0 driver_vds_max] 2.02] [meta drv_ampin 0 driver_vgs_at] \
+        [meta drv_ampin 0 driver_vds_at]
+} -result {ok ok ok xlast.xtin1p xlast.xbuf1n}
 
 test deck-23f {latch clock below vss: clock inverter's Vds and Vgd} -body {
     list [near [meta drv_inb 13 driver_vds_max] 1.9] [near [meta drv_inb 13 driver_vgd_max] 1.9] \
