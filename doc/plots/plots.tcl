@@ -17,7 +17,7 @@ if {[llength $argv] ni {2 3}} {
 }
 lassign $argv run_folder output_folder source
 if {$source eq ""} {
-    set source "signoff run; pa_switch, drv_last, xbank and drain_clamp extracted"
+    set source "signoff run; pa_switch, xbank and drain_clamp extracted, drv_last schematic"
 }
 if {[auto_execok gnuplot] eq ""} {
     puts stderr "gnuplot is not installed"
