@@ -65,6 +65,10 @@ The core has the pins listed below.
      - input
      - 0 or vcode, static
      - Phase code, binary, code0 the LSB
+   * - amp0 to amp3
+     - input
+     - 0 or vdrv
+     - Amplitude code, binary, amp0 the LSB; sampled only while the switch is off (section 8)
    * - drain
      - RF
      - see section 4
