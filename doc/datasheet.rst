@@ -6,10 +6,11 @@ alnico-swing datasheet
 ==============
 
 alnico-swing is a 915 MHz continuous class-E power amplifier core for
-the UHF RFID reader radio in SKY130. A chain of four 1.8 V inverters,
-on its own rail 0.07 to 0.11 V below the vdrv pin while the carrier
-runs (drv_rail), drives a
-2800 um nfet_g5v0d10v5 switch, whose off-state drain
+the UHF RFID reader radio in SKY130. A chain of three 1.8 V inverters
+and a gated last stage, on its own rail 0.07 to 0.11 V below the vdrv
+pin while the carrier runs (drv_rail), drives a 2800 um
+nfet_g5v0d10v5 switch in four amplitude slices (section 8), whose
+off-state drain
 capacitance (1.78 pF at 1.5 V and 1.67 pF at 5 V, bench switch at tt,
 extracted layout) is the class-E shunt capacitor. The series load holds
 a 13.7 nH coil (off the core), a 4-bit binary-weighted MIM bank and a
@@ -376,7 +377,7 @@ signoff/alnico_swing.toml`` in the clean-clone run of .ci/run on this
 tree (commit 0e38855) (``signoff sim signoff/alnico_swing.toml pa --corner
 CORNER`` prints the same for one corner). pa_switch, drv_last, xbank
 and drain_clamp are simulated as their extracted layouts, and drv_rail
-and drv_front as their schematics (section 8). The
+and drv_front as their schematics (section 9). The
 corners are tt (VPA 1.5 V, vdrv 1.8 V, vcode 3.3 V, 27 C), ss_hot
 (1.2 V, 1.62 V, 3.0 V, 105 C), ss_cold (1.8 V, 1.62 V, 3.0 V, -40 C) and
 ff_cold (1.8 V, 1.98 V, 3.6 V, -40 C). Each corner also runs at VPA
@@ -928,19 +929,282 @@ An ideal switch and a loss-free choke at a loaded Q of 100 give back
 0.5768 VDD^2/R and a 3.562 VDD peak within 0.1 % and 0.4 %, and a
 doubled VPA four times the power (tests/model.test).
 
-8. Verification status
+8. Amplitude mode
+=================
+
+The switch is split into four slices of 8, 40, 80 and 152 fingers on one
+drain and one source, and every row of the drawn switch holds one, five,
+ten and 19 of them. Each slice's gate is driven by its own leg of
+drv_last, a NOR of the drive and the slice's disable, so the amplitude
+code amp[3:0] sets how much of the switch conducts. A disabled slice
+holds its gate at vss through a hold nfet and keeps its drain
+capacitance on the drain, so the class-E shunt element does not change
+with the code, and the output falls as the on-resistance rises.
+Amplitude code 15 is the whole switch, and every figure of sections 3
+to 7 is taken there. Amplitude code 0 holds every slice off and stops
+the carrier, as a clock stop does.
+
+8.1 Amplitude pins
+------------------
+
+Each amplitude pin enters through an inverter of thick-oxide devices on
+the chain's rail, so no 1.8 V device sees the pin's vdrv level, and
+then a latch clocked by drv_last's own input. The latch is transparent
+only while the drive holds the switch off, so amp[3:0] is sampled only
+while the switch is off, and a change takes effect at the next turn-on.
+With the clock idle low the latches are transparent, and with the clock
+stuck high no change takes effect. A change that reaches a latch just
+before it closes, within about the delay of its inverters and the
+disable buffer before the drive falls (the drive falls 170 ps after the
+clock's rise at ff_cold), still reaches the leg after the switch has
+turned on and cuts that cycle's gate pulse short (section 8.3).
+
+8.2 Amplitude codes
+-------------------
+
+The amp bench (bench/amp.sp) runs the whole core at the 16 amplitude
+codes at phase code 8, each from its own operating point with 100
+carrier cycles, as the pa bench runs the phase codes. The table gives
+output power, drain efficiency and the phase against code 15 (AM-PM)
+at each corner's own VPA, from the amp runs of
+``signoff sim signoff/alnico_swing.toml amp --corner CORNER`` on this
+tree, with drv_last on its schematic and the switch, bank
+and clamp extracted. Each cell holds dBm, % and degrees.
+
+Every code at every corner meets the rows of the amplitude mode. The
+table below gives them per corner, the device ranges as the worst of
+the run at the corner's own VPA and the run at VPA 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Code 15 less code 1, amp_range (dB)
+     - at least 12
+     - 21.02
+     - 22.72
+     - 24.14
+     - 19.75
+   * - Least step from code 1 to 15, amp_monotonic (dB)
+     - at least 0
+     - 0.030
+     - 0.051
+     - 0.053
+     - 0.022
+   * - Code 0 against code 15, amp_off (dBc)
+     - at most -40
+     - -70.8
+     - -65.1
+     - -72.2
+     - -76.1
+   * - AM-PM over codes 1 to 15 (deg)
+     - printed
+     - 16.4
+     - 21.6
+     - 17.3
+     - 12.4
+
+The least step is always the one from code 14 to 15, where slice 0 is
+added to all the others. Codes 1 to 3 run at 4 to 41 % efficiency, and
+the largest step, 12 to 14 dB, is the one from code 1 to code 2. At VPA
+1.8 V the drain peak over every code is at most 6.47 V (ff_cold, code
+15), and no 1.8 V device of the drive exceeds 1.97 V.
+
+8.3 Amplitude steps under carrier
+---------------------------------
+
+The ask bench (bench/ask.sp) runs the carrier at phase code 8 and VPA
+1.8 V through the amplitude codes 15, 1, 15, 0 and 15, each held until
+the output's envelope moves by less than 0.5 % over five cycles. Each
+change is made while clk is high, 40 to 120 ps before the drive falls,
+where a latch is nearest to closing. The table gives the figures of
+``signoff sim signoff/alnico_swing.toml ask --corner CORNER`` at ff_cold
+and ss_cold (the corners of its rows in sign-off) and of ``make
+ask-corners`` at tt and ss_hot, on this tree with drv_last on its
+schematic. The 10 to 90 % time is that of the output's envelope, the
+fastest and the slowest of the four steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Peak drain voltage (V)
+     - 6.40
+     - 5.65
+     - 5.69
+     - 6.47
+   * - Bank junction bias, least (V)
+     - 0.78
+     - 0.71
+     - 0.71
+     - 0.90
+   * - Bank switch Vgs, least (V)
+     - -3.64
+     - -3.20
+     - -3.17
+     - -4.02
+   * - Voltage across a MIM, largest (V)
+     - 3.07
+     - 2.72
+     - 2.71
+     - 3.42
+   * - Gate drive, largest \|Vds\|, \|Vgs\|, \|Vgd\| (V)
+     - 1.899, 1.819, 1.909
+     - 1.705, 1.659, 1.668
+     - 1.796, 1.691, 1.679
+     - 2.082, 1.967, 2.083
+   * - Shortest gate pulse (ps), against the usual
+     - 22, 536
+     - 44, 525
+     - 157, 512
+     - 73, 540
+   * - Envelope 10 to 90 % (ns)
+     - 1.30 to 2.66
+     - 0.89 to 2.19
+     - 1.02 to 2.19
+     - 1.23 to 2.66
+
+The carrier stops within one cycle of a step to code 0 and restarts on
+whole cycles, and the drain clamp holds the ring. At every corner a
+change close to the latch's closing cuts one gate pulse short, because
+the new state reaches the leg after the switch has turned on. At
+ff_cold the partly driven gate of slice 0 is lifted to 2.08 V across its
+pulldown, beyond the 1.98 V of the 1.8 V devices, so ask_driver_vds and
+ask_driver_vgd are missed there and listed in signoff/pending. A
+change early in clk's low half leaves the latch most of a half cycle
+before it closes; the ask bench does not run that timing. The stop
+bench adds a step of the amplitude code from 15 to 0
+under carrier (section 3.2).
+
+8.4 Model against transistors
+-----------------------------
+
+The model bench at tt runs the amp deck beside the pa deck and the model
+at phase code 8 over amplitude codes 1 to 15 (code 0 has no carrier and
+is judged by amp_off). For each code it runs the drive bench with only
+that code's legs enabled and takes drv_last's tables at that code's rail
+(doc/design_notes.rst, section 1.23). The table gives the figures of
+``signoff sim signoff/alnico_swing.toml model --corner tt`` on this tree,
+with drv_last on its schematic and the switch, bank and clamp extracted.
+model_amp_db is met at 0.30 dB. model_amp_phase is missed at code 1
+alone, 4.72 degrees against 1.5, and listed in signoff/pending; codes 2
+to 15 are within 1.0 degree. On the all-schematic core the same model
+was within 0.44 degrees. model_phase over the 16 phase codes at
+amplitude code 15 is 0.67 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude code
+     - Model (dBm)
+     - Transistors (dBm)
+     - Model phase (deg)
+     - Transistors' phase (deg)
+   * - 1
+     - -5.35
+     - -5.65
+     - 18.11
+     - 13.40
+   * - 2
+     - 7.82
+     - 7.68
+     - 14.11
+     - 13.58
+   * - 3
+     - 9.22
+     - 9.04
+     - 13.95
+     - 12.95
+   * - 4
+     - 12.33
+     - 12.25
+     - 11.20
+     - 10.85
+   * - 5
+     - 12.80
+     - 12.72
+     - 10.82
+     - 10.46
+   * - 6
+     - 13.91
+     - 13.85
+     - 8.46
+     - 8.34
+   * - 7
+     - 14.11
+     - 14.05
+     - 7.92
+     - 7.83
+   * - 8
+     - 14.52
+     - 14.49
+     - 6.11
+     - 6.49
+   * - 9
+     - 14.64
+     - 14.59
+     - 5.52
+     - 5.79
+   * - 10
+     - 14.95
+     - 14.91
+     - 3.09
+     - 3.51
+   * - 11
+     - 15.02
+     - 14.97
+     - 2.51
+     - 2.84
+   * - 12
+     - 15.19
+     - 15.17
+     - 0.14
+     - 0.57
+   * - 13
+     - 15.23
+     - 15.21
+     - -0.41
+     - -0.01
+   * - 14
+     - 15.35
+     - 15.34
+     - -2.67
+     - -2.23
+   * - 15
+     - 15.38
+     - 15.37
+     - -3.22
+     - -2.80
+
+9. Verification status
 ======================
 
 Every figure above comes from transistor-level simulation with junction
-areas. pa_switch, drv_last, xbank and drain_clamp are drawn, pass DRC
-and LVS in their own configurations, and are simulated as their
-capacitance-only extractions with the fingers of each transistor merged
+areas. pa_switch, xbank and drain_clamp are drawn, pass DRC and LVS in
+their own configurations, and are simulated as their capacitance-only
+extractions with the fingers of each transistor merged
 (layout/merge.tcl); the bank's merged netlist leaves out Magic's linear
 well capacitors, which the junction cards of spice/bank_wells.spice
 replace (doc/design_notes.rst, section 1.13), and the clamp's diode
 takes the series resistance of the kit's per-device card (section
-1.17). drv_front and drv_rail are not drawn; drv_rail's 102 pF of MIM
-and its 5 ohm resistor are schematic devices only. At the corner crossing ff_cold_low_code
+1.17). drv_front, drv_rail and drv_last are not drawn; drv_rail's 102 pF of
+MIM and its 5 ohm resistor are schematic devices only. drv_last was
+drawn as a single inverter before the amplitude slices, and its legs,
+latches and thick-oxide inputs are not drawn yet, so the whole-circuit
+figures leave out its wiring capacitance, and signoff/drv_last.toml
+judges gate_fall on its schematic and lists the row as failed. The
+switch's fingers are each fed from one end of their poly
+(doc/design_notes.rst, section 1.24), and no poly resistance is in the
+extraction. At the corner crossing ff_cold_low_code
 (outside the specification's corners) the bank junction bias was 0.16 V
 at code 0 before the driver rail, the restacked switch and the series
 reservoir (not rerun since), against 0.3 V, and the row is believed out of reach in this
@@ -959,6 +1223,5 @@ VSWR in make targets) are judged as stated there. The open items are
 listed in signoff/pending.
 
 .. image:: plots/pa_switch.png
-.. image:: plots/drv_last.png
 .. image:: plots/xbank.png
 .. image:: plots/drain_clamp.png

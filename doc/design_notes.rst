@@ -1305,9 +1305,10 @@ pass the latch inverters and the off buffer after the switch has turned
 on. In the ask bench at ff_cold, a change 120 ps before the drive falls
 cut slice 1's gate pulse to 110 ps against the usual 547 ps on the
 first cut. With the thick-oxide inputs and the MIMs, the shortest pulse
-is 73 ps, on slice 0, and its partly driven gate is lifted to 2.08 V by
-the drain, across the leg's pulldown, so ask_driver_vds and
-ask_driver_vgd miss at ff_cold (ss_cold meets them). The known cures
+is 73 ps, on slice 1 at the step from 15 to 1, and slice 0's gate is
+lifted to 2.08 V across its pulldown in the same step, so
+ask_driver_vds and ask_driver_vgd miss at ff_cold (ss_cold meets them).
+The known cures
 are a second latch in series, transparent while the switch is on, so
 that a change takes effect at the start of the off half-cycle, or a
 latch window that ends at the clock's rising edge, one chain delay
@@ -1332,6 +1333,35 @@ at tt, schematic, before the thick-oxide inputs). In the driver deck's
 DC sweeps the latches first sat metastable near 0.84 V with the input
 low, which put a glitch in the driver's table and took model_phase to
 6.62 degrees; the deck now holds each latch enabled with a nodeset.
+
+1.24 The switch drawn in slices
+-------------------------------
+
+The switch keeps its eight rows of 35 fingers, its straps and its buses,
+and every row holds the same pattern of slices, west to east: nine
+fingers of slice 3, five of slice 2, five of slice 1, one of slice 0,
+five of slice 2 and ten of slice 3. The kit's generator leaves each
+finger's poly contacts apart, so the gate bars are cut into one piece
+for each run of equal fingers. Slice 3 is fed through the outer bars of
+each ring, from both ends of the row. Slices 0 to 2 are fed through
+the bar between the two rows of a ring, on two metal2 tracks that pass
+over the other fingers' pads to gate buses on both sides of the array;
+a track that must cross a nearer bus drops to metal1 beside the ring.
+Each finger of slices 0 to 2 is thus fed from its inner end and each
+finger of slice 3 from its outer end, where the single gate of the core
+before the slices was fed from both. The capacitance-only extraction
+has no poly resistance, so this is not seen in the benches, and it was
+not estimated.
+
+The first drawing matched no gate at all, because via1 drawn 0.15 um
+wide is below Magic's contact size of 0.26 um and gives no cut; every
+via is now at least 0.26 um. A track that ended at its metal1 drop
+missed the metal2 enclosure of the via by 0.085 um, and each track now
+runs 0.2 um past it. The drawn switch passes DRC and LVS in
+signoff/pa_switch.toml, with switch_ron 2.32 ohm at ss_hot against
+3.0 ohm, and its merged extraction gives 0.484 pF of drain wiring to vss
+and 0.175 pF of drain to the four gates, against 0.485 pF and 0.168 pF
+of the single-gate switch.
 
 2. Simulation time
 ==================

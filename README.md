@@ -16,12 +16,12 @@ drain catches the ring when the clock stops.
 ```
               vdrv --[drv_rail]-- vchain         VPA 1.2-1.8 V
                                    |                |
- clk --[drv_front]--[drv_last]--gate--[pa_switch]  L_dc choke (Q 8)
-                                         |          |
-                                         +-- drain -+-- L_s (Q 40) -- xin
-                                                                       |
+ clk --[drv_front]--[drv_last]--gate[3:0]--[pa_switch]  L_dc choke (Q 8)
+                       |                      |     |
+                   amp[3:0]                   +- drain -+-- L_s (Q 40) -- xin
+                                                                         |
                               code[3:0], vcode --[xbank: C_fix, 4-bit bank, bias]
-                                                                       |
+                                                                         |
                                              rfout -- L_m (Q 40) -- xout
                                                |
                                         C_m (MIM) || 50 ohm load
@@ -30,10 +30,11 @@ drain catches the ring when the clock stops.
 ## 1. Results
 
 The table gives the worst value over the 16 codes at each corner, from
-the pa runs of the clean-clone sign-off run of this tree (`signoff sim
-signoff/alnico_swing.toml pa --corner CORNER` prints one corner): pa_switch, drv_last, xbank and drain_clamp are
-simulated as their extracted layouts (capacitance only, fingers
-merged), while drv_rail and drv_front are simulated as their schematics. Each corner runs
+the pa runs of the clean-clone sign-off run of commit be23ff9 (`signoff
+sim signoff/alnico_swing.toml pa --corner CORNER` prints one corner), at
+amplitude code 15: pa_switch, xbank and drain_clamp are simulated as
+their extracted layouts (capacitance only, fingers merged), while
+drv_rail, drv_front and drv_last are simulated as their schematics. Each corner runs
 at its own VPA and again at VPA 1.8 V; a figure is the worst of both
 runs, except the output power at code 8 and the supply power, which
 are taken at the corner's own VPA. The peak drain voltage counts the
@@ -41,31 +42,32 @@ clock stop in every run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power, code 8 (dBm) | at least 13 at tt | 15.45 | 12.21 | 15.85 | 17.86 |
-| Output power, least (dBm) | at least 8.5 | 14.64 | 11.58 | 15.24 | 16.98 |
-| Drain efficiency, least (%) | 40 at tt, 30 | 58.7 | 46.6 | 50.5 | 63.9 |
-| Phase span (deg) | at least 20 | 24.0 | 22.8 | 24.7 | 24.2 |
-| Largest phase step (deg) | at most 4 | 2.90 | 3.13 | 2.96 | 2.59 |
-| Smallest phase step (deg) | at least 0 | 0.80 | 0.75 | 0.77 | 0.85 |
-| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.41 | 5.74 | 6.06 | 6.60 |
-| Total supply power, code 8 (mW) | at most 100 at tt | 81.3 | | | |
-| Bank switch Vgs, least (V) | at least -5.5 | -4.54 | -3.84 | -3.97 | -4.97 |
-| Bank body below channel, least (V) | at least -5.5 | -4.71 | -3.97 | -4.11 | -5.15 |
-| Voltage across a MIM, largest (V) | at most 5.0 | 3.38 | 2.92 | 2.96 | 3.80 |
-| Bank junction reverse bias, least (V) | at least 0.3 | 0.68 | 0.64 | 0.62 | 0.77 |
-| Gate drive, 1.8 V devices: largest \|Vds\|, \|Vgs\|, \|Vgd\| (V) | at most 1.98 | 1.840, 1.819, 1.834 | 1.731, 1.659, 1.663 | 1.883, 1.673, 1.673 | 1.951, 1.951, 1.960 |
-| Model against transistors, phase error, largest (deg) | at most 1.5 at tt | 0.57 | | | |
+| Output power, code 8 (dBm) | at least 13 at tt | 15.37 | 11.99 | 14.97 | 17.81 |
+| Output power, least (dBm) | at least 8.5 | 14.59 | 11.41 | 14.45 | 16.94 |
+| Drain efficiency, least (%) | 40 at tt, 30 | 58.1 | 44.9 | 46.4 | 63.7 |
+| Phase span (deg) | at least 20 | 23.8 | 22.2 | 23.5 | 24.1 |
+| Largest phase step (deg) | at most 4 | 2.88 | 3.08 | 2.95 | 2.59 |
+| Smallest phase step (deg) | at least 0 | 0.80 | 0.72 | 0.71 | 0.85 |
+| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.37 | 5.63 | 5.74 | 6.57 |
+| Total supply power, code 8 (mW) | at most 100 at tt | 81.2 | | | |
+| Bank switch Vgs, least (V) | at least -5.5 | -4.49 | -3.76 | -3.79 | -4.95 |
+| Bank body below channel, least (V) | at least -5.5 | -4.66 | -3.88 | -3.92 | -5.13 |
+| Voltage across a MIM, largest (V) | at most 5.0 | 3.37 | 2.90 | 2.90 | 3.79 |
+| Bank junction reverse bias, least (V) | at least 0.3 | 0.70 | 0.66 | 0.65 | 0.79 |
+| Gate drive, 1.8 V devices: largest \|Vds\|, \|Vgs\|, \|Vgd\| (V) | at most 1.98 | 1.819, 1.819, 1.834 | 1.683, 1.659, 1.658 | 1.804, 1.673, 1.672 | 1.951, 1.951, 1.961 |
+| Model against transistors, phase error, largest (deg) | at most 1.5 at tt | 0.67 | | | |
 
 The five rows above the last are the project's own device-range and
 bias rows. The phase rows judge each corner at its own VPA, where the
-span is 25.2, 25.9, 24.7 and 24.2 degrees; the table gives the worst of
+span is 25.1, 25.2, 23.5 and 24.1 degrees; the table gives the worst of
 both runs. The pa bench also prints, with no row, the drain voltage at
 the switch's turn-on (zvs_v, against the run's own switch threshold:
-0.58 to 1.83 V at tt over the codes and both runs, highest at code 0,
-and up to 2.60 V at ff_cold) and the second and third harmonics of
-rfout (h2_dbc -18.2 to -13.6 dBc, h3_dbc -30.3 to -27.3 dBc over the
+0.52 to 1.69 V at tt over the codes and both runs, highest at code 0,
+and up to 2.47 V at ff_cold) and the second and third harmonics of
+rfout (h2_dbc -18.1 to -12.8 dBc, h3_dbc -30.7 to -27.2 dBc over the
 corners). A -30 dBm spurious limit needs an off-core filter of at least
-33 dB at 2 f0 and 22 dB at 3 f0.
+33 dB at 2 f0 and 22 dB at 3 f0 (H2 reaches +3.1 dBm and H3 -8.2 dBm at
+rfout, ff_cold at VPA 1.8 V).
 
 The operating envelope beyond the corners is set out in the datasheet
 (section 3): the device ranges hold in any supply order, the figures
@@ -74,6 +76,19 @@ A code step under carrier briefly forward-biases a bank junction, a
 VSWR 2:1 load takes the bank out of its ranges at code 0, and the bank
 misses its own Q row once the hand estimate of its track resistance is
 added; signoff/pending lists these with their records.
+
+The amplitude code amp[3:0] turns on four slices of the switch, of 8,
+40, 80 and 152 fingers, each with its own leg of drv_last and a latch
+that takes the code only while the switch is off. At phase code 8 the
+output falls from code 15 to code 1 by 21.0 dB at tt, 22.7 dB at
+ss_hot, 24.1 dB at ss_cold and 19.8 dB at ff_cold, rising with every
+code, and code 0 stops the carrier (65 to 76 dB below code 15). The
+phase moves by 12 to 22 degrees over the codes and the efficiency falls
+to 4 to 8 % at code 1 (amp bench; datasheet section 8). A code change
+close to the latch's closing cuts one gate pulse short, which at
+ff_cold takes a driver device to 2.08 V, and the model's phase misses
+its row at amplitude code 1; both are listed in signoff/pending. The
+last stage with its legs and latches is not drawn yet.
 
 The last row compares the real-number model (model/) with the
 same pa deck at tt; the model bench (`signoff sim
@@ -85,15 +100,16 @@ lists every row not met and every part not built yet with its reason.
 ## 2. Blocks
 
 The core is built from the blocks in the table below. Each is one
-hand-written SPICE subcircuit under spice/. The four drawn blocks are
-drawn by layout/draw.tcl with the kit's device generators.
+hand-written SPICE subcircuit under spice/. The three drawn blocks are
+drawn by layout/draw.tcl with the kit's device generators. drv_last,
+drawn before the amplitude slices, is not drawn again yet.
 
 | Block | Devices | Function | Drawn |
 |---|---|---|---|
 | drv_rail | res_generic_po, cap_mim_m3_1, nfet_01v8 | The chain's rail vchain: 5 ohm from vdrv, 102 pF, a bleed of two diode-connected nfets | no |
 | drv_front | nfet_01v8, pfet_01v8, res_generic_po | First three inverters of the tapered chain, from the 50 ohm clock, with a 2 kohm clock termination | no |
-| drv_last | nfet_01v8, pfet_01v8 | Last inverter, drives the switch gate and holds it when the drain falls | yes |
-| pa_switch | nfet_g5v0d10v5, 2800 um, L = 0.5 um | Class-E switch, its drain capacitance is the shunt element | yes |
+| drv_last | nfet_01v8, pfet_01v8, nfet/pfet_g5v0d10v5, cap_mim_m3_1 | Last stage: one NOR leg a slice, gated by a latch of the amplitude code that is transparent only while the switch is off, with thick-oxide amplitude inputs | no |
+| pa_switch | nfet_g5v0d10v5, 2800 um, L = 0.5 um | Class-E switch in four amplitude slices of 8, 40, 80 and 152 fingers on one drain, its drain capacitance is the shunt element | yes |
 | xbank | cap_mim_m3_1, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po | C_fix, 4-bit bank with base strings, bias, v_hi and v_lo taps | yes |
 | drain_clamp | pd2nw_11v0 diode, cap_mim_m3_1, res_high_po | Catches the drain ring when the clock stops | yes |
 | bank_wells | parasitic well diodes | Isolated p-well and deep n-well junctions of the bank | |
@@ -119,11 +135,13 @@ runs):
 
     make check
 
-`make layout` draws the four blocks into build/gds, `make extracted`
+`make layout` draws the three drawn blocks into build/gds, `make extracted`
 writes their extracted netlists with merged fingers, and `make
 layout-plots` redraws their pictures in doc/plots. `make stop`, `make
 switch`, `make drive`, `make bank`, `make step` and `make stuck` run
-one bench at `CORNER` (default tt). `make codestep`, `make supply-corners`, `make duty` and `make vswr`
+one bench at `CORNER` (default tt), and `make amp` and `make ask` the
+amplitude benches there; `make ask-corners` runs the ask bench at tt and
+ss_hot, which CI leaves out. `make codestep`, `make supply-corners`, `make duty` and `make vswr`
 run the envelope benches outside CI (code steps and supply order at tt
 and ss_hot, the clock duty at 45 and 55 %, and loads on the VSWR 2:1
 circle). `make -j5 crossings` runs the
@@ -140,9 +158,10 @@ machine, together with ngspice, Magic, Verilator 5 with g++, tclsh with
 tcltest, make and the SKY130 PDK under $PDK_ROOT. `signoff run signoff/alnico_swing.toml` judges every
 row of the specification, which is locked in
 signoff/alnico_swing.limits.toml. The drawn blocks have configurations
-of kind analog of their own (signoff/pa_switch.toml, signoff/drv_last.toml,
-signoff/xbank.toml, signoff/drain_clamp.toml), each with zero DRC
-errors, an LVS match and rows on the block alone, and `make check` runs
-all five. Only a run that ends in SIGNOFF PASS
+of kind analog of their own (signoff/pa_switch.toml, signoff/xbank.toml,
+signoff/drain_clamp.toml), each with zero DRC errors, an LVS match and
+rows on the block alone. signoff/drv_last.toml judges its row on the
+schematic, because the last stage with its slice legs is not drawn yet,
+and signoff lists that row as failed. `make check` runs all five. Only a run that ends in SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure is listed in
 signoff/pending, and is not a sign-off.
