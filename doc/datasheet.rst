@@ -149,7 +149,7 @@ the ring of the choke and series-coil current. Bench stop runs the whole
 circuit at VPA 1.8 V twice at each corner: a step of the code from 15 to
 0 followed 100 ns later by a clock stop, and a VPA step from 1.2 to
 1.8 V followed by a stop. The table gives the peak drain voltage of each
-run, from the stop bench of the clean-clone sign-off run of this tree (``signoff sim
+run, from the stop bench of the clean-clone sign-off run of commit 0e38855 (before the amplitude slices) (``signoff sim
 signoff/alnico_swing.toml stop --corner CORNER`` runs one corner) with
 the netlists of section 5, against the project's own 7.5 V row.
 
@@ -216,7 +216,7 @@ corner, and runs 1.7 us after each step until the bias has settled.
 After the step to 0 the off-going bits open while their source and
 drain still sit near v_lo, and a junction is briefly forward-biased.
 The table gives the worst over each run (codestep in the clean-clone
-sign-off run of this tree, extracted blocks); the body, Vgs and MIM figures stay in range.
+sign-off run of commit 0e38855 (before the amplitude slices), extracted blocks); the body, Vgs and MIM figures stay in range.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,7 @@ The device ranges hold in any order of the supplies. With VPA at
 through 2 ohm and 2 nH, at code 0. The table gives the worst over the
 four levels (``signoff sim signoff/alnico_swing.toml supply --corner
 CORNER``, extracted blocks; ff_cold and ss_cold from the sign-off run
-of this tree, tt and ss_hot from the ``make supply-corners`` run of
+of commit 0e38855 (before the amplitude slices), tt and ss_hot from the ``make supply-corners`` run of
 doc/design_notes.rst section 1.19).
 
 .. list-table::
@@ -373,9 +373,15 @@ section 5 hold for these values.
 
 The table gives the worst value over the 16 codes at each corner of the
 specification, from the pa runs of ``signoff run
-signoff/alnico_swing.toml`` in the clean-clone run of .ci/run on this
-tree (commit 0e38855) (``signoff sim signoff/alnico_swing.toml pa --corner
-CORNER`` prints the same for one corner). pa_switch, drv_last, xbank
+signoff/alnico_swing.toml`` in the clean-clone run of .ci/run on
+commit 0e38855, before the amplitude slices (``signoff sim
+signoff/alnico_swing.toml pa --corner CORNER`` prints the same for one
+corner). The README gives the same rows at amplitude code 15 from the
+sign-off run of commit be23ff9, with the sliced switch drawn and drv_last
+on its schematic. The largest change is at ss_cold, where the output at
+code 8 fell from 15.85 to 14.97 dBm and the least efficiency from 50.5
+to 46.4 %, most likely because each leg's switching pfet now pulls up through the
+leg's enable pfet; every row stays met. pa_switch, drv_last, xbank
 and drain_clamp are simulated as their extracted layouts, and drv_rail
 and drv_front as their schematics (section 9). The
 corners are tt (VPA 1.5 V, vdrv 1.8 V, vcode 3.3 V, 27 C), ss_hot
@@ -739,7 +745,7 @@ and netlists, in its own run folder.
 
 The model bench then runs the pa deck at the 16 codes and compares. The
 table gives both at tt, from the model bench of the clean-clone sign-off
-run of this tree (pa deck and block runs on the extracted switch, driver, bank
+run of commit 0e38855 (before the amplitude slices) (pa deck and block runs on the extracted switch, driver, bank
 and clamp, drv_rail and drv_front as schematics). The phase error is
 0.07 to 0.57 degrees, within the 1.5 degree row, and the amplitude is
 0.5 to 0.7 % above the transistors'. drv_last's tables are taken on the

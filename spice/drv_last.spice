@@ -21,8 +21,8 @@ xclkp     inb    in     vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.6
 * Slice 0
 * ----------------------------------------------------------------------
 * input, from the vdrv pin onto vchain
-xinb0n    ampb0  amp0   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ thick oxide, because the pin's high level is vdrv, above vchain
-xinb0p    ampb0  amp0   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ static, only the switching threshold matters
+xinb0n    ampb0  amp0   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb0p    ampb0  amp0   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges the 32 fF on ampb within a few hundred ps at ss_cold, where its gate drive is least
 xslow0    ampb0  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so the pin's edge through the input's Cgd lifts ampb by little above the rail
 xbuf0n    ampin0 ampb0  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
 xbuf0p    ampin0 ampb0  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
@@ -49,8 +49,8 @@ xpush0    gate0  in     mid0   vdrv  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad
 * Slice 1
 * ----------------------------------------------------------------------
 * input, from the vdrv pin onto vchain
-xinb1n    ampb1  amp1   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ thick oxide, because the pin's high level is vdrv, above vchain
-xinb1p    ampb1  amp1   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ static, only the switching threshold matters
+xinb1n    ampb1  amp1   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb1p    ampb1  amp1   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges the 32 fF on ampb within a few hundred ps at ss_cold, where its gate drive is least
 xslow1    ampb1  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so the pin's edge through the input's Cgd lifts ampb by little above the rail
 xbuf1n    ampin1 ampb1  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
 xbuf1p    ampin1 ampb1  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
@@ -77,8 +77,8 @@ xpush1    gate1  in     mid1   vdrv  sky130_fd_pr__pfet_01v8 w=85 l=0.15 nf=17 a
 * Slice 2
 * ----------------------------------------------------------------------
 * input, from the vdrv pin onto vchain
-xinb2n    ampb2  amp2   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ thick oxide, because the pin's high level is vdrv, above vchain
-xinb2p    ampb2  amp2   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ static, only the switching threshold matters
+xinb2n    ampb2  amp2   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb2p    ampb2  amp2   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges the 32 fF on ampb within a few hundred ps at ss_cold, where its gate drive is least
 xslow2    ampb2  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so the pin's edge through the input's Cgd lifts ampb by little above the rail
 xbuf2n    ampin2 ampb2  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
 xbuf2p    ampin2 ampb2  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
@@ -105,8 +105,8 @@ xpush2    gate2  in     mid2   vdrv  sky130_fd_pr__pfet_01v8 w=170 l=0.15 nf=34 
 * Slice 3
 * ----------------------------------------------------------------------
 * input, from the vdrv pin onto vchain
-xinb3n    ampb3  amp3   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ thick oxide, because the pin's high level is vdrv, above vchain
-xinb3p    ampb3  amp3   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ static, only the switching threshold matters
+xinb3n    ampb3  amp3   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb3p    ampb3  amp3   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges the 32 fF on ampb within a few hundred ps at ss_cold, where its gate drive is least
 xslow3    ampb3  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so the pin's edge through the input's Cgd lifts ampb by little above the rail
 xbuf3n    ampin3 ampb3  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
 xbuf3p    ampin3 ampb3  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
