@@ -1031,8 +1031,11 @@ change is made while clk is high, 40 to 120 ps before the drive falls,
 where a latch is nearest to closing. The table gives the figures of
 ``signoff sim signoff/alnico_swing.toml ask --corner CORNER`` at ff_cold
 and ss_cold (the corners of its rows in sign-off) and of ``make
-ask-corners`` at tt and ss_hot, on this tree with drv_last on its
-schematic. The 10 to 90 % time is that of the output's envelope, the
+ask-corners`` at tt and ss_hot, with drv_last on its schematic and the
+narrower thick-oxide input inverter of commit be23ff9. With the wider
+inverter of this tree, the ff_cold run gives 2.08, 2.04 and 2.05 V for
+the gate drive and a shortest pulse of 508 ps; the other corners were
+not rerun. The 10 to 90 % time is that of the output's envelope, the
 fastest and the slowest of the four steps.
 
 .. list-table::
@@ -1079,8 +1082,9 @@ fastest and the slowest of the four steps.
      - 1.02 to 2.19
      - 1.23 to 2.66
 
-The carrier stops within one cycle of a step to code 0 and restarts on
-whole cycles, and the drain clamp holds the ring. At every corner a
+After a step to code 0 every slice's gate stays low from two cycles
+after the step (the stop bench's check), and the drain clamp holds the
+ring. At every corner a
 change close to the latch's closing cuts one gate pulse short, because
 the new state reaches the leg after the switch has turned on. At
 ff_cold the partly driven gate of slice 0 is lifted to 2.08 V across its

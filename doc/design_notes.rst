@@ -1300,6 +1300,16 @@ to 1.913 V, and a second one on the thick-oxide inverter's output keeps
 the pin's edge from lifting the buffer's gate. With both, pa and amp at
 ff_cold meet every driver row (worst 1.966 V, amp).
 
+The first thick-oxide inverter (0.42 um nfet, 1 um pfet) charged the
+32 fF on its output so slowly that, after a step of the amplitude code
+from 15 to 0, a slice's gate still switched two cycles later at tt,
+ss_hot and ss_cold (stop bench, 1.35 to 1.57 V on a gate; ff_cold
+passed). Its devices are now 2 um and 8 um wide, and the stop bench
+then passes at tt and ss_cold. The wider inverter couples more of the
+pin's edge into its output, so at ff_cold the ask bench reads 2.04 V of
+Vgs on the 1.8 V buffer after it (1.97 V with the narrower one), and
+ask_driver_vgs is missed as well.
+
 A code change that reaches a latch just before it closes still has to
 pass the latch inverters and the off buffer after the switch has turned
 on. In the ask bench at ff_cold, a change 120 ps before the drive falls
