@@ -377,7 +377,7 @@ signoff/alnico_swing.toml`` in the clean-clone run of .ci/run on
 commit 0e38855, before the amplitude slices (``signoff sim
 signoff/alnico_swing.toml pa --corner CORNER`` prints the same for one
 corner). The README gives the same rows at amplitude code 15 from the
-sign-off run of commit be23ff9, with the sliced switch drawn and drv_last
+pa runs of a clean-clone run of commit be23ff9, with the sliced switch drawn and drv_last
 on its schematic. The largest change is at ss_cold, where the output at
 code 8 fell from 15.85 to 14.97 dBm and the least efficiency from 50.5
 to 46.4 %, most likely because each leg's switching pfet now pulls up through the

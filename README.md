@@ -30,8 +30,9 @@ drain catches the ring when the clock stops.
 ## 1. Results
 
 The table gives the worst value over the 16 codes at each corner, from
-the pa runs of the clean-clone sign-off run of commit be23ff9 (`signoff
-sim signoff/alnico_swing.toml pa --corner CORNER` prints one corner), at
+the pa runs of a clean-clone .ci/run of commit be23ff9, stopped after
+its stop bench had failed, once its pa runs had finished (`signoff sim
+signoff/alnico_swing.toml pa --corner CORNER` prints one corner), at
 amplitude code 15: pa_switch, xbank and drain_clamp are simulated as
 their extracted layouts (capacitance only, fingers merged), while
 drv_rail, drv_front and drv_last are simulated as their schematics. Each corner runs
