@@ -85,10 +85,11 @@ output falls from code 15 to code 1 by 21.0 dB at tt, 22.7 dB at
 ss_hot, 24.1 dB at ss_cold and 19.8 dB at ff_cold, rising with every
 code, and code 0 stops the carrier (65 to 76 dB below code 15). The
 phase moves by 12 to 22 degrees over the codes and the efficiency falls
-to 4 to 8 % at code 1 (amp bench; datasheet section 8). A code change
-close to the latch's closing cuts one gate pulse short, which at
-ff_cold takes a driver device to 2.08 V, and the model's phase misses
-its row at amplitude code 1; both are listed in signoff/pending. The
+to 4 to 8 % at code 1 (amp bench; datasheet section 8). Under
+amplitude steps at ff_cold, 1.8 V driver devices reach 2.04 to 2.08 V,
+a code change close to a latch's closing can cut a gate pulse short,
+and the model's phase misses its row at amplitude code 1; all are
+listed in signoff/pending. The
 last stage with its legs and latches is not drawn yet.
 
 The last row compares the real-number model (model/) with the
