@@ -4,8 +4,10 @@
 * Each leg is a NOR of the drive (in, low while the switch conducts)
 * and its slice's disable (off), so an enabled slice's gate follows the
 * inverse of in and a disabled slice's gate is held low. off comes from
-* a latch clocked by in itself, transparent only while in is high and
-* the switch is off, so a slice starts and stops on whole cycles.
+* two latches clocked by in itself. The master is open while the switch
+* is on and the slave while it is off, so the pin is taken as the
+* switch turns off, and off settles during the off half-cycle before
+* the next turn-on. A slice starts and stops on whole cycles.
 * Every device sits on vchain of drv_rail, a little below the vdrv pin.
 * Leg fingers are 5 um, with drain strips 0.29 um wide and shared.
 
@@ -14,8 +16,8 @@
 * ----------------------------------------------------------------------
 * Latch clock
 * ----------------------------------------------------------------------
-xclkn     inb    in     vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ second phase of the latches' clock
-xclkp     inb    in     vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet for equal edges
+xclkn     inb    in     vss    vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ second phase for the 16 pass gates, within 50 ps of in
+xclkp     inb    in     vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38   $ 2.2 times the nfet for equal edges
 
 * ----------------------------------------------------------------------
 * Slice 0
@@ -23,12 +25,23 @@ xclkp     inb    in     vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.6
 * input, from the vdrv pin onto vchain
 xinb0n    ampb0  amp0   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
 xinb0p    ampb0  amp0   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges the 32 fF on ampb within a few hundred ps at ss_cold, where its gate drive is least
-xslow0    ampb0  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so the pin's edge through the input's Cgd lifts ampb by little above the rail
-xbuf0n    ampin0 ampb0  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
-xbuf0p    ampin0 ampb0  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
-* latch, transparent while in is high
-xtin0n    held0  in     ampin0 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin0p    held0  inb    ampin0 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xslow0    ampb0  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, slows the pin's edge at ampb so that little of it reaches ampin
+xbuf0n    ampin0 ampb0  vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide too, because ampb is kicked beyond the rails by the pin's edges
+xbuf0p    ampin0 ampb0  vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as the input inverter, into the same 32 fF
+xsteady0  ampin0 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so ampb's edge through the buffer's Cgd moves ampin by little beyond the rails
+* master latch, transparent while in is low
+xmtin0n   mhold0 inb    ampin0 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while the switch is on
+xmtin0p   mhold0 in     ampin0 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmkeep0   mhold0 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, as on the slave's node
+xminv0n   mholdb0 mhold0 vss  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminv0p   mholdb0 mhold0 vdrv vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmfbi0n   men0  mholdb0 vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfbi0p   men0  mholdb0 vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmtfb0n   mhold0 in     men0  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while the switch is off
+xmtfb0p   mhold0 inb    men0  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* slave latch, transparent while in is high
+xtin0n    held0  in     men0   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin0p    held0  inb    men0   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xkeep0    held0  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
 xinv0n    heldb0 held0  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv0p    heldb0 held0  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
@@ -37,13 +50,14 @@ xfbi0p    en0    heldb0 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.6
 xtfb0n    held0  inb    en0    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while in is low
 xtfb0p    held0  in     en0    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * disable, into the leg
-xoff0n    off0   en0    vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
-xoff0p    off0   en0    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
+xoff0n    off0   en0    vss    vss   sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
+xoff0p    off0   en0    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78   $ 2.2 times the nfet
 * leg
 xpull0    gate0  in     vss    vss   sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.25 as=2.33 pd=32.4 ps=33.5   $ 3.3 % of the 450 um pulldown, in proportion to the slice
 xhold0    gate0  off0   vss    vss   sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.25 as=2.33 pd=32.4 ps=33.5   $ holds a disabled gate when the other slices pull the drain down
-xpen0     mid0   off0   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.0 as=6.2 pd=86.4 ps=89.2   $ static, twice the switching pfet so the pair pulls up as 450 um alone
-xpush0    gate0  in     mid0   vdrv  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.0 as=3.1 pd=43.2 ps=44.6   $ 1.33 times the pulldown, in series with the enable pfet
+xpen0     mid0   off0   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=18.0 as=18.60 pd=259.2 ps=267.6   $ three times the switching pfet, see xpush0
+xmid0n    mid0   off0   vss    vss   sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.2 as=2.33 pd=32.4 ps=33.5   $ holds mid at vss in a disabled slice, so that off's rising edge through the enable pfet cannot lift it above the rail
+xpush0    gate0  in     mid0   vdrv  sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.0 as=6.20 pd=86.4 ps=89.2   $ twice the share of slice 0, whose drain current at the first cycle after a step to code 1 lifts its gate through Cgd
 
 * ----------------------------------------------------------------------
 * Slice 1
@@ -51,12 +65,23 @@ xpush0    gate0  in     mid0   vdrv  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad
 * input, from the vdrv pin onto vchain
 xinb1n    ampb1  amp1   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
 xinb1p    ampb1  amp1   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges the 32 fF on ampb within a few hundred ps at ss_cold, where its gate drive is least
-xslow1    ampb1  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so the pin's edge through the input's Cgd lifts ampb by little above the rail
-xbuf1n    ampin1 ampb1  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
-xbuf1p    ampin1 ampb1  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
-* latch, transparent while in is high
-xtin1n    held1  in     ampin1 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin1p    held1  inb    ampin1 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xslow1    ampb1  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, slows the pin's edge at ampb so that little of it reaches ampin
+xbuf1n    ampin1 ampb1  vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide too, because ampb is kicked beyond the rails by the pin's edges
+xbuf1p    ampin1 ampb1  vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as the input inverter, into the same 32 fF
+xsteady1  ampin1 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so ampb's edge through the buffer's Cgd moves ampin by little beyond the rails
+* master latch, transparent while in is low
+xmtin1n   mhold1 inb    ampin1 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while the switch is on
+xmtin1p   mhold1 in     ampin1 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmkeep1   mhold1 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, as on the slave's node
+xminv1n   mholdb1 mhold1 vss  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminv1p   mholdb1 mhold1 vdrv vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmfbi1n   men1  mholdb1 vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfbi1p   men1  mholdb1 vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmtfb1n   mhold1 in     men1  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while the switch is off
+xmtfb1p   mhold1 inb    men1  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* slave latch, transparent while in is high
+xtin1n    held1  in     men1   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin1p    held1  inb    men1   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xkeep1    held1  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
 xinv1n    heldb1 held1  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv1p    heldb1 held1  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
@@ -71,6 +96,7 @@ xoff1p    off1   en1    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=2.5
 xpull1    gate1  in     vss    vss   sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=13 ad=9.75 as=10.07 pd=140.4 ps=144.9   $ 14.4 % of the 450 um pulldown, in proportion to the slice
 xhold1    gate1  off1   vss    vss   sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=13 ad=9.75 as=10.07 pd=140.4 ps=144.9   $ holds a disabled gate when the other slices pull the drain down
 xpen1     mid1   off1   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=170 l=0.15 nf=34 ad=25.5 as=26.35 pd=367.2 ps=379.1   $ static, twice the switching pfet so the pair pulls up as 450 um alone
+xmid1n    mid1   off1   vss    vss   sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.0 as=3.10 pd=43.2 ps=44.6   $ holds mid at vss in a disabled slice, so that off's rising edge through the enable pfet cannot lift it above the rail
 xpush1    gate1  in     mid1   vdrv  sky130_fd_pr__pfet_01v8 w=85 l=0.15 nf=17 ad=12.75 as=13.18 pd=183.6 ps=189.6   $ 1.33 times the pulldown, in series with the enable pfet
 
 * ----------------------------------------------------------------------
@@ -79,12 +105,23 @@ xpush1    gate1  in     mid1   vdrv  sky130_fd_pr__pfet_01v8 w=85 l=0.15 nf=17 a
 * input, from the vdrv pin onto vchain
 xinb2n    ampb2  amp2   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
 xinb2p    ampb2  amp2   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges the 32 fF on ampb within a few hundred ps at ss_cold, where its gate drive is least
-xslow2    ampb2  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so the pin's edge through the input's Cgd lifts ampb by little above the rail
-xbuf2n    ampin2 ampb2  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
-xbuf2p    ampin2 ampb2  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
-* latch, transparent while in is high
-xtin2n    held2  in     ampin2 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin2p    held2  inb    ampin2 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xslow2    ampb2  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, slows the pin's edge at ampb so that little of it reaches ampin
+xbuf2n    ampin2 ampb2  vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide too, because ampb is kicked beyond the rails by the pin's edges
+xbuf2p    ampin2 ampb2  vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as the input inverter, into the same 32 fF
+xsteady2  ampin2 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so ampb's edge through the buffer's Cgd moves ampin by little beyond the rails
+* master latch, transparent while in is low
+xmtin2n   mhold2 inb    ampin2 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while the switch is on
+xmtin2p   mhold2 in     ampin2 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmkeep2   mhold2 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, as on the slave's node
+xminv2n   mholdb2 mhold2 vss  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminv2p   mholdb2 mhold2 vdrv vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmfbi2n   men2  mholdb2 vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfbi2p   men2  mholdb2 vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmtfb2n   mhold2 in     men2  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while the switch is off
+xmtfb2p   mhold2 inb    men2  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* slave latch, transparent while in is high
+xtin2n    held2  in     men2   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin2p    held2  inb    men2   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xkeep2    held2  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
 xinv2n    heldb2 held2  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv2p    heldb2 held2  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
@@ -99,6 +136,7 @@ xoff2p    off2   en2    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=13.2 l=0.15 ad=3.
 xpull2    gate2  in     vss    vss   sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=25 ad=18.75 as=19.38 pd=270.0 ps=278.8   $ 27.8 % of the 450 um pulldown, in proportion to the slice
 xhold2    gate2  off2   vss    vss   sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=25 ad=18.75 as=19.38 pd=270.0 ps=278.8   $ holds a disabled gate when the other slices pull the drain down
 xpen2     mid2   off2   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=340 l=0.15 nf=68 ad=51.0 as=52.7 pd=734.4 ps=758.2   $ static, twice the switching pfet so the pair pulls up as 450 um alone
+xmid2n    mid2   off2   vss    vss   sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.0 as=6.20 pd=86.4 ps=89.2   $ holds mid at vss in a disabled slice, so that off's rising edge through the enable pfet cannot lift it above the rail
 xpush2    gate2  in     mid2   vdrv  sky130_fd_pr__pfet_01v8 w=170 l=0.15 nf=34 ad=25.5 as=26.35 pd=367.2 ps=379.1   $ 1.33 times the pulldown, in series with the enable pfet
 
 * ----------------------------------------------------------------------
@@ -107,12 +145,23 @@ xpush2    gate2  in     mid2   vdrv  sky130_fd_pr__pfet_01v8 w=170 l=0.15 nf=34 
 * input, from the vdrv pin onto vchain
 xinb3n    ampb3  amp3   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
 xinb3p    ampb3  amp3   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges the 32 fF on ampb within a few hundred ps at ss_cold, where its gate drive is least
-xslow3    ampb3  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so the pin's edge through the input's Cgd lifts ampb by little above the rail
-xbuf3n    ampin3 ampb3  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
-xbuf3p    ampin3 ampb3  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
-* latch, transparent while in is high
-xtin3n    held3  in     ampin3 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin3p    held3  inb    ampin3 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xslow3    ampb3  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, slows the pin's edge at ampb so that little of it reaches ampin
+xbuf3n    ampin3 ampb3  vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide too, because ampb is kicked beyond the rails by the pin's edges
+xbuf3p    ampin3 ampb3  vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as the input inverter, into the same 32 fF
+xsteady3  ampin3 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so ampb's edge through the buffer's Cgd moves ampin by little beyond the rails
+* master latch, transparent while in is low
+xmtin3n   mhold3 inb    ampin3 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while the switch is on
+xmtin3p   mhold3 in     ampin3 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmkeep3   mhold3 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, as on the slave's node
+xminv3n   mholdb3 mhold3 vss  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminv3p   mholdb3 mhold3 vdrv vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmfbi3n   men3  mholdb3 vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfbi3p   men3  mholdb3 vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmtfb3n   mhold3 in     men3  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while the switch is off
+xmtfb3p   mhold3 inb    men3  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* slave latch, transparent while in is high
+xtin3n    held3  in     men3   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin3p    held3  inb    men3   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xkeep3    held3  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
 xinv3n    heldb3 held3  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv3p    heldb3 held3  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
@@ -127,6 +176,7 @@ xoff3p    off3   en3    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 ad=7.
 xpull3    gate3  in     vss    vss   sky130_fd_pr__nfet_01v8 w=245 l=0.15 nf=49 ad=36.75 as=37.98 pd=529.2 ps=546.4   $ 54.4 % of the 450 um pulldown, in proportion to the slice
 xhold3    gate3  off3   vss    vss   sky130_fd_pr__nfet_01v8 w=245 l=0.15 nf=49 ad=36.75 as=37.98 pd=529.2 ps=546.4   $ holds a disabled gate when the other slices pull the drain down
 xpen3     mid3   off3   vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=650 l=0.15 nf=130 ad=97.5 as=100.75 pd=1404.0 ps=1449.5   $ static, twice the switching pfet so the pair pulls up as 450 um alone
+xmid3n    mid3   off3   vss    vss   sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.0 as=12.40 pd=172.8 ps=178.4   $ holds mid at vss in a disabled slice, so that off's rising edge through the enable pfet cannot lift it above the rail
 xpush3    gate3  in     mid3   vdrv  sky130_fd_pr__pfet_01v8 w=325 l=0.15 nf=65 ad=48.75 as=50.38 pd=702.0 ps=724.8   $ 1.33 times the pulldown, in series with the enable pfet
 
 .ends drv_last
