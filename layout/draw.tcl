@@ -1266,6 +1266,520 @@ proc draw::draw_drain_clamp {} {
 }
 
 # ----------------------------------------------------------------------
+# drv_last
+# ----------------------------------------------------------------------
+# Four slices side by side, slice 0 at the west, with the clock
+# inverter west of them. A slice's leg lies at the south edge, and its
+# gate bus runs out to the gate pin there. Above the legs, the supply
+# and clock lines cross every slice on metal4. Above them, each slice's
+# logic sits in one column of device columns with a channel of metal3
+# tracks (one a net) to the east and its MIM units east of the channel.
+# Every logic terminal leaves east on its own metal2 stub to its net's
+# track, so no two stubs share a height.
+
+namespace eval draw {
+    # Single-finger rows of a device column: the strips lie strip um
+    # either side of the centre, the first diffusion lies ring um above
+    # the ring's centre line, and rows lie gap um apart.
+    variable column_device {
+        sky130_fd_pr__nfet_01v8      {l 0.15 strip 0.22  ring 0.475 gap 0.78  pad_gap 0.16}
+        sky130_fd_pr__pfet_01v8      {l 0.15 strip 0.22  ring 0.475 gap 0.825 pad_gap 0.205}
+        sky130_fd_pr__nfet_g5v0d10v5 {l 0.5  strip 0.395 ring 0.655 gap 0.78  pad_gap 0.16}
+        sky130_fd_pr__pfet_g5v0d10v5 {l 0.5  strip 0.395 ring 0.655 gap 0.825 pad_gap 0.205}
+    }
+
+    # logic tracks, west to east
+    variable logic_nets {vss vdrv in inb off amp ampb ampin mhold mholdb men held heldb en}
+    variable track_pitch 0.9
+    variable track_span {}
+}
+
+# Device column: rows of single-finger devices w wide in one ring, the
+# ring's west side at x and its south side at y. Each row gets a via1
+# on its source strip (west, low), its drain strip (east, high) and its
+# gate pad, and the ring one on its south and north sides. Magic wants
+# metal1 0.03 um beyond a via1 over its whole side, and the kit's strips,
+# pads and rings are narrower than the via, so each via gets its own
+# metal1 pad.
+proc draw::column {device name x y w rows} {
+    variable column_device
+    foreach key {l strip ring gap pad_gap} {
+        set $key [dict get $column_device $device $key]
+    }
+
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$device $name w $w l $l nf 1 m $rows \
+        guard 1 topc 1 botc 0 viagt 100 viagb 100
+    lassign [cellname property [instance list celldef $name] FIXED_BBOX] left bottom right top
+    set cx  [expr {$x - $left}]
+    set top [expr {$y + $top - $bottom}]
+
+    set points {}
+    for {set j 0} {$j < $rows} {incr j} {
+        set diff [expr {$y + $ring + $j * ($w + $gap)}]
+        set source [list [expr {$cx - $strip}] [expr {$diff + 0.23}]]
+        set drain  [list [expr {$cx + $strip}] [expr {$diff + $w - 0.23}]]
+        set gate   [list $cx [expr {$diff + $w + $pad_gap + 0.115}]]
+        foreach point [list $source $drain] {
+            lassign $point px py
+            rect metal1 [expr {$px - 0.13}] [expr {$py - 0.19}] [expr {$px + 0.13}] [expr {$py + 0.19}]
+            rect via1 [expr {$px - 0.13}] [expr {$py - 0.13}] [expr {$px + 0.13}] [expr {$py + 0.13}]
+        }
+        lappend points [list $source $drain $gate]
+    }
+    foreach point [concat [lmap row $points {lindex $row 2}] [list [list $cx $y] [list $cx $top]]] {
+        lassign $point px py
+        rect metal1 [expr {$px - 0.19}] [expr {$py - 0.13}] [expr {$px + 0.19}] [expr {$py + 0.13}]
+        rect via1 [expr {$px - 0.13}] [expr {$py - 0.13}] [expr {$px + 0.13}] [expr {$py + 0.13}]
+    }
+    return [dict create cx $cx bottom $y top $top rows $points]
+}
+
+# Metal2 stub from a point to the track at x = track
+proc draw::stub {point track} {
+    lassign $point x y
+    rect metal2 [expr {min($x, $track) - 0.2}] [expr {$y - 0.13}] \
+        [expr {max($x, $track) + 0.2}] [expr {$y + 0.13}]
+    bank_via 2 3 [expr {$track - 0.14}] [expr {$y - 0.14}] [expr {$track + 0.14}] [expr {$y + 0.14}]
+    reach $track $y
+}
+
+proc draw::reach {track y} {
+    variable track_span
+    set key [format %.3f $track]
+    if {[dict exists $track_span $key]} {
+        lassign [dict get $track_span $key] low high
+        set y0 [expr {min($low, $y)}]
+        set y1 [expr {max($high, $y)}]
+    } else {
+        set y0 $y
+        set y1 $y
+    }
+    dict set track_span $key [list $y0 $y1]
+}
+
+# Every track from its lowest to its highest tap
+proc draw::tracks {} {
+    variable track_span
+    dict for {key span} $track_span {
+        lassign $span low high
+        rect metal3 [expr {$key - 0.2}] [expr {$low - 0.25}] [expr {$key + 0.2}] [expr {$high + 0.25}]
+    }
+    set track_span {}
+}
+
+# Rows of a column to their tracks, nets {source drain gate} a row, and
+# the ring to its rail
+proc draw::wire_column {column nets tracks rail} {
+    foreach points [dict get $column rows] row $nets {
+        foreach point $points net $row {
+            stub $point [dict get $tracks $net]
+        }
+    }
+    foreach y [list [dict get $column bottom] [dict get $column top]] {
+        stub [list [dict get $column cx] $y] [dict get $tracks $rail]
+    }
+}
+
+# MIM unit with its top plate on metal4 west to a track
+proc draw::logic_mim {name x y w track} {
+    set unit [bank_mim $name $x $y $w]
+    lassign [dict get $unit top] x0 y0 x1 y1
+    set ym [expr {($y0 + $y1) / 2.0}]
+    rect metal4 [expr {$track - 0.25}] [expr {$ym - 0.5}] [expr {$x0 + 1.0}] [expr {$ym + 0.5}]
+    bank_via 3 4 [expr {$track - 0.16}] [expr {$ym - 0.16}] [expr {$track + 0.16}] [expr {$ym + 0.16}]
+    reach $track $ym
+    return $unit
+}
+
+# ----------------------------------------------------------------------
+# drv_last structures
+# ----------------------------------------------------------------------
+
+proc draw::drv_clock {x y tracks sizes} {
+    set n [column sky130_fd_pr__nfet_01v8 clock_n $x $y [dict get $sizes clock_n] 1]
+    wire_column $n {{vss inb in}} $tracks vss
+    set p [column sky130_fd_pr__pfet_01v8 clock_p $x [expr {[dict get $n top] + 2.5}] \
+        [dict get $sizes clock_p] 1]
+    wire_column $p {{vdrv inb in}} $tracks vdrv
+    return [dict get $p top]
+}
+
+proc draw::drv_off {slice x y tracks rows n_w p_w} {
+    set n [column sky130_fd_pr__nfet_01v8 off${slice}_n $x $y $n_w $rows]
+    wire_column $n [lrepeat $rows {vss off en}] $tracks vss
+    set p [column sky130_fd_pr__pfet_01v8 off${slice}_p $x [expr {[dict get $n top] + 2.5}] $p_w $rows]
+    wire_column $p [lrepeat $rows {vdrv off en}] $tracks vdrv
+    return [dict get $p top]
+}
+
+# Master then slave latch, n rows in one column and p rows in the next,
+# with the storage MIM units beside them
+proc draw::drv_latch {slice x y tracks mim_x sizes fbi_rows} {
+    set n_rows [concat {{ampin mhold inb} {vss mholdb mhold} {vss men mholdb} {men mhold in}
+        {men held in} {vss heldb held}} [lrepeat $fbi_rows {vss en heldb}] {{en held inb}}]
+    set p_rows [concat {{ampin mhold in} {vdrv mholdb mhold} {vdrv men mholdb} {men mhold inb}
+        {men held inb} {vdrv heldb held}} [lrepeat $fbi_rows {vdrv en heldb}] {{en held in}}]
+    set n [column sky130_fd_pr__nfet_01v8 latch${slice}_n $x $y \
+        [dict get $sizes latch_n] [llength $n_rows]]
+    wire_column $n $n_rows $tracks vss
+    set p [column sky130_fd_pr__pfet_01v8 latch${slice}_p $x [expr {[dict get $n top] + 2.5}] \
+        [dict get $sizes latch_p] [llength $p_rows]]
+    wire_column $p $p_rows $tracks vdrv
+
+    set w [dict get $sizes mim]
+    set units {}
+    foreach name {keep mkeep} net {held mhold} {
+        lappend units [logic_mim $name$slice $mim_x $y $w [dict get $tracks $net]]
+        set y [expr {$y + $w + 1.7}]
+    }
+    return [list [dict get $p top] $units]
+}
+
+# Thick-oxide input inverter and buffer with their MIM units
+proc draw::drv_input {slice x y tracks mim_x sizes} {
+    set n [column sky130_fd_pr__nfet_g5v0d10v5 input${slice}_n $x $y [dict get $sizes input_n] 2]
+    wire_column $n {{vss ampb amp} {vss ampin ampb}} $tracks vss
+    set p [column sky130_fd_pr__pfet_g5v0d10v5 input${slice}_p $x [expr {[dict get $n top] + 3.0}] \
+        [dict get $sizes input_p] 2]
+    wire_column $p {{vdrv ampb amp} {vdrv ampin ampb}} $tracks vdrv
+
+    set w [dict get $sizes mim]
+    set units {}
+    foreach name {steady slow} net {ampin ampb} {
+        lappend units [logic_mim $name$slice $mim_x $y $w [dict get $tracks $net]]
+        set y [expr {$y + $w + 1.7}]
+    }
+    return [list [dict get $p top] $units]
+}
+
+# One row of nf leg fingers in its ring, with a dummy finger beyond each
+# end strip of the outer net. The dummy's gate is tied to the ring, or
+# to the outer net when that is no rail, so that netgen drops it. The real
+# fingers' strips alternate outer and inner nets from the west end. The
+# outer strap lies along the lower end and the inner strap along the
+# upper end. The top bar (odd fingers) leaves west and the bottom bar
+# (even fingers) east, because the west dummy's pad is at the bottom
+# and an east dummy's at the top.
+proc draw::leg_array {device name x y w nf {dummy ring}} {
+    variable pad
+    set pad_gap [dict get $draw::device $device pad_gap]
+    set pitch   [pitch $device 0.15]
+    set east    [expr {$nf % 2 == 0}]
+    set fingers [expr {$nf + 1 + $east}]
+    set strap   [expr {$w / 2.0 - 0.45}]
+
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$device $name w $w l 0.15 nf $fingers m 1 \
+        guard 1 viagt 100 viagb 100
+    lassign [cellname property [instance list celldef $name] FIXED_BBOX] left bottom right top
+    set cx [expr {$x - $left}]
+    set cy [expr {$y - $bottom}]
+    set strip_x0 [expr {$cx - $fingers * $pitch / 2.0}]
+    set strip_x1 [expr {$cx + $fingers * $pitch / 2.0}]
+    set diff_y0  [expr {$cy - $w / 2.0}]
+    set diff_y1  [expr {$cy + $w / 2.0}]
+    set ring_top [expr {$cy + $top}]
+    set outer [list [expr {$diff_y0 + 0.25}] [expr {$diff_y0 + 0.25 + $strap}]]
+    set inner [list [expr {$diff_y1 - 0.25 - $strap}] [expr {$diff_y1 - 0.25}]]
+
+    # straps
+    foreach span [list $outer $inner] {
+        rect metal2 [expr {$strip_x0 - 0.2}] [lindex $span 0] [expr {$strip_x1 + 0.2}] [lindex $span 1]
+    }
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set sx [expr {$strip_x0 + $i * $pitch}]
+        set span [expr {($i % 2 == 1 || $i == 0 || ($east && $i == $fingers)) ? $outer : $inner}]
+        rect metal1 [expr {$sx - 0.13}] [expr {[lindex $span 0] - 0.06}] \
+            [expr {$sx + 0.13}] [expr {[lindex $span 1] + 0.06}]
+        rect via1 [expr {$sx - 0.13}] [lindex $span 0] [expr {$sx + 0.13}] [lindex $span 1]
+    }
+
+    # dummy gates
+    set fx [expr {$strip_x0 + 0.5 * $pitch}]
+    if {$dummy eq "ring"} {
+        rect metal1 [expr {$fx - 0.145}] $y [expr {$fx + 0.145}] [expr {$diff_y0 - $pad_gap}]
+    } else {
+        rect metal1 [expr {$strip_x0 - 0.115}] [expr {$diff_y0 - $pad_gap - $pad}] \
+            [expr {$strip_x0 + $pitch + 0.115}] [expr {$diff_y0 + 0.3}]
+    }
+    if {$east} {
+        set fx [expr {$strip_x1 - 0.5 * $pitch}]
+        if {$dummy eq "ring"} {
+            rect metal1 [expr {$fx - 0.145}] [expr {$diff_y1 + $pad_gap}] [expr {$fx + 0.145}] $ring_top
+        } else {
+            rect metal1 [expr {$strip_x1 - $pitch - 0.115}] [expr {$diff_y1 - 0.3}] \
+                [expr {$strip_x1 + 0.115}] [expr {$diff_y1 + $pad_gap + $pad}]
+        }
+    }
+
+    set last_top [expr {$nf % 2 == 1 ? $nf : $nf - 1}]
+    set top_end  [expr {$strip_x0 + ($last_top + 0.5) * $pitch + 0.145}]
+    set bottom_end [expr {$strip_x0 + 2.5 * $pitch - 0.145}]
+    return [dict create cx $cx left $x bottom $y right [expr {$cx + $right}] top $ring_top \
+        strip_x0 $strip_x0 strip_x1 $strip_x1 source_straps [list $outer] drain_straps [list $inner] \
+        top_bar [list [expr {$diff_y1 + $pad_gap}] [expr {$diff_y1 + $pad_gap + $pad}] $top_end] \
+        bottom_bar [list [expr {$diff_y0 - $pad_gap - $pad}] [expr {$diff_y0 - $pad_gap}] $bottom_end]]
+}
+
+# Leg of one slice, south to north: pull, hold, push, pen, mid. Each
+# side has one metal3 bus in segments (west: vss, then mid; east: gate,
+# vdrv, then vss) and two metal2 gate lines.
+proc draw::drv_leg {slice x w sizes} {
+    set ring_x [expr {$x + 4.6}]
+    set y 0.0
+    set arrays {}
+    foreach part {pull hold push pen mid} device {nfet nfet pfet pfet nfet} nf $sizes \
+            dummy {ring ring outer ring ring} {
+        set array [leg_array sky130_fd_pr__${device}_01v8 leg${slice}_$part $ring_x $y $w $nf $dummy]
+        dict set arrays $part $array
+        set y [expr {[dict get $array top] + 2.5}]
+    }
+    set right [tcl::mathfunc::max {*}[lmap part [dict keys $arrays] {dict get $arrays $part right}]]
+    set lines [dict create w,in [expr {$x + 2.8}] w,off [expr {$x + 3.6}] \
+        e,off [expr {$right + 1.0}] e,in [expr {$right + 1.8}]]
+    set bus [dict create w [expr {$x + 1.0}] e [expr {$right + 3.6}]]
+
+    # part, sides of the outer and inner straps, gate, ring side
+    set plan {
+        pull w e in  w
+        hold w e off w
+        push w e in  -
+        pen  e w off e
+        mid  e w off e
+    }
+    foreach {part outer inner gate ring} $plan {
+        set array [dict get $arrays $part]
+        strap_out $array source_straps [dict get $bus $outer]
+        strap_out $array drain_straps [dict get $bus $inner]
+        if {$ring ne "-"} {
+            set x0 [expr {[dict get $array left] + 0.6}]
+            set x1 [expr {[dict get $array right] - 0.6}]
+            foreach y [list [dict get $array bottom] [dict get $array top]] {
+                rect metal1 [expr {$x0 - 0.06}] [expr {$y - 0.13}] [expr {$x1 + 0.06}] [expr {$y + 0.13}]
+            }
+            ring_tie $array $x0 $x1 [dict get $bus $ring]
+        }
+
+        lassign [dict get $array top_bar] y0 y1 x1
+        set lx [dict get $lines w,$gate]
+        rect metal1 [expr {$lx - 0.2}] $y0 $x1 $y1
+        set ym [expr {($y0 + $y1) / 2.0}]
+        rect metal1 [expr {$lx - 0.19}] [expr {$ym - 0.13}] [expr {$lx + 0.19}] [expr {$ym + 0.13}]
+        rect via1 [expr {$lx - 0.13}] [expr {$ym - 0.13}] [expr {$lx + 0.13}] [expr {$ym + 0.13}]
+        lassign [dict get $array bottom_bar] y0 y1 x0
+        set lx [dict get $lines e,$gate]
+        rect metal1 $x0 $y0 [expr {$lx + 0.2}] $y1
+        set ym [expr {($y0 + $y1) / 2.0}]
+        rect metal1 [expr {$lx - 0.19}] [expr {$ym - 0.13}] [expr {$lx + 0.19}] [expr {$ym + 0.13}]
+        rect via1 [expr {$lx - 0.13}] [expr {$ym - 0.13}] [expr {$lx + 0.13}] [expr {$ym + 0.13}]
+    }
+
+    # push ring to the pen ring, which is tied to vdrv
+    set push [dict get $arrays push]
+    set pen  [dict get $arrays pen]
+    rect metal1 [expr {$ring_x + 0.6}] [expr {[dict get $push top] - 0.1}] \
+        [expr {[dict get $push right] - 0.6}] [expr {[dict get $pen bottom] + 0.1}]
+
+    # bus segments
+    set west [list $x [expr {$x + 2.0}]]
+    set east [list [expr {$right + 2.6}] [expr {$right + 4.6}]]
+    foreach {side first last low} {w pull hold 0 w push mid 0 e pull push -3.0 e pen pen 0 e mid mid 0} {
+        lassign [expr {$side eq "w" ? $west : $east}] x0 x1
+        set y0 [expr {[dict get $arrays $first bottom] - 0.3 + $low}]
+        set y1 [expr {[dict get $arrays $last top] + 0.3}]
+        rect metal3 $x0 $y0 $x1 $y1
+    }
+    lassign $east x0 x1
+    pin gate$slice metal3 $x0 -3.3 $x1 -1.3
+
+    return [dict create lines $lines west $west east $east arrays $arrays \
+        top [dict get $arrays mid top] right [lindex $east 1]]
+}
+
+# Leg supplies and gate lines up to the metal4 lines
+proc draw::drv_leg_rise {leg band connector} {
+    set arrays [dict get $leg arrays]
+    lassign [dict get $leg west] wx0 wx1
+    lassign [dict get $leg east] ex0 ex1
+    lassign [dict get $band vdrv] vdrv_y0 vdrv_y1
+    lassign [dict get $band vss] vss_y0 vss_y1
+    lassign [dict get $band in] in_y0 in_y1
+    set bottom [expr {[dict get $arrays pull bottom] - 0.5}]
+
+    # pen's vdrv on metal4
+    lassign [lindex [dict get $arrays pen source_straps] 0] sy0 sy1
+    bank_via 3 4 [expr {$ex0 + 0.2}] $sy0 [expr {$ex1 - 0.2}] $sy1
+    rect metal4 $ex0 $sy0 $ex1 $vdrv_y1
+
+    # mid's vss on metal3
+    set mid_top [expr {[dict get $arrays mid top] + 0.3}]
+    rect metal3 $ex0 $mid_top $ex1 $vss_y1
+    bank_via 3 4 [expr {$ex0 + 0.2}] [expr {$vss_y0 + 0.2}] [expr {$ex1 - 0.2}] [expr {$vss_y1 - 0.2}]
+
+    # pull and hold's vss on metal5
+    lassign [lindex [dict get $arrays hold source_straps] 0] sy0 sy1
+    bank_via 3 5 [expr {$wx0 + 0.25}] $sy0 [expr {$wx1 - 0.25}] $sy1
+    rect metal5 [expr {$wx0 + 0.1}] $sy0 [expr {$wx1 - 0.1}] $vss_y1
+    bank_via 4 5 [expr {$wx0 + 0.25}] [expr {$vss_y0 + 0.3}] [expr {$wx1 - 0.25}] [expr {$vss_y1 - 0.3}]
+
+    # gate lines
+    set in_y [expr {($in_y0 + $in_y1) / 2.0}]
+    lassign $connector cy0 cy1
+    dict for {key lx} [dict get $leg lines] {
+        if {[string match *,in $key]} {
+            rect metal2 [expr {$lx - 0.2}] $bottom [expr {$lx + 0.2}] [expr {$in_y + 0.3}]
+            rect metal3 [expr {$lx - 0.35}] [expr {$in_y - 0.35}] [expr {$lx + 0.35}] [expr {$in_y + 0.35}]
+            bank_stack 2 4 $lx $in_y
+        } else {
+            rect metal2 [expr {$lx - 0.2}] $bottom [expr {$lx + 0.2}] $cy1
+        }
+    }
+}
+
+# Band taps of the tracks that leave the logic: supplies and clocks
+# down to their metal4 lines
+proc draw::band_taps {tracks band nets} {
+    foreach net $nets {
+        set tx [dict get $tracks $net]
+        lassign [dict get $band $net] y0 y1
+        set ym [expr {($y0 + $y1) / 2.0}]
+        bank_via 3 4 [expr {$tx - 0.16}] [expr {$ym - 0.16}] [expr {$tx + 0.16}] [expr {$ym + 0.16}]
+        reach $tx $ym
+    }
+}
+
+# Logic of one slice: the off buffer, the latches and the input, with
+# the slice's off lines joined on the connector
+proc draw::drv_logic {slice x y sizes off_rows off_n off_p fbi_rows band connector leg} {
+    variable logic_nets
+    variable track_pitch
+    set tracks {}
+    set i 0
+    foreach net $logic_nets {
+        dict set tracks $net [expr {$x + 5.2 + $i * $track_pitch}]
+        incr i
+    }
+    set column_x [expr {$x + 1.0}]
+    set mim_x [expr {[dict get $tracks en] + 2.0}]
+
+    set top [drv_off $slice $column_x $y $tracks $off_rows $off_n $off_p]
+    lassign [drv_latch $slice $column_x [expr {$top + 3.0}] $tracks $mim_x $sizes $fbi_rows] top latch_units
+    lassign [drv_input $slice $column_x [expr {$top + 3.0}] $tracks $mim_x $sizes] top input_units
+
+    # MIM bottom plates to vss
+    set units [concat $latch_units $input_units]
+    lassign [dict get [lindex $units 0] strip] sx0 low
+    lassign [dict get [lindex $units end] strip] - - sx1 high
+    rect metal4 $sx0 [expr {$low - 1.5}] $sx1 $high
+    set vss_x [dict get $tracks vss]
+    rect metal4 [expr {$vss_x - 0.25}] [expr {$low - 1.5}] $sx1 [expr {$low - 0.5}]
+    bank_via 3 4 [expr {$vss_x - 0.16}] [expr {$low - 1.16}] [expr {$vss_x + 0.16}] [expr {$low - 0.84}]
+    reach $vss_x [expr {$low - 1.0}]
+
+    # band and connector
+    band_taps $tracks $band {vss vdrv in inb}
+    lassign $connector cy0 cy1
+    set off_x [dict get $tracks off]
+    set line_xs [concat $off_x [lmap key {w,off e,off} {dict get $leg lines $key}]]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$line_xs] - 0.2}] $cy0 \
+        [expr {[tcl::mathfunc::max {*}$line_xs] + 0.2}] $cy1
+    set cy [expr {($cy0 + $cy1) / 2.0}]
+    bank_via 2 3 [expr {$off_x - 0.14}] [expr {$cy - 0.14}] [expr {$off_x + 0.14}] [expr {$cy + 0.14}]
+    reach $off_x $cy
+
+    return [dict create top $top amp [dict get $tracks amp] right [expr {$sx1 + 1.0}]]
+}
+
+proc draw::draw_drv_last {} {
+    variable track_pitch
+
+    # ------------------------------------------------------------------
+    # Sizes, as in spice/drv_last.spice
+    # ------------------------------------------------------------------
+    # Widths in um. A device of several rows is that many rows of the
+    # width given, in parallel. Leg devices are fingers of leg_w.
+    set sizes {
+        clock_n   2.0
+        clock_p   4.4
+        input_n   2.0
+        input_p   8.0
+        latch_n   1.0
+        latch_p   2.2
+        leg_w     5.0
+        mim       4.0
+    }
+    # slice, off rows, off n and p width, fbi rows, leg fingers
+    set slices {
+        0   1   3.0   6.6   1     3    3    8    24    3
+        1   1   4.0   8.8   1    13   13   17    34    4
+        2   2   3.0   6.6   1    25   25   34    68    8
+        3   4   3.0   6.6   2    49   49   65   130   16
+    }
+
+    # ------------------------------------------------------------------
+    # Legs
+    # ------------------------------------------------------------------
+    set x 14.0
+    set legs {}
+    set logic_x {}
+    set leg_top 0
+    foreach {slice off_rows off_n off_p fbi_rows pull hold push pen mid} $slices {
+        set leg [drv_leg $slice $x [dict get $sizes leg_w] [list $pull $hold $push $pen $mid]]
+        lappend legs $leg
+        lappend logic_x $x
+        set leg_top [expr {max($leg_top, [dict get $leg top])}]
+        set x [expr {max([dict get $leg right], $x + 25.0) + 3.0}]
+    }
+    set right [expr {$x - 3.0}]
+
+    # ------------------------------------------------------------------
+    # Supply and clock lines
+    # ------------------------------------------------------------------
+    set y [expr {$leg_top + 3.0}]
+    set band {}
+    foreach net {vdrv vss in inb} height {2.0 2.0 0.8 0.8} {
+        dict set band $net [list $y [expr {$y + $height}]]
+        rect metal4 0 $y $right [expr {$y + $height}]
+        set y [expr {$y + $height + 0.8}]
+    }
+    set connector [list $y [expr {$y + 0.4}]]
+    set logic_y [expr {$y + 2.0}]
+    foreach net {vdrv vss in} {
+        lassign [dict get $band $net] y0 y1
+        pin $net metal4 0 $y0 3.0 $y1
+    }
+
+    # ------------------------------------------------------------------
+    # Clock inverter and slice logic
+    # ------------------------------------------------------------------
+    set tracks {}
+    foreach net {vss vdrv in inb} i {0 1 2 3} {
+        dict set tracks $net [expr {5.2 + $i * $track_pitch}]
+    }
+    drv_clock 1.0 $logic_y $tracks $sizes
+    band_taps $tracks $band {vss vdrv in inb}
+    tracks
+
+    set top 0
+    set amps {}
+    foreach {slice off_rows off_n off_p fbi_rows pull hold push pen mid} $slices \
+            leg $legs lx $logic_x {
+        drv_leg_rise $leg $band $connector
+        set logic [drv_logic $slice $lx $logic_y $sizes $off_rows $off_n $off_p $fbi_rows \
+            $band $connector $leg]
+        set top [expr {max($top, [dict get $logic top])}]
+        lappend amps [dict get $logic amp]
+    }
+    set top [expr {$top + 2.0}]
+    foreach amp $amps slice {0 1 2 3} {
+        reach $amp $top
+        pin amp$slice metal3 [expr {$amp - 0.2}] [expr {$top - 1.5}] [expr {$amp + 0.2}] [expr {$top + 0.25}]
+    }
+    tracks
+}
+
+# ----------------------------------------------------------------------
 # Cells named after the script, or every cell
 # ----------------------------------------------------------------------
 # Every draw_CELL procedure above draws one cell.
