@@ -3,8 +3,7 @@
 # ----------------------------------------------------------------------
 
 CONFIG     := signoff/alnico_swing.toml
-BLOCKS     := pa_switch xbank drain_clamp
-UNDRAWN    := drv_last
+BLOCKS     := pa_switch xbank drain_clamp drv_last
 CORNER     ?= tt
 TCLSH      ?= tclsh
 MAGIC      ?= magic
@@ -31,7 +30,7 @@ test:
 # Every configuration runs even when one fails, so that CI reports all
 signoff: layout extracted
 	status=0; \
-	for config in $(CONFIG) $(BLOCKS:%=signoff/%.toml) $(UNDRAWN:%=signoff/%.toml); do \
+	for config in $(CONFIG) $(BLOCKS:%=signoff/%.toml); do \
 	    signoff run $$config || status=1; \
 	done; \
 	exit $$status
