@@ -1669,8 +1669,8 @@ proc draw::drv_logic {slice x y sizes off_rows off_n off_p fbi_rows band connect
 
     # MIM bottom plates to vss
     set units [concat $latch_units $input_units]
-    lassign [dict get [lindex $units 0] strip] sx0 low
-    lassign [dict get [lindex $units end] strip] - - sx1 high
+    lassign [dict get [lindex $units 0] strip] sx0 low sx1
+    set high [lindex [dict get [lindex $units end] strip] 3]
     rect metal4 $sx0 [expr {$low - 1.5}] $sx1 $high
     set vss_x [dict get $tracks vss]
     rect metal4 [expr {$vss_x - 0.25}] [expr {$low - 1.5}] $sx1 [expr {$low - 0.5}]
@@ -1709,12 +1709,13 @@ proc draw::draw_drv_last {} {
         leg_w     5.0
         mim       4.0
     }
-    # slice, off rows, off n and p width, fbi rows, leg fingers
+    # slice  off    off n  off p  fbi    pull   hold   push   pen    mid
+    #        rows   w      w      rows   nf     nf     nf     nf     nf
     set slices {
-        0   1   3.0   6.6   1     3    3    8    24    3
-        1   1   4.0   8.8   1    13   13   17    34    4
-        2   2   3.0   6.6   1    25   25   34    68    8
-        3   4   3.0   6.6   2    49   49   65   130   16
+      0      1      3.0    6.6    1      3      3      8      24     3
+      1      1      4.0    8.8    1      13     13     17     34     4
+      2      2      3.0    6.6    1      25     25     34     68     8
+      3      4      3.0    6.6    2      49     49     65     130    16
     }
 
     # ------------------------------------------------------------------
