@@ -1288,9 +1288,11 @@ namespace eval draw {
         sky130_fd_pr__pfet_g5v0d10v5 {l 0.5  strip 0.395 ring 0.655 gap 0.825 pad_gap 0.205}
     }
 
-    # logic tracks, west to east
-    variable logic_nets {vss vdrv in inb off amp ampb ampin mhold mholdb men held heldb en}
-    variable track_pitch 0.9
+    # Logic tracks, west to east, with a dash for an empty slot. Nets
+    # that switch in opposite directions (in and inb, amp, ampb and
+    # ampin) are kept apart, because their coupling counts twice.
+    variable logic_nets {vss in vdrv inb off en heldb held men mholdb mhold - amp - ampin - ampb}
+    variable track_pitch 1.2
     variable track_span {}
 }
 
@@ -1413,19 +1415,20 @@ proc draw::drv_off {slice x y tracks rows n_w p_w} {
     return [dict get $p top]
 }
 
-# Master then slave latch, n rows in one column and p rows in the next,
-# with the storage MIM units beside them
+# Master and slave latch, p rows in one column and n rows in the next,
+# with the storage MIM units beside them. The input pass gates are the
+# top rows, so that ampin's track from the input buffer above stays short.
 proc draw::drv_latch {slice x y tracks mim_x sizes fbi_rows} {
-    set n_rows [concat {{ampin mhold inb} {vss mholdb mhold} {vss men mholdb} {men mhold in}
-        {men held in} {vss heldb held}} [lrepeat $fbi_rows {vss en heldb}] {{en held inb}}]
-    set p_rows [concat {{ampin mhold in} {vdrv mholdb mhold} {vdrv men mholdb} {men mhold inb}
-        {men held inb} {vdrv heldb held}} [lrepeat $fbi_rows {vdrv en heldb}] {{en held in}}]
-    set n [column sky130_fd_pr__nfet_01v8 latch${slice}_n $x $y \
-        [dict get $sizes latch_n] [llength $n_rows]]
-    wire_column $n $n_rows $tracks vss
-    set p [column sky130_fd_pr__pfet_01v8 latch${slice}_p $x [expr {[dict get $n top] + 2.5}] \
+    set p_rows [concat {{vdrv mholdb mhold} {vdrv men mholdb} {men mhold inb} {men held inb}
+        {vdrv heldb held}} [lrepeat $fbi_rows {vdrv en heldb}] {{en held in} {ampin mhold in}}]
+    set n_rows [concat {{vss mholdb mhold} {vss men mholdb} {men mhold in} {men held in}
+        {vss heldb held}} [lrepeat $fbi_rows {vss en heldb}] {{en held inb} {ampin mhold inb}}]
+    set p [column sky130_fd_pr__pfet_01v8 latch${slice}_p $x $y \
         [dict get $sizes latch_p] [llength $p_rows]]
     wire_column $p $p_rows $tracks vdrv
+    set n [column sky130_fd_pr__nfet_01v8 latch${slice}_n $x [expr {[dict get $p top] + 2.5}] \
+        [dict get $sizes latch_n] [llength $n_rows]]
+    wire_column $n $n_rows $tracks vss
 
     set w [dict get $sizes mim]
     set units {}
@@ -1433,16 +1436,16 @@ proc draw::drv_latch {slice x y tracks mim_x sizes fbi_rows} {
         lappend units [logic_mim $name$slice $mim_x $y $w [dict get $tracks $net]]
         set y [expr {$y + $w + 1.7}]
     }
-    return [list [dict get $p top] $units]
+    return [list [dict get $n top] $units]
 }
 
 # Thick-oxide input inverter and buffer with their MIM units
 proc draw::drv_input {slice x y tracks mim_x sizes} {
     set n [column sky130_fd_pr__nfet_g5v0d10v5 input${slice}_n $x $y [dict get $sizes input_n] 2]
-    wire_column $n {{vss ampb amp} {vss ampin ampb}} $tracks vss
+    wire_column $n {{vss ampin ampb} {vss ampb amp}} $tracks vss
     set p [column sky130_fd_pr__pfet_g5v0d10v5 input${slice}_p $x [expr {[dict get $n top] + 3.0}] \
         [dict get $sizes input_p] 2]
-    wire_column $p {{vdrv ampb amp} {vdrv ampin ampb}} $tracks vdrv
+    wire_column $p {{vdrv ampin ampb} {vdrv ampb amp}} $tracks vdrv
 
     set w [dict get $sizes mim]
     set units {}
@@ -1649,23 +1652,25 @@ proc draw::band_taps {tracks band nets} {
     }
 }
 
-# Logic of one slice: the off buffer, the latches and the input, with
-# the slice's off lines joined on the connector
+# Logic of one slice, south to north: the latches, the input and the
+# off buffer, with the slice's off lines joined on the connector
 proc draw::drv_logic {slice x y sizes off_rows off_n off_p fbi_rows band connector leg} {
     variable logic_nets
     variable track_pitch
     set tracks {}
     set i 0
     foreach net $logic_nets {
-        dict set tracks $net [expr {$x + 5.2 + $i * $track_pitch}]
+        if {$net ne "-"} {
+            dict set tracks $net [expr {$x + 5.2 + $i * $track_pitch}]
+        }
         incr i
     }
     set column_x [expr {$x + 1.0}]
-    set mim_x [expr {[dict get $tracks en] + 2.0}]
+    set mim_x [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 2.0}]
 
-    set top [drv_off $slice $column_x $y $tracks $off_rows $off_n $off_p]
-    lassign [drv_latch $slice $column_x [expr {$top + 3.0}] $tracks $mim_x $sizes $fbi_rows] top latch_units
+    lassign [drv_latch $slice $column_x $y $tracks $mim_x $sizes $fbi_rows] top latch_units
     lassign [drv_input $slice $column_x [expr {$top + 3.0}] $tracks $mim_x $sizes] top input_units
+    set top [drv_off $slice $column_x [expr {$top + 3.0}] $tracks $off_rows $off_n $off_p]
 
     # MIM bottom plates to vss
     set units [concat $latch_units $input_units]
@@ -1730,7 +1735,7 @@ proc draw::draw_drv_last {} {
         lappend legs $leg
         lappend logic_x $x
         set leg_top [expr {max($leg_top, [dict get $leg top])}]
-        set x [expr {max([dict get $leg right], $x + 25.0) + 3.0}]
+        set x [expr {max([dict get $leg right], $x + 34.0) + 3.0}]
     }
     set right [expr {$x - 3.0}]
 
@@ -1739,10 +1744,10 @@ proc draw::draw_drv_last {} {
     # ------------------------------------------------------------------
     set y [expr {$leg_top + 3.0}]
     set band {}
-    foreach net {vdrv vss in inb} height {2.0 2.0 0.8 0.8} {
+    foreach net {vdrv in vss inb} height {2.0 0.8 2.0 0.4} gap {0.8 0.8 2.0 0.8} {
         dict set band $net [list $y [expr {$y + $height}]]
         rect metal4 0 $y $right [expr {$y + $height}]
-        set y [expr {$y + $height + 0.8}]
+        set y [expr {$y + $height + $gap}]
     }
     set connector [list $y [expr {$y + 0.4}]]
     set logic_y [expr {$y + 2.0}]
@@ -1755,7 +1760,7 @@ proc draw::draw_drv_last {} {
     # Clock inverter and slice logic
     # ------------------------------------------------------------------
     set tracks {}
-    foreach net {vss vdrv in inb} i {0 1 2 3} {
+    foreach net {vss in vdrv inb} i {0 1 2 3} {
         dict set tracks $net [expr {5.2 + $i * $track_pitch}]
     }
     drv_clock 1.0 $logic_y $tracks $sizes
