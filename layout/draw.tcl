@@ -1415,28 +1415,35 @@ proc draw::drv_off {slice x y tracks rows n_w p_w} {
     return [dict get $p top]
 }
 
-# Master and slave latch, p rows in one column and n rows in the next,
-# with the storage MIM units beside them. The input pass gates are the
-# top rows, so that ampin's track from the input buffer above stays short.
+# Slave then master latch, each in a p column and an n column, the
+# columns ordered so that each storage node's rows meet at the joint
+# between its two columns. Short storage tracks matter, because their
+# wiring adds to the MIM that the w = 1 um pass gates must charge in
+# half a cycle.
 proc draw::drv_latch {slice x y tracks mim_x sizes fbi_rows} {
-    set p_rows [concat {{vdrv mholdb mhold} {vdrv men mholdb} {men mhold inb} {men held inb}
-        {vdrv heldb held}} [lrepeat $fbi_rows {vdrv en heldb}] {{en held in} {ampin mhold in}}]
-    set n_rows [concat {{vss mholdb mhold} {vss men mholdb} {men mhold in} {men held in}
-        {vss heldb held}} [lrepeat $fbi_rows {vss en heldb}] {{en held inb} {ampin mhold inb}}]
-    set p [column sky130_fd_pr__pfet_01v8 latch${slice}_p $x $y \
-        [dict get $sizes latch_p] [llength $p_rows]]
-    wire_column $p $p_rows $tracks vdrv
-    set n [column sky130_fd_pr__nfet_01v8 latch${slice}_n $x [expr {[dict get $p top] + 2.5}] \
-        [dict get $sizes latch_n] [llength $n_rows]]
-    wire_column $n $n_rows $tracks vss
+    set fbi_p [lrepeat $fbi_rows {vdrv en heldb}]
+    set fbi_n [lrepeat $fbi_rows {vss en heldb}]
+    set parts [list \
+        slave_p  pfet [concat $fbi_p {{vdrv heldb held} {en held in} {men held inb}}] \
+        slave_n  nfet [concat {{men held in} {en held inb} {vss heldb held}} $fbi_n] \
+        master_n nfet {{vss men mholdb} {vss mholdb mhold} {men mhold in} {ampin mhold inb}} \
+        master_p pfet {{men mhold inb} {vdrv mholdb mhold} {vdrv men mholdb} {ampin mhold in}}]
+    set joints {}
+    foreach {part kind rows} $parts {
+        set w [dict get $sizes latch_[string index $kind 0]]
+        set rail [expr {$kind eq "pfet" ? "vdrv" : "vss"}]
+        set column [column sky130_fd_pr__${kind}_01v8 latch${slice}_$part $x $y $w [llength $rows]]
+        wire_column $column $rows $tracks $rail
+        lappend joints [dict get $column top]
+        set y [expr {[dict get $column top] + 2.5}]
+    }
 
     set w [dict get $sizes mim]
     set units {}
-    foreach name {keep mkeep} net {held mhold} {
-        lappend units [logic_mim $name$slice $mim_x $y $w [dict get $tracks $net]]
-        set y [expr {$y + $w + 1.7}]
+    foreach name {keep mkeep} net {held mhold} joint [list [lindex $joints 0] [lindex $joints 2]] {
+        lappend units [logic_mim $name$slice $mim_x [expr {$joint - $w / 2.0}] $w [dict get $tracks $net]]
     }
-    return [list [dict get $n top] $units]
+    return [list [expr {$y - 2.5}] $units]
 }
 
 # Thick-oxide input inverter and buffer with their MIM units
