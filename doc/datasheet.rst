@@ -1206,12 +1206,13 @@ extractions with the fingers of each transistor merged
 well capacitors, which the junction cards of spice/bank_wells.spice
 replace (doc/design_notes.rst, section 1.13), and the clamp's diode
 takes the series resistance of the kit's per-device card (section
-1.17). drv_front, drv_rail and drv_last are not drawn; drv_rail's 102 pF of
-MIM and its 5 ohm resistor are schematic devices only. drv_last was
-drawn as a single inverter before the amplitude slices, and its legs,
-latches and thick-oxide inputs are not drawn yet, so the whole-circuit
-figures leave out its wiring capacitance, and signoff/drv_last.toml
-judges gate_fall on its schematic and lists the row as failed. The
+1.17). drv_front and drv_rail are not drawn; drv_rail's 102 pF of MIM
+and its 5 ohm resistor are schematic devices only. drv_last is drawn
+since the runs above, which simulated it on its schematic and so leave
+out its wiring capacitance. It passes DRC and LVS in
+signoff/drv_last.toml, and on its merged extraction the drive bench
+there gives a gate fall of 80.6 ps at tt, 110.6 ps at ss_hot and
+60.1 ps at ff_cold (commit 544c82a). The
 switch's fingers are each fed from one end of their poly
 (doc/design_notes.rst, section 1.24), and no poly resistance is in the
 extraction. At the corner crossing ff_cold_low_code
@@ -1235,3 +1236,4 @@ listed in signoff/pending.
 .. image:: plots/pa_switch.png
 .. image:: plots/xbank.png
 .. image:: plots/drain_clamp.png
+.. image:: plots/drv_last.png

@@ -89,8 +89,8 @@ to 4 to 8 % at code 1 (amp bench; datasheet section 8). Under
 amplitude steps at ff_cold, 1.8 V driver devices reach 2.04 to 2.08 V,
 a code change close to a latch's closing can cut a gate pulse short,
 and the model's phase misses its row at amplitude code 1; all are
-listed in signoff/pending. The
-last stage with its legs and latches is not drawn yet.
+listed in signoff/pending. These
+runs simulated drv_last on its schematic, before it was drawn.
 
 The last row compares the real-number model (model/) with the
 same pa deck at tt; the model bench (`signoff sim
@@ -102,15 +102,14 @@ lists every row not met and every part not built yet with its reason.
 ## 2. Blocks
 
 The core is built from the blocks in the table below. Each is one
-hand-written SPICE subcircuit under spice/. The three drawn blocks are
-drawn by layout/draw.tcl with the kit's device generators. drv_last,
-drawn before the amplitude slices, is not drawn again yet.
+hand-written SPICE subcircuit under spice/. The four drawn blocks are
+drawn by layout/draw.tcl with the kit's device generators.
 
 | Block | Devices | Function | Drawn |
 |---|---|---|---|
 | drv_rail | res_generic_po, cap_mim_m3_1, nfet_01v8 | The chain's rail vchain: 5 ohm from vdrv, 102 pF, a bleed of two diode-connected nfets | no |
 | drv_front | nfet_01v8, pfet_01v8, res_generic_po | First three inverters of the tapered chain, from the 50 ohm clock, with a 2 kohm clock termination | no |
-| drv_last | nfet_01v8, pfet_01v8, nfet/pfet_g5v0d10v5, cap_mim_m3_1 | Last stage: one NOR leg a slice, gated by a latch of the amplitude code that is transparent only while the switch is off, with thick-oxide amplitude inputs | no |
+| drv_last | nfet_01v8, pfet_01v8, nfet/pfet_g5v0d10v5, cap_mim_m3_1 | Last stage: one NOR leg a slice, gated by a latch of the amplitude code that is transparent only while the switch is off, with thick-oxide amplitude inputs | yes |
 | pa_switch | nfet_g5v0d10v5, 2800 um, L = 0.5 um | Class-E switch in four amplitude slices of 8, 40, 80 and 152 fingers on one drain, its drain capacitance is the shunt element | yes |
 | xbank | cap_mim_m3_1, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po | C_fix, 4-bit bank with base strings, bias, v_hi and v_lo taps | yes |
 | drain_clamp | pd2nw_11v0 diode, cap_mim_m3_1, res_high_po | Catches the drain ring when the clock stops | yes |
@@ -137,7 +136,7 @@ runs):
 
     make check
 
-`make layout` draws the three drawn blocks into build/gds, `make extracted`
+`make layout` draws the four drawn blocks into build/gds, `make extracted`
 writes their extracted netlists with merged fingers, and `make
 layout-plots` redraws their pictures in doc/plots. `make stop`, `make
 switch`, `make drive`, `make bank`, `make step` and `make stuck` run
@@ -161,9 +160,8 @@ tcltest, make and the SKY130 PDK under $PDK_ROOT. `signoff run signoff/alnico_sw
 row of the specification, which is locked in
 signoff/alnico_swing.limits.toml. The drawn blocks have configurations
 of kind analog of their own (signoff/pa_switch.toml, signoff/xbank.toml,
-signoff/drain_clamp.toml), each with zero DRC errors, an LVS match and
-rows on the block alone. signoff/drv_last.toml judges its row on the
-schematic, because the last stage with its slice legs is not drawn yet,
-and signoff lists that row as failed. `make check` runs all five. Only a run that ends in SIGNOFF PASS
+signoff/drain_clamp.toml, signoff/drv_last.toml), each with zero DRC
+errors, an LVS match and rows on the block alone. `make check` runs all
+five. Only a run that ends in SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure is listed in
 signoff/pending, and is not a sign-off.
