@@ -130,13 +130,13 @@ end
 * and body, over the whole run and before the clk vector below
 * replaces the clk node: drv_front's three inverters, the two
 * diode-connected bleed nfets of drv_rail, and in drv_last the latch
-* clock inverter and, for each slice, the master and slave latches
-* (input and feedback pass gates, two inverters each), the off buffer
-* and the leg (pulldown, hold nfet, enable pfet to mid, mid's pulldown,
-* switching pfet). nfets sit in vss, the core's ground tied to the
-* deck's ground, and pfets in vchain, the chain's rail as the run sees
-* it. Each amplitude pin enters through two thick-oxide inverters onto
-* vchain, which are not 1.8 V devices.
+* clock inverter and, for each slice, the latch (input and feedback
+* pass gates, two inverters), the off buffer and the leg (pulldown,
+* hold nfet, enable pfet to mid, mid's pulldown, switching pfet). nfets
+* sit in vss, the core's ground tied to the deck's ground, and pfets in
+* vchain, the chain's rail as the run sees it. Each amplitude pin
+* enters through a thick-oxide inverter, which is not a 1.8 V device,
+* and a low-pass filter, then a 1.8 V buffer onto vchain, listed here.
 let zero  = 0 * v(clk)
 let rail  = v(xcore.vchain)
 let clkin = v(clk)
@@ -155,16 +155,10 @@ set drv_fixed = ( xfront.xn1    - n1    clkin zero  zero
 +                 xrail.xbleed2 - bleed bleed zero  zero
 +                 xlast.xclkn   - inb   drive zero  zero
 +                 xlast.xclkp   - inb   drive rail  rail )
-set drv_slice = ( xlast.xmtin   n mhold inb   ampin zero
-+                 xlast.xmtin   p mhold drive ampin rail
-+                 xlast.xminv   n mholdb mhold zero zero
-+                 xlast.xminv   p mholdb mhold rail rail
-+                 xlast.xmfbi   n men   mholdb zero zero
-+                 xlast.xmfbi   p men   mholdb rail rail
-+                 xlast.xmtfb   n mhold drive men   zero
-+                 xlast.xmtfb   p mhold inb   men   rail
-+                 xlast.xtin    n held  drive men   zero
-+                 xlast.xtin    p held  inb   men   rail
+set drv_slice = ( xlast.xbuf    n ampin ampb  zero  zero
++                 xlast.xbuf    p ampin ampb  rail  rail
++                 xlast.xtin    n held  drive ampin zero
++                 xlast.xtin    p held  inb   ampin rail
 +                 xlast.xinv    n heldb held  zero  zero
 +                 xlast.xinv    p heldb held  rail  rail
 +                 xlast.xfbi    n en    heldb zero  zero
@@ -198,10 +192,8 @@ foreach part fixed 0 1 2 3
     let off   = v(xcore.xlast.off{$part})
     let mid   = v(xcore.xlast.mid{$part})
     let gate  = v(xcore.gate{$part})
-    let ampin  = v(xcore.xlast.ampin{$part})
-    let mhold  = v(xcore.xlast.mhold{$part})
-    let mholdb = v(xcore.xlast.mholdb{$part})
-    let men    = v(xcore.xlast.men{$part})
+    let ampb  = v(xcore.xlast.ampb{$part})
+    let ampin = v(xcore.xlast.ampin{$part})
     set table = ( $drv_slice )
     set number = $part
   end

@@ -20,12 +20,10 @@ vinput  drive 0 dc 0 ac 0
 voutput gate  0 dc 0 ac 0
 xlast drive vdrv vdrv vdrv vdrv gate gate gate gate vdrv 0 drv_last
 
-* Each slice's slave latch is transparent only while the input is high
-* and its master only while it is low, and an operating point leaves
-* the closed one metastable near half the rail, so every latch is
-* started holding its enable.
+* A slice's latch is transparent only while the input is high, and an
+* operating point with the input low leaves it metastable near half the
+* rail, so every latch is started holding its enable.
 .nodeset v(xlast.held0)={vrail} v(xlast.held1)={vrail} v(xlast.held2)={vrail} v(xlast.held3)={vrail}
-+ v(xlast.mhold0)={vrail} v(xlast.mhold1)={vrail} v(xlast.mhold2)={vrail} v(xlast.mhold3)={vrail}
 
 .control
 set num_threads = 1

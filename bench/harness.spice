@@ -77,12 +77,6 @@ ramp3 ampsrc3 amp3 1k
 xcore clk code0 code1 code2 code3 amp0 amp1 amp2 amp3 drain xin xout rfout
 + vdrv vcode 0 alnico_swing
 
-* The clock idles low, so at the operating point the drive is high and
-* each slice's master latch is closed on its own two stable states. It
-* starts in its pin's state, as after the cycles before the run.
-.nodeset v(xcore.xlast.mhold0)={vdd*abit0} v(xcore.xlast.mhold1)={vdd*abit1}
-+ v(xcore.xlast.mhold2)={vdd*abit2} v(xcore.xlast.mhold3)={vdd*abit3}
-
 * ----------------------------------------------------------------------
 * Off-core coils and load
 * ----------------------------------------------------------------------

@@ -4,10 +4,8 @@
 * Each leg is a NOR of the drive (in, low while the switch conducts)
 * and its slice's disable (off), so an enabled slice's gate follows the
 * inverse of in and a disabled slice's gate is held low. off comes from
-* two latches clocked by in itself. The master is open while the switch
-* is on and the slave while it is off, so the pin is taken as the
-* switch turns off, and off settles during the off half-cycle before
-* the next turn-on. A slice starts and stops on whole cycles.
+* a latch clocked by in itself, transparent only while in is high and
+* the switch is off, so a slice starts and stops on whole cycles.
 * Every device sits on vchain of drv_rail, a little below the vdrv pin.
 * Leg fingers are 5 um, with drain strips 0.29 um wide and shared.
 
@@ -16,32 +14,22 @@
 * ----------------------------------------------------------------------
 * Latch clock
 * ----------------------------------------------------------------------
-xclkn     inb    in     vss    vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ second phase for the 16 pass gates, within 50 ps of in
-xclkp     inb    in     vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38   $ 2.2 times the nfet for equal edges
+xclkn     inb    in     vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ second phase of the latches' clock
+xclkp     inb    in     vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet for equal edges
 
 * ----------------------------------------------------------------------
 * Slice 0
 * ----------------------------------------------------------------------
 * input, from the vdrv pin onto vchain
-xinb0n    ampb0  amp0   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
-xinb0p    ampb0  amp0   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges the 32 fF on ampb within a few hundred ps at ss_cold, where its gate drive is least
-xslow0    ampb0  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, slows the pin's edge at ampb so that little of it reaches ampin
-xbuf0n    ampin0 ampb0  vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide too, because ampb is kicked beyond the rails by the pin's edges
-xbuf0p    ampin0 ampb0  vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as the input inverter, into the same 32 fF
-xsteady0  ampin0 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so ampb's edge through the buffer's Cgd moves ampin by little beyond the rails
-* master latch, transparent while in is low
-xmtin0n   mhold0 inb    ampin0 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while the switch is on
-xmtin0p   mhold0 in     ampin0 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmkeep0   mhold0 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, as on the slave's node
-xminv0n   mholdb0 mhold0 vss  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xminv0p   mholdb0 mhold0 vdrv vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmfbi0n   men0  mholdb0 vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfbi0p   men0  mholdb0 vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmtfb0n   mhold0 in     men0  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while the switch is off
-xmtfb0p   mhold0 inb    men0  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-* slave latch, transparent while in is high
-xtin0n    held0  in     men0   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin0p    held0  inb    men0   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xinb0n    ampr0  amp0   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb0p    ampr0  amp0   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ four times the nfet, for the thick pfet's low drive at ss_cold
+xfilt0    ampr0  ampb0  vss    sky130_fd_pr__res_high_po_0p35 l=5   $ about 5 k, with the MIM below a 0.16 ns low-pass, so the pin's edge through the input's Cgd stays off ampb
+xslow0    ampb0  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF
+xbuf0n    ampin0 ampb0  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
+xbuf0p    ampin0 ampb0  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
+* latch, transparent while in is high
+xtin0n    held0  in     ampin0 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin0p    held0  inb    ampin0 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xkeep0    held0  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
 xinv0n    heldb0 held0  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv0p    heldb0 held0  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
@@ -63,25 +51,15 @@ xpush0    gate0  in     mid0   vdrv  sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad
 * Slice 1
 * ----------------------------------------------------------------------
 * input, from the vdrv pin onto vchain
-xinb1n    ampb1  amp1   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
-xinb1p    ampb1  amp1   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges the 32 fF on ampb within a few hundred ps at ss_cold, where its gate drive is least
-xslow1    ampb1  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, slows the pin's edge at ampb so that little of it reaches ampin
-xbuf1n    ampin1 ampb1  vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide too, because ampb is kicked beyond the rails by the pin's edges
-xbuf1p    ampin1 ampb1  vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as the input inverter, into the same 32 fF
-xsteady1  ampin1 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so ampb's edge through the buffer's Cgd moves ampin by little beyond the rails
-* master latch, transparent while in is low
-xmtin1n   mhold1 inb    ampin1 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while the switch is on
-xmtin1p   mhold1 in     ampin1 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmkeep1   mhold1 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, as on the slave's node
-xminv1n   mholdb1 mhold1 vss  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xminv1p   mholdb1 mhold1 vdrv vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmfbi1n   men1  mholdb1 vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfbi1p   men1  mholdb1 vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmtfb1n   mhold1 in     men1  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while the switch is off
-xmtfb1p   mhold1 inb    men1  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-* slave latch, transparent while in is high
-xtin1n    held1  in     men1   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin1p    held1  inb    men1   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xinb1n    ampr1  amp1   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb1p    ampr1  amp1   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ four times the nfet, for the thick pfet's low drive at ss_cold
+xfilt1    ampr1  ampb1  vss    sky130_fd_pr__res_high_po_0p35 l=5   $ about 5 k, with the MIM below a 0.16 ns low-pass, so the pin's edge through the input's Cgd stays off ampb
+xslow1    ampb1  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF
+xbuf1n    ampin1 ampb1  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
+xbuf1p    ampin1 ampb1  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
+* latch, transparent while in is high
+xtin1n    held1  in     ampin1 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin1p    held1  inb    ampin1 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xkeep1    held1  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
 xinv1n    heldb1 held1  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv1p    heldb1 held1  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
@@ -103,25 +81,15 @@ xpush1    gate1  in     mid1   vdrv  sky130_fd_pr__pfet_01v8 w=85 l=0.15 nf=17 a
 * Slice 2
 * ----------------------------------------------------------------------
 * input, from the vdrv pin onto vchain
-xinb2n    ampb2  amp2   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
-xinb2p    ampb2  amp2   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges the 32 fF on ampb within a few hundred ps at ss_cold, where its gate drive is least
-xslow2    ampb2  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, slows the pin's edge at ampb so that little of it reaches ampin
-xbuf2n    ampin2 ampb2  vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide too, because ampb is kicked beyond the rails by the pin's edges
-xbuf2p    ampin2 ampb2  vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as the input inverter, into the same 32 fF
-xsteady2  ampin2 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so ampb's edge through the buffer's Cgd moves ampin by little beyond the rails
-* master latch, transparent while in is low
-xmtin2n   mhold2 inb    ampin2 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while the switch is on
-xmtin2p   mhold2 in     ampin2 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmkeep2   mhold2 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, as on the slave's node
-xminv2n   mholdb2 mhold2 vss  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xminv2p   mholdb2 mhold2 vdrv vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmfbi2n   men2  mholdb2 vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfbi2p   men2  mholdb2 vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmtfb2n   mhold2 in     men2  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while the switch is off
-xmtfb2p   mhold2 inb    men2  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-* slave latch, transparent while in is high
-xtin2n    held2  in     men2   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin2p    held2  inb    men2   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xinb2n    ampr2  amp2   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb2p    ampr2  amp2   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ four times the nfet, for the thick pfet's low drive at ss_cold
+xfilt2    ampr2  ampb2  vss    sky130_fd_pr__res_high_po_0p35 l=5   $ about 5 k, with the MIM below a 0.16 ns low-pass, so the pin's edge through the input's Cgd stays off ampb
+xslow2    ampb2  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF
+xbuf2n    ampin2 ampb2  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
+xbuf2p    ampin2 ampb2  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
+* latch, transparent while in is high
+xtin2n    held2  in     ampin2 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin2p    held2  inb    ampin2 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xkeep2    held2  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
 xinv2n    heldb2 held2  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv2p    heldb2 held2  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
@@ -143,25 +111,15 @@ xpush2    gate2  in     mid2   vdrv  sky130_fd_pr__pfet_01v8 w=170 l=0.15 nf=34 
 * Slice 3
 * ----------------------------------------------------------------------
 * input, from the vdrv pin onto vchain
-xinb3n    ampb3  amp3   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
-xinb3p    ampb3  amp3   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ charges the 32 fF on ampb within a few hundred ps at ss_cold, where its gate drive is least
-xslow3    ampb3  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, slows the pin's edge at ampb so that little of it reaches ampin
-xbuf3n    ampin3 ampb3  vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide too, because ampb is kicked beyond the rails by the pin's edges
-xbuf3p    ampin3 ampb3  vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as the input inverter, into the same 32 fF
-xsteady3  ampin3 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, so ampb's edge through the buffer's Cgd moves ampin by little beyond the rails
-* master latch, transparent while in is low
-xmtin3n   mhold3 inb    ampin3 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while the switch is on
-xmtin3p   mhold3 in     ampin3 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmkeep3   mhold3 vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, as on the slave's node
-xminv3n   mholdb3 mhold3 vss  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xminv3p   mholdb3 mhold3 vdrv vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmfbi3n   men3  mholdb3 vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfbi3p   men3  mholdb3 vdrv  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmtfb3n   mhold3 in     men3  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while the switch is off
-xmtfb3p   mhold3 inb    men3  vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-* slave latch, transparent while in is high
-xtin3n    held3  in     men3   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin3p    held3  inb    men3   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xinb3n    ampr3  amp3   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb3p    ampr3  amp3   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ four times the nfet, for the thick pfet's low drive at ss_cold
+xfilt3    ampr3  ampb3  vss    sky130_fd_pr__res_high_po_0p35 l=5   $ about 5 k, with the MIM below a 0.16 ns low-pass, so the pin's edge through the input's Cgd stays off ampb
+xslow3    ampb3  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF
+xbuf3n    ampin3 ampb3  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
+xbuf3p    ampin3 ampb3  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
+* latch, transparent while in is high
+xtin3n    held3  in     ampin3 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
+xtin3p    held3  inb    ampin3 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xkeep3    held3  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
 xinv3n    heldb3 held3  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv3p    heldb3 held3  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
