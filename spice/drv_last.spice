@@ -21,8 +21,8 @@ xclkp     inb    in     vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.6
 * Slice 0
 * ----------------------------------------------------------------------
 * input, from the vdrv pin onto vchain
-xinb0n    ampr0  amp0   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
-xinb0p    ampr0  amp0   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ four times the nfet, for the thick pfet's low drive at ss_cold
+xinb0n    ampr0  amp0   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb0p    ampr0  amp0   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ four times the nfet; charges the filter fast enough at ss_cold, where the thick pfet's drive is least
 xfilt0    ampr0  ampb0  vss    sky130_fd_pr__res_high_po_0p35 l=5   $ about 5 k, with the MIM below a 0.16 ns low-pass, so the pin's edge through the input's Cgd stays off ampb
 xslow0    ampb0  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF
 xbuf0n    ampin0 ampb0  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
@@ -51,8 +51,8 @@ xpush0    gate0  in     mid0   vdrv  sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad
 * Slice 1
 * ----------------------------------------------------------------------
 * input, from the vdrv pin onto vchain
-xinb1n    ampr1  amp1   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
-xinb1p    ampr1  amp1   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ four times the nfet, for the thick pfet's low drive at ss_cold
+xinb1n    ampr1  amp1   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb1p    ampr1  amp1   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ four times the nfet; charges the filter fast enough at ss_cold, where the thick pfet's drive is least
 xfilt1    ampr1  ampb1  vss    sky130_fd_pr__res_high_po_0p35 l=5   $ about 5 k, with the MIM below a 0.16 ns low-pass, so the pin's edge through the input's Cgd stays off ampb
 xslow1    ampb1  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF
 xbuf1n    ampin1 ampb1  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
@@ -81,8 +81,8 @@ xpush1    gate1  in     mid1   vdrv  sky130_fd_pr__pfet_01v8 w=85 l=0.15 nf=17 a
 * Slice 2
 * ----------------------------------------------------------------------
 * input, from the vdrv pin onto vchain
-xinb2n    ampr2  amp2   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
-xinb2p    ampr2  amp2   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ four times the nfet, for the thick pfet's low drive at ss_cold
+xinb2n    ampr2  amp2   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb2p    ampr2  amp2   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ four times the nfet; charges the filter fast enough at ss_cold, where the thick pfet's drive is least
 xfilt2    ampr2  ampb2  vss    sky130_fd_pr__res_high_po_0p35 l=5   $ about 5 k, with the MIM below a 0.16 ns low-pass, so the pin's edge through the input's Cgd stays off ampb
 xslow2    ampb2  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF
 xbuf2n    ampin2 ampb2  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
@@ -111,8 +111,8 @@ xpush2    gate2  in     mid2   vdrv  sky130_fd_pr__pfet_01v8 w=170 l=0.15 nf=34 
 * Slice 3
 * ----------------------------------------------------------------------
 * input, from the vdrv pin onto vchain
-xinb3n    ampr3  amp3   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ thick oxide, because the pin's high level is vdrv, above vchain
-xinb3p    ampr3  amp3   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ four times the nfet, for the thick pfet's low drive at ss_cold
+xinb3n    ampr3  amp3   vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ thick oxide, because the pin's high level is vdrv, above vchain
+xinb3p    ampr3  amp3   vdrv   vdrv  sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ four times the nfet; charges the filter fast enough at ss_cold, where the thick pfet's drive is least
 xfilt3    ampr3  ampb3  vss    sky130_fd_pr__res_high_po_0p35 l=5   $ about 5 k, with the MIM below a 0.16 ns low-pass, so the pin's edge through the input's Cgd stays off ampb
 xslow3    ampb3  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF
 xbuf3n    ampin3 ampb3  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ back to the pin's sense at the rail's levels
