@@ -36,17 +36,11 @@ proc amp::measure_code {run index} {
 
     set meta_path [file join $run amp_$index.meta]
     set data_path [file join $run amp_$index.dat]
-    set meta [measure::read_meta $meta_path $meta_keys]
+    set meta [measure::amp_meta $run $index $phase_code $meta_keys]
     foreach key $meta_keys {
         set $key [dict get $meta $key]
     }
 
-    if {$amp != $index} {
-        error "$meta_path gives amplitude code $amp"
-    }
-    if {$code != $phase_code} {
-        error "$meta_path gives phase code $code, not $phase_code"
-    }
     if {$f0 <= 0} {
         error "$meta_path gives f0 $f0, not a positive frequency"
     }

@@ -230,6 +230,20 @@ proc measure::read_meta {path keys} {
     return $meta
 }
 
+# Keys of the amp deck's meta file of one amplitude code, which must
+# give that code and the phase code that the deck runs at
+proc measure::amp_meta {folder amplitude phase_code keys} {
+    set path [file join $folder amp_$amplitude.meta]
+    set meta [read_meta $path [lsort -unique [concat code amp $keys]]]
+    if {[dict get $meta amp] != $amplitude} {
+        error "$path gives amplitude code [format %g [dict get $meta amp]]"
+    }
+    if {[dict get $meta code] != $phase_code} {
+        error "$path gives phase code [format %g [dict get $meta code]], not $phase_code"
+    }
+    return $meta
+}
+
 # ----------------------------------------------------------------------
 # Windows
 # ----------------------------------------------------------------------

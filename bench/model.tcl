@@ -320,6 +320,144 @@ proc model::blend_rows {first second grid values weight} {
     return $rows
 }
 
+# ----------------------------------------------------------------------
+# Switch at an amplitude code
+# ----------------------------------------------------------------------
+# The switch deck sweeps each slice's gate with the other three held at
+# vss. Each transistor's current and charge follow its own gate and the
+# drain alone, so an amplitude code's switch is the switch with every
+# gate held, plus what each enabled slice's gate adds to it. The gate
+# wiring between two enabled slices carries no charge, because both
+# gates move together, and it is taken out of their c_gg.
+
+proc model::enables_of {amplitude} {
+    return [lmap slice {0 1 2 3} {expr {$amplitude >> $slice & 1}}]
+}
+
+# Rows of the four slice runs of one sweep, on one grid
+proc model::slice_sets {folder name width grid} {
+    set sets {}
+    foreach slice {0 1 2 3} {
+        set rows [read_rows [file join $folder ${name}_$slice.dat] $width]
+        if {[llength $sets] > 0} {
+            set first [lindex $sets 0]
+            if {[llength $rows] != [llength $first]} {
+                error "$name of slices 0 and $slice hold [llength $first] and [llength $rows] points"
+            }
+            foreach a $first b $rows {
+                foreach column $grid {
+                    if {abs([lindex $a $column] - [lindex $b $column]) > 1e-9} {
+                        error "$name of slice $slice is off the grid of slice 0 at ([join $b {, }])"
+                    }
+                }
+            }
+        }
+        lappend sets $rows
+    }
+    return $sets
+}
+
+# The held switch's row at each drain point, the mean of the four runs
+# at gate low, and each run's own gate-low rows, all by drain voltage
+proc model::gate_low {sets gate drain what} {
+    set lows {}
+    foreach rows $sets slice {0 1 2 3} {
+        set low [dict create]
+        foreach row $rows {
+            if {abs([lindex $row $gate]) < 1e-6} {
+                dict set low [format %.6g [lindex $row $drain]] $row
+            }
+        }
+        if {[dict size $low] == 0} {
+            error "$what of slice $slice has no point at gate low"
+        }
+        lappend lows $low
+    }
+    set held [dict create]
+    dict for {key row} [lindex $lows 0] {
+        set sum [lmap value $row {expr {0.0}}]
+        foreach low $lows {
+            if {![dict exists $low $key]} {
+                error "$what has no gate-low point at drain $key V in every slice"
+            }
+            set sum [lmap total $sum value [dict get $low $key] {expr {$total + $value}}]
+        }
+        dict set held $key [lmap total $sum {expr {$total / [llength $lows]}}]
+    }
+    return [list $held $lows]
+}
+
+# Drain current rows (vd vg id) at an amplitude code
+proc model::amplitude_currents {sets enables} {
+    lassign [gate_low $sets 1 0 "switch sweep"] held lows
+    set result {}
+    set index 0
+    foreach row [lindex $sets 0] {
+        set key [format %.6g [lindex $row 0]]
+        set current [lindex [dict get $held $key] 2]
+        foreach rows $sets low $lows enable $enables {
+            if {$enable} {
+                set current [expr {$current + [lindex $rows $index 2] - [lindex [dict get $low $key] 2]}]
+            }
+        }
+        lappend result [list [lindex $row 0] [lindex $row 1] $current]
+        incr index
+    }
+    return $result
+}
+
+# Capacitance rows (vg vd c_dd c_dg c_gg c_gd) at an amplitude code
+proc model::amplitude_caps {sets enables} {
+    lassign [gate_low $sets 0 1 "switch capacitance sweep"] held lows
+    set result {}
+    set index 0
+    foreach row [lindex $sets 0] {
+        set key [format %.6g [lindex $row 1]]
+        set c_dd [lindex [dict get $held $key] 2]
+        set c_dg 0.0
+        set c_gg 0.0
+        set c_gd 0.0
+        foreach rows $sets low $lows enable $enables slice {0 1 2 3} {
+            if {!$enable} {
+                continue
+            }
+            lassign [lindex $rows $index] vg vd dd dg gg gd
+            set c_dd [expr {$c_dd + $dd - [lindex [dict get $low $key] 2]}]
+            set c_dg [expr {$c_dg + $dg}]
+            set c_gd [expr {$c_gd + $gd}]
+            set c_gg [expr {$c_gg + $gg}]
+            foreach other {0 1 2 3} other_enable $enables charge [lrange [lindex $rows $index] 6 9] {
+                if {$other_enable && $other != $slice} {
+                    set c_gg [expr {$c_gg - $charge}]
+                }
+            }
+        }
+        lappend result [list [lindex $row 0] [lindex $row 1] $c_dd $c_dg $c_gg $c_gd]
+        incr index
+    }
+    return $result
+}
+
+# Switch current (vd vg id) and capacitance (vg vd c_dd c_dg c_gg c_gd)
+# tables of every amplitude code, and those of code 15 again for the
+# phase codes
+proc model::switch_tables {folder out} {
+    variable amplitudes
+    set currents [slice_sets $folder switch_dc 3 {0 1}]
+    set caps [slice_sets $folder switch_caps 10 {0 1}]
+    for {set amplitude 1} {$amplitude < $amplitudes} {incr amplitude} {
+        set enables [enables_of $amplitude]
+        grid_table [amplitude_currents $currents $enables] 1 0 {2} {vg vd} \
+            "switch sweep at amplitude code $amplitude" [file join $out switch_$amplitude.txt]
+        grid_table [amplitude_caps $caps $enables] 0 1 {2 3 4 5} {vg vd} \
+            "switch capacitance sweep at amplitude code $amplitude" \
+            [file join $out switch_caps_$amplitude.txt]
+    }
+    set top [expr {$amplitudes - 1}]
+    file copy -force [file join $out switch_$top.txt] [file join $out switch.txt]
+    file copy -force [file join $out switch_caps_$top.txt] [file join $out switch_caps.txt]
+}
+
 # Clamp diode current and capacitance against drain less reservoir
 proc model::clamp_table {folder out} {
     set current_rows [read_rows [file join $folder clamp_dc.dat] 3]
@@ -440,9 +578,8 @@ proc model::drain_load {params bank_rows} {
 }
 
 # Off-core coils from the harness, bleed and C_m from the block runs,
-# switch fingers and driver leg widths of each amplitude slice from the
-# netlist
-proc model::params_table {harness r_bleed c_match vcode fingers legs out} {
+# driver leg widths of each amplitude slice from the netlist
+proc model::params_table {harness r_bleed c_match vcode legs out} {
     variable settings
     set text [measure::read_text $harness]
     set values [dict create]
@@ -479,11 +616,11 @@ proc model::params_table {harness r_bleed c_match vcode fingers legs out} {
         c_match    $c_match \
         r_load     $r_load \
         r_bleed    $r_bleed]
-    if {[llength $fingers] != 4 || [llength $legs] != 4} {
-        error "switch and driver have [llength $fingers] and [llength $legs] slices, not 4"
+    if {[llength $legs] != 4} {
+        error "driver has [llength $legs] slices, not 4"
     }
-    foreach count $fingers width $legs slice {0 1 2 3} {
-        lappend table fingers$slice $count leg$slice $width
+    foreach width $legs slice {0 1 2 3} {
+        lappend table leg$slice $width
     }
     set text ""
     foreach {name value} [concat $table $settings] {
@@ -614,19 +751,39 @@ proc model::count_of {settings key element} {
     return [expr {round($value)}]
 }
 
+# A total of zero for each gate pin, which the cell must have
+proc model::pin_totals {cell netlist pins zero} {
+    variable gate_pins
+    set totals [dict create]
+    foreach pin $gate_pins {
+        if {$pin ni $pins} {
+            error "$cell in $netlist has no pin $pin"
+        }
+        dict set totals $pin $zero
+    }
+    return $totals
+}
+
+# The totals in gate pin order, each above zero
+proc model::pin_list {totals message} {
+    variable gate_pins
+    set values {}
+    foreach pin $gate_pins {
+        if {[dict get $totals $pin] <= 0} {
+            error "$message $pin"
+        }
+        lappend values [dict get $totals $pin]
+    }
+    return $values
+}
+
 # Fingers of amplitude slices 0 to 3 of pa_switch in the netlist that
 # signoff gives, schematic or merged extraction, by the gate pin that
 # each switch device reaches
 proc model::slice_fingers {netlist} {
     variable gate_pins
     lassign [cell_devices $netlist pa_switch] pins devices
-    set counts [dict create]
-    foreach pin $gate_pins {
-        if {$pin ni $pins} {
-            error "pa_switch in $netlist has no pin $pin"
-        }
-        dict set counts $pin 0
-    }
+    set counts [pin_totals pa_switch $netlist $pins 0]
     foreach device $devices {
         lassign $device element model nets settings
         if {![string match *nfet_g5v0d10v5* $model]} {
@@ -638,14 +795,7 @@ proc model::slice_fingers {netlist} {
         }
         dict incr counts $gate [expr {[count_of $settings nf $element] * [count_of $settings m $element]}]
     }
-    set fingers {}
-    foreach pin $gate_pins {
-        if {[dict get $counts $pin] == 0} {
-            error "pa_switch in $netlist has no switch finger on $pin"
-        }
-        lappend fingers [dict get $counts $pin]
-    }
-    return $fingers
+    return [pin_list $counts "pa_switch in $netlist has no switch finger on"]
 }
 
 # Width in um of the transistors whose drain or source is on each gate
@@ -653,13 +803,7 @@ proc model::slice_fingers {netlist} {
 proc model::leg_widths {netlist} {
     variable gate_pins
     lassign [cell_devices $netlist drv_last] pins devices
-    set widths [dict create]
-    foreach pin $gate_pins {
-        if {$pin ni $pins} {
-            error "drv_last in $netlist has no pin $pin"
-        }
-        dict set widths $pin 0.0
-    }
+    set widths [pin_totals drv_last $netlist $pins 0.0]
     foreach device $devices {
         lassign $device element model nets settings
         if {![string match *fet* $model]} {
@@ -675,14 +819,7 @@ proc model::leg_widths {netlist} {
             }
         }
     }
-    set legs {}
-    foreach pin $gate_pins {
-        if {[dict get $widths $pin] <= 0} {
-            error "drv_last in $netlist has no transistor on $pin"
-        }
-        lappend legs [dict get $widths $pin]
-    }
-    return $legs
+    return [pin_list $widths "drv_last in $netlist has no transistor on"]
 }
 
 # ----------------------------------------------------------------------
@@ -777,16 +914,10 @@ proc model::amp_results {folder} {
     for {set amplitude 1} {$amplitude < $amplitudes} {incr amplitude} {
         set meta_path [file join $folder amp_$amplitude.meta]
         set data_path [file join $folder amp_$amplitude.dat]
-        set keys {code amp f0 rload t_start t_stop}
-        set meta [measure::read_meta $meta_path $keys]
+        set keys {f0 rload t_start t_stop}
+        set meta [measure::amp_meta $folder $amplitude $amp_code $keys]
         foreach key $keys {
             set $key [dict get $meta $key]
-        }
-        if {$amp != $amplitude} {
-            error "$meta_path gives amplitude code [format %g $amp]"
-        }
-        if {$code != $amp_code} {
-            error "$meta_path gives phase code [format %g $code], not $amp_code"
         }
         if {$f0 <= 0 || $rload <= 0 || $t_stop <= $t_start} {
             error "$meta_path gives f0 $f0, rload $rload and a window from $t_start to $t_stop s"
@@ -878,7 +1009,7 @@ proc model::main {} {
     # a straight line between runs at the lowest and the highest rail.
     set rails [dict create [expr {$amplitudes - 1}] $rail]
     for {set amplitude 1} {$amplitude < $amplitudes - 1} {incr amplitude} {
-        set enables [lmap slice {0 1 2 3} {expr {$amplitude >> $slice & 1}}]
+        set enables [enables_of $amplitude]
         set folder [file join $dir drive_$amplitude]
         run_deck [file join $root bench drive.sp] $folder $header $netlist $cells {} $enables
         dict set rails $amplitude \
@@ -904,17 +1035,14 @@ proc model::main {} {
     # tables
     set tables [file join $dir tables]
     file mkdir $tables
-    params_table $harness $r_bleed $c_match $vcode $fingers $legs [file join $tables params.txt]
+    params_table $harness $r_bleed $c_match $vcode $legs [file join $tables params.txt]
     set f0 [dict get [measure::read_meta [file join $tables params.txt] {f0}] f0]
     wave_table $drive $f0 [file join $tables wave.txt]
     file copy -force [file join $tables wave.txt] [file join $tables wave_[expr {$amplitudes - 1}].txt]
     for {set amplitude 1} {$amplitude < $amplitudes - 1} {incr amplitude} {
         wave_table [file join $dir drive_$amplitude] $f0 [file join $tables wave_$amplitude.txt]
     }
-    grid_table [read_rows [file join $switch switch_dc.dat] 3] 1 0 {2} {vg vd} \
-        "switch sweep" [file join $tables switch.txt]
-    grid_table [read_rows [file join $switch switch_caps.dat] 6] 0 1 {2 3 4 5} {vg vd} \
-        "switch capacitance sweep" [file join $tables switch_caps.txt]
+    switch_tables $switch $tables
     set driver_rows [read_rows [file join $driver driver_dc.dat] 3]
     set driver_caps [read_rows [file join $driver driver_caps.dat] 4]
     grid_table $driver_rows 1 0 {2} {vin vout} "driver sweep" [file join $tables driver.txt]

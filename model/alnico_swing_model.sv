@@ -150,7 +150,7 @@ module alnico_swing_model
   // State equations
   // ------------------------------------------------------------------
   real  r_bank, c_bank, r_well, c_well, r_fix, c_fix, vres;
-  real  share_on, share_off, share_driver;
+  real  share_driver;
   logic no_capacitance;
 
   function automatic state_t slope_of(input state_t x, input real t, inout logic off_grid);
@@ -158,7 +158,7 @@ module alnico_swing_model
     int   a, n;
     real  u, w;
     real  v_drive, drive_slope, i_driver, c_out, c_in;
-    real  i_switch, c_dd, c_dg, c_gg, c_gd, c_held;
+    real  i_switch, c_dd, c_dg, c_gg, c_gd;
     real  i_clamp, g_clamp, c_clamp;
     real  i_feed, v_feed, v_center, i_drain, i_gate, c_drain, c_gate, det;
 
@@ -173,26 +173,15 @@ module alnico_swing_model
     c_in     = share_driver * blend(driver_in[a], driver_in[a + 1], driver_in[a + n],
                                     driver_in[a + n + 1], u, w);
 
-    // enabled slices, conduction and charge
+    // switch at the amplitude code, the disabled slices' gates at vss
+    // inside its tables
     locate2(x[V_GATE], x[V_DRAIN], P_VG_MIN, P_VD_MIN, a, n, u, w, off_grid);
-    i_switch = share_on * blend(switch_i[a], switch_i[a + 1], switch_i[a + n],
-                                switch_i[a + n + 1], u, w);
+    i_switch = blend(switch_i[a], switch_i[a + 1], switch_i[a + n], switch_i[a + n + 1], u, w);
     locate2(x[V_GATE], x[V_DRAIN], P_CVG_MIN, P_CVD_MIN, a, n, u, w, off_grid);
-    c_dd     = share_on * blend(cap_dd[a], cap_dd[a + 1], cap_dd[a + n], cap_dd[a + n + 1], u, w);
-    c_dg     = share_on * blend(cap_dg[a], cap_dg[a + 1], cap_dg[a + n], cap_dg[a + n + 1], u, w);
-    c_gg     = share_on * blend(cap_gg[a], cap_gg[a + 1], cap_gg[a + n], cap_gg[a + n + 1], u, w);
-    c_gd     = share_on * blend(cap_gd[a], cap_gd[a + 1], cap_gd[a + n], cap_gd[a + n + 1], u, w);
-
-    // disabled slices, gate held at vss by their legs
-    c_held = 0.0;
-    if (share_off > 0.0) begin
-      locate2(0.0, x[V_DRAIN], P_VG_MIN, P_VD_MIN, a, n, u, w, off_grid);
-      i_switch += share_off * blend(switch_i[a], switch_i[a + 1], switch_i[a + n],
-                                    switch_i[a + n + 1], u, w);
-      locate2(0.0, x[V_DRAIN], P_CVG_MIN, P_CVD_MIN, a, n, u, w, off_grid);
-      c_held    = share_off * blend(cap_dd[a], cap_dd[a + 1], cap_dd[a + n], cap_dd[a + n + 1],
-                                    u, w);
-    end
+    c_dd     = blend(cap_dd[a], cap_dd[a + 1], cap_dd[a + n], cap_dd[a + n + 1], u, w);
+    c_dg     = blend(cap_dg[a], cap_dg[a + 1], cap_dg[a + n], cap_dg[a + n + 1], u, w);
+    c_gg     = blend(cap_gg[a], cap_gg[a + 1], cap_gg[a + n], cap_gg[a + n + 1], u, w);
+    c_gd     = blend(cap_gd[a], cap_gd[a + 1], cap_gd[a + n], cap_gd[a + n + 1], u, w);
 
     clamp_at(x[V_DRAIN] - vres, i_clamp, g_clamp, c_clamp, off_grid);
 
@@ -206,7 +195,7 @@ module alnico_swing_model
     //   c_gate  dv_gate  - c_gd dv_drain = i_gate
     i_drain  = i_feed - i_switch - i_clamp - x[I_SERIES];
     i_gate   = i_driver + c_in * drive_slope;
-    c_drain  = c_dd + c_held + c_clamp;
+    c_drain  = c_dd + c_clamp;
     c_gate   = c_gg + c_out;
     det      = c_drain * c_gate - c_dg * c_gd;
     if (c_drain <= 0.0 || c_gate <= 0.0 || det <= 0.0) no_capacitance = 1'b1;
@@ -262,7 +251,7 @@ module alnico_swing_model
   int     step;
   real    out_cos, out_sin, feed_sum, clamp_sum, slope_sum, drain_peak;
   real    clk_cos, clk_sin;
-  real    fingers_on, fingers_all, legs_on, legs_all;
+  real    legs_on, legs_all;
   logic   running;
 
   // Start of a cycle: its first state and empty sums
@@ -291,22 +280,13 @@ module alnico_swing_model
         clk_sin += wave_clk[j] * $sin(2.0 * PI * real'(j) / param[P_WAVE_POINTS]);
       end
 
-      // shares of the whole switch and of the whole driver in the
-      // enabled slices
-      fingers_on  = 0.0;
-      fingers_all = 0.0;
-      legs_on     = 0.0;
-      legs_all    = 0.0;
+      // share of the whole driver in the enabled slices' legs
+      legs_on  = 0.0;
+      legs_all = 0.0;
       for (int k = 0; k < SLICES; k++) begin
-        fingers_all += param[P_FINGERS0 + k];
-        legs_all    += param[P_LEG0 + k];
-        if (((amplitude >> k) & 1) == 1) begin
-          fingers_on += param[P_FINGERS0 + k];
-          legs_on    += param[P_LEG0 + k];
-        end
+        legs_all += param[P_LEG0 + k];
+        if (((amplitude >> k) & 1) == 1) legs_on += param[P_LEG0 + k];
       end
-      share_on     = fingers_on / fingers_all;
-      share_off    = (fingers_all - fingers_on) / fingers_all;
       share_driver = legs_on / legs_all;
 
       r_bank = bank[code * BANK_FIELDS + B_R_BANK];

@@ -48,10 +48,6 @@ package alnico_swing_model_pkg;
     P_TOLERANCE,       // state change a cycle at convergence, V (A over 10 ohm)
     P_RES_START,       // reservoir start above vcode, V
     P_CLAMP,           // 1 with the drain clamp, 0 without
-    P_FINGERS0,        // switch fingers of amplitude slices 0 to 3
-    P_FINGERS1,
-    P_FINGERS2,
-    P_FINGERS3,
     P_LEG0,            // drv_last leg widths of slices 0 to 3, um
     P_LEG1,
     P_LEG2,

@@ -3,9 +3,9 @@
 // ----------------------------------------------------------------------
 // Run: Vmodel_main +tables=DIR +vpa=1.5 [+codes=16] [+dump=FILE +dump_code=8]
 //      Vmodel_main +tables=DIR +vpa=1.5 +code=8 [+amplitude_first=1] [+amplitude_last=15]
-// An amplitude code K takes its drive and drv_last's tables from wave_K.txt,
-// driver_K.txt and driver_caps_K.txt, the phase codes from wave.txt, driver.txt
-// and driver_caps.txt.
+// An amplitude code K takes its drive, switch and drv_last tables from
+// wave_K.txt, switch_K.txt, switch_caps_K.txt, driver_K.txt and driver_caps_K.txt,
+// the phase codes from the same names without _K.
 
 module model_main;
   import alnico_swing_model_pkg::*;
@@ -160,9 +160,6 @@ module model_main;
         if (number != 0.0 && number != 1.0) fail($sformatf("clamp %g is neither 0 nor 1", number));
       P_RES_START:
         if (number < 0.0) fail($sformatf("res_start %g is negative", number));
-      P_FINGERS0, P_FINGERS1, P_FINGERS2, P_FINGERS3:
-        if (number < 1.0 || number != $floor(number))
-          fail($sformatf("%s %g is not a whole number above 0", name, number));
       default:
         if (!(number > 0.0)) fail($sformatf("%s %g is not positive", name, number));
     endcase
@@ -177,12 +174,10 @@ module model_main;
     param_t required [$] = '{P_F0, P_VCODE, P_L_CHOKE, P_R_CHOKE_Q, P_R_CHOKE, P_L_SERIES,
                              P_R_SERIES, P_L_MATCH, P_R_MATCH, P_C_MATCH, P_R_LOAD, P_R_BLEED,
                              P_STEPS, P_CYCLES, P_TOLERANCE, P_RES_START, P_CLAMP,
-                             P_FINGERS0, P_FINGERS1, P_FINGERS2, P_FINGERS3,
                              P_LEG0, P_LEG1, P_LEG2, P_LEG3};
     string names [$] = '{"f0", "vcode", "l_choke", "r_choke_q", "r_choke", "l_series",
                          "r_series", "l_match", "r_match", "c_match", "r_load", "r_bleed",
                          "steps", "cycles", "tolerance", "res_start", "clamp",
-                         "fingers0", "fingers1", "fingers2", "fingers3",
                          "leg0", "leg1", "leg2", "leg3"};
     for (int n = 0; n < P_COUNT; n++) seen[n] = 1'b0;
     open_table(path, file);
@@ -391,6 +386,10 @@ module model_main;
     for (int k = first; k <= last; k++) begin
       if (amplitude_sweep) begin
         read_wave($sformatf("%s/wave_%0d.txt", tables, k), f0);
+        read_grid2($sformatf("%s/switch_%0d.txt", tables, k), "vg", "vd", P_VG_MIN, P_VD_MIN,
+                   1, TABLE_SWITCH, SWITCH_MAX);
+        read_grid2($sformatf("%s/switch_caps_%0d.txt", tables, k), "vg", "vd", P_CVG_MIN,
+                   P_CVD_MIN, 4, TABLE_SWITCH_CAP, CAP_MAX);
         read_grid2($sformatf("%s/driver_%0d.txt", tables, k), "vin", "vout", P_VI_MIN, P_VO_MIN,
                    1, TABLE_DRIVER, DRIVER_MAX);
         read_grid2($sformatf("%s/driver_caps_%0d.txt", tables, k), "vin", "vout", P_CVI_MIN,

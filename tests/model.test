@@ -281,17 +281,17 @@ test model-20 {SPICE values take their scale suffix} -body {
 test model-21 {the harness gives the coils, their losses and the load} -body {
     set folder [file join $scratch harness]
     file mkdir $folder
-    model::params_table [file join $root bench harness.spice] 1e5 0.8e-12 3.3 {8 40 80 152} \
-        {50 215 420 815} [file join $folder params.txt]
+    model::params_table [file join $root bench harness.spice] 1e5 0.8e-12 3.3 {50 215 420 815} \
+        [file join $folder params.txt]
     set params [measure::read_meta [file join $folder params.txt] \
-        {l_choke r_choke_q r_choke l_series r_series r_load fingers0 fingers3 leg1}]
+        {l_choke r_choke_q r_choke l_series r_series r_load leg0 leg1}]
     set omega [expr {2.0 * acos(-1.0) * 915e6}]
     list [within [dict get $params l_choke] 25e-9 1e-9] \
         [within [dict get $params r_choke_q] [expr {8 * $omega * 25e-9}] 1e-6] \
         [within [dict get $params r_series] [expr {$omega * 13.7e-9 / 40}] 1e-6] \
         [dict get $params r_choke] [dict get $params r_load] \
-        [dict get $params fingers0] [dict get $params fingers3] [dict get $params leg1]
-} -result {ok ok ok 1.0 50.0 8.0 152.0 215.0}
+        [dict get $params leg0] [dict get $params leg1]
+} -result {ok ok ok 1.0 50.0 50.0 215.0}
 
 test model-22 {a deck is written with leaf cells left to the netlist} -body {
     set folder [file join $scratch deck]
@@ -318,9 +318,9 @@ test model-23 {drain load of a plain series network} -body {
 # Amplitude slices
 # ----------------------------------------------------------------------
 # Amplitude code 6 enables slices 1 and 2, 120 of the 280 fingers and
-# 635 of the 1500 um of driver legs. The whole switch with its current
-# and capacitance tables replaced by the on share at the gate plus the
-# off share at 0 V, and its driver by the legs' share, must run alike.
+# 635 of the 1500 um of driver legs. Its own switch tables, the on share
+# at the gate plus the off share at 0 V, and the legs' share of the
+# driver must run as the whole switch and driver of the same values.
 set share_on     [expr {120.0 / 280.0}]
 set share_off    [expr {160.0 / 280.0}]
 set share_driver [expr {635.0 / 1500.0}]
@@ -333,7 +333,7 @@ lassign [ideal whole l_choke 1e-6 r_off 2000.0 \
 set sliced_row [dict get [model::run_model_amplitudes $binary $sliced 1.0 0 6 6] 6]
 set whole_row [dict get [run $whole 1.0] 0]
 
-test model-24 {a sliced switch runs as its on share plus its off share at gate low, its legs as their share} -body {
+test model-24 {an amplitude code runs on its own switch tables and its legs' share of the driver} -body {
     list [expr {abs([lindex $sliced_row 2] - [lindex $whole_row 2]) < 1e-6}] \
         [expr {abs([lindex $sliced_row 1] - [lindex $whole_row 1]) < 1e-6}] \
         [expr {abs([lindex $sliced_row 4] - [lindex $whole_row 4]) < 1e-6}]
@@ -373,19 +373,147 @@ test model-27 {amplitude code 0 has no carrier to run} -body {
     regexp -line {^Error: amplitude codes 0 to 0 are not within 1 to 15} $output
 } -result 1
 
-test model-28 {a missing slice's fingers fail} -body {
-    broken fingers params.txt {text {
-        regsub -line {^fingers2 .*$} $text {} text
-        set text
-    }}
-} -match glob -result {*parameter fingers2 missing*}
+test model-28 {an amplitude code without its own switch tables fails} -body {
+    lassign [ideal unswitched l_choke 1e-6 cycles 5] folder
+    file delete [file join $folder switch_caps_5.txt]
+    catch {exec $::binary +tables=$folder +vpa=1.0 +code=8 +amplitude_first=5 +amplitude_last=5 2>@1} output
+    regexp -line {^Error: .*switch_caps_5.txt line 0: cannot open} $output
+} -result 1
 
-test model-29 {a fraction of a finger fails} -body {
-    broken fraction params.txt {text {
-        regsub -line {^fingers1 .*$} $text {fingers1 40.5} text
-        set text
-    }}
-} -match glob -result {*fingers1 40.5 is not a whole number above 0*}
+
+# ----------------------------------------------------------------------
+# Switch tables of each amplitude code from the slice runs
+# ----------------------------------------------------------------------
+# Slice k conducts gain_k * vg * vd and leaks leak_k * vd at any gate.
+# Its drain charge grows by drain_k per volt of gate from gate_k at 0 V,
+# its gate holds own_k, and the gates couple pairwise through wiring.
+set gain     {1e-3 5e-3 1e-2 2e-2}
+set leak     {1e-6 2e-6 3e-6 4e-6}
+set drain    {0.1e-12 0.5e-12 1e-12 2e-12}
+set gate     {0.05e-12 0.2e-12 0.4e-12 0.8e-12}
+set own      {0.15e-12 0.7e-12 1.4e-12 2.7e-12}
+set pulled   {0.01e-12 0.05e-12 0.1e-12 0.2e-12}
+set pushed   {0.02e-12 0.1e-12 0.2e-12 0.4e-12}
+set c_wire   0.5e-12
+set coupling [dict create 0,1 1e-15 0,2 16e-15 0,3 3e-15 1,2 16e-15 1,3 3e-15 2,3 26e-15]
+
+proc coupling {a b} {
+    if {$a == $b} {
+        return 0.0
+    }
+    dict get $::coupling [expr {min($a, $b)}],[expr {max($a, $b)}]
+}
+
+proc slice_files {folder} {
+    global gain leak drain gate own pulled pushed c_wire
+    file mkdir $folder
+    foreach slice {0 1 2 3} {
+        set text "v-sweep v(gate$slice) id\n"
+        foreach vg {-0.4 0 0.4 0.8} {
+            foreach vd {0 1 2} {
+                set current [expr {[lindex $gain $slice] * $vg * $vd + [tcl::mathop::+ {*}$leak] * $vd}]
+                append text "$vd $vg $current\n"
+            }
+        }
+        write_file [file join $folder switch_dc_$slice.dat] $text
+        set text "vg vd c_dd c_dg c_gg c_gd c_g0 c_g1 c_g2 c_g3\n"
+        foreach vg {-0.4 0 0.4 0.8} {
+            foreach vd {0 1 2} {
+                set c_dd [expr {$c_wire + [tcl::mathop::+ {*}$gate] + [lindex $drain $slice] * $vg}]
+                set charges {}
+                set c_gg [lindex $own $slice]
+                foreach other {0 1 2 3} {
+                    set c_gg [expr {$c_gg + [coupling $slice $other]}]
+                    lappend charges [coupling $slice $other]
+                }
+                lset charges $slice [expr {-$c_gg}]
+                append text "$vg $vd $c_dd [lindex $pushed $slice] $c_gg [lindex $pulled $slice] $charges\n"
+            }
+        }
+        write_file [file join $folder switch_caps_$slice.dat] $text
+    }
+}
+
+# Expected drain current and capacitances at vg 0.8 V and vd 2 V
+proc expected_switch {amplitude} {
+    global gain leak drain gate own pulled pushed c_wire
+    set current [expr {[tcl::mathop::+ {*}$leak] * 2.0}]
+    set c_dd [expr {$c_wire + [tcl::mathop::+ {*}$gate]}]
+    set c_dg 0.0
+    set c_gg 0.0
+    set c_gd 0.0
+    foreach slice {0 1 2 3} {
+        if {!($amplitude >> $slice & 1)} {
+            continue
+        }
+        set current [expr {$current + [lindex $gain $slice] * 0.8 * 2.0}]
+        set c_dd [expr {$c_dd + [lindex $drain $slice] * 0.8}]
+        set c_dg [expr {$c_dg + [lindex $pushed $slice]}]
+        set c_gd [expr {$c_gd + [lindex $pulled $slice]}]
+        set c_gg [expr {$c_gg + [lindex $own $slice]}]
+        foreach other {0 1 2 3} {
+            if {!($amplitude >> $other & 1)} {
+                set c_gg [expr {$c_gg + [coupling $slice $other]}]
+            }
+        }
+    }
+    return [list $current $c_dd $c_dg $c_gg $c_gd]
+}
+
+proc table_row {path values} {
+    foreach line [split [measure::read_text $path] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lrange $fields 0 1] eq $values} {
+            return [lrange $fields 2 end]
+        }
+    }
+    error "$path has no row $values"
+}
+
+slice_files [file join $scratch slices]
+file mkdir [file join $scratch slice_tables]
+model::switch_tables [file join $scratch slices] [file join $scratch slice_tables]
+
+test model-41 {each amplitude code adds its enabled slices to the switch with every gate low} -body {
+    set result {}
+    foreach amplitude {1 5 6 15} {
+        lassign [expected_switch $amplitude] current c_dd c_dg c_gg c_gd
+        set folder [file join $scratch slice_tables]
+        set row [concat [table_row [file join $folder switch_$amplitude.txt] {0.8 2}] \
+            [table_row [file join $folder switch_caps_$amplitude.txt] {0.8 2}]]
+        lappend result [lsort -unique [lmap value $row target [list $current $c_dd $c_dg $c_gg $c_gd] {
+            within $value $target 1e-6
+        }]]
+    }
+    set result
+} -result {ok ok ok ok}
+
+test model-42 {gate wiring between enabled slices leaves their c_gg, wiring to held gates stays} -body {
+    set folder [file join $scratch slice_tables]
+    set c_gg [lindex [table_row [file join $folder switch_caps_5.txt] {0.8 2}] 2]
+    set expected [expr {[lindex $own 0] + [lindex $own 2] + [coupling 0 1] + [coupling 0 3] \
+        + [coupling 2 1] + [coupling 2 3]}]
+    within $c_gg $expected 1e-6
+} -result ok
+
+test model-43 {the phase codes take amplitude code 15's switch} -body {
+    set folder [file join $scratch slice_tables]
+    list [string equal [measure::read_text [file join $folder switch.txt]] \
+            [measure::read_text [file join $folder switch_15.txt]]] \
+        [string equal [measure::read_text [file join $folder switch_caps.txt]] \
+            [measure::read_text [file join $folder switch_caps_15.txt]]]
+} -result {1 1}
+
+test model-44 {a slice run off the grid of slice 0 fails} -body {
+    set folder [file join $scratch slices_off]
+    slice_files $folder
+    set path [file join $folder switch_caps_2.dat]
+    set text [measure::read_text $path]
+    regsub {\n0 1 } $text "\n0 1.5 " text
+    write_file $path $text
+    catch {model::switch_tables $folder $folder} message
+    set message
+} -match glob -result {*switch_caps of slice 2 is off the grid of slice 0*}
 
 # ----------------------------------------------------------------------
 # Slices of the netlist and the amp deck's files

@@ -44,13 +44,16 @@ set input_cap_grid  {-0.2 2.2  0.1}
 # ----------------------------------------------------------------------
 # Stand-in values
 # ----------------------------------------------------------------------
-# switch: i = conductance * v(drain) * (v(gate) + gate_offset), the deck
-# tying its four gates together
+# switch: i = conductance * v(drain) * (weight_k * v(gatek) summed over
+# the slices + gate_offset), the deck sweeping one gate at a time; slice
+# 0's gate has its own capacitances and wiring to slice 2's gate
 set conductance  0.02
 set gate_offset  0.5
+set weights      {1 2 3 4}
 set c_ds         1.3e-12
 set c_gd         0.4e-12
 set c_gs         2.1e-12
+set c_gates      0.03e-12
 
 # clamp: a resistor stands for the diode, reservoir held at vcode + 1
 set r_diode      2e3
@@ -77,14 +80,28 @@ set c_match      0.8e-12
 # Stand-in blocks
 # ----------------------------------------------------------------------
 proc switch_stand_in {} {
-    global conductance gate_offset c_ds c_gd c_gs
+    global conductance gate_offset weights c_ds c_gd c_gs c_gates
+    set gates [join [lmap weight $weights slice {0 1 2 3} {string cat "$weight*v(gate$slice)"}] " + "]
     return [join [list \
         ".subckt pa_switch drain gate0 gate1 gate2 gate3 vss" \
-        "bchannel drain vss i = $conductance*v(drain)*(v(gate0) + $gate_offset)" \
+        "bchannel drain vss i = $conductance*v(drain)*($gates + $gate_offset)" \
         "cds drain vss $c_ds" \
         "cgd drain gate0 $c_gd" \
         "cgs gate0 vss $c_gs" \
+        "cgates gate0 gate2 $c_gates" \
         ".ends"] \n]
+}
+
+# c_dd c_dg c_gg c_gd c_g0 c_g1 c_g2 c_g3 of the stand-in, one slice's
+# gate driven
+proc switch_caps {slice} {
+    global c_ds c_gd c_gs c_gates
+    switch -- $slice {
+        0 {return [list [expr {$c_ds + $c_gd}] $c_gd [expr {$c_gs + $c_gd + $c_gates}] $c_gd \
+                [expr {-($c_gs + $c_gd + $c_gates)}] 0 $c_gates 0]}
+        2 {return [list [expr {$c_ds + $c_gd}] 0 $c_gates 0 $c_gates 0 [expr {-$c_gates}] 0]}
+        default {return [list [expr {$c_ds + $c_gd}] 0 0 0 0 0 0 0]}
+    }
 }
 
 # Drain tied to gate between two held sources, which leaves no
@@ -380,36 +397,50 @@ test model-decks-1 {good runs leave no error line for the model bench} -body {
     }
 } -result {0 0 0}
 
-test model-decks-2 {switch drain current at every grid point, and its sign} -body {
-    set rows [rows switch switch_dc.dat]
-    set expected [lmap row $rows {
-        expr {$conductance * [lindex $row 0] * ([lindex $row 1] + $gate_offset)}
-    }]
+test model-decks-2 {each slice's drain current at every grid point, the other gates at vss} -body {
+    set result {}
+    foreach slice {0 1 2 3} weight $weights {
+        set rows [rows switch switch_dc_$slice.dat]
+        set expected [lmap row $rows {
+            expr {$conductance * [lindex $row 0] * ($weight * [lindex $row 1] + $gate_offset)}
+        }]
+        lappend result [agreement [column $rows 2] $expected 1e-9]
+    }
+    set rows [rows switch switch_dc_0.dat]
     set reverse [row_at $rows {0 1} {-1.5 1.0}]
     set forward [row_at $rows {0 1} {9.5 2.4}]
-    list [agreement [column $rows 2] $expected 1e-9] \
-        [near [lindex $reverse 2] [expr {$conductance * -1.5 * (1.0 + $gate_offset)}] 1e-9] \
+    lappend result [near [lindex $reverse 2] [expr {$conductance * -1.5 * (1.0 + $gate_offset)}] 1e-9] \
         [near [lindex $forward 2] [expr {$conductance * 9.5 * (2.4 + $gate_offset)}] 1e-9]
-} -result {ok ok ok}
+} -result {ok ok ok ok ok ok}
 
-test model-decks-3 {switch current grid, drain inner and gate outer} -body {
-    lassign [table switch switch_dc.dat] names rows
-    list $names [grid_shape $rows {0 1}]
-} -result [list {v-sweep v(gate) id} [expected_shape $drain_sweep $gate_sweep]]
+test model-decks-3 {switch current grids, drain inner and gate outer} -body {
+    lmap slice {0 1 2 3} {
+        lassign [table switch switch_dc_$slice.dat] names rows
+        list $names [grid_shape $rows {0 1}]
+    }
+} -result [lmap slice {0 1 2 3} {
+    list [list v-sweep v(gate$slice) id] [expected_shape $drain_sweep $gate_sweep]
+}]
 
-test model-decks-4 {switch capacitances at every grid point} -body {
-    set rows [rows switch switch_caps.dat]
-    set count [llength $rows]
-    list [agreement [column $rows 2] [lrepeat $count [expr {$c_ds + $c_gd}]] 1e-17] \
-        [agreement [column $rows 3] [lrepeat $count $c_gd] 1e-17] \
-        [agreement [column $rows 4] [lrepeat $count [expr {$c_gs + $c_gd}]] 1e-17] \
-        [agreement [column $rows 5] [lrepeat $count $c_gd] 1e-17]
-} -result {ok ok ok ok}
+test model-decks-4 {each slice's capacitances and gate charges at every grid point} -body {
+    set result {}
+    foreach slice {0 1 2 3} {
+        set rows [rows switch switch_caps_$slice.dat]
+        set count [llength $rows]
+        foreach column {2 3 4 5 6 7 8 9} value [switch_caps $slice] {
+            lappend result [agreement [column $rows $column] [lrepeat $count $value] 1e-17]
+        }
+    }
+    lsort -unique $result
+} -result ok
 
-test model-decks-5 {switch capacitance grid, gate outer and drain inner} -body {
-    lassign [table switch switch_caps.dat] names rows
-    list $names [grid_shape $rows {1 0}]
-} -result [list {vg vd c_dd c_dg c_gg c_gd} [expected_shape $drain_cap_grid $gate_cap_grid]]
+test model-decks-5 {switch capacitance grids, gate outer and drain inner} -body {
+    lmap slice {0 1 2 3} {
+        lassign [table switch switch_caps_$slice.dat] names rows
+        list $names [grid_shape $rows {1 0}]
+    }
+} -result [lrepeat 4 [list {vg vd c_dd c_dg c_gg c_gd c_g0 c_g1 c_g2 c_g3} \
+    [expected_shape $drain_cap_grid $gate_cap_grid]]]
 
 test model-decks-6 {clamp current and capacitance against drain less reservoir} -body {
     set current [rows switch clamp_dc.dat]
@@ -435,11 +466,12 @@ test model-decks-8 {bleed resistance with the diode current taken out} -body {
 } -result ok
 
 test model-decks-9 {a switch with no operating point fails every AC point and writes no rows} -body {
-    list [error_lines $tied_switch_log {switch AC run failed at vg }] \
+    list [error_lines $tied_switch_log {switch AC run failed at slice [0-3] vg }] \
         [error_lines $tied_switch_log {clamp AC run failed at }] \
-        [llength [rows tied_switch switch_caps.dat]] [llength [rows tied_switch clamp_caps.dat]] \
-        [figure $tied_switch_log r_bleed_ohm]
-} -result [list [expr {[points $drain_cap_grid] * [points $gate_cap_grid]}] [points $clamp_grid] 0 0 none]
+        [lmap slice {0 1 2 3} {llength [rows tied_switch switch_caps_$slice.dat]}] \
+        [llength [rows tied_switch clamp_caps.dat]] [figure $tied_switch_log r_bleed_ohm]
+} -result [list [expr {4 * [points $drain_cap_grid] * [points $gate_cap_grid]}] [points $clamp_grid] \
+    {0 0 0 0} 0 none]
 
 test model-decks-10 {driver output current at every grid point, and its sign} -body {
     lassign [table driver driver_dc.dat] names rows

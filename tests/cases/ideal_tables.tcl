@@ -9,8 +9,9 @@
 # resonance of the series coil, for R the real part of the load with C_m.
 # The shunt C grows by c_extra, and by c_rise from the bottom to the top
 # of the gate grid. Bank code k adds step_ohm*(k-center) to the series
-# reactance. fingers gives the switch fingers of amplitude slices 0 to 3
-# and legs the widths of their driver legs.
+# reactance. fingers gives the switch fingers of amplitude slices 0 to 3,
+# whose share sets each amplitude code's switch with the other slices'
+# gates low, and legs the widths of their driver legs.
 
 set settings [dict create \
     r_load     50.0 \
@@ -78,8 +79,6 @@ foreach {name value} [list \
         c_match $c_match r_load $r_load r_bleed 1e5 \
         steps $steps cycles $cycles tolerance $tolerance \
         res_start 1.0 clamp 0 \
-        fingers0 [lindex $fingers 0] fingers1 [lindex $fingers 1] \
-        fingers2 [lindex $fingers 2] fingers3 [lindex $fingers 3] \
         leg0 [lindex $legs 0] leg1 [lindex $legs 1] leg2 [lindex $legs 2] leg3 [lindex $legs 3]] {
     append text [format "%-12s %.10g\n" $name $value]
 }
@@ -127,32 +126,49 @@ for {set amplitude 1} {$amplitude < 16} {incr amplitude} {
 # ----------------------------------------------------------------------
 # Switch, ron above 0.5 V of gate, r_off below
 # ----------------------------------------------------------------------
-set text "grid vg -0.5 0.1 16\ngrid vd -2 0.1 121\n"
-for {set a 0} {$a < 16} {incr a} {
-    set vg [expr {-0.5 + 0.1 * $a}]
-    for {set b 0} {$b < 121} {incr b} {
-        set vd [expr {-2.0 + 0.1 * $b}]
+# The whole switch goes under the phase codes' names, and each amplitude
+# code's under its own with the enabled share of the fingers on the gate
+# and the rest held at 0 V.
+proc switch_tables {share suffix} {
+    global folder ron r_off c_shunt c_extra c_rise c_gate
+    set text "grid vg -0.5 0.1 16\ngrid vd -2 0.1 121\n"
+    for {set a 0} {$a < 16} {incr a} {
+        set vg [expr {-0.5 + 0.1 * $a}]
+        set conductance [expr {$r_off > 0 ? 1.0 / $r_off : 0.0}]
         if {$vg > 0.5} {
-            set current [expr {$vd / $ron}]
-        } elseif {$r_off > 0} {
-            set current [expr {$vd / $r_off}]
-        } else {
-            set current 0.0
+            set conductance [expr {$share / $ron + (1.0 - $share) * $conductance}]
         }
-        append text [format "%.3f %.3f %.10g\n" $vg $vd $current]
+        for {set b 0} {$b < 121} {incr b} {
+            set vd [expr {-2.0 + 0.1 * $b}]
+            append text [format "%.3f %.3f %.10g\n" $vg $vd [expr {$vd * $conductance}]]
+        }
     }
-}
-write_file [file join $folder switch.txt] $text
+    write_file [file join $folder switch$suffix.txt] $text
 
-# shunt C at the drain, c_gate at the gate, no coupling
-set text "grid vg -0.5 1.5 2\ngrid vd -2 12 2\n"
-foreach vg {-0.5 1} rise [list 0.0 $c_rise] {
-    foreach vd {-2 10} {
-        append text [format "%.3f %.3f %.10g 0 %.10g 0\n" $vg $vd \
-            [expr {$c_shunt + $c_extra + $rise}] $c_gate]
+    # shunt C at the drain, c_gate at the gate, no coupling; c_rise is
+    # linear over the grid, a third of it at 0 V
+    set held [expr {(1.0 - $share) * $c_rise / 3.0}]
+    set text "grid vg -0.5 1.5 2\ngrid vd -2 12 2\n"
+    foreach vg {-0.5 1} rise [list 0.0 $c_rise] {
+        foreach vd {-2 10} {
+            append text [format "%.3f %.3f %.10g 0 %.10g 0\n" $vg $vd \
+                [expr {$c_shunt + $c_extra + $share * $rise + $held}] [expr {$share * $c_gate}]]
+        }
     }
+    write_file [file join $folder switch_caps$suffix.txt] $text
 }
-write_file [file join $folder switch_caps.txt] $text
+
+switch_tables 1.0 ""
+set total [tcl::mathop::+ {*}$fingers]
+for {set amplitude 1} {$amplitude < 16} {incr amplitude} {
+    set on 0
+    foreach count $fingers slice {0 1 2 3} {
+        if {$amplitude >> $slice & 1} {
+            incr on $count
+        }
+    }
+    switch_tables [expr {double($on) / $total}] _$amplitude
+}
 
 # ----------------------------------------------------------------------
 # No clamp
