@@ -421,7 +421,7 @@ proc model::amplitude_caps {sets enables} {
             if {!$enable} {
                 continue
             }
-            lassign [lindex $rows $index] vg vd dd dg gg gd
+            lassign [lrange [lindex $rows $index] 2 5] dd dg gg gd
             set c_dd [expr {$c_dd + $dd - [lindex [dict get $low $key] 2]}]
             set c_dg [expr {$c_dg + $dg}]
             set c_gd [expr {$c_gd + $gd}]

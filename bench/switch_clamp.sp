@@ -2,18 +2,16 @@ alnico-swing switch and drain clamp tables for the model
 * ----------------------------------------------------------------------
 * switch_clamp.sp  Switch current, capacitances and clamp tables
 * ----------------------------------------------------------------------
-* Each slice is swept on its own gate with the other three held at
-* vss, so that the model bench can add the slices of any amplitude code
-* with the wiring of each gate as drawn. The drain current is a DC
-* sweep over gate and drain. The capacitances come from the admittances
-* at 915 MHz, the drain driven with the gates held (c_dd, and c_gd, the
-* slice's gate charge that a rising drain pulls in) and the slice's gate
-* driven with the drain and the other gates held (c_dg, the drain charge
-* that a falling gate pushes out, channel charge included, c_gg, and
-* c_g0 to c_g3, the charge that the driven gate pulls into each gate's
-* source, its own column being -c_gg). The clamp's reservoir is held by
-* a source, so that the diode alone is swept against the drain less the
-* reservoir.
+* Each slice's gate is swept with the other three held at vss, and the
+* model bench adds up the slices of each amplitude code. The drain
+* current is a DC sweep over gate and drain. The capacitances come from
+* the admittances at 915 MHz. The drain driven with the gates held gives
+* c_dd and c_gd (the slice's gate charge that a rising drain pulls in).
+* The slice's gate driven gives c_dg (the drain charge that a falling
+* gate pushes out, channel charge included), c_gg, and c_g0 to c_g3
+* (the charge that it pulls into each gate's source, its own column
+* being -c_gg). The clamp's reservoir is held by a source, so that the
+* diode alone is swept against the drain less the reservoir.
 
 .include spice/pa_switch.spice
 .include spice/drain_clamp.spice
