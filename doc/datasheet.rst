@@ -729,8 +729,9 @@ and netlists, in its own run folder.
      - bench/driver.sp
      - input -0.2 to 2.2 V, output -0.6 to 2.6 V, by 0.05 V (0.1 V for
        the capacitances)
-   * - Switch drain current, c_dd, c_dg, c_gg and c_gd
-     - bench/switch_clamp.sp
+   * - Switch drain current, c_dd, c_dg, c_gg and c_gd at each
+       amplitude code
+     - bench/switch_clamp.sp, one sweep a slice
      - gate -0.4 to 2.4 V by 0.05 V, drain -1.5 to 9.5 V by 0.1 V
        (0.1 V and 0.25 V for the capacitances)
    * - Clamp diode current and capacitance, bleed
@@ -1102,14 +1103,23 @@ The model bench at tt runs the amp deck beside the pa deck and the model
 at phase code 8 over amplitude codes 1 to 15 (code 0 has no carrier and
 is judged by amp_off). For each code it runs the drive bench with only
 that code's legs enabled and takes drv_last's tables at that code's rail
-(doc/design_notes.rst, section 1.23). The table gives the figures of
-``signoff sim signoff/alnico_swing.toml model --corner tt`` on this tree,
-with drv_last on its schematic and the switch, bank and clamp extracted.
-model_amp_db is met at 0.30 dB. model_amp_phase is missed at code 1
-alone, 4.72 degrees against 1.5, and listed in signoff/pending; codes 2
-to 15 are within 1.0 degree. On the all-schematic core the same model
-was within 0.44 degrees. model_phase over the 16 phase codes at
-amplitude code 15 is 0.67 degrees.
+(doc/design_notes.rst, section 1.23). The switch's tables of each code
+are composed from four sweeps of bench/switch_clamp.sp, each of one
+slice's gate with the other gates at vss. A code's switch is the switch
+with every gate low plus what each enabled slice's gate adds to it, and
+the wiring between two enabled gates is taken out of c_gg, because both
+gates move together. Each gate thus keeps its own wiring from the
+extraction, where slice 0 (8 of the 280 fingers) has about 14 fF of
+gate wiring to vss and 16 fF to slice 2's gate in the merged netlist.
+
+The table gives the figures of the model bench at tt (``signoff sim
+signoff/alnico_swing.toml model --corner tt``, commit e0d1ef0), with
+drv_last on its schematic and the switch, bank and clamp extracted.
+model_amp_db is met at 0.06 dB and model_amp_phase at 0.38 degrees
+(code 11). model_phase over the 16 phase codes at amplitude code 15 is
+0.55 degrees in the same run. In that run's tables, amplitude code 1
+has a c_gg of 180 fF at 1.8 V of gate and 0 V of drain, against the
+148 fF of 8/280 of code 15's.
 
 .. list-table::
    :header-rows: 1
@@ -1120,79 +1130,79 @@ amplitude code 15 is 0.67 degrees.
      - Model phase (deg)
      - Transistors' phase (deg)
    * - 1
-     - -5.35
+     - -5.64
      - -5.65
-     - 18.11
-     - 13.40
+     - 13.60
+     - 13.39
    * - 2
-     - 7.82
+     - 7.74
      - 7.68
-     - 14.11
+     - 13.87
      - 13.58
    * - 3
-     - 9.22
+     - 9.09
      - 9.04
-     - 13.95
+     - 13.22
      - 12.95
    * - 4
-     - 12.33
+     - 12.28
      - 12.25
-     - 11.20
+     - 10.76
      - 10.85
    * - 5
-     - 12.80
+     - 12.77
      - 12.72
-     - 10.82
+     - 10.42
      - 10.46
    * - 6
      - 13.91
      - 13.85
-     - 8.46
+     - 8.31
      - 8.34
    * - 7
      - 14.11
      - 14.05
-     - 7.92
+     - 7.78
      - 7.83
    * - 8
-     - 14.52
+     - 14.54
      - 14.49
-     - 6.11
+     - 6.19
      - 6.49
    * - 9
      - 14.64
      - 14.59
-     - 5.52
+     - 5.47
      - 5.79
    * - 10
-     - 14.95
+     - 14.96
      - 14.91
-     - 3.09
+     - 3.14
      - 3.51
    * - 11
      - 15.02
      - 14.97
-     - 2.51
+     - 2.46
      - 2.84
    * - 12
-     - 15.19
+     - 15.21
      - 15.17
-     - 0.14
+     - 0.22
      - 0.57
    * - 13
-     - 15.23
+     - 15.25
      - 15.21
-     - -0.41
+     - -0.34
      - -0.01
    * - 14
-     - 15.35
+     - 15.37
      - 15.34
-     - -2.67
+     - -2.54
      - -2.23
    * - 15
-     - 15.38
+     - 15.40
      - 15.37
-     - -3.22
+     - -3.10
      - -2.80
 
 9. Verification status

@@ -1328,8 +1328,8 @@ listed in signoff/pending with the figures of the sign-off run.
 1.23 Model of the amplitude mode
 --------------------------------
 
-The model scales the switch's current and capacitance tables by the
-fingers that conduct and holds the rest at gate low. Scaled that way
+The model first scaled the switch's current and capacitance tables by
+the fingers that conduct and held the rest at gate low. Scaled that way
 alone, its phase was 10.45 degrees from the transistors over amplitude
 codes 1 to 15 at tt (schematic), and the error grew with the fingers
 that were off. The transistors' gate rose 6 ps and fell 14 ps earlier at
@@ -1343,6 +1343,8 @@ at tt, schematic, before the thick-oxide inputs). In the driver deck's
 DC sweeps the latches first sat metastable near 0.84 V with the input
 low, which put a glitch in the driver's table and took model_phase to
 6.62 degrees; the deck now holds each latch enabled with a nodeset.
+The switch's tables are now composed for each amplitude code from a
+sweep of each slice's own gate (datasheet section 8.4).
 
 1.24 The switch drawn in slices
 -------------------------------

@@ -87,10 +87,9 @@ code, and code 0 stops the carrier (65 to 76 dB below code 15). The
 phase moves by 12 to 22 degrees over the codes and the efficiency falls
 to 4 to 8 % at code 1 (amp bench; datasheet section 8). Under
 amplitude steps at ff_cold, 1.8 V driver devices reach 2.04 to 2.08 V,
-a code change close to a latch's closing can cut a gate pulse short,
-and the model's phase misses its row at amplitude code 1; all are
-listed in signoff/pending. The
-last stage with its legs and latches is not drawn yet.
+and a code change close to a latch's closing can cut a gate pulse
+short; both are listed in signoff/pending. The last stage with its
+legs and latches is not drawn yet.
 
 The last row compares the real-number model (model/) with the
 same pa deck at tt; the model bench (`signoff sim
