@@ -579,7 +579,7 @@ proc model::drain_load {params bank_rows} {
 
 # Off-core coils from the harness, bleed and C_m from the block runs,
 # driver leg widths of each amplitude slice from the netlist
-proc model::params_table {harness r_bleed c_match vcode legs out} {
+proc model::params_table {harness r_bleed c_match vcode legs pulls out} {
     variable settings
     set text [measure::read_text $harness]
     set values [dict create]
@@ -621,6 +621,16 @@ proc model::params_table {harness r_bleed c_match vcode legs out} {
     }
     foreach width $legs slice {0 1 2 3} {
         lappend table leg$slice $width
+    }
+    lassign $pulls down up
+    if {[llength $down] != 4 || [llength $up] != 4} {
+        error "driver has [llength $down] pull-downs and [llength $up] pull-ups, not 4 each"
+    }
+    foreach width $down slice {0 1 2 3} {
+        lappend table legn$slice $width
+    }
+    foreach width $up slice {0 1 2 3} {
+        lappend table legp$slice $width
     }
     set text ""
     foreach {name value} [concat $table $settings] {
@@ -822,6 +832,59 @@ proc model::leg_widths {netlist} {
     return [pin_list $widths "drv_last in $netlist has no transistor on"]
 }
 
+# Pull-down and pull-up widths in um of each gate pin of drv_last: the
+# nfets on the pin, and the pfets on the pin in series with the pfets on
+# their other terminal, as one width. Slice 0's pull-up is stronger than
+# its share of the pulldown, so the model scales the driver's sourcing
+# and sinking current apart.
+proc model::pull_widths {netlist} {
+    variable gate_pins
+    lassign [cell_devices $netlist drv_last] pins devices
+    set down [pin_totals drv_last $netlist $pins 0.0]
+    set up [pin_totals drv_last $netlist $pins 0.0]
+    set pfets {}
+    foreach device $devices {
+        lassign $device element model nets settings
+        if {![string match *fet* $model]} {
+            continue
+        }
+        if {![dict exists $settings w]} {
+            error "drv_last device $element gives no width"
+        }
+        set width [expr {[spice_number [dict get $settings w] "$element w"] * [count_of $settings m $element]}]
+        if {[string match *pfet* $model]} {
+            lappend pfets [list $element [lindex $nets 0] [lindex $nets 2] $width]
+        } elseif {[lindex $nets 0] in $gate_pins} {
+            dict set down [lindex $nets 0] [expr {[dict get $down [lindex $nets 0]] + $width}]
+        } elseif {[lindex $nets 2] in $gate_pins} {
+            dict set down [lindex $nets 2] [expr {[dict get $down [lindex $nets 2]] + $width}]
+        }
+    }
+    foreach pfet $pfets {
+        lassign $pfet element drain source width
+        if {$drain in $gate_pins} {
+            lassign [list $drain $source] pin stack
+        } elseif {$source in $gate_pins} {
+            lassign [list $source $drain] pin stack
+        } else {
+            continue
+        }
+        set series 0.0
+        foreach other $pfets {
+            lassign $other other_element other_drain other_source other_width
+            if {$other_element ne $element && $stack in [list $other_drain $other_source]} {
+                set series [expr {$series + $other_width}]
+            }
+        }
+        if {$series > 0.0} {
+            set width [expr {1.0 / (1.0 / $width + 1.0 / $series)}]
+        }
+        dict set up $pin [expr {[dict get $up $pin] + $width}]
+    }
+    return [list [pin_list $down "drv_last in $netlist has no nfet on"] \
+        [pin_list $up "drv_last in $netlist has no pfet on"]]
+}
+
 # ----------------------------------------------------------------------
 # Model and whole circuit
 # ----------------------------------------------------------------------
@@ -977,6 +1040,7 @@ proc model::main {} {
     set cells [netlist_cells $netlist]
     set fingers [slice_fingers $netlist]
     set legs [leg_widths $netlist]
+    set pulls [pull_widths $netlist]
     set harness [file join $root bench harness.spice]
 
     # whole circuit beside the block runs
@@ -1035,7 +1099,7 @@ proc model::main {} {
     # tables
     set tables [file join $dir tables]
     file mkdir $tables
-    params_table $harness $r_bleed $c_match $vcode $legs [file join $tables params.txt]
+    params_table $harness $r_bleed $c_match $vcode $legs $pulls [file join $tables params.txt]
     set f0 [dict get [measure::read_meta [file join $tables params.txt] {f0}] f0]
     wave_table $drive $f0 [file join $tables wave.txt]
     file copy -force [file join $tables wave.txt] [file join $tables wave_[expr {$amplitudes - 1}].txt]

@@ -955,16 +955,19 @@ the carrier, as a clock stop does.
 ------------------
 
 Each amplitude pin enters through an inverter of thick-oxide devices on
-the chain's rail, so no 1.8 V device sees the pin's vdrv level, and
-then a latch clocked by drv_last's own input. The latch is transparent
-only while the drive holds the switch off, so amp[3:0] is sampled only
-while the switch is off, and a change takes effect at the next turn-on.
-With the clock idle low the latches are transparent, and with the clock
-stuck high no change takes effect. A change that reaches a latch just
-before it closes, within about the delay of its inverters and the
-disable buffer before the drive falls (the drive falls 170 ps after the
-clock's rise at ff_cold), still reaches the leg after the switch has
-turned on and cuts that cycle's gate pulse short (section 8.3).
+the chain's rail, so no 1.8 V device sees the pin's vdrv level, then a
+low-pass filter of 5 k and 32 fF and a 1.8 V buffer, and then a latch
+clocked by drv_last's own input. The filter keeps the pin's edge,
+coupled through the thick-oxide inverter, off the buffer's gate. The
+latch is transparent only while the drive holds the switch off, so
+amp[3:0] is sampled only while the switch is off, and a change takes
+effect at the next turn-on. With the clock idle low the latches are
+transparent, and with the clock stuck high no change takes effect. A
+change that reaches a latch as it closes still reaches the leg after
+the switch has turned on and cuts that cycle's gate pulse short. The
+filter delays a pin's edge, so at ff_cold an edge at the clock's rise
+reaches the latch after it has closed, while at ss_cold it can arrive as
+the latch closes (section 8.3).
 
 8.2 Amplitude codes
 -------------------
@@ -1028,16 +1031,14 @@ the largest step, 12 to 14 dB, is the one from code 1 to code 2. At VPA
 The ask bench (bench/ask.sp) runs the carrier at phase code 8 and VPA
 1.8 V through the amplitude codes 15, 1, 15, 0 and 15, each held until
 the output's envelope moves by less than 0.5 % over five cycles. Each
-change is made while clk is high, 40 to 120 ps before the drive falls,
-where a latch is nearest to closing. The table gives the figures of
+change is made while clk is high, 40 to 120 ps before the drive falls
+or at the clock's rise if that is later. The table gives the figures of
 ``signoff sim signoff/alnico_swing.toml ask --corner CORNER`` at ff_cold
 and ss_cold (the corners of its rows in sign-off) and of ``make
-ask-corners`` at tt and ss_hot, with drv_last on its schematic and the
-narrower thick-oxide input inverter of commit be23ff9. With the wider
-inverter of this tree, the ff_cold run gives 2.08, 2.04 and 2.05 V for
-the gate drive and a shortest pulse of 508 ps; the other corners were
-not rerun. The 10 to 90 % time is that of the output's envelope, the
-fastest and the slowest of the four steps.
+ask-corners`` at tt and ss_hot, on commits 174c282 and e78f9e2, which
+hold the same drv_last, with drv_last on its schematic and the switch, bank and clamp extracted. The 10 to 90 % time
+is that of the output's envelope, the fastest and the slowest of the
+four steps.
 
 .. list-table::
    :header-rows: 1
@@ -1048,9 +1049,9 @@ fastest and the slowest of the four steps.
      - ss_cold
      - ff_cold
    * - Peak drain voltage (V)
-     - 6.40
+     - 6.25
      - 5.65
-     - 5.69
+     - 5.72
      - 6.47
    * - Bank junction bias, least (V)
      - 0.78
@@ -1058,43 +1059,43 @@ fastest and the slowest of the four steps.
      - 0.71
      - 0.90
    * - Bank switch Vgs, least (V)
-     - -3.64
-     - -3.20
-     - -3.17
-     - -4.02
+     - -3.65
+     - -3.21
+     - -3.21
+     - -4.03
    * - Voltage across a MIM, largest (V)
      - 3.07
      - 2.72
-     - 2.71
+     - 2.72
      - 3.42
    * - Gate drive, largest \|Vds\|, \|Vgs\|, \|Vgd\| (V)
-     - 1.899, 1.819, 1.909
-     - 1.705, 1.659, 1.668
-     - 1.796, 1.691, 1.679
-     - 2.082, 1.967, 2.083
+     - 1.842, 1.838, 1.844
+     - 1.677, 1.669, 1.681
+     - 1.799, 1.690, 1.702
+     - 1.975, 1.977, 1.979
    * - Shortest gate pulse (ps), against the usual
-     - 22, 536
-     - 44, 525
-     - 157, 512
-     - 73, 540
+     - 342, 538
+     - 224, 528
+     - 370, 515
+     - 531, 541
    * - Envelope 10 to 90 % (ns)
-     - 1.30 to 2.66
-     - 0.89 to 2.19
-     - 1.02 to 2.19
-     - 1.23 to 2.66
+     - 0.61 to 2.66
+     - 0.61 to 2.19
+     - 0.55 to 2.60
+     - 0.61 to 2.66
+
+At ff_cold the filtered pin edge reaches the latches after they have
+closed, and every pulse is whole. At the other corners an edge at the
+clock's rise reaches a latch as it closes and cuts one pulse of the
+step to between 224 and 370 ps; a whole pulse at every corner is listed
+in signoff/pending (design notes section 1.25). The gate drive at
+ff_cold is within 5 mV of the 1.98 V row.
 
 After a step to code 0 every slice's gate stays low from two cycles
-after the step (the stop bench's check), and the drain clamp holds the
-ring. At every corner a
-change close to the latch's closing cuts one gate pulse short, because
-the new state reaches the leg after the switch has turned on. At
-ff_cold the partly driven gate of slice 0 is lifted to 2.08 V across its
-pulldown, beyond the 1.98 V of the 1.8 V devices, so ask_driver_vds and
-ask_driver_vgd are missed there and listed in signoff/pending. A
-change early in clk's low half leaves the latch most of a half cycle
-before it closes; the ask bench does not run that timing. The stop
-bench adds a step of the amplitude code from 15 to 0
-under carrier (section 3.2).
+after the step (the stop bench's check, which passes at ss_hot and
+ss_cold on commit 174c282), and the drain clamp holds the ring. The
+stop bench adds a step of the amplitude code from 15 to 0 under
+carrier (section 3.2).
 
 8.4 Model against transistors
 -----------------------------

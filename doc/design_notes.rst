@@ -1324,6 +1324,7 @@ that a change takes effect at the start of the off half-cycle, or a
 latch window that ends at the clock's rising edge, one chain delay
 before the drive falls. Neither is built, and the ask driver rows are
 listed in signoff/pending with the figures of the sign-off run.
+Section 1.25 follows both up.
 
 1.23 Model of the amplitude mode
 --------------------------------
@@ -1375,8 +1376,88 @@ signoff/pa_switch.toml, with switch_ron 2.32 ohm at ss_hot against
 and 0.175 pF of drain to the four gates, against 0.485 pF and 0.168 pF
 of the single-gate switch.
 
+1.25 Amplitude input, mid node and a second latch
+-------------------------------------------------
+
+The ask bench at ff_cold on commit 58f2164 missed three driver rows
+(section 1.22), and each miss had its own cause, found by writing the
+latch, leg and input nodes of scratch copies of the ask deck (drv_last
+on its schematic, the other blocks extracted).
+
+In a disabled slice the enable pfet is off and the switching pfet is
+off while the drive is high, so the leg's mid node floats at the rail.
+The disable edge then lifts it through the enable pfet's Cgd to
+2.05 V, which is ask_driver_vds on the switching pfet. An nfet from mid
+to vss on the disable (one eighth of the enable pfet) now holds mid low
+in a disabled slice, and mid never floats.
+
+On the first carrier cycle after a step from code 15 to code 1, the
+choke still carries the current of code 15 and slice 0 alone takes it.
+Its drain rises by 5 V while the slice conducts, and that edge through
+Cgd lifts slice 0's gate to 2.01 V against its proportional pull-up.
+Doubling slice 0's switching and enable pfets gave 1.980 V, and an
+enable pfet of three times the switching pfet 1.974 V. Slice 0's pull-up
+is therefore 40 um and 120 um, against 20 um and 40 um in proportion.
+Its pulldown stays in proportion, because the input's edge through a
+wider switching pfet lifts the gate as the drive rises.
+
+The pin's edge through the thick-oxide inverter's Cgd still lifted the
+1.8 V buffer's gate to 2.04 V. A thick-oxide buffer moved the problem
+to its output, which the buffer's own Cgd kicked to -0.29 V and 2.07 V
+with no MIM, and to 1.995 V with a 32 fF MIM there. The input is now a
+thick-oxide inverter into a 5 k poly resistor and a 32 fF MIM, a
+0.16 ns low-pass, ahead of the 1.8 V buffer. With the inverter at 2 um
+and 8 um, the amplitude stop at ss_cold then missed its two-cycle bound
+(a gate at 1.49 V two cycles after the step, stop bench). With 4 um and
+16 um and an 18 fF MIM the stop passed but the buffer's gate reached
+2.01 V at ff_cold. With 6 um and 24 um and 32 fF, the ask bench at
+ff_cold reads 1.975 V (Vds, slice 0's pulldown), 1.977 V (Vgs) and
+1.979 V (Vgd, the buffer of slice 3), and the stop bench passes at
+ss_cold (commit 174c282, drv_last on its schematic). The margin to
+1.98 V is a few millivolts.
+
+A second latch (commit 87a5d72) was the third recorded attempt at whole
+pulses: a master open while the switch is on ahead of the slave, so
+that the pin is taken as the switch turns off. In the ask bench at
+ff_cold every gate pulse was whole (524 to 541 ps) and the driver rows
+were met (1.974, 1.967 and 1.972 V, 32 fF on both storage nodes). The
+amplitude stop at ss_cold missed its two-cycle bound in every variant
+(1.61, 1.19 and 1.03 V on a gate), because a change now waits for the
+next on half-cycle and the thick-oxide input took about 1 ns there.
+Wider pass gates with 18 fF MIMs lifted the master's node to 2.02 V at
+ff_cold, a MIM on the latch clock delayed it 70 ps behind the drive and
+lifted the node to 1.99 V, and a delay-matched two-phase latch clock
+lifted it to 2.05 V. drv_last therefore keeps one latch a slice. With
+the filtered input, a pin edge at the clock's rise reaches the latch
+after it has closed at ff_cold, and the shortest gate pulse there is
+531 ps, but at ss_cold the same edge reaches it as it closes and cuts a
+pulse to 370 ps (ask bench, commit 174c282). Whole pulses at every
+corner stay open in signoff/pending.
+
 2. Simulation time
 ==================
+
+With the amplitude slices, the whole CI script (.ci/run on a clean
+clone of c75ace4 with an empty HOME, eight cores) took 3210 s and ended
+green: 338 tests passed, SIGNOFF PASS on pa_switch and drain_clamp,
+SIGNOFF OPEN on alnico_swing, xbank and drv_last, and the three planted
+faults caught. The models configuration's spec check took 1723 s and
+its faults 825 s. A whole-circuit transient now advances at about
+0.22 to 0.25 s of wall time a simulated nanosecond (pa at tt, 16 codes
+of 127 ns, 447 s; at ff_cold 511 s), against 0.08 to 0.10 s before the
+slices, because the four gate nets, the legs and latches and the MIMs of
+drv_last shorten the time step. At that rate the spec check holds about
+60 CPU-minutes of pa runs and 64 of amp runs (eight of each), 30 of
+codestep, 17 of supply, 20 of stop, 12 of the model bench, 4 of step and
+2 of ask, about 209 in all, which eight cores cannot finish in less than
+26 minutes. The swap_slices fault reruns amp_monotonic at the four corners
+(about 500 s each, side by side) after the spec check. ss_cold and
+ff_cold hold VPA at 1.8 V, so the amp deck's runs at VPA 1.8 V at those
+two corners repeated their own runs; amp_vpeak now judges VPA 1.8 V at
+tt and ss_hot and amp_vpeak_cold the two cold corners on their own runs,
+which leaves six amp runs. The pa rows at VPA 1.8 V are locked rows, and
+their repeated runs stay. The 30-minute aim is missed, and it is listed
+in signoff/pending.
 
 With the operating envelope (the codestep and supply benches at
 ff_cold and ss_cold), the driver rail and the restacked switch, the

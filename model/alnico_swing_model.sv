@@ -150,7 +150,7 @@ module alnico_swing_model
   // State equations
   // ------------------------------------------------------------------
   real  r_bank, c_bank, r_well, c_well, r_fix, c_fix, vres;
-  real  share_driver;
+  real  share_driver, share_up, share_down;
   logic no_capacitance;
 
   function automatic state_t slope_of(input state_t x, input real t, inout logic off_grid);
@@ -165,8 +165,8 @@ module alnico_swing_model
     // legs of the enabled slices, from their input waveform into the gate
     drive_at(t, v_drive, drive_slope);
     locate2(v_drive, x[V_GATE], P_VI_MIN, P_VO_MIN, a, n, u, w, off_grid);
-    i_driver = share_driver * blend(driver_i[a], driver_i[a + 1], driver_i[a + n],
-                                    driver_i[a + n + 1], u, w);
+    i_driver = blend(driver_i[a], driver_i[a + 1], driver_i[a + n], driver_i[a + n + 1], u, w);
+    i_driver = (i_driver > 0.0 ? share_up : share_down) * i_driver;
     locate2(v_drive, x[V_GATE], P_CVI_MIN, P_CVO_MIN, a, n, u, w, off_grid);
     c_out    = share_driver * blend(driver_out[a], driver_out[a + 1], driver_out[a + n],
                                     driver_out[a + n + 1], u, w);
@@ -251,7 +251,7 @@ module alnico_swing_model
   int     step;
   real    out_cos, out_sin, feed_sum, clamp_sum, slope_sum, drain_peak;
   real    clk_cos, clk_sin;
-  real    legs_on, legs_all;
+  real    legs_on, legs_all, down_on, down_all, up_on, up_all;
   logic   running;
 
   // Start of a cycle: its first state and empty sums
@@ -280,14 +280,28 @@ module alnico_swing_model
         clk_sin += wave_clk[j] * $sin(2.0 * PI * real'(j) / param[P_WAVE_POINTS]);
       end
 
-      // share of the whole driver in the enabled slices' legs
+      // share of the whole driver in the enabled slices' legs: their
+      // widths for the capacitances, their pull-ups for the sourcing
+      // current and their pull-downs for the sinking current
       legs_on  = 0.0;
       legs_all = 0.0;
+      down_on  = 0.0;
+      down_all = 0.0;
+      up_on    = 0.0;
+      up_all   = 0.0;
       for (int k = 0; k < SLICES; k++) begin
         legs_all += param[P_LEG0 + k];
-        if (((amplitude >> k) & 1) == 1) legs_on += param[P_LEG0 + k];
+        down_all += param[P_LEGN0 + k];
+        up_all   += param[P_LEGP0 + k];
+        if (((amplitude >> k) & 1) == 1) begin
+          legs_on += param[P_LEG0 + k];
+          down_on += param[P_LEGN0 + k];
+          up_on   += param[P_LEGP0 + k];
+        end
       end
       share_driver = legs_on / legs_all;
+      share_down   = down_on / down_all;
+      share_up     = up_on / up_all;
 
       r_bank = bank[code * BANK_FIELDS + B_R_BANK];
       c_bank = bank[code * BANK_FIELDS + B_C_BANK];

@@ -52,6 +52,14 @@ package alnico_swing_model_pkg;
     P_LEG1,
     P_LEG2,
     P_LEG3,
+    P_LEGN0,           // their pull-down widths, um
+    P_LEGN1,
+    P_LEGN2,
+    P_LEGN3,
+    P_LEGP0,           // their pull-up widths, the series pfets as one, um
+    P_LEGP1,
+    P_LEGP2,
+    P_LEGP3,
     P_WAVE_POINTS,     // drive samples over one cycle
     P_VG_MIN, P_VG_STEP, P_VG_POINTS,          // switch current grid
     P_VD_MIN, P_VD_STEP, P_VD_POINTS,

@@ -174,11 +174,15 @@ module model_main;
     param_t required [$] = '{P_F0, P_VCODE, P_L_CHOKE, P_R_CHOKE_Q, P_R_CHOKE, P_L_SERIES,
                              P_R_SERIES, P_L_MATCH, P_R_MATCH, P_C_MATCH, P_R_LOAD, P_R_BLEED,
                              P_STEPS, P_CYCLES, P_TOLERANCE, P_RES_START, P_CLAMP,
-                             P_LEG0, P_LEG1, P_LEG2, P_LEG3};
+                             P_LEG0, P_LEG1, P_LEG2, P_LEG3,
+                             P_LEGN0, P_LEGN1, P_LEGN2, P_LEGN3,
+                             P_LEGP0, P_LEGP1, P_LEGP2, P_LEGP3};
     string names [$] = '{"f0", "vcode", "l_choke", "r_choke_q", "r_choke", "l_series",
                          "r_series", "l_match", "r_match", "c_match", "r_load", "r_bleed",
                          "steps", "cycles", "tolerance", "res_start", "clamp",
-                         "leg0", "leg1", "leg2", "leg3"};
+                         "leg0", "leg1", "leg2", "leg3",
+                         "legn0", "legn1", "legn2", "legn3",
+                         "legp0", "legp1", "legp2", "legp3"};
     for (int n = 0; n < P_COUNT; n++) seen[n] = 1'b0;
     open_table(path, file);
     forever begin

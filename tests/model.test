@@ -282,16 +282,17 @@ test model-21 {the harness gives the coils, their losses and the load} -body {
     set folder [file join $scratch harness]
     file mkdir $folder
     model::params_table [file join $root bench harness.spice] 1e5 0.8e-12 3.3 {50 215 420 815} \
-        [file join $folder params.txt]
+        {{30 130 250 490} {30 56.7 113 217}} [file join $folder params.txt]
     set params [measure::read_meta [file join $folder params.txt] \
-        {l_choke r_choke_q r_choke l_series r_series r_load leg0 leg1}]
+        {l_choke r_choke_q r_choke l_series r_series r_load leg0 leg1 legn0 legp3}]
     set omega [expr {2.0 * acos(-1.0) * 915e6}]
     list [within [dict get $params l_choke] 25e-9 1e-9] \
         [within [dict get $params r_choke_q] [expr {8 * $omega * 25e-9}] 1e-6] \
         [within [dict get $params r_series] [expr {$omega * 13.7e-9 / 40}] 1e-6] \
         [dict get $params r_choke] [dict get $params r_load] \
-        [dict get $params leg0] [dict get $params leg1]
-} -result {ok ok ok 1.0 50.0 50.0 215.0}
+        [dict get $params leg0] [dict get $params leg1] [dict get $params legn0] \
+        [dict get $params legp3]
+} -result {ok ok ok 1.0 50.0 50.0 215.0 30.0 217.0}
 
 test model-22 {a deck is written with leaf cells left to the netlist} -body {
     set folder [file join $scratch deck]
@@ -627,7 +628,13 @@ test model-36 {the drive wave takes slice 3's gate under either name} -body {
 
 test model-39 {leg widths of each slice from the schematic's drv_last} -body {
     model::leg_widths [file join $root spice drv_last.spice]
-} -result {50.0 215.0 420.0 815.0}
+} -result {70.0 215.0 420.0 815.0}
+
+test model-39b {pull-down widths and series pull-up widths of each slice from the schematic's drv_last} -body {
+    lmap widths [model::pull_widths [file join $root spice drv_last.spice]] {
+        lmap width $widths {format %.2f $width}
+    }
+} -result {{30.00 130.00 250.00 490.00} {30.00 56.67 113.33 216.67}}
 
 test model-40 {driver tables drawn between two rails} -body {
     set low {{0 0 1.0 2.0} {0 1 3.0 4.0}}

@@ -79,7 +79,9 @@ foreach {name value} [list \
         c_match $c_match r_load $r_load r_bleed 1e5 \
         steps $steps cycles $cycles tolerance $tolerance \
         res_start 1.0 clamp 0 \
-        leg0 [lindex $legs 0] leg1 [lindex $legs 1] leg2 [lindex $legs 2] leg3 [lindex $legs 3]] {
+        leg0 [lindex $legs 0] leg1 [lindex $legs 1] leg2 [lindex $legs 2] leg3 [lindex $legs 3] \
+        legn0 [lindex $legs 0] legn1 [lindex $legs 1] legn2 [lindex $legs 2] legn3 [lindex $legs 3] \
+        legp0 [lindex $legs 0] legp1 [lindex $legs 1] legp2 [lindex $legs 2] legp3 [lindex $legs 3]] {
     append text [format "%-12s %.10g\n" $name $value]
 }
 write_file [file join $folder params.txt] $text
