@@ -1114,13 +1114,18 @@ extraction, where slice 0 (8 of the 280 fingers) has about 14 fF of
 gate wiring to vss and 16 fF to slice 2's gate in the merged netlist.
 
 The table gives the figures of the model bench at tt (``signoff sim
-signoff/alnico_swing.toml model --corner tt``, commit e0d1ef0), with
+signoff/alnico_swing.toml model --corner tt``, commit a675c56), with
 drv_last on its schematic and the switch, bank and clamp extracted.
-model_amp_db is met at 0.06 dB and model_amp_phase at 0.38 degrees
-(code 11). model_phase over the 16 phase codes at amplitude code 15 is
-0.55 degrees in the same run. In that run's tables, amplitude code 1
-has a c_gg of 180 fF at 1.8 V of gate and 0 V of drain, against the
-148 fF of 8/280 of code 15's.
+model_amp_db is met at 0.23 dB and model_amp_phase at 1.40 degrees
+(code 3). model_phase over the 16 phase codes at amplitude code 15 is
+0.48 degrees in the same run. Slice 0's pull-up is about twice its
+share of drv_last's pull-ups while its pulldown is in proportion
+(design notes section 1.25), so the model scales the driver's sourcing current by the
+enabled legs' pull-up widths, with each leg's two series pfets taken as
+one, and its sinking current by their pull-down widths. With a single
+share for both, code 1 was 4.66 degrees from the transistors (model
+bench on commit e78f9e2). The largest errors remain at codes 3 and 5, where slice 0
+joins a larger slice.
 
 .. list-table::
    :header-rows: 1
@@ -1131,80 +1136,80 @@ has a c_gg of 180 fF at 1.8 V of gate and 0 V of drain, against the
      - Model phase (deg)
      - Transistors' phase (deg)
    * - 1
-     - -5.64
-     - -5.65
-     - 13.60
-     - 13.39
+     - -4.86
+     - -4.90
+     - 24.28
+     - 24.09
    * - 2
-     - 7.74
+     - 7.70
      - 7.68
-     - 13.87
-     - 13.58
+     - 13.59
+     - 13.43
    * - 3
-     - 9.09
-     - 9.04
-     - 13.22
-     - 12.95
+     - 9.42
+     - 9.19
+     - 15.39
+     - 13.99
    * - 4
-     - 12.28
+     - 12.30
      - 12.25
-     - 10.76
-     - 10.85
+     - 10.70
+     - 10.70
    * - 5
-     - 12.77
-     - 12.72
-     - 10.42
-     - 10.46
+     - 12.98
+     - 12.82
+     - 11.05
+     - 10.63
    * - 6
      - 13.91
      - 13.85
-     - 8.31
-     - 8.34
+     - 8.18
+     - 8.18
    * - 7
+     - 14.22
      - 14.11
-     - 14.05
-     - 7.78
-     - 7.83
+     - 7.90
+     - 7.75
    * - 8
-     - 14.54
+     - 14.53
      - 14.49
-     - 6.19
-     - 6.49
+     - 6.04
+     - 6.33
    * - 9
+     - 14.72
      - 14.64
-     - 14.59
-     - 5.47
-     - 5.79
+     - 5.42
+     - 5.61
    * - 10
      - 14.96
      - 14.91
-     - 3.14
-     - 3.51
+     - 2.98
+     - 3.34
    * - 11
-     - 15.02
-     - 14.97
-     - 2.46
-     - 2.84
+     - 15.07
+     - 15.00
+     - 2.29
+     - 2.60
    * - 12
      - 15.21
      - 15.17
-     - 0.22
-     - 0.57
+     - 0.03
+     - 0.39
    * - 13
-     - 15.25
-     - 15.21
-     - -0.34
-     - -0.01
+     - 15.29
+     - 15.24
+     - -0.60
+     - -0.28
    * - 14
      - 15.37
      - 15.34
-     - -2.54
-     - -2.23
+     - -2.73
+     - -2.42
    * - 15
-     - 15.40
-     - 15.37
+     - 15.43
+     - 15.39
+     - -3.41
      - -3.10
-     - -2.80
 
 9. Verification status
 ======================

@@ -1398,8 +1398,13 @@ Cgd lifts slice 0's gate to 2.01 V against its proportional pull-up.
 Doubling slice 0's switching and enable pfets gave 1.980 V, and an
 enable pfet of three times the switching pfet 1.974 V. Slice 0's pull-up
 is therefore 40 um and 120 um, against 20 um and 40 um in proportion.
-Its pulldown stays in proportion, because the input's edge through a
-wider switching pfet lifts the gate as the drive rises.
+Its pulldown stays in proportion, because the drive's rising edge
+through a wider leg lifts the gate too: with the whole leg twice and
+two and a half times its share, the gate reached 1.985 and 1.989 V.
+The model's single share of the driver then put amplitude code 1
+4.66 degrees from the transistors (model bench on commit e78f9e2), and
+it now scales the driver's sourcing and sinking current apart by the
+enabled legs' pull-up and pull-down widths (datasheet section 8.4).
 
 The pin's edge through the thick-oxide inverter's Cgd still lifted the
 1.8 V buffer's gate to 2.04 V. A thick-oxide buffer moved the problem
