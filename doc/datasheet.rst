@@ -729,8 +729,9 @@ and netlists, in its own run folder.
      - bench/driver.sp
      - input -0.2 to 2.2 V, output -0.6 to 2.6 V, by 0.05 V (0.1 V for
        the capacitances)
-   * - Switch drain current, c_dd, c_dg, c_gg and c_gd
-     - bench/switch_clamp.sp
+   * - Switch drain current, c_dd, c_dg, c_gg and c_gd at each
+       amplitude code
+     - bench/switch_clamp.sp, one sweep a slice
      - gate -0.4 to 2.4 V by 0.05 V, drain -1.5 to 9.5 V by 0.1 V
        (0.1 V and 0.25 V for the capacitances)
    * - Clamp diode current and capacitance, bleed
@@ -954,16 +955,19 @@ the carrier, as a clock stop does.
 ------------------
 
 Each amplitude pin enters through an inverter of thick-oxide devices on
-the chain's rail, so no 1.8 V device sees the pin's vdrv level, and
-then a latch clocked by drv_last's own input. The latch is transparent
-only while the drive holds the switch off, so amp[3:0] is sampled only
-while the switch is off, and a change takes effect at the next turn-on.
-With the clock idle low the latches are transparent, and with the clock
-stuck high no change takes effect. A change that reaches a latch just
-before it closes, within about the delay of its inverters and the
-disable buffer before the drive falls (the drive falls 170 ps after the
-clock's rise at ff_cold), still reaches the leg after the switch has
-turned on and cuts that cycle's gate pulse short (section 8.3).
+the chain's rail, so no 1.8 V device sees the pin's vdrv level, then a
+low-pass filter of 5 k and 32 fF and a 1.8 V buffer, and then a latch
+clocked by drv_last's own input. The filter keeps the pin's edge,
+coupled through the thick-oxide inverter, off the buffer's gate. The
+latch is transparent only while the drive holds the switch off, so
+amp[3:0] is sampled only while the switch is off, and a change takes
+effect at the next turn-on. With the clock idle low the latches are
+transparent, and with the clock stuck high no change takes effect. A
+change that reaches a latch as it closes still reaches the leg after
+the switch has turned on and cuts that cycle's gate pulse short. The
+filter delays a pin's edge, so at ff_cold an edge at the clock's rise
+reaches the latch after it has closed, while at ss_cold it can arrive as
+the latch closes (section 8.3).
 
 8.2 Amplitude codes
 -------------------
@@ -1027,16 +1031,14 @@ the largest step, 12 to 14 dB, is the one from code 1 to code 2. At VPA
 The ask bench (bench/ask.sp) runs the carrier at phase code 8 and VPA
 1.8 V through the amplitude codes 15, 1, 15, 0 and 15, each held until
 the output's envelope moves by less than 0.5 % over five cycles. Each
-change is made while clk is high, 40 to 120 ps before the drive falls,
-where a latch is nearest to closing. The table gives the figures of
+change is made while clk is high, 40 to 120 ps before the drive falls
+or at the clock's rise if that is later. The table gives the figures of
 ``signoff sim signoff/alnico_swing.toml ask --corner CORNER`` at ff_cold
 and ss_cold (the corners of its rows in sign-off) and of ``make
-ask-corners`` at tt and ss_hot, with drv_last on its schematic and the
-narrower thick-oxide input inverter of commit be23ff9. With the wider
-inverter of this tree, the ff_cold run gives 2.08, 2.04 and 2.05 V for
-the gate drive and a shortest pulse of 508 ps; the other corners were
-not rerun. The 10 to 90 % time is that of the output's envelope, the
-fastest and the slowest of the four steps.
+ask-corners`` at tt and ss_hot, on commits 174c282 and e78f9e2, which
+hold the same drv_last, with drv_last on its schematic and the switch, bank and clamp extracted. The 10 to 90 % time
+is that of the output's envelope, the fastest and the slowest of the
+four steps.
 
 .. list-table::
    :header-rows: 1
@@ -1047,9 +1049,9 @@ fastest and the slowest of the four steps.
      - ss_cold
      - ff_cold
    * - Peak drain voltage (V)
-     - 6.40
+     - 6.25
      - 5.65
-     - 5.69
+     - 5.72
      - 6.47
    * - Bank junction bias, least (V)
      - 0.78
@@ -1057,43 +1059,43 @@ fastest and the slowest of the four steps.
      - 0.71
      - 0.90
    * - Bank switch Vgs, least (V)
-     - -3.64
-     - -3.20
-     - -3.17
-     - -4.02
+     - -3.65
+     - -3.21
+     - -3.21
+     - -4.03
    * - Voltage across a MIM, largest (V)
      - 3.07
      - 2.72
-     - 2.71
+     - 2.72
      - 3.42
    * - Gate drive, largest \|Vds\|, \|Vgs\|, \|Vgd\| (V)
-     - 1.899, 1.819, 1.909
-     - 1.705, 1.659, 1.668
-     - 1.796, 1.691, 1.679
-     - 2.082, 1.967, 2.083
+     - 1.842, 1.838, 1.844
+     - 1.677, 1.669, 1.681
+     - 1.799, 1.690, 1.702
+     - 1.975, 1.977, 1.979
    * - Shortest gate pulse (ps), against the usual
-     - 22, 536
-     - 44, 525
-     - 157, 512
-     - 73, 540
+     - 342, 538
+     - 224, 528
+     - 370, 515
+     - 531, 541
    * - Envelope 10 to 90 % (ns)
-     - 1.30 to 2.66
-     - 0.89 to 2.19
-     - 1.02 to 2.19
-     - 1.23 to 2.66
+     - 0.61 to 2.66
+     - 0.61 to 2.19
+     - 0.55 to 2.60
+     - 0.61 to 2.66
+
+At ff_cold the filtered pin edge reaches the latches after they have
+closed, and every pulse is whole. At the other corners an edge at the
+clock's rise reaches a latch as it closes and cuts one pulse of the
+step to between 224 and 370 ps; a whole pulse at every corner is listed
+in signoff/pending (design notes section 1.25). The gate drive at
+ff_cold is within 5 mV of the 1.98 V row.
 
 After a step to code 0 every slice's gate stays low from two cycles
-after the step (the stop bench's check), and the drain clamp holds the
-ring. At every corner a
-change close to the latch's closing cuts one gate pulse short, because
-the new state reaches the leg after the switch has turned on. At
-ff_cold the partly driven gate of slice 0 is lifted to 2.08 V across its
-pulldown, beyond the 1.98 V of the 1.8 V devices, so ask_driver_vds and
-ask_driver_vgd are missed there and listed in signoff/pending. A
-change early in clk's low half leaves the latch most of a half cycle
-before it closes; the ask bench does not run that timing. The stop
-bench adds a step of the amplitude code from 15 to 0
-under carrier (section 3.2).
+after the step (the stop bench's check, which passes at ss_hot and
+ss_cold on commit 174c282), and the drain clamp holds the ring. The
+stop bench adds a step of the amplitude code from 15 to 0 under
+carrier (section 3.2).
 
 8.4 Model against transistors
 -----------------------------
@@ -1102,14 +1104,28 @@ The model bench at tt runs the amp deck beside the pa deck and the model
 at phase code 8 over amplitude codes 1 to 15 (code 0 has no carrier and
 is judged by amp_off). For each code it runs the drive bench with only
 that code's legs enabled and takes drv_last's tables at that code's rail
-(doc/design_notes.rst, section 1.23). The table gives the figures of
-``signoff sim signoff/alnico_swing.toml model --corner tt`` on this tree,
-with drv_last on its schematic and the switch, bank and clamp extracted.
-model_amp_db is met at 0.30 dB. model_amp_phase is missed at code 1
-alone, 4.72 degrees against 1.5, and listed in signoff/pending; codes 2
-to 15 are within 1.0 degree. On the all-schematic core the same model
-was within 0.44 degrees. model_phase over the 16 phase codes at
-amplitude code 15 is 0.67 degrees.
+(doc/design_notes.rst, section 1.23). The switch's tables of each code
+are composed from four sweeps of bench/switch_clamp.sp, each of one
+slice's gate with the other gates at vss. A code's switch is the switch
+with every gate low plus what each enabled slice's gate adds to it, and
+the wiring between two enabled gates is taken out of c_gg, because both
+gates move together. Each gate thus keeps its own wiring from the
+extraction, where slice 0 (8 of the 280 fingers) has about 14 fF of
+gate wiring to vss and 16 fF to slice 2's gate in the merged netlist.
+
+The table gives the figures of the model bench at tt (``signoff sim
+signoff/alnico_swing.toml model --corner tt``, commit a675c56), with
+drv_last on its schematic and the switch, bank and clamp extracted.
+model_amp_db is met at 0.23 dB and model_amp_phase at 1.40 degrees
+(code 3). model_phase over the 16 phase codes at amplitude code 15 is
+0.48 degrees in the same run. Slice 0's pull-up is about twice its
+share of drv_last's pull-ups while its pulldown is in proportion
+(design notes section 1.25), so the model scales the driver's sourcing current by the
+enabled legs' pull-up widths, with each leg's two series pfets taken as
+one, and its sinking current by their pull-down widths. With a single
+share for both, code 1 was 4.66 degrees from the transistors (model
+bench on commit e78f9e2). The largest errors remain at codes 3 and 5, where slice 0
+joins a larger slice.
 
 .. list-table::
    :header-rows: 1
@@ -1120,80 +1136,80 @@ amplitude code 15 is 0.67 degrees.
      - Model phase (deg)
      - Transistors' phase (deg)
    * - 1
-     - -5.35
-     - -5.65
-     - 18.11
-     - 13.40
+     - -4.86
+     - -4.90
+     - 24.28
+     - 24.09
    * - 2
-     - 7.82
+     - 7.70
      - 7.68
-     - 14.11
-     - 13.58
+     - 13.59
+     - 13.43
    * - 3
-     - 9.22
-     - 9.04
-     - 13.95
-     - 12.95
+     - 9.42
+     - 9.19
+     - 15.39
+     - 13.99
    * - 4
-     - 12.33
+     - 12.30
      - 12.25
-     - 11.20
-     - 10.85
+     - 10.70
+     - 10.70
    * - 5
-     - 12.80
-     - 12.72
-     - 10.82
-     - 10.46
+     - 12.98
+     - 12.82
+     - 11.05
+     - 10.63
    * - 6
      - 13.91
      - 13.85
-     - 8.46
-     - 8.34
+     - 8.18
+     - 8.18
    * - 7
+     - 14.22
      - 14.11
-     - 14.05
-     - 7.92
-     - 7.83
+     - 7.90
+     - 7.75
    * - 8
-     - 14.52
+     - 14.53
      - 14.49
-     - 6.11
-     - 6.49
+     - 6.04
+     - 6.33
    * - 9
+     - 14.72
      - 14.64
-     - 14.59
-     - 5.52
-     - 5.79
+     - 5.42
+     - 5.61
    * - 10
-     - 14.95
+     - 14.96
      - 14.91
-     - 3.09
-     - 3.51
+     - 2.98
+     - 3.34
    * - 11
-     - 15.02
-     - 14.97
-     - 2.51
-     - 2.84
+     - 15.07
+     - 15.00
+     - 2.29
+     - 2.60
    * - 12
-     - 15.19
-     - 15.17
-     - 0.14
-     - 0.57
-   * - 13
-     - 15.23
      - 15.21
-     - -0.41
-     - -0.01
+     - 15.17
+     - 0.03
+     - 0.39
+   * - 13
+     - 15.29
+     - 15.24
+     - -0.60
+     - -0.28
    * - 14
-     - 15.35
-     - 15.34
-     - -2.67
-     - -2.23
-   * - 15
-     - 15.38
      - 15.37
-     - -3.22
-     - -2.80
+     - 15.34
+     - -2.73
+     - -2.42
+   * - 15
+     - 15.43
+     - 15.39
+     - -3.41
+     - -3.10
 
 9. Verification status
 ======================

@@ -1289,9 +1289,9 @@ namespace eval draw {
     }
 
     # Logic tracks, west to east, with a dash for an empty slot. Nets
-    # that switch in opposite directions (in and inb, amp, ampb and
-    # ampin) are kept apart, because their coupling counts twice.
-    variable logic_nets {vss in vdrv inb off en heldb held men mholdb mhold - amp - ampin - ampb}
+    # that switch in opposite directions (in and inb, ampin, ampb, ampr
+    # and amp) are kept apart, because their coupling counts twice.
+    variable logic_nets {vss in vdrv inb off en heldb held - ampin - ampb - ampr - amp}
     variable track_pitch 1.2
     variable track_span {}
 }
@@ -1415,52 +1415,64 @@ proc draw::drv_off {slice x y tracks rows n_w p_w} {
     return [dict get $p top]
 }
 
-# Slave then master latch, each in a p column and an n column, the
-# columns ordered so that each storage node's rows meet at the joint
-# between its two columns. Short storage tracks matter, because their
-# wiring adds to the MIM that the w = 1 um pass gates must charge in
-# half a cycle.
+# Latch and the amplitude buffer, p rows in one column and n rows in
+# the next. The rows on held and ampin meet at the joint between the
+# columns, where the storage MIM lies, because their wiring adds to the
+# MIM that the w = 1 um pass gates must charge in half a cycle.
 proc draw::drv_latch {slice x y tracks mim_x sizes fbi_rows} {
-    set fbi_p [lrepeat $fbi_rows {vdrv en heldb}]
-    set fbi_n [lrepeat $fbi_rows {vss en heldb}]
     set parts [list \
-        slave_p  pfet [concat $fbi_p {{vdrv heldb held} {en held in} {men held inb}}] \
-        slave_n  nfet [concat {{men held in} {en held inb} {vss heldb held}} $fbi_n] \
-        master_n nfet {{vss men mholdb} {vss mholdb mhold} {men mhold in} {ampin mhold inb}} \
-        master_p pfet {{men mhold inb} {vdrv mholdb mhold} {vdrv men mholdb} {ampin mhold in}}]
-    set joints {}
-    foreach {part kind rows} $parts {
-        set w [dict get $sizes latch_[string index $kind 0]]
-        set rail [expr {$kind eq "pfet" ? "vdrv" : "vss"}]
-        set column [column sky130_fd_pr__${kind}_01v8 latch${slice}_$part $x $y $w [llength $rows]]
+        p [concat [lrepeat $fbi_rows {vdrv en heldb}] \
+            {{vdrv heldb held} {en held in} {ampin held inb} {vdrv ampin ampb}}] \
+        n [concat {{vss ampin ampb} {ampin held in} {en held inb} {vss heldb held}} \
+            [lrepeat $fbi_rows {vss en heldb}]]]
+    foreach {kind rows} $parts {
+        set rail [expr {$kind eq "p" ? "vdrv" : "vss"}]
+        set column [column sky130_fd_pr__${kind}fet_01v8 latch${slice}_$kind $x $y \
+            [dict get $sizes latch_$kind] [llength $rows]]
         wire_column $column $rows $tracks $rail
-        lappend joints [dict get $column top]
+        if {$kind eq "p"} {
+            set joint [dict get $column top]
+        }
         set y [expr {[dict get $column top] + 2.5}]
     }
 
     set w [dict get $sizes mim]
     set units {}
-    foreach name {keep mkeep} net {held mhold} joint [list [lindex $joints 0] [lindex $joints 2]] {
-        lappend units [logic_mim $name$slice $mim_x [expr {$joint - $w / 2.0}] $w [dict get $tracks $net]]
+    foreach name {keep slow} net {held ampb} dy [list [expr {-$w - 1.0}] 1.0] {
+        lappend units [logic_mim $name$slice $mim_x [expr {$joint + $dy}] $w [dict get $tracks $net]]
     }
     return [list [expr {$y - 2.5}] $units]
 }
 
-# Thick-oxide input inverter and buffer with their MIM units
-proc draw::drv_input {slice x y tracks mim_x sizes} {
-    set n [column sky130_fd_pr__nfet_g5v0d10v5 input${slice}_n $x $y [dict get $sizes input_n] 2]
-    wire_column $n {{vss ampin ampb} {vss ampb amp}} $tracks vss
-    set p [column sky130_fd_pr__pfet_g5v0d10v5 input${slice}_p $x [expr {[dict get $n top] + 3.0}] \
-        [dict get $sizes input_p] 2]
-    wire_column $p {{vdrv ampin ampb} {vdrv ampb amp}} $tracks vdrv
-
-    set w [dict get $sizes mim]
-    set units {}
-    foreach name {steady slow} net {ampin ampb} {
-        lappend units [logic_mim $name$slice $mim_x $y $w [dict get $tracks $net]]
-        set y [expr {$y + $w + 1.7}]
+# Thick-oxide input inverter and its filter resistor, which lies
+# upright with its ends on metal1 and its ring tied to vss
+proc draw::drv_input {slice x y tracks sizes} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    set name filter$slice
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l [dict get $sizes filter_l] guard 1
+    lassign [cellname property [instance list celldef $name] FIXED_BBOX] left bottom right top
+    set cx [expr {$x - $left}]
+    set cy [expr {$y - $bottom}]
+    set ring_y $y
+    rect mcon [expr {$cx - 0.4}] [expr {$ring_y - 0.085}] [expr {$cx + 0.4}] [expr {$ring_y + 0.085}]
+    rect metal1 [expr {$cx - 0.45}] [expr {$ring_y - 0.145}] [expr {$cx + 0.45}] [expr {$ring_y + 0.145}]
+    set end [expr {[dict get $sizes filter_l] / 2.0 + 1.0}]
+    foreach point [list [list $cx $ring_y] [list $cx [expr {$cy - $end}]] [list $cx [expr {$cy + $end}]]] \
+            net {vss ampr ampb} {
+        lassign $point px py
+        rect metal1 [expr {$px - 0.13}] [expr {$py - 0.19}] [expr {$px + 0.13}] [expr {$py + 0.19}]
+        rect via1 [expr {$px - 0.13}] [expr {$py - 0.13}] [expr {$px + 0.13}] [expr {$py + 0.13}]
+        stub $point [dict get $tracks $net]
     }
-    return [list [dict get $p top] $units]
+    set y [expr {$cy + $top + 3.0}]
+
+    set n [column sky130_fd_pr__nfet_g5v0d10v5 input${slice}_n $x $y [dict get $sizes input_n] 1]
+    wire_column $n {{vss ampr amp}} $tracks vss
+    set rows [dict get $sizes input_p_rows]
+    set p [column sky130_fd_pr__pfet_g5v0d10v5 input${slice}_p $x [expr {[dict get $n top] + 3.0}] \
+        [dict get $sizes input_p] $rows]
+    wire_column $p [lrepeat $rows {vdrv ampr amp}] $tracks vdrv
+    return [dict get $p top]
 }
 
 # One row of nf leg fingers in its ring, with a dummy finger beyond each
@@ -1659,8 +1671,8 @@ proc draw::band_taps {tracks band nets} {
     }
 }
 
-# Logic of one slice, south to north: the latches, the input and the
-# off buffer, with the slice's off lines joined on the connector
+# Logic of one slice, south to north: the latch, the input and the off
+# buffer, with the slice's off lines joined on the connector
 proc draw::drv_logic {slice x y sizes off_rows off_n off_p fbi_rows band connector leg} {
     variable logic_nets
     variable track_pitch
@@ -1675,12 +1687,11 @@ proc draw::drv_logic {slice x y sizes off_rows off_n off_p fbi_rows band connect
     set column_x [expr {$x + 1.0}]
     set mim_x [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 2.0}]
 
-    lassign [drv_latch $slice $column_x $y $tracks $mim_x $sizes $fbi_rows] top latch_units
-    lassign [drv_input $slice $column_x [expr {$top + 3.0}] $tracks $mim_x $sizes] top input_units
+    lassign [drv_latch $slice $column_x $y $tracks $mim_x $sizes $fbi_rows] top units
+    set top [drv_input $slice $column_x [expr {$top + 3.0}] $tracks $sizes]
     set top [drv_off $slice $column_x [expr {$top + 3.0}] $tracks $off_rows $off_n $off_p]
 
     # MIM bottom plates to vss
-    set units [concat $latch_units $input_units]
     lassign [dict get [lindex $units 0] strip] sx0 low sx1
     set high [lindex [dict get [lindex $units end] strip] 3]
     rect metal4 $sx0 [expr {$low - 1.5}] $sx1 $high
@@ -1712,14 +1723,16 @@ proc draw::draw_drv_last {} {
     # Widths in um. A device of several rows is that many rows of the
     # width given, in parallel. Leg devices are fingers of leg_w.
     set sizes {
-        clock_n   2.0
-        clock_p   4.4
-        input_n   2.0
-        input_p   8.0
-        latch_n   1.0
-        latch_p   2.2
-        leg_w     5.0
-        mim       4.0
+        clock_n        1.0
+        clock_p        2.2
+        input_n        6.0
+        input_p        6.0
+        input_p_rows   4
+        filter_l       5.0
+        latch_n        1.0
+        latch_p        2.2
+        leg_w          5.0
+        mim            4.0
     }
     # slice  off    off n  off p  fbi    pull   hold   push   pen    mid
     #        rows   w      w      rows   nf     nf     nf     nf     nf

@@ -35,7 +35,7 @@ its stop bench had failed, once its pa runs had finished (`signoff sim
 signoff/alnico_swing.toml pa --corner CORNER` prints one corner), at
 amplitude code 15: pa_switch, xbank and drain_clamp are simulated as
 their extracted layouts (capacitance only, fingers merged), while
-drv_rail, drv_front and drv_last are simulated as their schematics. Each corner runs
+drv_rail, drv_front and drv_last were simulated as their schematics. Each corner runs
 at its own VPA and again at VPA 1.8 V; a figure is the worst of both
 runs, except the output power at code 8 and the supply power, which
 are taken at the corner's own VPA. The peak drain voltage counts the
@@ -87,10 +87,9 @@ code, and code 0 stops the carrier (65 to 76 dB below code 15). The
 phase moves by 12 to 22 degrees over the codes and the efficiency falls
 to 4 to 8 % at code 1 (amp bench; datasheet section 8). Under
 amplitude steps at ff_cold, 1.8 V driver devices reach 2.04 to 2.08 V,
-a code change close to a latch's closing can cut a gate pulse short,
-and the model's phase misses its row at amplitude code 1; all are
-listed in signoff/pending. These
-runs simulated drv_last on its schematic, before it was drawn.
+and a code change close to a latch's closing can cut a gate pulse
+short; both are listed in signoff/pending. These runs simulated
+drv_last on its schematic, before it was drawn.
 
 The last row compares the real-number model (model/) with the
 same pa deck at tt; the model bench (`signoff sim
@@ -109,7 +108,7 @@ drawn by layout/draw.tcl with the kit's device generators.
 |---|---|---|---|
 | drv_rail | res_generic_po, cap_mim_m3_1, nfet_01v8 | The chain's rail vchain: 5 ohm from vdrv, 102 pF, a bleed of two diode-connected nfets | no |
 | drv_front | nfet_01v8, pfet_01v8, res_generic_po | First three inverters of the tapered chain, from the 50 ohm clock, with a 2 kohm clock termination | no |
-| drv_last | nfet_01v8, pfet_01v8, nfet/pfet_g5v0d10v5, cap_mim_m3_1 | Last stage: one NOR leg a slice, gated by a latch of the amplitude code that is transparent only while the switch is off, with thick-oxide amplitude inputs | yes |
+| drv_last | nfet_01v8, pfet_01v8, nfet/pfet_g5v0d10v5, res_high_po, cap_mim_m3_1 | Last stage: one NOR leg a slice, gated by a latch of the amplitude code that is transparent only while the switch is off, with thick-oxide amplitude inputs | yes |
 | pa_switch | nfet_g5v0d10v5, 2800 um, L = 0.5 um | Class-E switch in four amplitude slices of 8, 40, 80 and 152 fingers on one drain, its drain capacitance is the shunt element | yes |
 | xbank | cap_mim_m3_1, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po | C_fix, 4-bit bank with base strings, bias, v_hi and v_lo taps | yes |
 | drain_clamp | pd2nw_11v0 diode, cap_mim_m3_1, res_high_po | Catches the drain ring when the clock stops | yes |
