@@ -1227,8 +1227,8 @@ and its 5 ohm resistor are schematic devices only. drv_last is drawn
 since the runs above, which simulated it on its schematic and so leave
 out its wiring capacitance. It passes DRC and LVS in
 signoff/drv_last.toml, and on its merged extraction the drive bench
-there gives a gate fall of 80.6 ps at tt, 110.6 ps at ss_hot and
-60.1 ps at ff_cold (commit 544c82a). The
+there gives a gate fall of 79.8 ps at tt, 109.6 ps at ss_hot and
+59.3 ps at ff_cold (commit de2d86c). The
 switch's fingers are each fed from one end of their poly
 (doc/design_notes.rst, section 1.24), and no poly resistance is in the
 extraction. At the corner crossing ff_cold_low_code
