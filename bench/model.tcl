@@ -814,6 +814,21 @@ proc model::leg_widths {netlist} {
     variable gate_pins
     lassign [cell_devices $netlist drv_last] pins devices
     set widths [pin_totals drv_last $netlist $pins 0.0]
+    foreach fet [driver_fets $devices] {
+        lassign $fet element model drain source width
+        foreach pin [lsort -unique [list $drain $source]] {
+            if {$pin in $gate_pins} {
+                dict set widths $pin [expr {[dict get $widths $pin] + $width}]
+            }
+        }
+    }
+    return [pin_list $widths "drv_last in $netlist has no transistor on"]
+}
+
+# Element, model, drain, source and total width of each transistor of
+# drv_last's flattened devices
+proc model::driver_fets {devices} {
+    set fets {}
     foreach device $devices {
         lassign $device element model nets settings
         if {![string match *fet* $model]} {
@@ -823,13 +838,9 @@ proc model::leg_widths {netlist} {
             error "drv_last device $element gives no width"
         }
         set width [expr {[spice_number [dict get $settings w] "$element w"] * [count_of $settings m $element]}]
-        foreach pin [lsort -unique [list [lindex $nets 0] [lindex $nets 2]]] {
-            if {$pin in $gate_pins} {
-                dict set widths $pin [expr {[dict get $widths $pin] + $width}]
-            }
-        }
+        lappend fets [list $element $model [lindex $nets 0] [lindex $nets 2] $width]
     }
-    return [pin_list $widths "drv_last in $netlist has no transistor on"]
+    return $fets
 }
 
 # Pull-down and pull-up widths in um of each gate pin of drv_last: the
@@ -843,21 +854,14 @@ proc model::pull_widths {netlist} {
     set down [pin_totals drv_last $netlist $pins 0.0]
     set up [pin_totals drv_last $netlist $pins 0.0]
     set pfets {}
-    foreach device $devices {
-        lassign $device element model nets settings
-        if {![string match *fet* $model]} {
-            continue
-        }
-        if {![dict exists $settings w]} {
-            error "drv_last device $element gives no width"
-        }
-        set width [expr {[spice_number [dict get $settings w] "$element w"] * [count_of $settings m $element]}]
+    foreach fet [driver_fets $devices] {
+        lassign $fet element model drain source width
         if {[string match *pfet* $model]} {
-            lappend pfets [list $element [lindex $nets 0] [lindex $nets 2] $width]
-        } elseif {[lindex $nets 0] in $gate_pins} {
-            dict set down [lindex $nets 0] [expr {[dict get $down [lindex $nets 0]] + $width}]
-        } elseif {[lindex $nets 2] in $gate_pins} {
-            dict set down [lindex $nets 2] [expr {[dict get $down [lindex $nets 2]] + $width}]
+            lappend pfets [list $element $drain $source $width]
+        } elseif {$drain in $gate_pins} {
+            dict set down $drain [expr {[dict get $down $drain] + $width}]
+        } elseif {$source in $gate_pins} {
+            dict set down $source [expr {[dict get $down $source] + $width}]
         }
     }
     foreach pfet $pfets {
