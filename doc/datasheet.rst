@@ -1228,8 +1228,12 @@ since the runs above, which simulated it on its schematic and so leave
 out its wiring capacitance. It passes DRC and LVS in
 signoff/drv_last.toml, and on its merged extraction the drive bench
 there gives a gate fall of 79.8 ps at tt, 109.6 ps at ss_hot and
-59.3 ps at ff_cold (commit de2d86c). The
-switch's fingers are each fed from one end of their poly
+59.3 ps at ff_cold (commit de2d86c). The whole circuit still simulates
+drv_last's schematic, because on its extraction the latch clock (about
+56 fF of line) and the amplitude inputs are slower, and the stop
+bench's amplitude step leaves a gate switching after its two-cycle
+bound at tt and ss_cold (design notes section 1.26, signoff/pending).
+The switch's fingers are each fed from one end of their poly
 (doc/design_notes.rst, section 1.24), and no poly resistance is in the
 extraction. At the corner crossing ff_cold_low_code
 (outside the specification's corners) the bank junction bias was 0.16 V

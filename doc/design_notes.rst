@@ -1439,6 +1439,45 @@ after it has closed at ff_cold, and the shortest gate pulse there is
 pulse to 370 ps (ask bench, commit 174c282). Whole pulses at every
 corner stay open in signoff/pending.
 
+1.26 drv_last drawn
+-------------------
+
+drv_last is drawn as four slices side by side, each a column of leg
+arrays (pulldown, hold, switching pfet, enable pfet and mid's pulldown,
+each in its own ring with a dummy finger at both ends) under a column
+of single-finger logic rows and the thick-oxide input with its filter
+resistor, wired on a channel of metal3 tracks with the 4 x 4 um MIMs
+beside it. The latch clock, the drive, vdrv and vss cross the slices on
+metal4, and gate0 to gate3 leave at the south edge in slice order. The
+cell is 208.6 by 201.8 um. signoff/drv_last.toml ends SIGNOFF PASS,
+with gate_fall on the merged extraction at 79.8 ps (tt), 109.6 ps
+(ss_hot) and 59.3 ps (ff_cold) (commit de2d86c).
+
+The first drawing failed LVS with four extra pfets, the switching
+pfet's dummies, whose gates sat on vdrv with source and drain on mid;
+their gates now tie to mid, and netgen drops them. DRC failed on via1
+over the kit's 0.23 um strips and pads (a metal1 pad now lies under
+every via), on MIMs within 1.34 um of the tracks (moved 2 um clear) and
+on small metal3 steps of the gate lines' via stacks (0.7 um pads).
+
+On the merged extraction the whole circuit misses the stop bench's
+amplitude step: at tt a slice's gate still switches at 1.69 V two cycles
+after the step (stop bench on commit de2d86c), where the schematic
+passes. The latch clock inb carries about 56 fF of line against some
+18 fF of pass-gate load in the schematic, so it lags the drive by 0.3 to
+0.4 ns, and the filter node ampb carries about 14 fF of wiring beside
+its 32 fF MIM, so the latch takes the change a cycle later. At ff_cold
+the ask bench reads 1.997 V of Vgd on the 1.8 V amplitude buffer and a
+4.5 ps runt (commit b499110), because the buffer's input and output run
+side by side on their stubs and couple 4 fF. Three attempts are
+recorded. Reordering the clock and tracks cut inb's line from about
+102 fF to 56 fF and fixed neither. A four times wider clock inverter
+with 18 fF MIMs on ampb and the latch node left a gate at 1.60 V at
+ss_cold in the stop bench and lifted the buffer to 2.02 V at ff_cold.
+A 10 k filter lifted slice 0's gate to 2.02 V at ff_cold and cut a
+pulse to 105 ps. The models configuration therefore simulates
+drv_last's schematic, and the miss is listed in signoff/pending.
+
 2. Simulation time
 ==================
 

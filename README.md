@@ -89,7 +89,10 @@ to 4 to 8 % at code 1 (amp bench; datasheet section 8). Under
 amplitude steps at ff_cold, 1.8 V driver devices reach 2.04 to 2.08 V,
 and a code change close to a latch's closing can cut a gate pulse
 short; both are listed in signoff/pending. These runs simulated
-drv_last on its schematic, before it was drawn.
+drv_last on its schematic. drv_last is drawn and passes DRC and LVS,
+but the whole circuit still simulates its schematic, because on its
+extraction the amplitude stop misses its two-cycle bound (listed in
+signoff/pending).
 
 The last row compares the real-number model (model/) with the
 same pa deck at tt; the model bench (`signoff sim
