@@ -377,10 +377,10 @@ signoff/alnico_swing.toml`` in the clean-clone run of .ci/run on
 commit 0e38855, before the amplitude slices (``signoff sim
 signoff/alnico_swing.toml pa --corner CORNER`` prints the same for one
 corner). The README gives the same rows at amplitude code 15 from the
-pa runs of a clean-clone run of commit be23ff9, with the sliced switch drawn and drv_last
+pa runs of the clean-clone run of commit 1eb9a2f, with the sliced switch drawn and drv_last
 on its schematic. The largest change is at ss_cold, where the output at
-code 8 fell from 15.85 to 14.97 dBm and the least efficiency from 50.5
-to 46.4 %, most likely because each leg's switching pfet now pulls up through the
+code 8 fell from 15.85 to 15.07 dBm and the least efficiency from 50.5
+to 46.7 %, most likely because each leg's switching pfet now pulls up through the
 leg's enable pfet; every row stays met. pa_switch, drv_last, xbank
 and drain_clamp are simulated as their extracted layouts, and drv_rail
 and drv_front as their schematics (section 9). The
@@ -975,15 +975,11 @@ the latch closes (section 8.3).
 The amp bench (bench/amp.sp) runs the whole core at the 16 amplitude
 codes at phase code 8, each from its own operating point with 100
 carrier cycles, as the pa bench runs the phase codes. The table gives
-output power, drain efficiency and the phase against code 15 (AM-PM)
-at each corner's own VPA, from the amp runs of
-``signoff sim signoff/alnico_swing.toml amp --corner CORNER`` on this
-tree, with drv_last on its schematic and the switch, bank
-and clamp extracted. Each cell holds dBm, % and degrees.
-
-Every code at every corner meets the rows of the amplitude mode. The
-table below gives them per corner, the device ranges as the worst of
-the run at the corner's own VPA and the run at VPA 1.8 V.
+the amplitude rows and the AM-PM at each corner's own VPA, from the amp
+runs of the clean-clone .ci/run of commit 1eb9a2f (``signoff sim
+signoff/alnico_swing.toml amp --corner CORNER`` prints one corner),
+with drv_last on its schematic and the switch, bank and clamp
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -996,34 +992,43 @@ the run at the corner's own VPA and the run at VPA 1.8 V.
      - ff_cold
    * - Code 15 less code 1, amp_range (dB)
      - at least 12
-     - 21.02
-     - 22.72
-     - 24.14
-     - 19.75
+     - 20.30
+     - 21.45
+     - 22.41
+     - 19.31
    * - Least step from code 1 to 15, amp_monotonic (dB)
      - at least 0
-     - 0.030
-     - 0.051
-     - 0.053
-     - 0.022
+     - 0.054
+     - 0.102
+     - 0.048
+     - 0.037
    * - Code 0 against code 15, amp_off (dBc)
      - at most -40
-     - -70.8
-     - -65.1
-     - -72.2
+     - -70.9
+     - -65.2
+     - -72.3
      - -76.1
    * - AM-PM over codes 1 to 15 (deg)
      - printed
-     - 16.4
-     - 21.6
-     - 17.3
-     - 12.4
+     - 27.2
+     - 34.5
+     - 33.4
+     - 21.2
+   * - Drain efficiency at code 1 (%)
+     - printed
+     - 6.2
+     - 4.8
+     - 4.1
+     - 7.5
 
-The least step is always the one from code 14 to 15, where slice 0 is
-added to all the others. Codes 1 to 3 run at 4 to 41 % efficiency, and
-the largest step, 12 to 14 dB, is the one from code 1 to code 2. At VPA
-1.8 V the drain peak over every code is at most 6.47 V (ff_cold, code
-15), and no 1.8 V device of the drive exceeds 1.97 V.
+Every code at every corner meets the rows of the amplitude mode. The
+largest step, 11.7 to 12.9 dB, is the one from code 1 to code 2, and
+codes 1 to 3 run at 4 to 41 % efficiency. Code 1's phase lies 9 to 16
+degrees above code 2's, where the model bench on commit e0d1ef0, before
+slice 0's pull-up was strengthened (design notes section 1.25), gave
+code 1 within 0.2 degrees of code 2 at tt. At VPA 1.8 V the drain peak
+over every code is at most 6.48 V (ff_cold), and no 1.8 V device of the
+drive exceeds 1.975 V (ff_cold, slice 0's pulldown at code 1).
 
 8.3 Amplitude steps under carrier
 ---------------------------------
@@ -1036,7 +1041,9 @@ or at the clock's rise if that is later. The table gives the figures of
 ``signoff sim signoff/alnico_swing.toml ask --corner CORNER`` at ff_cold
 and ss_cold (the corners of its rows in sign-off) and of ``make
 ask-corners`` at tt and ss_hot, on commits 174c282 and e78f9e2, which
-hold the same drv_last, with drv_last on its schematic and the switch, bank and clamp extracted. The 10 to 90 % time
+hold the same drv_last (the ask runs of the clean-clone .ci/run of
+commit 1eb9a2f give the same figures at ff_cold and ss_cold), with
+drv_last on its schematic and the switch, bank and clamp extracted. The 10 to 90 % time
 is that of the output's envelope, the fastest and the slowest of the
 four steps.
 
@@ -1232,7 +1239,8 @@ there gives a gate fall of 79.8 ps at tt, 109.6 ps at ss_hot and
 drv_last's schematic, because on its extraction the latch clock (about
 56 fF of line) and the amplitude inputs are slower, and the stop
 bench's amplitude step leaves a gate switching after its two-cycle
-bound at tt and ss_cold (design notes section 1.26, signoff/pending).
+bound at tt, and at ss_cold with a wider latch clock inverter (design
+notes section 1.26, signoff/pending).
 The switch's fingers are each fed from one end of their poly
 (doc/design_notes.rst, section 1.24), and no poly resistance is in the
 extraction. At the corner crossing ff_cold_low_code

@@ -1500,8 +1500,12 @@ ff_cold hold VPA at 1.8 V, so the amp deck's runs at VPA 1.8 V at those
 two corners repeated their own runs; amp_vpeak now judges VPA 1.8 V at
 tt and ss_hot and amp_vpeak_cold the two cold corners on their own runs,
 which leaves six amp runs. The pa rows at VPA 1.8 V are locked rows, and
-their repeated runs stay. The 30-minute aim is missed, and it is listed
-in signoff/pending.
+their repeated runs stay. On commit 1eb9a2f, with six amp runs and
+drv_last drawn and signed off alone, the whole CI script took 3666 s and
+ended green: the spec check 1653 s, the faults 1112 s (swap_slices
+reruns the amp deck at four corners) and the tests, the layout and the
+block configurations the remaining 15 minutes. The 30-minute aim is
+missed, and it is listed in signoff/pending.
 
 With the operating envelope (the codestep and supply benches at
 ff_cold and ss_cold), the driver rail and the restacked switch, the

@@ -30,44 +30,43 @@ drain catches the ring when the clock stops.
 ## 1. Results
 
 The table gives the worst value over the 16 codes at each corner, from
-the pa runs of a clean-clone .ci/run of commit be23ff9, stopped after
-its stop bench had failed, once its pa runs had finished (`signoff sim
+the pa runs of the clean-clone .ci/run of commit 1eb9a2f (`signoff sim
 signoff/alnico_swing.toml pa --corner CORNER` prints one corner), at
 amplitude code 15: pa_switch, xbank and drain_clamp are simulated as
 their extracted layouts (capacitance only, fingers merged), while
-drv_rail, drv_front and drv_last were simulated as their schematics. Each corner runs
-at its own VPA and again at VPA 1.8 V; a figure is the worst of both
-runs, except the output power at code 8 and the supply power, which
-are taken at the corner's own VPA. The peak drain voltage counts the
-clock stop in every run.
+drv_rail, drv_front and drv_last are simulated as their schematics.
+Each corner runs at its own VPA and again at VPA 1.8 V; a figure is
+the worst of both runs, except the output power at code 8 and the
+supply power, which are taken at the corner's own VPA. The peak drain
+voltage counts the clock stop in every run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power, code 8 (dBm) | at least 13 at tt | 15.37 | 11.99 | 14.97 | 17.81 |
-| Output power, least (dBm) | at least 8.5 | 14.59 | 11.41 | 14.45 | 16.94 |
-| Drain efficiency, least (%) | 40 at tt, 30 | 58.1 | 44.9 | 46.4 | 63.7 |
-| Phase span (deg) | at least 20 | 23.8 | 22.2 | 23.5 | 24.1 |
-| Largest phase step (deg) | at most 4 | 2.88 | 3.08 | 2.95 | 2.59 |
-| Smallest phase step (deg) | at least 0 | 0.80 | 0.72 | 0.71 | 0.85 |
-| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.37 | 5.63 | 5.74 | 6.57 |
-| Total supply power, code 8 (mW) | at most 100 at tt | 81.2 | | | |
-| Bank switch Vgs, least (V) | at least -5.5 | -4.49 | -3.76 | -3.79 | -4.95 |
-| Bank body below channel, least (V) | at least -5.5 | -4.66 | -3.88 | -3.92 | -5.13 |
-| Voltage across a MIM, largest (V) | at most 5.0 | 3.37 | 2.90 | 2.90 | 3.79 |
-| Bank junction reverse bias, least (V) | at least 0.3 | 0.70 | 0.66 | 0.65 | 0.79 |
-| Gate drive, 1.8 V devices: largest \|Vds\|, \|Vgs\|, \|Vgd\| (V) | at most 1.98 | 1.819, 1.819, 1.834 | 1.683, 1.659, 1.658 | 1.804, 1.673, 1.672 | 1.951, 1.951, 1.961 |
-| Model against transistors, phase error, largest (deg) | at most 1.5 at tt | 0.67 | | | |
+| Output power, code 8 (dBm) | at least 13 at tt | 15.39 | 12.04 | 15.07 | 17.83 |
+| Output power, least (dBm) | at least 8.5 | 14.61 | 11.45 | 14.56 | 16.95 |
+| Drain efficiency, least (%) | 40 at tt, 30 | 58.2 | 45.1 | 46.7 | 63.8 |
+| Phase span (deg) | at least 20 | 23.9 | 22.2 | 23.4 | 24.2 |
+| Largest phase step (deg) | at most 4 | 2.89 | 3.08 | 2.94 | 2.60 |
+| Smallest phase step (deg) | at least 0 | 0.80 | 0.72 | 0.70 | 0.85 |
+| Peak drain voltage at VPA 1.8 V (V) | at most 7.5 | 6.38 | 5.64 | 5.76 | 6.58 |
+| Total supply power, code 8 (mW) | at most 100 at tt | 81.6 | | | |
+| Bank switch Vgs, least (V) | at least -5.5 | -4.50 | -3.77 | -3.81 | -4.96 |
+| Bank body below channel, least (V) | at least -5.5 | -4.67 | -3.89 | -3.93 | -5.14 |
+| Voltage across a MIM, largest (V) | at most 5.0 | 3.37 | 2.90 | 2.91 | 3.80 |
+| Bank junction reverse bias, least (V) | at least 0.3 | 0.70 | 0.65 | 0.65 | 0.78 |
+| Gate drive, 1.8 V devices: largest \|Vds\|, \|Vgs\|, \|Vgd\| (V) | at most 1.98 | 1.820, 1.819, 1.833 | 1.684, 1.659, 1.658 | 1.807, 1.673, 1.672 | 1.951, 1.951, 1.961 |
+| Model against transistors, phase error, largest (deg) | at most 1.5 at tt | 0.48 | | | |
 
 The five rows above the last are the project's own device-range and
 bias rows. The phase rows judge each corner at its own VPA, where the
-span is 25.1, 25.2, 23.5 and 24.1 degrees; the table gives the worst of
+span is 25.1, 25.2, 23.4 and 24.2 degrees; the table gives the worst of
 both runs. The pa bench also prints, with no row, the drain voltage at
 the switch's turn-on (zvs_v, against the run's own switch threshold:
-0.52 to 1.69 V at tt over the codes and both runs, highest at code 0,
-and up to 2.47 V at ff_cold) and the second and third harmonics of
-rfout (h2_dbc -18.1 to -12.8 dBc, h3_dbc -30.7 to -27.2 dBc over the
+0.51 to 1.70 V at tt over the codes and both runs, highest at code 0,
+and up to 2.48 V at ff_cold) and the second and third harmonics of
+rfout (h2_dbc -18.1 to -12.9 dBc, h3_dbc -30.8 to -27.2 dBc over the
 corners). A -30 dBm spurious limit needs an off-core filter of at least
-33 dB at 2 f0 and 22 dB at 3 f0 (H2 reaches +3.1 dBm and H3 -8.2 dBm at
+33.1 dB at 2 f0 and 21.7 dB at 3 f0 (H2 reaches +3.1 dBm and H3 -8.3 dBm at
 rfout, ff_cold at VPA 1.8 V).
 
 The operating envelope beyond the corners is set out in the datasheet
@@ -81,18 +80,19 @@ added; signoff/pending lists these with their records.
 The amplitude code amp[3:0] turns on four slices of the switch, of 8,
 40, 80 and 152 fingers, each with its own leg of drv_last and a latch
 that takes the code only while the switch is off. At phase code 8 the
-output falls from code 15 to code 1 by 21.0 dB at tt, 22.7 dB at
-ss_hot, 24.1 dB at ss_cold and 19.8 dB at ff_cold, rising with every
+output falls from code 15 to code 1 by 20.3 dB at tt, 21.5 dB at
+ss_hot, 22.4 dB at ss_cold and 19.3 dB at ff_cold, rising with every
 code, and code 0 stops the carrier (65 to 76 dB below code 15). The
-phase moves by 12 to 22 degrees over the codes and the efficiency falls
-to 4 to 8 % at code 1 (amp bench; datasheet section 8). Under
-amplitude steps at ff_cold, 1.8 V driver devices reach 2.04 to 2.08 V,
-and a code change close to a latch's closing can cut a gate pulse
-short; both are listed in signoff/pending. These runs simulated
-drv_last on its schematic. drv_last is drawn and passes DRC and LVS,
-but the whole circuit still simulates its schematic, because on its
-extraction the amplitude stop misses its two-cycle bound (listed in
-signoff/pending).
+phase moves by 21 to 35 degrees over the codes and the efficiency falls
+to 4 to 8 % at code 1 (amp runs of the same .ci/run; datasheet section
+8). Under amplitude steps the 1.8 V driver devices stay within their
+range at ff_cold and ss_cold, by a few millivolts at ff_cold, and a
+code change that reaches a latch as it closes can still cut a gate
+pulse short at tt, ss_hot and ss_cold; that is listed in
+signoff/pending. These runs simulated drv_last on its schematic.
+drv_last is drawn and passes DRC and LVS, but the whole circuit still
+simulates its schematic, because on its extraction the amplitude stop
+misses its two-cycle bound (listed in signoff/pending).
 
 The last row compares the real-number model (model/) with the
 same pa deck at tt; the model bench (`signoff sim
