@@ -29,14 +29,14 @@ xbuf0n    ampin0 ampb0  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 
 xbuf0p    ampin0 ampb0  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * latch, transparent while in is high
 xtin0n    held0  in     ampin0 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin0p    held0  inb    ampin0 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtin0p    held0  inb    ampin0 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet, so the pair passes both levels alike
 xkeep0    held0  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
-xinv0n    heldb0 held0  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv0p    heldb0 held0  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xfbi0n    en0    heldb0 vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfbi0p    en0    heldb0 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xinv0n    heldb0 held0  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum width, it drives only the feedback inverter
+xinv0p    heldb0 held0  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
+xfbi0n    en0    heldb0 vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum width, it drives the feedback gate and the off buffer
+xfbi0p    en0    heldb0 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 xtfb0n    held0  inb    en0    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while in is low
-xtfb0p    held0  in     en0    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtfb0p    held0  in     en0    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * disable, into the leg
 xoff0n    off0   en0    vss    vss   sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
 xoff0p    off0   en0    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78   $ 2.2 times the nfet
@@ -59,14 +59,14 @@ xbuf1n    ampin1 ampb1  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 
 xbuf1p    ampin1 ampb1  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * latch, transparent while in is high
 xtin1n    held1  in     ampin1 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin1p    held1  inb    ampin1 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtin1p    held1  inb    ampin1 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet, so the pair passes both levels alike
 xkeep1    held1  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
-xinv1n    heldb1 held1  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv1p    heldb1 held1  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xfbi1n    en1    heldb1 vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfbi1p    en1    heldb1 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xinv1n    heldb1 held1  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum width, it drives only the feedback inverter
+xinv1p    heldb1 held1  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
+xfbi1n    en1    heldb1 vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum width, it drives the feedback gate and the off buffer
+xfbi1p    en1    heldb1 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 xtfb1n    held1  inb    en1    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while in is low
-xtfb1p    held1  in     en1    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtfb1p    held1  in     en1    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * disable, into the leg
 xoff1n    off1   en1    vss    vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
 xoff1p    off1   en1    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18   $ 2.2 times the nfet
@@ -89,14 +89,14 @@ xbuf2n    ampin2 ampb2  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 
 xbuf2p    ampin2 ampb2  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * latch, transparent while in is high
 xtin2n    held2  in     ampin2 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin2p    held2  inb    ampin2 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtin2p    held2  inb    ampin2 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet, so the pair passes both levels alike
 xkeep2    held2  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
-xinv2n    heldb2 held2  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv2p    heldb2 held2  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xfbi2n    en2    heldb2 vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfbi2p    en2    heldb2 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xinv2n    heldb2 held2  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum width, it drives only the feedback inverter
+xinv2p    heldb2 held2  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
+xfbi2n    en2    heldb2 vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum width, it drives the feedback gate and the off buffer
+xfbi2p    en2    heldb2 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 xtfb2n    held2  inb    en2    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while in is low
-xtfb2p    held2  in     en2    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtfb2p    held2  in     en2    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * disable, into the leg
 xoff2n    off2   en2    vss    vss   sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
 xoff2p    off2   en2    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=13.2 l=0.15 ad=3.828 as=3.828 pd=26.98 ps=26.98   $ 2.2 times the nfet
@@ -119,14 +119,14 @@ xbuf3n    ampin3 ampb3  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 
 xbuf3p    ampin3 ampb3  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * latch, transparent while in is high
 xtin3n    held3  in     ampin3 vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input gate, open while in is high
-xtin3p    held3  inb    ampin3 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtin3p    held3  inb    ampin3 vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet, so the pair passes both levels alike
 xkeep3    held3  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 32 fF, three times the node's own, so the clock edges lift it by less than 0.05 V above the rail
-xinv3n    heldb3 held3  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv3p    heldb3 held3  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xfbi3n    en3    heldb3 vss    vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfbi3p    en3    heldb3 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xinv3n    heldb3 held3  vss    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum width, it drives only the feedback inverter
+xinv3p    heldb3 held3  vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
+xfbi3n    en3    heldb3 vss    vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twice the minimum, it drives slice 3's four-row off buffer
+xfbi3p    en3    heldb3 vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38   $ 2.2 times the nfet
 xtfb3n    held3  inb    en3    vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ feedback gate, closed while in is low
-xtfb3p    held3  in     en3    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtfb3p    held3  in     en3    vdrv  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 2.2 times the nfet
 * disable, into the leg
 xoff3n    off3   en3    vss    vss   sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ charges the leg's enable pfet and hold nfet within a quarter cycle
 xoff3p    off3   en3    vdrv   vdrv  sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 ad=7.656 as=7.656 pd=53.38 ps=53.38   $ 2.2 times the nfet
