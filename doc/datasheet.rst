@@ -43,8 +43,10 @@ vcode discharges it. No MIM of the reservoir then depends on vcode for
 its range (section 3.5). While the carrier
 runs the reservoir rests near the running peak less a diode drop, so
 the clamp is idle. A real-number model of the core, built by Verilator
-from tables of block runs, gives the phase within 0.57 degrees of the
-transistors at tt (section 7).
+from tables of block runs, gives the phase within 0.48 degrees of the
+transistors at tt (section 8.4) with drv_last as its schematic. The
+drawn drv_last delays the carrier phase by several degrees, and the
+model was not compared with it.
 
 2. Pins
 =======
@@ -76,7 +78,7 @@ The core has the pins listed below.
      - Switch drain, to the DC feed choke and the series coil
    * - xin
      - RF
-     -
+     - see section 4
      - Bank side of the series coil
    * - xout
      - RF
@@ -124,7 +126,7 @@ section 5 sit at their ends.
    * - Clock
      - 915 MHz, 0 to vdrv, 50 ohm source, 100 ps edges, idles low
    * - Clock duty
-     - 46 to 55 % (section 3.6)
+     - 50 %; at 46 % the phase span at ss_hot with VPA 1.8 V is below the 20 degree row (section 3.6)
    * - Load
      - 50 ohm; device ranges hold to VSWR 1.5:1 at ss_cold only (section 3.7)
    * - Supply order
@@ -317,13 +319,14 @@ moves every code's phase and changes the span. ``make duty`` runs the
 pa bench at 45 and 55 % at the four corners, and ff_cold was run at 46
 and 47 % as well (extracted blocks, on commit d585a7f with the switch
 of 02aec0a, before the series reservoir of the clamp, which moved the
-pa figures by under 0.01 V; doc/design_notes.rst, section 4.3). Every row of the
-specification and every device range holds from 46 to 55 %. At 45 %
-the phase span at ff_cold is 19.39 degrees, below the 20 degree row,
-while tt, ss_hot and ss_cold keep 20.9, 22.1 and 20.9 degrees. The
-largest phase step grows with the duty, to 3.86 degrees at ss_hot and
-55 %. The figures of every run are in doc/design_notes.rst, section
-4.3.
+pa figures by under 0.01 V; doc/design_notes.rst, section 4.3). These
+runs judged the phase at each corner's own VPA, where at 45 % the span
+at ff_cold is 19.39 degrees, below the 20 degree row, while tt, ss_hot
+and ss_cold keep 20.9, 22.1 and 20.9 degrees. At 46 % the phase span
+at ss_hot with VPA 1.8 V falls below the 20 degree row, so the clock is
+rated at 50 % duty. The largest phase step grows with the duty, to
+3.86 degrees at ss_hot and 55 %. The figures of every run are in
+doc/design_notes.rst, section 4.3.
 
 3.7 Load mismatch
 -----------------
@@ -367,6 +370,10 @@ section 5 hold for these values.
    * - Load
      - 50 ohm
      -
+
+The figures hold with no capacitance added at the pins. Capacitance at
+xin, such as a pad's or a long route's, raises the drain peak at VPA
+1.8 V.
 
 5. Performance
 ==============
@@ -747,7 +754,9 @@ and netlists, in its own run folder.
 The model bench then runs the pa deck at the 16 codes and compares. The
 table gives both at tt, from the model bench of the clean-clone sign-off
 run of commit 0e38855 (before the amplitude slices) (pa deck and block runs on the extracted switch, driver, bank
-and clamp, drv_rail and drv_front as schematics). The phase error is
+and clamp, drv_rail and drv_front as schematics). The model bench now
+takes drv_last as its schematic, and the model was not compared with
+the drawn drv_last (section 8.4). The phase error is
 0.07 to 0.57 degrees, within the 1.5 degree row, and the amplitude is
 0.5 to 0.7 % above the transistors'. drv_last's tables are taken on the
 chain's rail at its mean over the drive run's cycle (1.721 V at tt),
@@ -1099,10 +1108,11 @@ in signoff/pending (design notes section 1.25). The gate drive at
 ff_cold is within 5 mV of the 1.98 V row.
 
 After a step to code 0 every slice's gate stays low from two cycles
-after the step (the stop bench's check, which passes at ss_hot and
-ss_cold on commit 174c282), and the drain clamp holds the ring. The
-stop bench adds a step of the amplitude code from 15 to 0 under
-carrier (section 3.2).
+after the step on drv_last's schematic (the stop bench's check, which
+passes at ss_hot and ss_cold on commit 174c282), and the drain clamp
+holds the ring. On drv_last's extraction the two-cycle bound is missed
+at tt and ss_cold (section 9). The stop bench adds a step of the
+amplitude code from 15 to 0 under carrier (section 3.2).
 
 8.4 Model against transistors
 -----------------------------
@@ -1123,9 +1133,10 @@ gate wiring to vss and 16 fF to slice 2's gate in the merged netlist.
 The table gives the figures of the model bench at tt (``signoff sim
 signoff/alnico_swing.toml model --corner tt``, commit a675c56), with
 drv_last on its schematic and the switch, bank and clamp extracted.
-model_amp_db is met at 0.23 dB and model_amp_phase at 1.40 degrees
-(code 3). model_phase over the 16 phase codes at amplitude code 15 is
-0.48 degrees in the same run. Slice 0's pull-up is about twice its
+The drawn drv_last delays the carrier phase by several degrees, and the
+model was not compared with it. model_amp_db is met at 0.23 dB and
+model_amp_phase at 1.40 degrees (code 3). model_phase over the 16
+phase codes at amplitude code 15 is 0.48 degrees in the same run. Slice 0's pull-up is about twice its
 share of drv_last's pull-ups while its pulldown is in proportion
 (design notes section 1.25), so the model scales the driver's sourcing current by the
 enabled legs' pull-up widths, with each leg's two series pfets taken as
@@ -1239,8 +1250,7 @@ there gives a gate fall of 79.8 ps at tt, 109.6 ps at ss_hot and
 drv_last's schematic, because on its extraction the latch clock (about
 56 fF of line) and the amplitude inputs are slower, and the stop
 bench's amplitude step leaves a gate switching after its two-cycle
-bound at tt, and at ss_cold with a wider latch clock inverter (design
-notes section 1.26, signoff/pending).
+bound at tt and ss_cold (design notes section 1.26, signoff/pending).
 The switch's fingers are each fed from one end of their poly
 (doc/design_notes.rst, section 1.24), and no poly resistance is in the
 extraction. At the corner crossing ff_cold_low_code
@@ -1249,8 +1259,8 @@ at code 0 before the driver rail, the restacked switch and the series
 reservoir (not rerun since), against 0.3 V, and the row is believed out of reach in this
 bias scheme (doc/design_notes.rst, section 3). The real-number model is
 compared with the transistors at tt alone, where the specification sets
-its row. The capacitance-only extraction has no wiring resistance: the
-switch's and the bank's own sign-off add a hand estimate of it
+its row, and with drv_last as its schematic. The capacitance-only
+extraction has no wiring resistance: the switch's and the bank's own sign-off add a hand estimate of it
 (doc/design_notes.rst, section 5), and the whole-circuit figures do
 not. The bank misses its own Q row with that estimate, and the
 switch's finger strips exceed the estimated metal1 current limit; the

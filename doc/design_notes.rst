@@ -2035,9 +2035,10 @@ ff_cold    47 %   16.87 dBm    60.7 %      21.31     2.17      0.83 V        -4.
 ff_cold    55 %   17.05 dBm    67.2 %      28.28     3.40      0.61 V        -5.41 V
 =========  =====  ===========  ==========  ========  ========  ============  =======
 
-Every row of the specification and every device range holds from 46
-to 55 %; at 45 % the span at ff_cold is 19.39 degrees. The gate-drive
-rows read at most 1.966 V (ff_cold, 55 %).
+These runs judged the phase at each corner's own VPA. At 46 % the
+phase span at ss_hot with VPA 1.8 V falls below the 20 degree row, and
+at 45 % the span at ff_cold is 19.39 degrees, so the clock is rated at
+50 % duty. The gate-drive rows read at most 1.966 V (ff_cold, 55 %).
 
 At 2:1 every one of the 48 points ran (no timestep failure), with the
 drain at 8.46 V at most. The misses are at code 0: at ff_cold at 0 deg

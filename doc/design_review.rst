@@ -287,9 +287,10 @@ datasheet and the design notes.
      - A 45 % clock duty took the phase span below 20 degrees at
        ss_cold.
      - serious
-     - No mend was taken; the datasheet states the duty range that
-       holds, from the runs of make duty (doc/design_notes.rst,
-       section 4.1).
+     - No mend was taken. The clock is rated at 50 % duty, since at
+       46 % the span at ss_hot with VPA 1.8 V is below 20 degrees,
+       which make duty did not judge (doc/design_notes.rst, section
+       4.3).
      - make duty (recorded, outside CI); clock_duty_45_55 in
        signoff/pending.
    * - F21

@@ -55,7 +55,7 @@ voltage counts the clock stop in every run.
 | Voltage across a MIM, largest (V) | at most 5.0 | 3.37 | 2.90 | 2.91 | 3.80 |
 | Bank junction reverse bias, least (V) | at least 0.3 | 0.70 | 0.65 | 0.65 | 0.78 |
 | Gate drive, 1.8 V devices: largest \|Vds\|, \|Vgs\|, \|Vgd\| (V) | at most 1.98 | 1.820, 1.819, 1.833 | 1.684, 1.659, 1.658 | 1.807, 1.673, 1.672 | 1.951, 1.951, 1.961 |
-| Model against transistors, phase error, largest (deg) | at most 1.5 at tt | 0.48 | | | |
+| Model against transistors (drv_last as its schematic), phase error, largest (deg) | at most 1.5 at tt | 0.48 | | | |
 
 The five rows above the last are the project's own device-range and
 bias rows. The phase rows judge each corner at its own VPA, where the
@@ -70,8 +70,11 @@ corners). A -30 dBm spurious limit needs an off-core filter of at least
 rfout, ff_cold at VPA 1.8 V).
 
 The operating envelope beyond the corners is set out in the datasheet
-(section 3): the device ranges hold in any supply order, the figures
-hold for a clock duty of 46 to 55 %, and the load is rated at 50 ohm.
+(section 3): the device ranges hold in any supply order, the clock is
+rated at 50 % duty (at 46 % the phase span at ss_hot with VPA 1.8 V is
+below the 20 degree row), and the load is rated at 50 ohm. The figures
+hold with no capacitance added at the pins. Capacitance at xin, such as
+a pad's or a long route's, raises the drain peak at VPA 1.8 V.
 A code step under carrier briefly forward-biases a bank junction, a
 VSWR 2:1 load takes the bank out of its ranges at code 0, and the bank
 misses its own Q row once the hand estimate of its track resistance is
@@ -92,12 +95,15 @@ pulse short at tt, ss_hot and ss_cold; that is listed in
 signoff/pending. These runs simulated drv_last on its schematic.
 drv_last is drawn and passes DRC and LVS, but the whole circuit still
 simulates its schematic, because on its extraction the amplitude stop
-misses its two-cycle bound (listed in signoff/pending).
+misses its two-cycle bound at tt and ss_cold (listed in
+signoff/pending).
 
 The last row compares the real-number model (model/) with the
 same pa deck at tt; the model bench (`signoff sim
 signoff/alnico_swing.toml model --corner tt`) runs the block benches
-that give its tables, the model and the whole circuit itself.
+that give its tables, the model and the whole circuit itself, with
+drv_last as its schematic. The drawn drv_last delays the carrier phase
+by several degrees, and the model was not compared with it.
 The datasheet, doc/datasheet.rst, gives the rest, and signoff/pending
 lists every row not met and every part not built yet with its reason.
 
