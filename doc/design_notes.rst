@@ -1513,7 +1513,9 @@ the spec check 3306 s and the faults 2101 s, and the step bench at tt
 alone 588 s of CPU time), and the stop runs at all four corners,
 codestep at ff_cold and supply at ff_cold exceeded their 10, 30 and
 15 minutes. The models configuration therefore sets patience = 3,
-which triples every bench's time-out.
+which triples every bench's time-out. On the same host the clean-clone
+.ci/run of commit 626f3a7 then took 6657 s and ended green, with the
+spec check at 3249 s and the faults at 1818 s.
 
 With the operating envelope (the codestep and supply benches at
 ff_cold and ss_cold), the driver rail and the restacked switch, the
