@@ -44,7 +44,8 @@ its range (section 3.5). While the carrier
 runs the reservoir rests near the running peak less a diode drop, so
 the clamp is idle. A real-number model of the core, built by Verilator
 from tables of block runs, gives the phase within 0.48 degrees of the
-transistors at tt (section 8.4) with drv_last as its schematic. The
+transistors at tt (model bench on commit a675c56, section 8.4) with
+drv_last as its schematic and the switch, bank and clamp extracted. The
 drawn drv_last delays the carrier phase by several degrees, and the
 model was not compared with it.
 

@@ -1508,9 +1508,10 @@ block configurations the remaining 15 minutes. The 30-minute aim is
 missed, and it is listed in signoff/pending.
 
 A clean-clone .ci/run of commit 18eadf8 took 6908 s and failed on
-time-outs alone. Its host ran about twice as slowly (pa at tt 823 s,
-the spec check 3306 s and the faults 2101 s, and the step bench at tt
-alone 588 s of CPU time), and the stop runs at all four corners,
+time-outs alone. Its host ran about twice as slowly (pa at tt 823 s
+from the run folder's file times, the spec check 3306 s and the faults
+2101 s, and afterwards the step bench at tt alone 587 s of CPU time),
+and the stop runs at all four corners,
 codestep at ff_cold and supply at ff_cold exceeded their 10, 30 and
 15 minutes. The models configuration therefore sets patience = 3,
 which triples every bench's time-out. On the same host the clean-clone
